@@ -1,0 +1,54 @@
+# rimdrive build and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+export PDK := ihp-sg13g2
+
+.PHONY: all venv netlist gds views faults periodic test signoff check clean
+
+all: signoff
+
+# set up the package and its test tools
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.done
+
+# build the views from design/hbridge.toml
+build/cells/hbridge.spice: design/hbridge.toml rimdrive/sizing.py rimdrive/netlist.py
+	$(PYTHON) -m rimdrive.cli netlist --design design/hbridge.toml --out $@
+
+build/gds/hbridge.gds: design/hbridge.toml layout/hbridge.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge.toml -rd out=$@ -r layout/hbridge.py
+
+netlist: build/cells/hbridge.spice
+gds: build/gds/hbridge.gds
+views: netlist gds
+
+# regenerate the planted fault patches after a new sizing
+faults:
+	$(PYTHON) tests/faults/make_patches.py
+
+# run the periodic bench on the schematic, for design work
+periodic: netlist
+	$(PYTHON) -m rimdrive.cli periodic --corner $(CORNER)
+
+test: venv views
+	$(PY) -m pytest -q
+
+signoff: views
+	signoff run signoff/hbridge.toml -j $(JOBS)
+
+check: test signoff
+
+clean:
+	rm -rf build spec

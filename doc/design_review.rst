@@ -1,0 +1,98 @@
+Design review
+=============
+
+Each row is a failing case found against the plan, its severity, the fix or the reason for none, and the test or
+run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second.
+A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With the PMOS switch n-well on VDDA, ideal gates with a 60 ps dead time and no overlap read 19.6% shoot-through
+       at tt, because the drain-to-well junction current flows in VDDA.
+     - high
+     - Every PMOS n-well, the switches' included, is tied to VDDD. The shoot-through figure now uses the switch
+       channel currents (see C1), which carry no junction current at all.
+     - ``tests/test_netlist.py`` (wells on VDDD), ``tests/test_periodic_bench.py`` (ideal gates, no overlap, below 1%)
+   * - R2
+     - A sizing trial ran only the periodic deck, so four binding rows had no figure and every trial was infeasible.
+     - high
+     - Not built yet. The sizing layer must run the periodic deck at every corner, a worst-pattern stream at the
+       worst corners, and estimate the area, and print which rows it judged, estimated or left to sign-off.
+     - pending: sizing layer
+   * - R3
+     - Stream edges that leave level 0 against 11 to 24 mA of load current swing the node to the substrate diode
+       clamp, and the PMOS sees up to 1.89 V.
+     - high
+     - Not built yet. The row dsm_vds_peak is in the specification and stands open until the stream bench exists.
+     - pending: ``hbridge:spec:dsm_vds_peak``, stream bench
+   * - R4
+     - The CI budget rested on schematic run times, and one device per finger took 240 s per 25 ns window.
+     - high
+     - Fingers of 10 um, a window counted in carrier periods, and the measured table in the README, with a 2-core
+       estimate.
+     - README, section Run time
+   * - R5
+     - A stream short enough for CI gives no meaningful ACPR.
+     - medium
+     - Not built yet. The acpr bench fits the Verilog-A view to the extracted netlist and runs the long stream on it.
+     - pending: ``hbridge:spec:acpr``, acpr bench, Verilog-A view
+   * - R6
+     - Stage counts derived from two tapers can differ, which stretched the worst edge from 68 ps to 103 ps.
+     - medium
+     - One odd stage count for both chains. The writer refuses unequal or even counts, and each taper is derived.
+     - ``tests/test_netlist.py::test_writer_refuses``
+   * - R7
+     - A resumed study loses the trials of the interrupted batch and repeats its start-up points.
+     - medium
+     - Not built yet. See also C5.
+     - pending: sizing layer
+   * - R8
+     - The model had no driver term but was compared on total efficiency.
+     - medium
+     - Not built yet. The model adds the chains' capacitance times Vdd^2 f.
+     - pending: model layer
+   * - R9
+     - An ngspice ``meas ... fall=1`` took the first 90% crossing after a rise, so a 255 ps sag read as a 620 ps edge.
+     - high
+     - Edges are picked in Python by the last crossing of the start level and the first of the end level, for
+       commanded edges only.
+     - ``tests/test_measure.py`` (sag that returns, no edge)
+   * - C1
+     - Gate charge of the turning-off switch flows out of its source pin and cancels crowbar current in the
+       source-pin figure.
+     - high
+     - The figure takes the switch channel currents (PSP ``ids``) and keeps the source-pin figure only as a
+       supporting line.
+     - ``tests/test_periodic_bench.py`` (known overlap with full-size gates at real speed)
+   * - C2
+     - A switch-node edge that never completes is no edge under the plan's rule, so the row passes.
+     - high
+     - Every edge is paired with its input change. One that misses its end level before the next input change
+       is counted in full, up to that change.
+     - ``tests/test_measure.py`` (stalled edge)
+   * - C3
+     - The sign-off stream need not contain the worst-phase edges at full-envelope current.
+     - high
+     - Not built yet. The stream bench must contain, at every corner, the worst-phase segment for both legs at the
+       full-envelope settled load current, and fail when that current is not reached.
+     - pending: stream bench
+   * - C4
+     - The crossing study omits high supply with a slow PMOS, the worst case for switch stress.
+     - high
+     - Not built yet. The crossing study must add fs and ss at 1.32 V at both temperature extremes, with the
+       worst-phase stream segment as well as the periodic bench.
+     - pending: crossing study
+   * - C5
+     - Resuming a shared study fails the trials that other machines are still running.
+     - medium
+     - Not built yet. The sizing layer must store a worker identity and a heartbeat with each trial and requeue
+       only its own or expired trials, tested with a second live worker.
+     - pending: sizing layer

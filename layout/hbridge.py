@@ -1,0 +1,520 @@
+# hbridge layout generator
+
+import math
+import os
+import sys
+import time
+import tomllib
+
+import pya
+
+started = time.time()
+design_path = globals().get("design", "design/hbridge.toml")
+out_path = globals().get("out", "build/gds/hbridge.gds")
+
+with open(design_path, "rb") as handle:
+    sizing = tomllib.load(handle)
+currents = sizing["layout"]
+
+# GDS layers of SG13G2
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+          "TopMetal1": (126, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# Maximum current densities, SG13G2 Process Specification, section 2.15 (11 years at 105 C):
+# mA per um of width, and the fixed limit of a line no wider than the given width (um)
+WIRE_LIMITS = {"Metal1": (1.0, 0.36, 0.36), "Metal2": (2.0, 0.3, 0.6), "Metal3": (2.0, 0.3, 0.6),
+               "Metal4": (2.0, 0.3, 0.6), "Metal5": (2.0, 0.3, 0.6), "TopMetal1": (15.0, 0.0, 0.0)}
+CUT_LIMITS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+
+# cut size, space, space in large arrays and the row count above which it applies, in nm
+CUT_RULES = {"Cont": (160, 180, 200, 4), "Via1": (190, 220, 290, 3), "Via2": (190, 220, 290, 3),
+             "Via3": (190, 220, 290, 3), "Via4": (190, 220, 290, 3), "TopVia1": (420, 420, 420, 99)}
+
+GRID = 5
+TM1_SPACE = 1640
+TV1_IN_M5 = 100
+TV1_IN_TM1 = 420
+SWITCH_PITCH = 510
+TAP_HEIGHT = 1000
+BOUNDARY = 2500
+
+
+def nm(value):
+    return GRID * round(value * 1000 / GRID)
+
+
+def ceil_grid(value_nm, step=GRID):
+    return step * math.ceil(value_nm / step - 1e-9)
+
+
+def wire_ma(layer, width_nm):
+    density, narrow, fixed = WIRE_LIMITS[layer]
+    width = width_nm / 1000
+    return density * width if width > narrow else fixed
+
+
+def stack_ma(width_nm, layers):
+    return sum(wire_ma(layer, width_nm) for layer in layers)
+
+
+def stack_ma_each(widths, layers):
+    return sum(wire_ma(layer, widths[layer]) for layer in layers)
+
+
+def array(cut, x0, y0, x1, y1):
+    """Cut positions (lower left corners) that fill a region, spread wider in x when the array is large."""
+    size, space, wide, limit = CUT_RULES[cut]
+
+    def fit(length, gap):
+        count = (length + gap) // (size + gap) if length >= size else 0
+        return count, GRID * ((length - (count * (size + gap) - gap)) // (2 * GRID))
+
+    columns, x_offset = fit(x1 - x0, space)
+    rows, y_offset = fit(y1 - y0, space)
+    x_pitch = size + space
+    if columns > limit and rows > limit:
+        columns, x_offset = fit(x1 - x0, wide)
+        x_pitch = size + wide
+    return [(x0 + x_offset + column * x_pitch, y0 + y_offset + row * (size + space))
+            for column in range(columns) for row in range(rows)]
+
+
+# Derive the devices exactly as rimdrive/sizing.py does
+device_table = sizing["device"]
+finger_max = device_table["finger_max_um"]
+length_um = device_table["length_um"]
+
+
+def fingers(width):
+    count = max(1, math.ceil(width / finger_max - 1e-9))
+    finger = max(0.15, round(width / count / 0.01) * 0.01)
+    return count, round(finger, 4)
+
+
+class Device:
+    def __init__(self, name, kind, width, ma_per_um=None):
+        self.name, self.kind = name, kind
+        self.count, self.finger_um = fingers(width)
+        self.width_um = round(self.finger_um * self.count, 4)
+        self.finger = nm(self.finger_um)
+        self.current = self.width_um * ma_per_um if ma_per_um else 0.0
+
+
+def chain_widths(ratios, load):
+    first = sizing["chains"]["first_wn_um"] * (1 + ratios[0])
+    taper = (load / first) ** (1 / len(ratios))
+    return taper, [(first * taper**stage / (1 + ratio), first * taper**stage * ratio / (1 + ratio))
+                   for stage, ratio in enumerate(ratios)]
+
+
+switch_n = Device("MN_SW", "nmos", sizing["switch"]["wn_um"])
+switch_p = Device("MP_SW", "pmos", sizing["switch"]["wp_um"])
+chains = {}
+for name, tag, load in (("pull_up", "PU", switch_p.width_um), ("pull_down", "PD", switch_n.width_um)):
+    taper, widths = chain_widths(sizing["chains"][name]["ratios"], load)
+    chains[name] = [(Device(f"MN_{tag}{stage}", "nmos", wn, currents["nmos_ma_per_um"]),
+                     Device(f"MP_{tag}{stage}", "pmos", wp, currents["pmos_ma_per_um"]))
+                    for stage, (wn, wp) in enumerate(widths, start=1)]
+
+# Size the straps from the design currents
+report = []
+
+
+def check(what, current, capacity, detail):
+    report.append((what, current, capacity, detail))
+
+
+def tm1_width(current):
+    return ceil_grid(nm(current / WIRE_LIMITS["TopMetal1"][0]), 50)
+
+
+strap_width = tm1_width(currents["supply_ma"])
+plate_width = tm1_width(currents["switch_ma"])
+gate_layers = ["Metal2", "Metal3", "Metal4", "Metal5"]
+gate_bus = ceil_grid(nm(currents["gate_ma"] / sum(WIRE_LIMITS[layer][0] for layer in gate_layers)), 50)
+check("VDDD, VSS strap (TopMetal1)", currents["supply_ma"], wire_ma("TopMetal1", strap_width),
+      f"{strap_width / 1000:.2f} um")
+
+
+def strip_width(finger, current):
+    """Narrowest driver strip whose metals and via columns carry the strip current."""
+    width = 670
+    while True:
+        metals = stack_ma(width, METALS[:5])
+        vias = len(array("Via1", 0, 0, width - 100, finger - 100)) * CUT_LIMITS["Via1"]
+        tops = len(array("TopVia1", 0, 0, width - 200, finger - 520)) * CUT_LIMITS["TopVia1"]
+        if min(metals, vias, tops) >= current:
+            return width
+        width += 10
+
+
+for chain in chains.values():
+    for stage in chain:
+        for device in stage:
+            share = device.current / device.count * (2 if device.count > 1 else 1)
+            device.strip = strip_width(device.finger, share)
+            device.pitch = device.strip + 350
+            check(f"{device.name} strip ({device.count} x {device.finger_um:g} um)", share,
+                  stack_ma(device.strip, METALS[:5]), f"{device.strip / 1000:.2f} um, Metal1 to Metal5")
+
+# Lay out in nm
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", {name: value for name, value in params.items()})
+    return pcells[key]
+
+
+def metal1_of(cell):
+    """Metal1 extent of a PCell, which for a tap depends on how its contacts fill it."""
+    return cell.bbox_per_layer(layer_index["Metal1"])
+
+
+class Sheet:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.shapes(layer_index[layer]).insert(pya.Box(x0, y0, x1, y1))
+
+    def cuts(self, cut, x0, y0, x1, y1):
+        size = CUT_RULES[cut][0]
+        found = array(cut, x0, y0, x1, y1)
+        for x, y in found:
+            self.box(cut, x, y, x + size, y + size)
+        return len(found)
+
+    def stack(self, x0, y0, x1, y1, bottom, top, margin=50):
+        """Metals bottom to top over one rectangle, joined by via arrays; the fewest cuts of any level."""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for layer in METALS[first:last + 1]:
+            self.box(layer, x0, y0, x1, y1)
+        fewest = None
+        for level in range(first, last):
+            inset = (TV1_IN_M5 if CUTS[level] == "TopVia1" else margin)
+            count = self.cuts(CUTS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+            fewest = count if fewest is None else min(fewest, count)
+        return fewest
+
+    def place(self, cell, x, y):
+        self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+
+
+# Floorplan in x, leg A with its outer edge at 0 and the VSS spine beyond its inner edge
+gate_space = 1640
+switch_span = {device: 300 + SWITCH_PITCH * device.count for device in (switch_p, switch_n)}
+
+
+def device_span(device):
+    return (device.count - 1) * device.pitch + 350 + 2 * device.strip
+
+
+def column_widths(chain):
+    return (max(device_span(p) for _, p in chain), max(device_span(n) for n, _ in chain))
+
+
+switch_x = strap_width + TM1_SPACE + 500
+leg_width = switch_x + switch_span[switch_p] + 500 + TM1_SPACE
+for chain in chains.values():
+    p_width, n_width = column_widths(chain)
+    leg_width = max(leg_width, strap_width + 1000 + p_width + 2 * BOUNDARY + n_width + 500)
+leg_width = ceil_grid(leg_width, 50)
+spine_width = strap_width
+plate_x = (strap_width + TM1_SPACE, leg_width - TM1_SPACE)
+input_route = (300, 800)
+
+
+def driver_strips(device, boundary):
+    """Gate centres and strips (x0, x1, supply side) of a driver, with its supply strip facing the boundary."""
+    if device.kind == "pmos":
+        last = boundary - BOUNDARY - 405
+        gates = [last - (device.count - 1 - index) * device.pitch for index in range(device.count)]
+    else:
+        first = boundary + BOUNDARY + 405
+        gates = [first + index * device.pitch for index in range(device.count)]
+    strips = []
+    for index in range(device.count + 1):
+        if index == 0:
+            x0, x1 = gates[0] - 175 - device.strip, gates[0] - 175
+        elif index == device.count:
+            x0, x1 = gates[-1] + 175, gates[-1] + 175 + device.strip
+        else:
+            x0, x1 = gates[index - 1] + 175, gates[index] - 175
+        supply = (device.count - index) % 2 == 0 if device.kind == "pmos" else index % 2 == 0
+        strips.append((x0, x1, supply))
+    return gates, strips
+
+
+def build_half(name, switch, tap, chain, gap):
+    """One switch with its gate bus and driver chain, the switch's gate up; y = 0 at the switch's outer edge."""
+    sheet = Sheet(name)
+    side = "pull-up" if switch.kind == "pmos" else "pull-down"
+    leg = "GP" if switch.kind == "pmos" else "GN"
+    x0 = switch_x if switch is switch_p else leg_width - TM1_SPACE - 500 - switch_span[switch]
+    span = switch_span[switch]
+    top = switch.finger
+    split = ceil_grid(top // 2)
+    facts = {}
+
+    # Place the switch
+    sheet.place(pcell(switch.kind, w=f"{switch.width_um:g}u", l=f"{length_um:g}u", ng=switch.count), x0, 0)
+
+    # Stack metals over every stripe. A stripe carries at most half its current, because each half of the
+    # finger feeds its own Metal5 band. Only the layers needed for that run the full finger, the rest land
+    # the Via4 in the stripe's own half, which keeps the source to drain coupling low. Stripes at the narrow
+    # width have the same fixed limit as wider ones.
+    stripe = currents["switch_ma"] / switch.count * 2
+    widths = {"Metal1": 210, "Metal2": 200, "Metal3": 200, "Metal4": 200}
+    full = 1
+    while full < 4 and stack_ma_each(widths, METALS[:full]) < stripe / 2:
+        full += 1
+    fewest_via4 = None
+    for index in range(switch.count + 1):
+        centre = x0 + 150 + SWITCH_PITCH * index
+        band = (split + 300, top) if index % 2 == 0 else (0, split - 300)
+        for level, layer in enumerate(METALS[:4]):
+            span_y = (0, top) if level < full else band
+            sheet.box(layer, centre - widths[layer] // 2, span_y[0], centre + widths[layer] // 2, span_y[1])
+            if level:
+                sheet.cuts(CUTS[level - 1], centre - 95, span_y[0] + 50, centre + 95, span_y[1] - 50)
+        count = sheet.cuts("Via4", centre - 95, band[0] + 50, centre + 95, band[1] - 50)
+        fewest_via4 = count if fewest_via4 is None else min(fewest_via4, count)
+
+    # Join the supply half and the output half on Metal5, then TopMetal1
+    sheet.box("Metal5", x0, split + 300, x0 + span, top)
+    sheet.box("Metal5", x0, -gap // 2, x0 + span, split - 300)
+    supply_tv1 = sheet.cuts("TopVia1", x0 + 100, split + 820 + TV1_IN_TM1, x0 + span - 100, top - 100)
+    output_tv1 = sheet.cuts("TopVia1", x0 + 100, 100, x0 + span - 100, split - 820 - TV1_IN_TM1)
+    sheet.box("TopMetal1", plate_x[0], -gap // 2, plate_x[1], split - 820)
+    check(f"{switch.name} stripe half ({', '.join(METALS[:full])})", stripe / 2,
+          stack_ma_each(widths, METALS[:full]), f"{switch.count + 1} stripes")
+    check(f"{switch.name} Via4 per stripe", stripe, fewest_via4 * CUT_LIMITS["Via4"], f"{fewest_via4} cuts")
+    check(f"{switch.name} TopVia1, supply and output", currents["switch_ma"],
+          min(supply_tv1, output_tv1) * CUT_LIMITS["TopVia1"], f"{supply_tv1} and {output_tv1} cuts")
+
+    # Draw the gate bar: poly over the finger ends, contacts, Metal1
+    bar_x = (x0 + 340, x0 + 470 + SWITCH_PITCH * (switch.count - 1))
+    contacts_needed = math.ceil(currents["gate_ma"] / CUT_LIMITS["Cont"])
+    rows = 1
+    while len(array("Cont", bar_x[0] + 70, 0, bar_x[1] - 70, rows * 340 - 180)) < contacts_needed:
+        rows += 1
+    contact_top = top + 300 + rows * 340 - 180
+    # The bus keeps 0.6 um from the stripes, since it is wider than 5 um (Mn.f)
+    bus_bottom = top + 600
+    via1_needed = math.ceil(currents["gate_ma"] / CUT_LIMITS["Via1"])
+    bar_top = max(contact_top + 50, bus_bottom + 290)
+    while len(array("Via1", bar_x[0] + 50, bus_bottom + 50, bar_x[1] - 50, bar_top - 50)) < via1_needed:
+        bar_top += 410
+    sheet.box("GatPoly", bar_x[0], top + 150, bar_x[1], contact_top + 70)
+    contacts = sheet.cuts("Cont", bar_x[0] + 70, top + 300, bar_x[1] - 70, contact_top)
+    sheet.box("Metal1", bar_x[0], top + 250, bar_x[1], bar_top)
+    gate_via1 = sheet.cuts("Via1", bar_x[0] + 50, bus_bottom + 50, bar_x[1] - 50, bar_top - 50)
+    check(f"{leg}X gate contacts", currents["gate_ma"], contacts * CUT_LIMITS["Cont"], f"{contacts} cuts")
+
+    # Tie the switch's well or substrate with a tap strip, taken to the supply strap
+    tap_inset = metal1_of(pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")).bottom
+    tap_y = ceil_grid(max(contact_top + 70 + 70, bar_top + 220 - tap_inset, top + 330))
+    tap_cell = pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")
+    sheet.place(tap_cell, x0, tap_y)
+    tap_metal = (tap_y + metal1_of(tap_cell).bottom, tap_y + metal1_of(tap_cell).top)
+    if switch.kind == "pmos":
+        sheet.box("NWell", x0 - 310, -310, x0 + span + 310, tap_y + TAP_HEIGHT + 310)
+    if switch.kind == "pmos":
+        stack_x = (1500, strap_width - 500)
+        sheet.box("Metal1", stack_x[0], tap_metal[0], x0 + 100, tap_metal[1])
+    else:
+        stack_x = (leg_width + 500, leg_width + spine_width // 2 - 300)
+        sheet.box("Metal1", x0 + span - 100, tap_metal[0], stack_x[1], tap_metal[1])
+    sheet.stack(stack_x[0], tap_metal[0], stack_x[1], tap_metal[1], "Metal1", "Metal5")
+    sheet.cuts("TopVia1", stack_x[0] + TV1_IN_M5, tap_metal[0] + TV1_IN_M5, stack_x[1] - TV1_IN_M5,
+               tap_metal[1] - TV1_IN_M5)
+
+    # Place the driver chain, last stage next to the gate bus
+    p_width, n_width = column_widths(chain)
+    boundary = leg_width - 500 - n_width - BOUNDARY
+    plate_top_needed = split + 820 + plate_width + TM1_SPACE
+    bus_top = ceil_grid(max(bus_bottom + gate_bus, tap_y + TAP_HEIGHT + 600, plate_top_needed - 240))
+    base = bus_top + 240
+    stages = list(reversed(chain))
+    placed = []
+    for position, (n_dev, p_dev) in enumerate(stages):
+        height = max(n_dev.finger, p_dev.finger)
+        ceiling = base + height
+        strips_of = {}
+        for device in (p_dev, n_dev):
+            gates, strips = driver_strips(device, boundary)
+            strips_of[device] = (gates, strips)
+            for gate in gates:
+                sheet.place(pcell(device.kind, w=f"{device.finger_um:g}u", l=f"{length_um:g}u", ng=1),
+                            gate - 405, base)
+                if device.finger < height:
+                    sheet.box("GatPoly", gate - 65, base + device.finger, gate + 65, ceiling + 200)
+            if device.kind == "pmos":
+                sheet.box("pSD", gates[0] - 585, base - 300, gates[-1] + 585, base + device.finger + 300)
+            for x_left, x_right, supply in strips:
+                low = base if supply else base - 340
+                for layer in METALS[:5]:
+                    sheet.box(layer, x_left, low, x_right, base + device.finger)
+                for cut in CUTS[:4]:
+                    sheet.cuts(cut, x_left + 50, base + 50, x_right - 50, base + device.finger - 50)
+                if supply:
+                    edge = (boundary - 820 - TV1_IN_TM1, None) if device.kind == "pmos" else (None, boundary + 820 + TV1_IN_TM1)
+                    left = x_left + TV1_IN_M5 if edge[1] is None else max(x_left + TV1_IN_M5, edge[1])
+                    right = x_right - TV1_IN_M5 if edge[0] is None else min(x_right - TV1_IN_M5, edge[0])
+                    sheet.cuts("TopVia1", left, base + TV1_IN_TM1, right, base + device.finger - TV1_IN_M5)
+
+            # Tie the driver's well or substrate next to its supply strip
+            length = max(TAP_HEIGHT, device.finger - 1000)
+            tap_base = base + (device.finger - length) // 2 // GRID * GRID
+            tap_x = boundary - 250 - TAP_HEIGHT if device.kind == "pmos" else boundary + 550
+            tie = pcell("ntap1" if device.kind == "pmos" else "ptap1", w=f"{TAP_HEIGHT / 1000:g}u",
+                        l=f"{length / 1000:g}u")
+            sheet.place(tie, tap_x, tap_base)
+            tie_metal = metal1_of(tie)
+            facing = strips[-1] if device.kind == "pmos" else strips[0]
+            reach = (min(facing[0], tap_x + tie_metal.left), max(facing[1], tap_x + tie_metal.right))
+            sheet.box("Metal1", reach[0], tap_base + tie_metal.bottom, reach[1], tap_base + tie_metal.top)
+        placed.append((base, ceiling, strips_of))
+
+        # Draw the stage's input bar over its gates
+        p_gates, p_strips = strips_of[p_dev]
+        n_gates, n_strips = strips_of[n_dev]
+        poly_x = (p_gates[0] - 65, n_gates[-1] + 65)
+        if position + 1 < len(stages):
+            feed = max(device.current for device in stages[position + 1])
+        else:
+            feed = max(n_dev.current, p_dev.current)
+        rows = 1
+        while len(array("Cont", poly_x[0] + 70, 0, poly_x[1] - 70, rows * 340 - 180)) * CUT_LIMITS["Cont"] < feed:
+            rows += 1
+        contact_top = ceiling + 300 + rows * 340 - 180
+        band = max(contact_top + 50 - ceiling - 250, 500)
+        first = position + 1 == len(stages)
+        band_layers = METALS[:2] if first else METALS[:5]
+        while stack_ma(band, band_layers) < feed:
+            band += 10
+        band_top = ceiling + 250 + band
+        sheet.box("GatPoly", poly_x[0], ceiling + 150, poly_x[1], contact_top + 70)
+        contacts = sheet.cuts("Cont", poly_x[0] + 70, ceiling + 300, poly_x[1] - 70, contact_top)
+        if first:
+            sheet.box("Metal1", poly_x[0], ceiling + 250, poly_x[1], band_top)
+            sheet.box("Metal2", input_route[0], ceiling + 250, poly_x[1], band_top)
+            sheet.cuts("Via1", poly_x[0] + 50, ceiling + 300, poly_x[1] - 50, band_top - 50)
+            facts["input"] = (ceiling + 250, band_top)
+        else:
+            upper_n, upper_p = stages[position + 1]
+            band_x = (min(poly_x[0], p_strips[0][0], driver_strips(upper_p, boundary)[1][0][0]),
+                      max(poly_x[1], n_strips[-1][1], driver_strips(upper_n, boundary)[1][-1][1]))
+            sheet.stack(band_x[0], ceiling + 250, band_x[1], band_top, "Metal1", "Metal5")
+        net = f"{'PU' if switch.kind == 'pmos' else 'PD'}X{len(stages) - position - 1}" if not first else "INX"
+        check(f"{net} bar ({'Metal1, Metal2' if first else 'Metal1 to Metal5'})", feed,
+              min(stack_ma(band, band_layers), contacts * CUT_LIMITS["Cont"]), f"{band / 1000:.2f} um, {contacts} contacts")
+        base = band_top + 240
+
+    # Draw the gate bus from the switch's gate bar to the last stage's drains
+    last_base, _, last_strips = placed[0]
+    driver_x = (min(strips[0][0] for _, strips in last_strips.values()),
+                max(strips[-1][1] for _, strips in last_strips.values()))
+    bus_x = (min(x0, driver_x[0]), max(x0 + span, driver_x[1]))
+    for layer in gate_layers:
+        sheet.box(layer, bus_x[0], bus_bottom, bus_x[1], bus_top)
+    for cut in ("Via2", "Via3", "Via4"):
+        sheet.cuts(cut, bus_x[0] + 50, bus_bottom + 50, bus_x[1] - 50, bus_top - 50)
+    collector = (tap_metal[1] + 220, bus_top)
+    sheet.box("Metal1", driver_x[0], collector[0], driver_x[1], collector[1])
+    sheet.cuts("Via1", driver_x[0] + 50, collector[0] + 50, driver_x[1] - 50, collector[1] - 50)
+    check(f"{leg}X gate bus (Metal2 to Metal5)", currents["gate_ma"], stack_ma(bus_top - bus_bottom, gate_layers),
+          f"{(bus_top - bus_bottom) / 1000:.2f} um")
+    check(f"{leg}X gate Via1", currents["gate_ma"], gate_via1 * CUT_LIMITS["Via1"], f"{gate_via1} cuts")
+
+    # Cover the wells of the drivers' PMOS column
+    p_left = min(strips[0][0] for _, _, strips_of in placed for device, (_, strips) in strips_of.items()
+                 if device.kind == "pmos")
+    chain_top = placed[-1][1]
+    well_bottom = tap_y if switch.kind == "pmos" else last_base - 310
+    sheet.box("NWell", p_left - 310, well_bottom, boundary, chain_top + 310)
+
+    # Cover the switch's supply half, and the drivers' supplies, with TopMetal1
+    plate = (split + 820, last_base - TM1_SPACE)
+    sheet.box("TopMetal1", plate_x[0], plate[0], plate_x[1], plate[1])
+    check(f"{'VDD' if switch.kind == 'pmos' else 'VSS'}X plate (TopMetal1)", currents["switch_ma"],
+          wire_ma("TopMetal1", plate[1] - plate[0]), f"{(plate[1] - plate[0]) / 1000:.2f} um")
+    vss_top = chain_top + 400
+    column_x = max(strap_width, p_left - 600)
+    sheet.box("TopMetal1", column_x, last_base, boundary - 820, vss_top + (TM1_SPACE + 10 if switch.kind == "pmos" else 0))
+    sheet.box("TopMetal1", strap_width - 10, last_base, column_x + 1000, last_base + strap_width)
+    sheet.box("TopMetal1", boundary + 820, last_base, leg_width + 10, vss_top)
+
+    facts.update(vss_top=vss_top, bottom=last_base, split=split, plate=plate)
+    print(f"{side}: stages at {[round(b / 1000, 2) for b, _, _ in placed]} um, boundary {boundary / 1000:.2f} um",
+          file=sys.stderr)
+    return sheet, facts
+
+
+# Build the two halves and the leg
+gap = 800
+upper, upper_facts = build_half("hbridge_pull_up", switch_p, "ntap1", chains["pull_up"], gap)
+lower, lower_facts = build_half("hbridge_pull_down", switch_n, "ptap1", chains["pull_down"], gap)
+
+leg = Sheet("hbridge_leg")
+leg.cell.insert(pya.CellInstArray(upper.cell.cell_index(), pya.Trans(pya.Trans.R0, 0, gap // 2)))
+leg.cell.insert(pya.CellInstArray(lower.cell.cell_index(), pya.Trans(pya.Trans.M0, 0, -gap // 2)))
+rail_y = gap // 2 + upper_facts["vss_top"] + TM1_SPACE
+bottom_y = -gap // 2 - lower_facts["vss_top"]
+leg.box("TopMetal1", 0, bottom_y, strap_width, rail_y + 10)
+input_low = -gap // 2 - lower_facts["input"][1]
+input_high = gap // 2 + upper_facts["input"][1]
+leg.box("Metal2", input_route[0], input_low, input_route[1], input_high)
+
+# Mirror leg B about the centre line, and join the supplies
+top = Sheet("hbridge")
+block_width = 2 * leg_width + spine_width
+top.cell.insert(pya.CellInstArray(leg.cell.cell_index(), pya.Trans(pya.Trans.R0, 0, 0)))
+top.cell.insert(pya.CellInstArray(leg.cell.cell_index(), pya.Trans(pya.Trans.M90, block_width, 0)))
+top.box("TopMetal1", 0, rail_y, block_width, rail_y + strap_width)
+top.box("TopMetal1", leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_SPACE)
+
+# Label the ports
+upper_plate = [gap // 2 + value for value in upper_facts["plate"]]
+lower_plate = [-gap // 2 - value for value in lower_facts["plate"]]
+output_y = (-gap // 2 - lower_facts["split"] + 820, gap // 2 + upper_facts["split"] - 820)
+plate_mid = (plate_x[0] + plate_x[1]) // 2
+labels = [("VDDD", "TopMetal1", (0, rail_y, block_width, rail_y + strap_width)),
+          ("VSS", "TopMetal1", (leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_SPACE))]
+for letter, mirror in (("A", False), ("B", True)):
+    def flip(x0, y0, x1, y1):
+        return (block_width - x1, y0, block_width - x0, y1) if mirror else (x0, y0, x1, y1)
+    labels += [(f"VDD{letter}", "TopMetal1", flip(plate_x[0], upper_plate[0], plate_x[1], upper_plate[1])),
+               (f"VSS{letter}", "TopMetal1", flip(plate_x[0], lower_plate[1], plate_x[1], lower_plate[0])),
+               (f"OUT{letter}", "TopMetal1", flip(plate_x[0], output_y[0], plate_x[1], output_y[1])),
+               (f"IN{letter}", "Metal2", flip(input_route[0], input_low, input_route[1], input_high))]
+for text, layer, (x0, y0, x1, y1) in labels:
+    number = LAYERS[layer][0]
+    top.cell.shapes(layout.layer(number, 2)).insert(pya.Box(x0, y0, x1, y1))
+    top.cell.shapes(layout.layer(number, 25)).insert(pya.Text(text, pya.Trans((x0 + x1) // 2 // GRID * GRID,
+                                                                               (y0 + y1) // 2 // GRID * GRID)))
+
+# Write the GDS and the current table
+os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
+layout.write(out_path)
+box = top.cell.dbbox()
+print(f"hbridge: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2, written to {out_path}",
+      file=sys.stderr)
+print(f"{'strap or cut':44} {'mA':>7} {'limit mA':>9}  size", file=sys.stderr)
+for what, current, capacity, detail in report:
+    flag = "" if capacity >= current else "  OVER"
+    print(f"{what:44} {current:7.2f} {capacity:9.2f}  {detail}{flag}", file=sys.stderr)
+print(f"done in {time.time() - started:.1f} s", file=sys.stderr)

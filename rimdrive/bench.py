@@ -1,0 +1,149 @@
+"""Periodic bench outside signoff."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNNER = ROOT / "benches" / "periodic.py"
+LIMITS = ROOT / "signoff" / "hbridge.limits.toml"
+SCHEMATIC = ROOT / "build" / "cells" / "hbridge.spice"
+RUNS = ROOT / "build" / "bench" / "periodic"
+KIT = "ihp-sg13g2"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SPEC_FIGURES = ("pout_dbm", "eta_drain_pct", "eta_total_pct", "shoot_through_pct", "t_sw_ps", "vds_peak_v")
+
+
+class BenchError(RuntimeError):
+    """A standalone bench run that failed or printed no usable figures."""
+
+
+@dataclass(frozen=True)
+class Run:
+    figures: dict
+    seconds: float
+    run_dir: Path
+
+
+def corner(name, limits=LIMITS):
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for entry in corners:
+        if entry["name"] == name:
+            return entry
+    known = ", ".join(entry["name"] for entry in corners)
+    raise BenchError(f"no corner {name} in {limits} (it has {known})")
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("$PDK_ROOT is not set")
+    models = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not models.is_dir():
+        raise BenchError(f"{models} does not exist")
+    return models
+
+
+def header_text(entry, seed=None):
+    models = kit_root() / "models" / "cornerMOSlv.lib"
+    section = f"mos_{entry['process']}"
+    lines = [f"* {entry['name']}" + ("" if seed is None else f" seed {seed}")]
+    if seed is None:
+        lines.append(f".lib {models} {section}")
+    else:
+        lines += [f".lib {models} {section}_mismatch", f".option seed={seed}"]
+    lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}", ""]
+    return "\n".join(lines)
+
+
+def parse_figures(text, required=()):
+    """Figures from the runner's output. A garbled or missing figure raises BenchError."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise BenchError(f"the runner printed a line that is no figure: '{line.strip()}'")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"figure {match[1]} has no number: '{match[2]}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {match[1]} is {match[2]}")
+        found[match[1]] = value
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise BenchError(f"the runner printed no {', '.join(missing)}")
+    return found
+
+
+def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, run_dir=None,
+                 no_switch_devices=False, runner_args=()):
+    """Run benches/periodic.py on a netlist at one corner, in its own run folder.
+
+    no_switch_devices is for the ideal-source test block only, which has no
+    channel currents to probe.
+    """
+    entry = corner(corner_name)
+    netlist = Path(netlist) if netlist else SCHEMATIC
+    if not netlist.is_file():
+        hint = " (run 'rimdrive netlist' first)" if netlist == SCHEMATIC else ""
+        raise BenchError(f"{netlist} does not exist{hint}")
+
+    # lay out the run folder
+    if run_dir is None:
+        run_dir = RUNS / (corner_name if seed is None else f"{corner_name}_seed{seed}")
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists() and any(run_dir.iterdir()):
+        raise BenchError(f"{run_dir} is not empty")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "header.spice").write_text(header_text(entry, seed))
+    shutil.copyfile(netlist, run_dir / "cells.spice")
+    shutil.copyfile(kit_root() / ".spiceinit", run_dir / ".spiceinit")
+
+    # set the environment that signoff would give
+    env = dict(os.environ)
+    env.pop("SPICE_USERINIT_DIR", None)
+    env.update({
+        "PDK": KIT,
+        "SIGNOFF_DIR": str(run_dir),
+        "SIGNOFF_HEADER": str(run_dir / "header.spice"),
+        "SIGNOFF_NETLIST": str(run_dir / "cells.spice"),
+        "SIGNOFF_CORNER": corner_name,
+        "SIGNOFF_PROCESS": entry["process"],
+        "SIGNOFF_VDD": str(entry["vdd"]),
+        "SIGNOFF_TEMP": str(entry["temp"]),
+        "SIGNOFF_SEED": "" if seed is None else str(seed),
+    })
+
+    command = [sys.executable, str(RUNNER), *runner_args]
+    required = SPEC_FIGURES
+    if design_only:
+        command.append("--design-only-figures")
+    if no_switch_devices:
+        command.append("--no-switch-devices")
+        required = tuple(name for name in SPEC_FIGURES if name != "shoot_through_pct")
+    # run, passing the runner's progress on as it comes
+    began = time.monotonic()
+    messages = []
+    with open(run_dir / "figures.txt", "w") as figures, open(run_dir / "runner.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=figures, stderr=subprocess.PIPE, text=True)
+        for line in process.stderr:
+            log.write(line)
+            messages.append(line.strip())
+            print(f"[{corner_name}] {line.rstrip()}", file=sys.stderr, flush=True)
+        status = process.wait()
+    seconds = time.monotonic() - began
+    if status != 0:
+        last = messages[-1] if messages else "no message"
+        raise BenchError(f"the periodic runner failed at {corner_name}: {last}")
+    return Run(parse_figures((run_dir / "figures.txt").read_text(), required), seconds, run_dir)

@@ -1,0 +1,251 @@
+"""Periodic bench figures."""
+
+import math
+from dataclasses import dataclass
+
+
+class MeasureError(ValueError):
+    """Bench data that can't give a figure."""
+
+
+# data tables
+
+def read_table(path, required):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into columns by name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds {len(lines)} lines, too few for a waveform")
+
+    names = [name.lower() for name in lines[0]]
+    missing = [name for name in required if name.lower() not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, the header names {len(names)}")
+        for name, field in zip(names, fields):
+            columns[name].append(_number(field, path, number))
+
+    time = columns[names[0]]
+    for earlier, later in zip(time, time[1:]):
+        if later < earlier:
+            raise MeasureError(f"{path}: time runs backwards at {later:.6g} s")
+    return columns
+
+
+def _number(field, path, line):
+    try:
+        value = float(field)
+    except ValueError:
+        raise MeasureError(f"{path} line {line}: '{field}' is no number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path} line {line}: '{field}' is not finite")
+    return value
+
+
+# window averages and peaks
+
+def interpolate(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at:.6g} s lies outside the data ({time[0]:.6g} to {time[-1]:.6g} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (at - time[low]) / span
+
+
+def average(time, values, start, stop):
+    """Trapezoidal mean of values over [start, stop], interpolated at both ends."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
+    points = [(start, interpolate(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, interpolate(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def peak(time, values, start, stop):
+    """Largest value inside [start, stop]."""
+    inside = [v for t, v in zip(time, values) if start <= t <= stop]
+    if not inside:
+        raise MeasureError(f"no sample between {start:.6g} and {stop:.6g} s")
+    return max(inside)
+
+
+def product(first, second):
+    return [a * b for a, b in zip(first, second)]
+
+
+def dbm(power_w):
+    if power_w <= 0:
+        raise MeasureError(f"load power {power_w:.6g} W is not positive, so it has no dBm value")
+    return 10 * math.log10(power_w / 1e-3)
+
+
+# power and efficiency
+
+def efficiency_pct(load_w, supplies_w):
+    """Load power over the summed supply powers, in %."""
+    drawn = sum(supplies_w)
+    if drawn <= 0:
+        raise MeasureError(f"supply power {drawn:.6g} W is not positive")
+    return 100 * load_w / drawn
+
+
+# shoot-through
+
+@dataclass(frozen=True)
+class ShootThrough:
+    leg: str
+    peak_a: float
+    load_peak_a: float
+    per_leg_a: dict
+
+    @property
+    def pct(self):
+        return 100 * self.peak_a / self.load_peak_a
+
+
+def crowbar(pull_up, pull_down):
+    """i_st(t) = max(0, min(i_p, i_n)), both positive from supply to ground."""
+    return [max(0.0, min(up, down)) for up, down in zip(pull_up, pull_down)]
+
+
+def shoot_through(time, legs, load_current, start, stop):
+    """Worst leg's crowbar peak over the peak load current magnitude.
+
+    legs maps a leg name to (i_p, i_n), each positive in the direction supply to
+    ground through that switch.
+    """
+    load_peak = peak(time, [abs(i) for i in load_current], start, stop)
+    if load_peak <= 0:
+        raise MeasureError("the load current is zero over the window, so shoot-through has no reference")
+    per_leg = {leg: peak(time, crowbar(up, down), start, stop) for leg, (up, down) in legs.items()}
+    worst = max(per_leg, key=per_leg.get)
+    return ShootThrough(worst, per_leg[worst], load_peak, per_leg)
+
+
+# switch-node edges
+
+@dataclass(frozen=True)
+class Crossing:
+    time: float
+    rising: bool
+
+
+@dataclass(frozen=True)
+class Edge:
+    leg: str
+    rising: bool
+    command: float
+    deadline: float
+    start: float
+    end: float
+    stalled: bool
+
+    @property
+    def duration(self):
+        return self.end - self.start
+
+
+def crossings(time, values, level):
+    """Every crossing of level, linearly interpolated, in time order."""
+    found = []
+    above = values[0] >= level
+    for index in range(1, len(values)):
+        now = values[index] >= level
+        if now != above:
+            v0, v1 = values[index - 1], values[index]
+            t0, t1 = time[index - 1], time[index]
+            at = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+            found.append(Crossing(at, now))
+            above = now
+    return found
+
+
+def commands(time, drive, vdd):
+    """Command times from the 50% crossings of a leg input."""
+    return crossings(time, drive, vdd / 2)
+
+
+def edges(time, node, drive, vdd, start, stop, leg=""):
+    """Every switch-node edge commanded inside [start, stop).
+
+    A rise runs from the last crossing of 10% of vdd to the first crossing of
+    90% after its command, a fall from 90% to 10%. The start-level crossing is
+    looked for back to the previous command of the leg, and a node that has
+    not crossed it since then is taken to leave at the command. An edge that
+    misses its end level before the next command of the leg is stalled and
+    lasts until that command. A node already at its end level when commanded
+    gives an edge of zero length.
+    """
+    low, high = 0.1 * vdd, 0.9 * vdd
+    ordered = commands(time, drive, vdd)
+    at_high = crossings(time, node, high)
+    at_low = crossings(time, node, low)
+    found = []
+    for index, command in enumerate(ordered):
+        if not start <= command.time < stop:
+            continue
+        if index + 1 == len(ordered):
+            raise MeasureError(
+                f"leg {leg} command at {command.time * 1e12:.1f} ps has no next command in the data, "
+                "so the bench window is laid too close to the end of the run")
+        deadline = ordered[index + 1].time
+        previous = ordered[index - 1].time if index > 0 else time[0]
+        begin_level, end_level = (at_low, at_high) if command.rising else (at_high, at_low)
+        found.append(_edge(time, node, leg, command, previous, deadline, begin_level, end_level,
+                           high if command.rising else low))
+    return found
+
+
+def _edge(time, node, leg, command, previous, deadline, begin_level, end_level, end_value):
+    at_command = interpolate(time, node, command.time)
+    already = at_command >= end_value if command.rising else at_command <= end_value
+    if already:
+        return Edge(leg, command.rising, command.time, deadline, command.time, command.time, False)
+
+    arrivals = [c.time for c in end_level if c.rising == command.rising and command.time < c.time < deadline]
+    end = arrivals[0] if arrivals else deadline
+    departures = [c.time for c in begin_level if previous < c.time <= end]
+    begin = departures[-1] if departures else command.time
+    return Edge(leg, command.rising, command.time, deadline, begin, end, not arrivals)
+
+
+def worst_edge(found, rising=None):
+    """Longest edge, of one direction if rising is given."""
+    chosen = [edge for edge in found if rising is None or edge.rising == rising]
+    if not chosen:
+        kind = {None: "", True: "rising ", False: "falling "}[rising]
+        raise MeasureError(f"no {kind}switch-node edge was commanded inside the window")
+    return max(chosen, key=lambda edge: edge.duration)
+
+
+# drain-source stress
+
+def vds_peak(time, legs, start, stop):
+    """Largest V(VDDx) - V(OUTx) or V(OUTx) - V(VSSx); legs maps a name to (v_vdd, v_out, v_vss)."""
+    worst = None
+    for leg, (supply, node, ground) in legs.items():
+        across_up = peak(time, [s - n for s, n in zip(supply, node)], start, stop)
+        across_down = peak(time, [n - g for n, g in zip(node, ground)], start, stop)
+        for value, switch in ((across_up, "pmos"), (across_down, "nmos")):
+            if worst is None or value > worst[0]:
+                worst = (value, leg, switch)
+    if worst is None:
+        raise MeasureError("no leg to judge for drain-source voltage")
+    return worst

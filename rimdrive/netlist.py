@@ -1,0 +1,40 @@
+"""Schematic netlist writer."""
+
+from pathlib import Path
+
+from . import sizing
+
+PORTS = ("INA", "INB", "OUTA", "OUTB", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def text(design):
+    """The block's SPICE subcircuit, flat, with kit devices only."""
+    lines = [
+        "* hbridge: H-bridge class-D stage, two mirrored legs",
+        f"* written by rimdrive netlist from {design.path.as_posix()} ({design.run})",
+        f"* chains: {design.stages} stages, taper {design.pull_up.taper:.4f} (pull-up), "
+        f"{design.pull_down.taper:.4f} (pull-down)",
+        "",
+        ".subckt hbridge " + " ".join(PORTS),
+    ]
+    for leg in "AB":
+        lines.append(f"* leg {leg}")
+        for device in design.leg(leg):
+            lines.append(
+                f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {MODELS[device.kind]} "
+                f"w={_um(device.w_um)}u l={_um(device.l_um)}u ng={device.ng}")
+    lines += [".ends hbridge", ""]
+    return "\n".join(lines)
+
+
+def _um(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def write(design_path, out_path):
+    design = sizing.load(design_path)
+    out = Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text(design))
+    return design

@@ -1,0 +1,51 @@
+# Periodic bench
+
+The periodic bench drives `hbridge` with complementary 800 MHz square waves and measures it over a whole number of carrier periods. The deck is `benches/periodic.sp`, and `benches/periodic.py` runs it and prints the figures. Signoff calls the runner once for each corner and mismatch sample. You can run it yourself on the schematic with `rimdrive periodic --corner tt`, which builds a run folder under build/bench/periodic/ with the same header, cells and environment that signoff gives.
+
+## Bench
+
+The load is 25 ohm between the two halves of a series resonator (L = 29.84 nH and C = 1.326 pF in total, loaded Q 6), laid out as OUTA, L/2, 2C, the load, 2C, L/2 and OUTB. Every supply pin has its own source, so its current is measured. The inputs are ideal pulses with 20 ps edges and INB is the complement of INA, with the 50% points of INA at a quarter and three quarters of each period.
+
+| Parameter | Value | Reason |
+|---|---|---|
+| settle_periods | 12 | From rest, the load power is within 0.2% of its final value after 11 periods at tt and fs and after 12 at ff_cold. |
+| measure_periods | 2 | Every figure repeats each period, and the extracted run time grows with the window. |
+| max_step | 1 ps | Halving it moves no figure by more than 0.05% at tt and fs. |
+
+The run continues half a period past the window, so that every command inside the window has its next command inside the data. The resonator starts from rest. A start with the ideal steady-state inductor current saved only one period, because the block delay shifts the phase of the current by about 60 degrees and that delay changes with the corner.
+
+## Figures
+
+| Figure | Unit | Definition |
+|---|---|---|
+| pout_dbm, p_load_mw | dBm, mW | load power averaged over the window |
+| p_vdda_mw, p_vddb_mw, p_vddd_mw | mW | supply power averaged over the window |
+| eta_drain_pct | % | load power over the VDDA and VDDB power |
+| eta_total_pct | % | load power over the VDDA, VDDB and VDDD power |
+| shoot_through_pct | % | peak of max(0, min(i_p, i_n)) over the window and both legs, over the peak load current magnitude, from the switch channel currents |
+| shoot_through_pin_pct | % | the same from the VDDx and VSSx source currents |
+| i_st_peak_ma, i_load_peak_ma | mA | numerator and denominator of shoot_through_pct |
+| t_sw_ps, t_rise_ps, t_fall_ps | ps | worst commanded switch-node edge, of either direction, rising and falling |
+| edge_count, stalled_edge_count | | commanded edges in the window, and those that missed their end level |
+| vds_peak_v | V | largest V(VDDx) - V(OUTx) or V(OUTx) - V(VSSx) over the window |
+
+The shoot-through figure uses channel currents because the gate charge of a turning-off switch flows out of its source pin. For the 1000 um PMOS this is about 17 mA during a 50 ps edge, and it hides crowbar current from the pin version (24.2% by channel against 11.5% by pin for the first cut at tt). The pin version is printed beside it for comparison with earlier results.
+
+The runner finds the switches by their nets, so renumbered instances, one instance per finger, swapped drain and source, RC pieces of a net (OUTA__1) and nested subcircuits are all accepted. A PMOS switch has drain and source on OUTx and VDDx, and an NMOS switch on OUTx and VSSx. For each instance it saves PSP's `ids` and `sdint`. Note that `ids` is reported in the model's own frame and is never negative, and `sdint` is -1 where the model has swapped drain and source. The product is the current from drain to source for the NMOS and from source to drain for the PMOS, and it is added or subtracted according to which terminal sits on OUTx.
+
+## Edges
+
+Each 50% crossing of a leg input commands an edge of its switch node in the same direction. A rise runs from the last crossing of 10% of vdd to the first crossing of 90% before the next command of the leg, and a fall runs from 90% to 10%. The start-level crossing is searched back to the previous command. An excursion that is not commanded (a sag below 90% after a rise that recovers) is not an edge.
+
+An edge that has not reached its end level by the next command is counted in full, from its last start-level crossing to that command. If the node never crossed the start level, the edge is counted from its own command. At ss_hot the first cut shows this case, because the PMOS drop at 42 mA keeps the node below 90% of 1.08 V until after the fall command.
+
+## Options
+
+| Option | Effect |
+|---|---|
+| --design-only-figures | also prints the worst rise and fall of each leg, the shoot-through of each leg and settle_drift_pct (load power of the last window period against the first) |
+| --settle-periods, --measure-periods, --max-step | override the deck's window and step, for settling and step studies |
+| --measure-only | measures an existing run folder again without simulating |
+| --no-switch-devices | runs a block without switch transistors and leaves out the channel figures, for the ideal-source test block only |
+
+A missing tool, file, data column or figure, a garbled number and a run that ends short of its stop time all end the runner with a non-zero exit and a message on stderr. The runner never prints a figure it could not measure.
