@@ -41,6 +41,7 @@ TV1_IN_TM1 = 420
 SWITCH_PITCH = 510
 TAP_HEIGHT = 1000
 BOUNDARY = 2500
+SUPPLY_MIN = 800
 
 
 def nm(value):
@@ -65,6 +66,10 @@ def stack_ma_each(widths, layers):
     return sum(wire_ma(layer, widths[layer]) for layer in layers)
 
 
+def layer_names(layers):
+    return f"{layers[0]} to {layers[-1]}" if len(layers) > 2 else ", ".join(layers)
+
+
 def array(cut, x0, y0, x1, y1):
     """Cut positions (lower left corners) that fill a region, spread wider in x when the array is large."""
     size, space, wide, limit = CUT_RULES[cut]
@@ -83,7 +88,7 @@ def array(cut, x0, y0, x1, y1):
             for column in range(columns) for row in range(rows)]
 
 
-# Derive the devices exactly as rimdrive/sizing.py does
+# Derive the devices exactly as rimdrive.sizing does
 device_table = sizing["device"]
 finger_max = device_table["finger_max_um"]
 length_um = device_table["length_um"]
@@ -105,20 +110,20 @@ class Device:
 
 
 def chain_widths(ratios, load):
+    """(wn, wp) of every stage, input first, tapered onto the switch width given in the file."""
     first = sizing["chains"]["first_wn_um"] * (1 + ratios[0])
     taper = (load / first) ** (1 / len(ratios))
-    return taper, [(first * taper**stage / (1 + ratio), first * taper**stage * ratio / (1 + ratio))
-                   for stage, ratio in enumerate(ratios)]
+    return [(first * taper**stage / (1 + ratio), first * taper**stage * ratio / (1 + ratio))
+            for stage, ratio in enumerate(ratios)]
 
 
 switch_n = Device("MN_SW", "nmos", sizing["switch"]["wn_um"])
 switch_p = Device("MP_SW", "pmos", sizing["switch"]["wp_um"])
 chains = {}
-for name, tag, load in (("pull_up", "PU", switch_p.width_um), ("pull_down", "PD", switch_n.width_um)):
-    taper, widths = chain_widths(sizing["chains"][name]["ratios"], load)
+for name, tag, load in (("pull_up", "PU", sizing["switch"]["wp_um"]), ("pull_down", "PD", sizing["switch"]["wn_um"])):
     chains[name] = [(Device(f"MN_{tag}{stage}", "nmos", wn, currents["nmos_ma_per_um"]),
                      Device(f"MP_{tag}{stage}", "pmos", wp, currents["pmos_ma_per_um"]))
-                    for stage, (wn, wp) in enumerate(widths, start=1)]
+                    for stage, (wn, wp) in enumerate(chain_widths(sizing["chains"][name]["ratios"], load), start=1)]
 
 # Size the straps from the design currents
 report = []
@@ -152,14 +157,14 @@ def strip_width(finger, current):
         width += 10
 
 
+# Drivers are drawn one finger per PCell, with a strip between fingers as wide as its current needs. A
+# driver finger at saturation carries up to 7 mA, which the 0.51 um pitch of a multi-finger PCell cannot.
 for chain in chains.values():
     for stage in chain:
         for device in stage:
             share = device.current / device.count * (2 if device.count > 1 else 1)
             device.strip = strip_width(device.finger, share)
             device.pitch = device.strip + 350
-            check(f"{device.name} strip ({device.count} x {device.finger_um:g} um)", share,
-                  stack_ma(device.strip, METALS[:5]), f"{device.strip / 1000:.2f} um, Metal1 to Metal5")
 
 # Lay out in nm
 layout = pya.Layout()
@@ -181,6 +186,10 @@ def metal1_of(cell):
     return cell.bbox_per_layer(layer_index["Metal1"])
 
 
+def contacts_per_column(cell, columns):
+    return cell.shapes(layer_index["Cont"]).size() // columns
+
+
 class Sheet:
     def __init__(self, name):
         self.cell = layout.create_cell(name)
@@ -197,24 +206,20 @@ class Sheet:
             self.box(cut, x, y, x + size, y + size)
         return len(found)
 
-    def stack(self, x0, y0, x1, y1, bottom, top, margin=50):
-        """Metals bottom to top over one rectangle, joined by via arrays; the fewest cuts of any level."""
+    def stack(self, x0, y0, x1, y1, bottom, top):
+        """Metals bottom to top over one rectangle, joined by via arrays."""
         first, last = METALS.index(bottom), METALS.index(top)
         for layer in METALS[first:last + 1]:
             self.box(layer, x0, y0, x1, y1)
-        fewest = None
         for level in range(first, last):
-            inset = (TV1_IN_M5 if CUTS[level] == "TopVia1" else margin)
-            count = self.cuts(CUTS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-            fewest = count if fewest is None else min(fewest, count)
-        return fewest
+            inset = TV1_IN_M5 if CUTS[level] == "TopVia1" else 50
+            self.cuts(CUTS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
 
     def place(self, cell, x, y):
         self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
 
 
 # Floorplan in x, leg A with its outer edge at 0 and the VSS spine beyond its inner edge
-gate_space = 1640
 switch_span = {device: 300 + SWITCH_PITCH * device.count for device in (switch_p, switch_n)}
 
 
@@ -270,7 +275,7 @@ def build_half(name, switch, tap, chain, gap):
     facts = {}
 
     # Place the switch
-    sheet.place(pcell(switch.kind, w=f"{switch.width_um:g}u", l=f"{length_um:g}u", ng=switch.count), x0, 0)
+    sheet.place(pcell(switch.kind, w=f"{switch.width_um:g}u", l=f"{length_um:g}u", ng=f"{switch.count}"), x0, 0)
 
     # Stack metals over every stripe. A stripe carries at most half its current, because each half of the
     # finger feeds its own Metal5 band. Only the layers needed for that run the full finger, the rest land
@@ -299,8 +304,11 @@ def build_half(name, switch, tap, chain, gap):
     supply_tv1 = sheet.cuts("TopVia1", x0 + 100, split + 820 + TV1_IN_TM1, x0 + span - 100, top - 100)
     output_tv1 = sheet.cuts("TopVia1", x0 + 100, 100, x0 + span - 100, split - 820 - TV1_IN_TM1)
     sheet.box("TopMetal1", plate_x[0], -gap // 2, plate_x[1], split - 820)
-    check(f"{switch.name} stripe half ({', '.join(METALS[:full])})", stripe / 2,
+    check(f"{switch.name} stripe half ({layer_names(METALS[:full])})", stripe / 2,
           stack_ma_each(widths, METALS[:full]), f"{switch.count + 1} stripes")
+    stripe_contacts = contacts_per_column(pcell(switch.kind, w=f"{switch.width_um:g}u", l=f"{length_um:g}u",
+                                                ng=f"{switch.count}"), switch.count + 1)
+    check(f"{switch.name} contacts per stripe", stripe, stripe_contacts * CUT_LIMITS["Cont"], f"{stripe_contacts} cuts")
     check(f"{switch.name} Via4 per stripe", stripe, fewest_via4 * CUT_LIMITS["Via4"], f"{fewest_via4} cuts")
     check(f"{switch.name} TopVia1, supply and output", currents["switch_ma"],
           min(supply_tv1, output_tv1) * CUT_LIMITS["TopVia1"], f"{supply_tv1} and {output_tv1} cuts")
@@ -324,57 +332,100 @@ def build_half(name, switch, tap, chain, gap):
     gate_via1 = sheet.cuts("Via1", bar_x[0] + 50, bus_bottom + 50, bar_x[1] - 50, bar_top - 50)
     check(f"{leg}X gate contacts", currents["gate_ma"], contacts * CUT_LIMITS["Cont"], f"{contacts} cuts")
 
-    # Tie the switch's well or substrate with a tap strip, taken to the supply strap
-    tap_inset = metal1_of(pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")).bottom
-    tap_y = ceil_grid(max(contact_top + 70 + 70, bar_top + 220 - tap_inset, top + 330))
+    # Tie the switch's well or substrate with a tap strip, taken to the VDDD strap or the VSS spine
     tap_cell = pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")
+    tap_box = metal1_of(tap_cell)
+    tap_y = ceil_grid(max(contact_top + 70 + 70, bar_top + 220 - tap_box.bottom, top + 330))
     sheet.place(tap_cell, x0, tap_y)
-    tap_metal = (tap_y + metal1_of(tap_cell).bottom, tap_y + metal1_of(tap_cell).top)
+    tap_metal = (tap_y + tap_box.bottom, tap_y + tap_box.top)
     if switch.kind == "pmos":
         sheet.box("NWell", x0 - 310, -310, x0 + span + 310, tap_y + TAP_HEIGHT + 310)
-    if switch.kind == "pmos":
         stack_x = (1500, strap_width - 500)
-        sheet.box("Metal1", stack_x[0], tap_metal[0], x0 + 100, tap_metal[1])
+        sheet.box("Metal1", stack_x[0], tap_metal[0], x0 + tap_box.left + 100, tap_metal[1])
     else:
         stack_x = (leg_width + 500, leg_width + spine_width // 2 - 300)
-        sheet.box("Metal1", x0 + span - 100, tap_metal[0], stack_x[1], tap_metal[1])
+        sheet.box("Metal1", x0 + tap_box.right - 100, tap_metal[0], stack_x[1], tap_metal[1])
     sheet.stack(stack_x[0], tap_metal[0], stack_x[1], tap_metal[1], "Metal1", "Metal5")
     sheet.cuts("TopVia1", stack_x[0] + TV1_IN_M5, tap_metal[0] + TV1_IN_M5, stack_x[1] - TV1_IN_M5,
                tap_metal[1] - TV1_IN_M5)
 
-    # Place the driver chain, last stage next to the gate bus
+    # Plan the driver stages outward from the gate bus, last stage first; each stage's input bar sits
+    # over its gates
     p_width, n_width = column_widths(chain)
     boundary = leg_width - 500 - n_width - BOUNDARY
-    plate_top_needed = split + 820 + plate_width + TM1_SPACE
+    p_left = min(driver_strips(p, boundary)[1][0][0] for _, p in chain)
+    overhang = TV1_IN_TM1 - TV1_IN_M5
+    plate_top_needed = split + 820 + plate_width + TM1_SPACE + overhang
     bus_top = ceil_grid(max(bus_bottom + gate_bus, tap_y + TAP_HEIGHT + 600, plate_top_needed - 240))
-    base = bus_top + 240
     stages = list(reversed(chain))
-    placed = []
+    plan = []
+    base = bus_top + 240
     for position, (n_dev, p_dev) in enumerate(stages):
-        height = max(n_dev.finger, p_dev.finger)
-        ceiling = base + height
-        strips_of = {}
+        ceiling = base + max(n_dev.finger, p_dev.finger, SUPPLY_MIN)
+        first = position + 1 == len(stages)
+        feed = max(n_dev.current, p_dev.current) if first else max(device.current for device in stages[position + 1])
+        poly_x = (driver_strips(p_dev, boundary)[0][0] - 65, driver_strips(n_dev, boundary)[0][-1] + 65)
+        rows = 1
+        while len(array("Cont", poly_x[0] + 70, 0, poly_x[1] - 70, rows * 340 - 180)) * CUT_LIMITS["Cont"] < feed:
+            rows += 1
+        contact_top = ceiling + 300 + rows * 340 - 180
+        layers = METALS[:2] if first else METALS[:5]
+        band = max(contact_top + 50 - ceiling - 250, 500)
+        while stack_ma(band, layers) < feed:
+            band += 10
+        # Give every stage its own TopMetal1, from the outer strap over the PMOS and from the spine over
+        # the NMOS, 1.64 um from the next stage. No piece is then over 30 um in both directions (Slt.c).
+        piece = (base - overhang, ceiling + (400 if first else overhang))
+        plan.append({"base": base, "ceiling": ceiling, "feed": feed, "poly_x": poly_x, "contact_top": contact_top,
+                     "layers": layers, "band": band, "first": first, "piece": piece,
+                     "drains_to": bus_top if position == 0 else plan[-1]["ceiling"] + 250 + plan[-1]["band"]})
+        base = max(ceiling + 250 + band + 240, piece[1] + TM1_SPACE + overhang)
+    vss_top = plan[-1]["piece"][1]
+    supply_columns = {"pmos": (strap_width - 10, boundary - 820), "nmos": (boundary + 820, leg_width + 10)}
+
+    # Draw the stages
+    worst_piece = None
+    for position, ((n_dev, p_dev), slot) in enumerate(zip(stages, plan)):
+        base, ceiling, piece = slot["base"], slot["ceiling"], slot["piece"]
         for device in (p_dev, n_dev):
             gates, strips = driver_strips(device, boundary)
-            strips_of[device] = (gates, strips)
+            finger_cell = pcell(device.kind, w=f"{device.finger_um:g}u", l=f"{length_um:g}u", ng="1")
             for gate in gates:
-                sheet.place(pcell(device.kind, w=f"{device.finger_um:g}u", l=f"{length_um:g}u", ng=1),
-                            gate - 405, base)
-                if device.finger < height:
+                sheet.place(finger_cell, gate - 405, base)
+                if base + device.finger < ceiling:
                     sheet.box("GatPoly", gate - 65, base + device.finger, gate + 65, ceiling + 200)
             if device.kind == "pmos":
                 sheet.box("pSD", gates[0] - 585, base - 300, gates[-1] + 585, base + device.finger + 300)
-            for x_left, x_right, supply in strips:
-                low = base if supply else base - 340
-                for layer in METALS[:5]:
-                    sheet.box(layer, x_left, low, x_right, base + device.finger)
-                for cut in CUTS[:4]:
-                    sheet.cuts(cut, x_left + 50, base + 50, x_right - 50, base + device.finger - 50)
+
+            # Stack Metal1 to Metal5 over every strip; supply strips rise to TopMetal1, the others run
+            # down into the output bar below
+            column = supply_columns[device.kind]
+            sheet.box("TopMetal1", column[0], piece[0], column[1], piece[1])
+            capacity = wire_ma("TopMetal1", piece[1] - piece[0])
+            if worst_piece is None or capacity / device.current < worst_piece[2] / worst_piece[1]:
+                worst_piece = (device.name, device.current, capacity, piece[1] - piece[0])
+            per_finger = device.current / device.count
+            column_contacts = contacts_per_column(finger_cell, 2)
+            worst = None
+            for index, (x_left, x_right, supply) in enumerate(strips):
+                fingers_fed = 1 if index in (0, device.count) else 2
                 if supply:
-                    edge = (boundary - 820 - TV1_IN_TM1, None) if device.kind == "pmos" else (None, boundary + 820 + TV1_IN_TM1)
-                    left = x_left + TV1_IN_M5 if edge[1] is None else max(x_left + TV1_IN_M5, edge[1])
-                    right = x_right - TV1_IN_M5 if edge[0] is None else min(x_right - TV1_IN_M5, edge[0])
-                    sheet.cuts("TopVia1", left, base + TV1_IN_TM1, right, base + device.finger - TV1_IN_M5)
+                    low, high = base, base + max(device.finger, SUPPLY_MIN)
+                else:
+                    low, high = slot["drains_to"] - 100, base + device.finger
+                for layer in METALS[:5]:
+                    sheet.box(layer, x_left, low, x_right, high)
+                limits = [stack_ma(x_right - x_left, METALS[:5]), fingers_fed * column_contacts * CUT_LIMITS["Cont"]]
+                for cut in CUTS[:4]:
+                    limits.append(sheet.cuts(cut, x_left + 50, base + 50, x_right - 50, high - 50) * CUT_LIMITS[cut])
+                if supply:
+                    limits.append(sheet.cuts("TopVia1", max(x_left + TV1_IN_M5, column[0] + TV1_IN_TM1),
+                                             base + TV1_IN_M5, min(x_right - TV1_IN_M5, column[1] - TV1_IN_TM1),
+                                             high - TV1_IN_M5) * CUT_LIMITS["TopVia1"])
+                ratio = (min(limits) / (fingers_fed * per_finger), fingers_fed * per_finger, min(limits))
+                worst = ratio if worst is None else min(worst, ratio)
+            check(f"{device.name} strip ({device.count} x {device.finger_um:g} um)", worst[1], worst[2],
+                  f"{device.strip / 1000:.2f} um, Metal1 to Metal5 and cuts")
 
             # Tie the driver's well or substrate next to its supply strip
             length = max(TAP_HEIGHT, device.finger - 1000)
@@ -385,49 +436,34 @@ def build_half(name, switch, tap, chain, gap):
             sheet.place(tie, tap_x, tap_base)
             tie_metal = metal1_of(tie)
             facing = strips[-1] if device.kind == "pmos" else strips[0]
-            reach = (min(facing[0], tap_x + tie_metal.left), max(facing[1], tap_x + tie_metal.right))
-            sheet.box("Metal1", reach[0], tap_base + tie_metal.bottom, reach[1], tap_base + tie_metal.top)
-        placed.append((base, ceiling, strips_of))
+            bridge = (min(facing[0], tap_x + tie_metal.left), max(facing[1], tap_x + tie_metal.right))
+            sheet.box("Metal1", bridge[0], tap_base + tie_metal.bottom, bridge[1], tap_base + tie_metal.top)
 
-        # Draw the stage's input bar over its gates
-        p_gates, p_strips = strips_of[p_dev]
-        n_gates, n_strips = strips_of[n_dev]
-        poly_x = (p_gates[0] - 65, n_gates[-1] + 65)
-        if position + 1 < len(stages):
-            feed = max(device.current for device in stages[position + 1])
-        else:
-            feed = max(n_dev.current, p_dev.current)
-        rows = 1
-        while len(array("Cont", poly_x[0] + 70, 0, poly_x[1] - 70, rows * 340 - 180)) * CUT_LIMITS["Cont"] < feed:
-            rows += 1
-        contact_top = ceiling + 300 + rows * 340 - 180
-        band = max(contact_top + 50 - ceiling - 250, 500)
-        first = position + 1 == len(stages)
-        band_layers = METALS[:2] if first else METALS[:5]
-        while stack_ma(band, band_layers) < feed:
-            band += 10
-        band_top = ceiling + 250 + band
+        # Draw the input bar: poly over the gates, contacts, and the input net's metal
+        poly_x, contact_top, band_top = slot["poly_x"], slot["contact_top"], ceiling + 250 + slot["band"]
         sheet.box("GatPoly", poly_x[0], ceiling + 150, poly_x[1], contact_top + 70)
         contacts = sheet.cuts("Cont", poly_x[0] + 70, ceiling + 300, poly_x[1] - 70, contact_top)
-        if first:
+        if slot["first"]:
             sheet.box("Metal1", poly_x[0], ceiling + 250, poly_x[1], band_top)
             sheet.box("Metal2", input_route[0], ceiling + 250, poly_x[1], band_top)
             sheet.cuts("Via1", poly_x[0] + 50, ceiling + 300, poly_x[1] - 50, band_top - 50)
             facts["input"] = (ceiling + 250, band_top)
+            net = "INX"
         else:
             upper_n, upper_p = stages[position + 1]
-            band_x = (min(poly_x[0], p_strips[0][0], driver_strips(upper_p, boundary)[1][0][0]),
-                      max(poly_x[1], n_strips[-1][1], driver_strips(upper_n, boundary)[1][-1][1]))
+            band_x = (min(poly_x[0], driver_strips(upper_p, boundary)[1][0][0]),
+                      max(poly_x[1], driver_strips(upper_n, boundary)[1][-1][1]))
             sheet.stack(band_x[0], ceiling + 250, band_x[1], band_top, "Metal1", "Metal5")
-        net = f"{'PU' if switch.kind == 'pmos' else 'PD'}X{len(stages) - position - 1}" if not first else "INX"
-        check(f"{net} bar ({'Metal1, Metal2' if first else 'Metal1 to Metal5'})", feed,
-              min(stack_ma(band, band_layers), contacts * CUT_LIMITS["Cont"]), f"{band / 1000:.2f} um, {contacts} contacts")
-        base = band_top + 240
+            net = f"{'PU' if switch.kind == 'pmos' else 'PD'}X{len(stages) - position - 1}"
+        check(f"{net} bar ({layer_names(slot['layers'])})", slot["feed"],
+              min(stack_ma(slot["band"], slot["layers"]), contacts * CUT_LIMITS["Cont"]),
+              f"{slot['band'] / 1000:.2f} um, {contacts} contacts")
+    check(f"{worst_piece[0]} supply (TopMetal1)", worst_piece[1], worst_piece[2], f"{worst_piece[3] / 1000:.2f} um")
 
     # Draw the gate bus from the switch's gate bar to the last stage's drains
-    last_base, _, last_strips = placed[0]
-    driver_x = (min(strips[0][0] for _, strips in last_strips.values()),
-                max(strips[-1][1] for _, strips in last_strips.values()))
+    last_base = plan[0]["base"]
+    last_strips = [strip for device in stages[0] for strip in driver_strips(device, boundary)[1]]
+    driver_x = (min(strip[0] for strip in last_strips), max(strip[1] for strip in last_strips))
     bus_x = (min(x0, driver_x[0]), max(x0 + span, driver_x[1]))
     for layer in gate_layers:
         sheet.box(layer, bus_x[0], bus_bottom, bus_x[1], bus_top)
@@ -436,30 +472,22 @@ def build_half(name, switch, tap, chain, gap):
     collector = (tap_metal[1] + 220, bus_top)
     sheet.box("Metal1", driver_x[0], collector[0], driver_x[1], collector[1])
     sheet.cuts("Via1", driver_x[0] + 50, collector[0] + 50, driver_x[1] - 50, collector[1] - 50)
-    check(f"{leg}X gate bus (Metal2 to Metal5)", currents["gate_ma"], stack_ma(bus_top - bus_bottom, gate_layers),
-          f"{(bus_top - bus_bottom) / 1000:.2f} um")
+    check(f"{leg}X gate bus ({layer_names(gate_layers)})", currents["gate_ma"],
+          stack_ma(bus_top - bus_bottom, gate_layers), f"{(bus_top - bus_bottom) / 1000:.2f} um")
     check(f"{leg}X gate Via1", currents["gate_ma"], gate_via1 * CUT_LIMITS["Via1"], f"{gate_via1} cuts")
 
     # Cover the wells of the drivers' PMOS column
-    p_left = min(strips[0][0] for _, _, strips_of in placed for device, (_, strips) in strips_of.items()
-                 if device.kind == "pmos")
-    chain_top = placed[-1][1]
     well_bottom = tap_y if switch.kind == "pmos" else last_base - 310
-    sheet.box("NWell", p_left - 310, well_bottom, boundary, chain_top + 310)
+    sheet.box("NWell", p_left - 310, well_bottom, boundary, plan[-1]["ceiling"] + 310)
 
-    # Cover the switch's supply half, and the drivers' supplies, with TopMetal1
-    plate = (split + 820, last_base - TM1_SPACE)
+    # Cover the switch's supply half with TopMetal1
+    plate = (split + 820, plan[0]["piece"][0] - TM1_SPACE)
     sheet.box("TopMetal1", plate_x[0], plate[0], plate_x[1], plate[1])
     check(f"{'VDD' if switch.kind == 'pmos' else 'VSS'}X plate (TopMetal1)", currents["switch_ma"],
           wire_ma("TopMetal1", plate[1] - plate[0]), f"{(plate[1] - plate[0]) / 1000:.2f} um")
-    vss_top = chain_top + 400
-    column_x = max(strap_width, p_left - 600)
-    sheet.box("TopMetal1", column_x, last_base, boundary - 820, vss_top + (TM1_SPACE + 10 if switch.kind == "pmos" else 0))
-    sheet.box("TopMetal1", strap_width - 10, last_base, column_x + 1000, last_base + strap_width)
-    sheet.box("TopMetal1", boundary + 820, last_base, leg_width + 10, vss_top)
 
-    facts.update(vss_top=vss_top, bottom=last_base, split=split, plate=plate)
-    print(f"{side}: stages at {[round(b / 1000, 2) for b, _, _ in placed]} um, boundary {boundary / 1000:.2f} um",
+    facts.update(vss_top=vss_top, split=split, plate=plate)
+    print(f"placed the {side} half: switch {switch.count} x {switch.finger_um:g} um, {len(stages)} driver stages",
           file=sys.stderr)
     return sheet, facts
 
@@ -491,7 +519,8 @@ top.box("TopMetal1", leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_
 upper_plate = [gap // 2 + value for value in upper_facts["plate"]]
 lower_plate = [-gap // 2 - value for value in lower_facts["plate"]]
 output_y = (-gap // 2 - lower_facts["split"] + 820, gap // 2 + upper_facts["split"] - 820)
-plate_mid = (plate_x[0] + plate_x[1]) // 2
+check("OUTX plate (TopMetal1)", currents["switch_ma"], wire_ma("TopMetal1", output_y[1] - output_y[0]),
+      f"{(output_y[1] - output_y[0]) / 1000:.2f} um")
 labels = [("VDDD", "TopMetal1", (0, rail_y, block_width, rail_y + strap_width)),
           ("VSS", "TopMetal1", (leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_SPACE))]
 for letter, mirror in (("A", False), ("B", True)):

@@ -13,7 +13,8 @@ def _netlist(args):
 
 
 def _periodic(args):
-    run = bench.run_periodic(args.corner, netlist=args.netlist, design_only=args.design_only_figures, seed=args.seed)
+    run = bench.run_periodic(args.corner, netlist=args.netlist, design_only=args.design_only_figures, seed=args.seed,
+                             run_dir=args.run_dir)
     for name, value in run.figures.items():
         print(f"{name} = {value:.6g}")
     print(f"rimdrive periodic: {args.corner} took {run.seconds:.1f} s in {run.run_dir}", file=sys.stderr)
@@ -34,6 +35,8 @@ def main(argv=None):
     periodic.add_argument("--design-only-figures", action="store_true",
                           help="also print per-leg edges, per-leg shoot-through and the settling drift")
     periodic.add_argument("--seed", type=int, help="mismatch sample seed (the corner's mismatch model section)")
+    periodic.add_argument("--run-dir", help="an empty or new run folder, for runs in parallel "
+                                            "(default: build/bench/periodic/<corner>[_seed<n>], cleared first)")
     periodic.set_defaults(run=_periodic)
 
     args = parser.parse_args(argv)

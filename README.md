@@ -1,0 +1,71 @@
+# rimdrive
+
+rimdrive sizes switching RF output stages on IHP SG13G2 1.2 V CMOS (sg13_lv_nmos and sg13_lv_pmos). You describe
+a stage in one sizing file, and rimdrive writes the schematic netlist and the layout from it and runs the
+testbenches that the specification names. The first block is `hbridge`, an H-bridge class-D stage for a digital
+pulse-modulated transmitter at 800 MHz. Its design note is doc/design.md.
+
+## Getting started
+
+On a fresh machine, two commands do all the set-up:
+
+```
+make          # builds the netlist and the layout, then runs sign-off
+make check    # runs everything that CI runs: views, tests and sign-off
+```
+
+`make` creates a virtual environment in build/venv with the package and its test tools. The tools below must be on
+PATH, and the PDK must be under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every ngspice run,
+because the machine default is sky130A.
+
+| Tool | Used for |
+|---|---|
+| ngspice | the testbenches, with the kit's PSP models compiled as OSDI |
+| KLayout | the layout generator (`klayout -zz`) and the kit's DRC deck |
+| Magic | extraction for LVS and parasitics |
+| netgen | LVS |
+| OpenVAF | the Verilog-A view (not built yet) |
+| signoff | the project's sign-off: DRC, LVS, extraction, every row of the specification over corners and mismatch, the lock, the committed views and the planted faults |
+
+A block is signed off only when the last line of `signoff run signoff/hbridge.toml` reads SIGNOFF PASS. A last line
+of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. That list holds every
+figure not yet met and every part of the design not built yet.
+
+## Flow
+
+| Step | Command | Output |
+|---|---|---|
+| Schematic | `make netlist` (`rimdrive netlist`) | build/cells/hbridge.spice, equal to the committed cells/hbridge.spice |
+| Layout | `make gds` (`klayout -zz -r layout/hbridge.py`) | build/gds/hbridge.gds |
+| Periodic bench on the schematic | `make periodic CORNER=tt` (`rimdrive periodic`) | figures on stdout, run folder in build/bench/periodic/ |
+| Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json, spec/table.md |
+| Planted fault patches | `make faults` | tests/faults/*.patch, made from design/hbridge.toml |
+| Tests | `make test` | pytest |
+
+After you change design/hbridge.toml, run `make netlist faults` and commit cells/hbridge.spice and the patches with
+it, because sign-off compares the committed netlist with the one it rebuilds. The sizing file's format and the
+rules of the netlist writer are described in doc/design.md.
+
+Any corner of the specification can be run on the schematic:
+
+```
+make periodic CORNER=ss_hot
+build/venv/bin/rimdrive periodic --corner tt --seed 3 --design-only-figures
+```
+
+## Run time
+
+RUNTIME_TABLE
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures, standalone bench runs |
+| design/ | sizing files |
+| cells/ | committed schematic netlists |
+| layout/ | the KLayout layout generator |
+| benches/ | ngspice decks and their runners |
+| signoff/ | sign-off configuration, the copied specification, the pending list |
+| tests/ | pytest; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted fault patches |
+| doc/ | design note, bench guide, design review |
