@@ -277,7 +277,14 @@ def power_figures(waves, span):
         # ngspice gives a source's current into its positive node
         drawn = [-i for i in waves[f"i(v{pin})"]]
         supplies_w[pin] = measure.average(time, measure.product(waves[f"v({pin})"], drawn), *span)
+    # peak drawn currents, against the layout's strap currents
+    peaks_ma = {pin: 1e3 * measure.peak(time, [abs(i) for i in waves[f"i(v{pin})"]], *span)
+                for pin in ("vdda", "vddb", "vddd", "vssa", "vssb", "vss")}
     return {
+        "i_vdd_switch_peak_ma": max(peaks_ma["vdda"], peaks_ma["vddb"]),
+        "i_vss_switch_peak_ma": max(peaks_ma["vssa"], peaks_ma["vssb"]),
+        "i_vddd_peak_ma": peaks_ma["vddd"],
+        "i_vss_peak_ma": peaks_ma["vss"],
         "pout_dbm": measure.dbm(load_w),
         "p_load_mw": load_w * 1e3,
         "p_vdda_mw": supplies_w["vdda"] * 1e3,

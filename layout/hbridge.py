@@ -43,6 +43,18 @@ TAP_HEIGHT = 1000
 BOUNDARY = 2500
 SUPPLY_MIN = 800
 
+# Latch-up (LU.a, LU.b) allows 20 um from any diffusion to its tie. Every finger is kept within 18 um of a
+# tie along its row, which leaves room for the finger ends that reach past the tie. An ntap1 draws nBuLay 0.24 um past
+# its Activ, and NBL.f wants 0.5 um from there to P+ Activ, hence the clearance of an inner tie.
+TIE_REACH = 18000
+TIE_CLEAR = 750
+
+# Metal1 wider than 10 um needs 0.6 um to a neighbour along more than 10 um (M1.f). The deck's message
+# says 5 um because it prints half the width it checks.
+M1_WIDE = 10000
+M1_WIDE_SPACE = 600
+M1_SPACE = 220
+
 
 def nm(value):
     return GRID * round(value * 1000 / GRID)
@@ -64,6 +76,10 @@ def stack_ma(width_nm, layers):
 
 def stack_ma_each(widths, layers):
     return sum(wire_ma(layer, widths[layer]) for layer in layers)
+
+
+def metal1_space(width):
+    return M1_WIDE_SPACE if width >= M1_WIDE else M1_SPACE
 
 
 def layer_names(layers):
@@ -125,6 +141,10 @@ for name, tag, load in (("pull_up", "PU", sizing["switch"]["wp_um"]), ("pull_dow
                      Device(f"MP_{tag}{stage}", "pmos", wp, currents["pmos_ma_per_um"]))
                     for stage, (wn, wp) in enumerate(chain_widths(sizing["chains"][name]["ratios"], load), start=1)]
 
+# Take the gate and driver supply currents from the last stages at saturation
+last = [chains[name][-1] for name in ("pull_up", "pull_down")]
+currents["supply_ma"] = max(sum(stage[0].current for stage in last), sum(stage[1].current for stage in last))
+
 # Size the straps from the design currents
 report = []
 
@@ -140,7 +160,6 @@ def tm1_width(current):
 strap_width = tm1_width(currents["supply_ma"])
 plate_width = tm1_width(currents["switch_ma"])
 gate_layers = ["Metal2", "Metal3", "Metal4", "Metal5"]
-gate_bus = ceil_grid(nm(currents["gate_ma"] / sum(WIRE_LIMITS[layer][0] for layer in gate_layers)), 50)
 check("VDDD, VSS strap (TopMetal1)", currents["supply_ma"], wire_ma("TopMetal1", strap_width),
       f"{strap_width / 1000:.2f} um")
 
@@ -165,6 +184,13 @@ for chain in chains.values():
             share = device.current / device.count * (2 if device.count > 1 else 1)
             device.strip = strip_width(device.finger, share)
             device.pitch = device.strip + 350
+
+            # Split long rows into runs with a tie between them. Runs hold an even number of fingers, so
+            # every inner tie sits in a supply strip.
+            clear = max(TIE_CLEAR, BOUNDARY - 250 - TAP_HEIGHT)
+            run = (TIE_REACH - clear - 810) // device.pitch + 1
+            device.run = max(2, run - run % 2)
+            device.slot = max(0, 810 + 2 * TIE_CLEAR + TAP_HEIGHT - device.pitch)
 
 # Lay out in nm
 layout = pya.Layout()
@@ -224,7 +250,8 @@ switch_span = {device: 300 + SWITCH_PITCH * device.count for device in (switch_p
 
 
 def device_span(device):
-    return (device.count - 1) * device.pitch + 350 + 2 * device.strip
+    inner = (device.count - 1) // device.run
+    return (device.count - 1) * device.pitch + inner * device.slot + 350 + 2 * device.strip
 
 
 def column_widths(chain):
@@ -244,12 +271,15 @@ input_route = (300, 800)
 
 def driver_strips(device, boundary):
     """Gate centres and strips (x0, x1, supply side) of a driver, with its supply strip facing the boundary."""
+    def offset(index):
+        return index * device.pitch + index // device.run * device.slot
+
     if device.kind == "pmos":
         last = boundary - BOUNDARY - 405
-        gates = [last - (device.count - 1 - index) * device.pitch for index in range(device.count)]
+        gates = [last - offset(device.count - 1 - index) for index in range(device.count)]
     else:
         first = boundary + BOUNDARY + 405
-        gates = [first + index * device.pitch for index in range(device.count)]
+        gates = [first + offset(index) for index in range(device.count)]
     strips = []
     for index in range(device.count + 1):
         if index == 0:
@@ -263,11 +293,25 @@ def driver_strips(device, boundary):
     return gates, strips
 
 
+def inner_ties(device):
+    """Strips that hold a tie between two runs of fingers, counted from the boundary."""
+    parts = range(device.run, device.count, device.run)
+    return [device.count - part if device.kind == "pmos" else part for part in parts]
+
+
+def runs(device):
+    """First and last gate index of every run of fingers, left to right."""
+    edges = sorted([0, device.count] + inner_ties(device))
+    return list(zip(edges[:-1], [edge - 1 for edge in edges[1:]]))
+
+
 def build_half(name, switch, tap, chain, gap):
     """One switch with its gate bus and driver chain, the switch's gate up; y = 0 at the switch's outer edge."""
     sheet = Sheet(name)
     side = "pull-up" if switch.kind == "pmos" else "pull-down"
     leg = "GP" if switch.kind == "pmos" else "GN"
+    gate_ma = max(device.current for device in chain[-1])
+    gate_bus = ceil_grid(nm(gate_ma / sum(WIRE_LIMITS[layer][0] for layer in gate_layers)), 50)
     x0 = switch_x if switch is switch_p else leg_width - TM1_SPACE - 500 - switch_span[switch]
     span = switch_span[switch]
     top = switch.finger
@@ -315,14 +359,14 @@ def build_half(name, switch, tap, chain, gap):
 
     # Draw the gate bar: poly over the finger ends, contacts, Metal1
     bar_x = (x0 + 340, x0 + 470 + SWITCH_PITCH * (switch.count - 1))
-    contacts_needed = math.ceil(currents["gate_ma"] / CUT_LIMITS["Cont"])
+    contacts_needed = math.ceil(gate_ma / CUT_LIMITS["Cont"])
     rows = 1
     while len(array("Cont", bar_x[0] + 70, 0, bar_x[1] - 70, rows * 340 - 180)) < contacts_needed:
         rows += 1
     contact_top = top + 300 + rows * 340 - 180
-    # The bus keeps 0.6 um from the stripes, since it is wider than 5 um (Mn.f)
+    # The bus keeps 0.6 um from the stripes, since it can be wider than 10 um (Mn.f)
     bus_bottom = top + 600
-    via1_needed = math.ceil(currents["gate_ma"] / CUT_LIMITS["Via1"])
+    via1_needed = math.ceil(gate_ma / CUT_LIMITS["Via1"])
     bar_top = max(contact_top + 50, bus_bottom + 290)
     while len(array("Via1", bar_x[0] + 50, bus_bottom + 50, bar_x[1] - 50, bar_top - 50)) < via1_needed:
         bar_top += 410
@@ -330,12 +374,16 @@ def build_half(name, switch, tap, chain, gap):
     contacts = sheet.cuts("Cont", bar_x[0] + 70, top + 300, bar_x[1] - 70, contact_top)
     sheet.box("Metal1", bar_x[0], top + 250, bar_x[1], bar_top)
     gate_via1 = sheet.cuts("Via1", bar_x[0] + 50, bus_bottom + 50, bar_x[1] - 50, bar_top - 50)
-    check(f"{leg}X gate contacts", currents["gate_ma"], contacts * CUT_LIMITS["Cont"], f"{contacts} cuts")
+    check(f"{leg}X gate contacts", gate_ma, contacts * CUT_LIMITS["Cont"], f"{contacts} cuts")
 
     # Tie the switch's well or substrate with a tap strip, taken to the VDDD strap or the VSS spine
     tap_cell = pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")
     tap_box = metal1_of(tap_cell)
-    tap_y = ceil_grid(max(contact_top + 70 + 70, bar_top + 220 - tap_box.bottom, top + 330))
+    bar_space = metal1_space(min(bar_x[1] - bar_x[0], bar_top - top - 250))
+    tap_y = ceil_grid(max(contact_top + 70 + 70, bar_top + bar_space - tap_box.bottom, top + 330))
+    if tap_y > TIE_REACH:
+        sys.exit(f"hbridge: the {side} switch's tap strip is {tap_y / 1000:.2f} um from the far finger ends, "
+                 f"more than the {TIE_REACH / 1000:g} um that latch-up allows")
     sheet.place(tap_cell, x0, tap_y)
     tap_metal = (tap_y + tap_box.bottom, tap_y + tap_box.top)
     if switch.kind == "pmos":
@@ -395,7 +443,8 @@ def build_half(name, switch, tap, chain, gap):
                 if base + device.finger < ceiling:
                     sheet.box("GatPoly", gate - 65, base + device.finger, gate + 65, ceiling + 200)
             if device.kind == "pmos":
-                sheet.box("pSD", gates[0] - 585, base - 300, gates[-1] + 585, base + device.finger + 300)
+                for first, final in runs(device):
+                    sheet.box("pSD", gates[first] - 585, base - 300, gates[final] + 585, base + device.finger + 300)
 
             # Stack Metal1 to Metal5 over every strip; supply strips rise to TopMetal1, the others run
             # down into the output bar below
@@ -439,6 +488,11 @@ def build_half(name, switch, tap, chain, gap):
             bridge = (min(facing[0], tap_x + tie_metal.left), max(facing[1], tap_x + tie_metal.right))
             sheet.box("Metal1", bridge[0], tap_base + tie_metal.bottom, bridge[1], tap_base + tie_metal.top)
 
+            # Tie the inner runs from the middle of their shared supply strip
+            for index in inner_ties(device):
+                x_left, x_right, _ = strips[index]
+                sheet.place(tie, (x_left + x_right - TAP_HEIGHT) // 2 // GRID * GRID, tap_base)
+
         # Draw the input bar: poly over the gates, contacts, and the input net's metal
         poly_x, contact_top, band_top = slot["poly_x"], slot["contact_top"], ceiling + 250 + slot["band"]
         sheet.box("GatPoly", poly_x[0], ceiling + 150, poly_x[1], contact_top + 70)
@@ -469,12 +523,13 @@ def build_half(name, switch, tap, chain, gap):
         sheet.box(layer, bus_x[0], bus_bottom, bus_x[1], bus_top)
     for cut in ("Via2", "Via3", "Via4"):
         sheet.cuts(cut, bus_x[0] + 50, bus_bottom + 50, bus_x[1] - 50, bus_top - 50)
-    collector = (tap_metal[1] + 220, bus_top)
+    collector_space = metal1_space(min(driver_x[1] - driver_x[0], bus_top - tap_metal[1]))
+    collector = (tap_metal[1] + collector_space, bus_top)
     sheet.box("Metal1", driver_x[0], collector[0], driver_x[1], collector[1])
     sheet.cuts("Via1", driver_x[0] + 50, collector[0] + 50, driver_x[1] - 50, collector[1] - 50)
-    check(f"{leg}X gate bus ({layer_names(gate_layers)})", currents["gate_ma"],
+    check(f"{leg}X gate bus ({layer_names(gate_layers)})", gate_ma,
           stack_ma(bus_top - bus_bottom, gate_layers), f"{(bus_top - bus_bottom) / 1000:.2f} um")
-    check(f"{leg}X gate Via1", currents["gate_ma"], gate_via1 * CUT_LIMITS["Via1"], f"{gate_via1} cuts")
+    check(f"{leg}X gate Via1", gate_ma, gate_via1 * CUT_LIMITS["Via1"], f"{gate_via1} cuts")
 
     # Cover the wells of the drivers' PMOS column
     well_bottom = tap_y if switch.kind == "pmos" else last_base - 310

@@ -84,6 +84,21 @@ def test_ideal_source_draws_what_it_delivers(ideal_source):
     assert figures["p_vdda_mw"] == pytest.approx(figures["p_vddb_mw"], rel=0.01)
 
 
+def test_ideal_source_stress_is_the_supply(ideal_source):
+    # a rail-to-rail node puts exactly vdd across the off switch
+    vdd = bench.corner("tt")["vdd"]
+    print(f"vds_peak {ideal_source.figures['vds_peak_v']:.4f} V against vdd {vdd} V")
+    assert ideal_source.figures["vds_peak_v"] == pytest.approx(vdd, rel=0.01)
+
+
+def test_ideal_source_peak_current_is_the_hand_value(ideal_source):
+    # fundamental only: (4/pi) vdd across the 25 ohm load
+    vdd = bench.corner("tt")["vdd"]
+    hand_ma = 1e3 * 4 / math.pi * vdd / 25
+    print(f"peak load current {ideal_source.figures['i_load_peak_ma']:.2f} mA against {hand_ma:.2f} mA")
+    assert ideal_source.figures["i_load_peak_ma"] == pytest.approx(hand_ma, rel=0.03)
+
+
 def test_ideal_source_edges_are_the_input_edges(ideal_source):
     # 20 ps input edges give 16 ps from 10% to 90%
     figures = ideal_source.figures

@@ -6,10 +6,11 @@ switch, an NMOS pull-down switch and two tapered inverter chains, one for each s
 the leg input and have the same odd stage count, so the switch node follows the input. The 25 ohm differential
 load and the series resonator are outside the block and belong to the testbench.
 
-The last stage of the pull-up chain has a strong PMOS, so the PMOS switch turns off fast and on slowly. The last
-stage of the pull-down chain has a strong NMOS, so the NMOS switch also turns off fast and on slowly. The gap
-between the two turn-off and turn-on times is the dead time that keeps both switches of a leg from conducting
-together.
+Each chain turns its switch off faster than it turns it on, so both switches of a leg never conduct together
+(break before make). In this sizing the skew sits in the first stage of each chain. The first pull-up stage has a
+strong PMOS and the first pull-down stage a strong NMOS, so the turn-off edge of each switch starts early and its
+turn-on edge late. The last stages favour turn-on instead (beta_pu = 1.5, beta_pd = 2.5), so the switch that takes
+over the node turns on hard. This keeps the node edges short and the overshoot at ff_cold below 1.5 V.
 
 ## Pins
 
@@ -34,20 +35,47 @@ C dV/dt current in the switch supply while the NMOS pulls the node down.
 
 ## Sizing
 
-Every size is in `design/hbridge.toml`. The netlist writer and the layout generator read only that file.
+Every size is in `design/hbridge.toml`. The netlist writer and the layout generator read only that file. The file
+holds the switch widths, the longest finger, one odd stage count for both chains, the first-stage NMOS width and
+the P/N width ratio of every stage. Each chain's taper follows from them, taper = (switch gate width / first-stage
+width)^(1/stages), and stage i has the width first * taper^i, split by its ratio. Every device is cut into the
+fewest fingers of at most 10 um, each on the 10 nm grid. The netlist writer refuses a file whose chains list
+different stage counts, an even count, a missing or garbled file and a width that is not positive.
 
 | Parameter | Value | Basis |
 |---|---|---|
 | NMOS switch width | 400 um per leg, 40 fingers of 10 um | R_on about 1.8 ohm |
 | PMOS switch width | 1000 um per leg, 100 fingers of 10 um | R_on about 2.0 ohm |
 | Stage count | 3 for both chains | odd, so the node follows the input |
-| First stage | 2 um NMOS, P/N ratio 2 | light load on the bench's input source |
-| Pull-up taper | 5.50 (derived) | (1000 um / 6 um)^(1/3) |
-| Pull-down taper | 4.05 (derived) | (400 um / 6 um)^(1/3) |
-| beta_pu | 4 | strong PMOS in the last pull-up stage |
-| beta_pd | 0.5 | strong NMOS in the last pull-down stage |
+| First stage NMOS | 10 um | tapers of 2.71, short chain delay |
+| Pull-up ratios | 4, 2, 1.5 (beta_pu = 1.5) | strong first-stage PMOS delays the PMOS switch's turn-on |
+| Pull-down ratios | 1, 1.5, 2.5 (beta_pd = 2.5) | strong first-stage NMOS delays the NMOS switch's turn-on |
 | Gate length | 0.13 um | every device |
-| Finger width | at most 10 um | the models' limit, with a gate resistance of a few ohms per switch |
+| Finger width | at most 10 um | the models' limit |
+
+The stage widths that follow, NMOS and PMOS in um per leg:
+
+| Chain | Taper | Stage 1 | Stage 2 | Stage 3 | Load |
+|---|---|---|---|---|---|
+| pull-up | 2.71 | 10 / 40 | 45.2 / 90.5 | 147.4 / 221.0 | 1000 um PMOS gate |
+| pull-down | 2.71 | 10 / 10 | 21.7 / 32.6 | 42.1 / 105.3 | 400 um NMOS gate |
+
+Fingers of 10 um keep the gate resistance small. Salicided gate poly has about 7 ohm per square (SG13G2 Process
+Specification, section 2.13), so a 10 um finger contacted at one end has 7 x (10 / 0.13) / 3 = 180 ohm. With its
+14.5 fF of gate capacitance that is a time constant of 2.6 ps, against edges of 20 ps to 60 ps. The extracted
+netlist has one device per finger (364 devices in all for the first cut).
+
+### Why the first cut was changed
+
+The first cut followed the plan's description, with the whole skew in the last stages (first stage 2 um, ratios
+[2, 2, 4] and [2, 2, 0.5]). On the schematic periodic bench (run: `rimdrive periodic` at the five corners, commit
+ac25e26) it read 24.2% shoot-through at tt and 40.6% at ff_cold, and its rises took 104 ps at tt. At ss_hot the
+rise never reached 90% of vdd before the fall command. The pull-up chain drives 2.5 times the gate width of the
+pull-down chain, so with equal first stages it was slower on both edges. Its PMOS turned off late, which gave the
+overlap at the node's fall, and turned on late, which left the node waiting near 0.55 V at the rise. The second
+cut scales the first stages so that both chains have the same taper, sets the order of the switches in the first
+stage, and lets the last stages favour turn-on. Stronger turn-off in the last stages pushed the node to 1.49 V to
+1.52 V at ff_cold through the gate-drain coupling, which is why the last stages favour turn-on.
 
 ## Hand calculation
 
@@ -67,18 +95,18 @@ about 13.8 dBm before edge losses.
 The off-state node capacitance is 0.54 fF/um x 1400 um = 0.76 pF per leg. Charged hard at every edge, it costs
 C Vdd^2 f = 0.87 mW per leg, so the drain efficiency comes to about 35.2 / (40.6 + 1.7) = 83%.
 
-**Driver loss.** Each leg drives 1400 um of switch gate and about 350 um of chain gate, 1750 um x 1.45 fF/um =
-2.5 pF, plus the chain drain capacitance, about 0.3 pF. Both legs take 2 x 2.8 pF x 1.44 V^2 x 800 MHz = 6.5 mW
-from VDDD, so the total efficiency is about 35.2 / (42.3 + 6.5) = 72%. The rows ask for 45% and 30%.
+**Driver loss.** Each leg drives 1400 um of switch gate and 776 um of chain gate, 2176 um x 1.45 fF/um = 3.2 pF,
+plus the chain drain capacitance, about 0.6 pF. Both legs take 2 x 3.8 pF x 1.44 V^2 x 800 MHz = 8.8 mW from VDDD,
+so the total efficiency is about 35.2 / (42.3 + 8.8) = 69%. The rows ask for 45% and 30%.
 
-**Chains.** The first stage (2 um NMOS and 4 um PMOS) loads the input with about 9 fF. Three stages taper from
-6 um to the switch gate: (1000 / 6)^(1/3) = 5.50 for the pull-up chain and (400 / 6)^(1/3) = 4.05 for the pull-down
-chain, so the last stages are 182 um and 98 um in all. With beta_pu = 4 the last pull-up stage has a 145 um PMOS,
-which pulls the 1.45 pF PMOS gate up with about 29 mA (60 ps for 1.2 V, switch off), and a 36 um NMOS, which pulls
-it down with about 17 mA (100 ps, switch on). With beta_pd = 0.5 the last pull-down stage has a 66 um NMOS, which
-pulls the 0.58 pF NMOS gate down with about 31 mA (22 ps, switch off), and a 33 um PMOS, which pulls it up with
-about 7 mA (100 ps, switch on). The turn-off edges lead the turn-on edges by about 40 ps to 80 ps, which is the
-dead time.
+**Chains.** Three stages taper from 50 um (pull-up) and 20 um (pull-down) onto the switch gates by
+(1000 / 50)^(1/3) = (400 / 20)^(1/3) = 2.71, so both chains have the same fanout per stage and nearly the same
+delay. The skew comes from the first stages. In the pull-up chain a falling input is passed on by the 40 um PMOS
+(fast, switch off) and a rising one by the 10 um NMOS (slow, switch on). In the pull-down chain a rising input is
+passed on by the 10 um NMOS (fast, switch off) and a falling one by the 10 um PMOS, which is weaker for the same
+width (slow, switch on). The last pull-up stage pulls the 1.45 pF PMOS gate down with its 147 um NMOS (about 70 mA
+at tt, 25 ps for 1.2 V), and the last pull-down stage pulls the 0.58 pF NMOS gate up with its 105 um PMOS (about
+21 mA, 33 ps), so each switch turns on within a few tens of picoseconds once its turn.
 
 **Dead time against stress.** During the dead time the load current charges the node, and at 800 MHz with a
 periodic drive the edges fall near the zero of the load current, so the node moves little. The stream drive

@@ -1,6 +1,6 @@
 # Periodic bench
 
-The periodic bench drives `hbridge` with complementary 800 MHz square waves and measures it over a whole number of carrier periods. The deck is `benches/periodic.sp`, and `benches/periodic.py` runs it and prints the figures. Signoff calls the runner once for each corner and mismatch sample. You can run it yourself on the schematic with `rimdrive periodic --corner tt`, which builds a run folder under build/bench/periodic/ with the same header, cells and environment that signoff gives.
+The periodic bench drives `hbridge` with complementary 800 MHz square waves and measures it over a whole number of carrier periods. The deck is `benches/periodic.sp`, and `benches/periodic.py` runs it and prints the figures. Signoff calls the runner once for each corner and mismatch sample. You can run it yourself on the schematic with `rimdrive periodic --corner tt` (or `make periodic CORNER=tt`), which builds a run folder under build/bench/periodic/ with the same header, cells and environment that signoff gives.
 
 ## Bench
 
@@ -8,9 +8,9 @@ The load is 25 ohm between the two halves of a series resonator (L = 29.84 nH an
 
 | Parameter | Value | Reason |
 |---|---|---|
-| settle_periods | 12 | From rest, the load power is within 0.2% of its final value after 11 periods at tt and fs and after 12 at ff_cold. |
+| settle_periods | 12 | From rest, the load power is within 0.2% of its final value after 11 periods at tt and fs, 12 at ff_cold and 10 at ss_hot (first cut, schematic, runs of `rimdrive periodic --design-only-figures` at commit ac25e26). |
 | measure_periods | 2 | Every figure repeats each period, and the extracted run time grows with the window. |
-| max_step | 1 ps | Halving it moves no figure by more than 0.05% at tt and fs. |
+| max_step | 1 ps | Halving it moved no figure by more than 0.05% at tt and fs (same runs, with `--max-step 0.5p`). |
 
 The run continues half a period past the window, so that every command inside the window has its next command inside the data. The resonator starts from rest. A start with the ideal steady-state inductor current saved only one period, because the block delay shifts the phase of the current by about 60 degrees and that delay changes with the corner.
 
@@ -28,8 +28,9 @@ The run continues half a period past the window, so that every command inside th
 | t_sw_ps, t_rise_ps, t_fall_ps | ps | worst commanded switch-node edge, of either direction, rising and falling |
 | edge_count, stalled_edge_count | | commanded edges in the window, and those that missed their end level |
 | vds_peak_v | V | largest V(VDDx) - V(OUTx) or V(OUTx) - V(VSSx) over the window |
+| i_vdd_switch_peak_ma, i_vss_switch_peak_ma, i_vddd_peak_ma, i_vss_peak_ma | mA | peak current drawn from VDDA or VDDB, VSSA or VSSB, VDDD and VSS over the window, for comparison with the currents that size the layout's straps |
 
-The shoot-through figure uses channel currents because the gate charge of a turning-off switch flows out of its source pin. For the 1000 um PMOS this is about 17 mA during a 50 ps edge, and it hides crowbar current from the pin version (24.2% by channel against 11.5% by pin for the first cut at tt). The pin version is printed beside it for comparison with earlier results.
+The shoot-through figure uses channel currents because the gate charge of a turning-off switch flows out of its source pin. For the 1000 um PMOS this is about 17 mA during a 50 ps edge, and it hides crowbar current in the pin version (24.2% by channel against 11.5% by pin for the first cut at tt, schematic, commit ac25e26). The pin version is printed beside it for comparison with earlier results.
 
 The runner finds the switches by their nets, so renumbered instances, one instance per finger, swapped drain and source, RC pieces of a net (OUTA__1) and nested subcircuits are all accepted. A PMOS switch has drain and source on OUTx and VDDx, and an NMOS switch on OUTx and VSSx. For each instance it saves PSP's `ids` and `sdint`. Note that `ids` is reported in the model's own frame and is never negative, and `sdint` is -1 where the model has swapped drain and source. The product is the current from drain to source for the NMOS and from source to drain for the PMOS, and it is added or subtracted according to which terminal sits on OUTx.
 
@@ -37,7 +38,7 @@ The runner finds the switches by their nets, so renumbered instances, one instan
 
 Each 50% crossing of a leg input commands an edge of its switch node in the same direction. A rise runs from the last crossing of 10% of vdd to the first crossing of 90% before the next command of the leg, and a fall runs from 90% to 10%. The start-level crossing is searched back to the previous command. An excursion that is not commanded (a sag below 90% after a rise that recovers) is not an edge.
 
-An edge that has not reached its end level by the next command is counted in full, from its last start-level crossing to that command. If the node never crossed the start level, the edge is counted from its own command. At ss_hot the first cut shows this case, because the PMOS drop at 42 mA keeps the node below 90% of 1.08 V until after the fall command.
+An edge that has not reached its end level by the next command is counted in full, from its last start-level crossing to that command. If the node never crossed the start level, the edge is counted from its own command. At ss_hot the first cut showed this case (schematic, commit ac25e26), because the PMOS drop at 42 mA keeps the node below 90% of 1.08 V until after the fall command.
 
 ## Options
 
