@@ -65,12 +65,22 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - Edges are picked in Python by the last crossing of the start level and the first of the end level, for
        commanded edges only.
      - ``tests/test_measure.py`` (sag that returns, no edge)
+   * - R10
+     - The first cut put the whole break-before-make skew in the last stages, with equal first stages for both
+       chains. The pull-up chain was slower on both edges, which read 24.2% shoot-through and 104 ps rises at tt and
+       stalled rises at ss_hot (schematic, commit ac25e26).
+     - high
+     - The second cut gives both chains the same taper, sets the order of the switches in the first stages and
+       lets the last stages favour turn-on (design note, section Why the first cut was changed).
+     - ``signoff run signoff/hbridge.toml``, spec rows shoot_through, t_switch and shoot_through_mc
    * - C1
      - Gate charge of the turning-off switch flows out of its source pin and cancels crowbar current in the
-       source-pin figure.
+       source-pin figure. Shown on the first cut at tt (schematic, commit ac25e26): 24.2% by channel against 11.5%
+       by pin. The pin figure also errs the other way: 14.9% by pin against 1.6% by channel for the second cut at
+       ss_hot (extracted, capacitance only).
      - high
-     - The figure takes the switch channel currents (PSP ``ids``) and keeps the source-pin figure only as a
-       supporting line.
+     - The figure takes the switch channel currents (PSP ``ids`` times ``sdint``) and keeps the source-pin figure
+       only as a supporting line.
      - ``tests/test_periodic_bench.py`` (known overlap with full-size gates at real speed)
    * - C2
      - A switch-node edge that never completes is no edge under the plan's rule, so the row passes.
@@ -85,7 +95,9 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        full-envelope settled load current, and fail when that current is not reached.
      - pending: stream bench
    * - C4
-     - The crossing study omits high supply with a slow PMOS, the worst case for switch stress.
+     - The crossing study omits high supply with a slow PMOS, the worst case for switch stress. The periodic bench
+       alone, on the second-cut schematic at 1.32 V, read vds_peak 1.42 V (fs, -40 C) and 1.44 V (ss, -40 C), and
+       7.2% shoot-through at fs and 125 C (runs of benches/periodic.py on the schematic of commit b812ad4), so those points are close to the limits even without the stream.
      - high
      - Not built yet. The crossing study must add fs and ss at 1.32 V at both temperature extremes, with the
        worst-phase stream segment as well as the periodic bench.

@@ -158,7 +158,8 @@ def tm1_width(current):
 
 
 strap_width = tm1_width(currents["supply_ma"])
-plate_width = tm1_width(currents["switch_ma"])
+currents["output_ma"] = max(currents["vdd_switch_ma"], currents["vss_switch_ma"])
+plate_width = tm1_width(currents["output_ma"])
 gate_layers = ["Metal2", "Metal3", "Metal4", "Metal5"]
 check("VDDD, VSS strap (TopMetal1)", currents["supply_ma"], wire_ma("TopMetal1", strap_width),
       f"{strap_width / 1000:.2f} um")
@@ -311,6 +312,7 @@ def build_half(name, switch, tap, chain, gap):
     side = "pull-up" if switch.kind == "pmos" else "pull-down"
     leg = "GP" if switch.kind == "pmos" else "GN"
     gate_ma = max(device.current for device in chain[-1])
+    switch_ma = currents["vdd_switch_ma" if switch.kind == "pmos" else "vss_switch_ma"]
     gate_bus = ceil_grid(nm(gate_ma / sum(WIRE_LIMITS[layer][0] for layer in gate_layers)), 50)
     x0 = switch_x if switch is switch_p else leg_width - TM1_SPACE - 500 - switch_span[switch]
     span = switch_span[switch]
@@ -325,7 +327,7 @@ def build_half(name, switch, tap, chain, gap):
     # finger feeds its own Metal5 band. Only the layers needed for that run the full finger, the rest land
     # the Via4 in the stripe's own half, which keeps the source to drain coupling low. Stripes at the narrow
     # width have the same fixed limit as wider ones.
-    stripe = currents["switch_ma"] / switch.count * 2
+    stripe = switch_ma / switch.count * 2
     widths = {"Metal1": 210, "Metal2": 200, "Metal3": 200, "Metal4": 200}
     full = 1
     while full < 4 and stack_ma_each(widths, METALS[:full]) < stripe / 2:
@@ -354,7 +356,7 @@ def build_half(name, switch, tap, chain, gap):
                                                 ng=f"{switch.count}"), switch.count + 1)
     check(f"{switch.name} contacts per stripe", stripe, stripe_contacts * CUT_LIMITS["Cont"], f"{stripe_contacts} cuts")
     check(f"{switch.name} Via4 per stripe", stripe, fewest_via4 * CUT_LIMITS["Via4"], f"{fewest_via4} cuts")
-    check(f"{switch.name} TopVia1, supply and output", currents["switch_ma"],
+    check(f"{switch.name} TopVia1, supply and output", switch_ma,
           min(supply_tv1, output_tv1) * CUT_LIMITS["TopVia1"], f"{supply_tv1} and {output_tv1} cuts")
 
     # Draw the gate bar: poly over the finger ends, contacts, Metal1
@@ -538,7 +540,7 @@ def build_half(name, switch, tap, chain, gap):
     # Cover the switch's supply half with TopMetal1
     plate = (split + 820, plan[0]["piece"][0] - TM1_SPACE)
     sheet.box("TopMetal1", plate_x[0], plate[0], plate_x[1], plate[1])
-    check(f"{'VDD' if switch.kind == 'pmos' else 'VSS'}X plate (TopMetal1)", currents["switch_ma"],
+    check(f"{'VDD' if switch.kind == 'pmos' else 'VSS'}X plate (TopMetal1)", switch_ma,
           wire_ma("TopMetal1", plate[1] - plate[0]), f"{(plate[1] - plate[0]) / 1000:.2f} um")
 
     facts.update(vss_top=vss_top, split=split, plate=plate)
@@ -574,7 +576,7 @@ top.box("TopMetal1", leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_
 upper_plate = [gap // 2 + value for value in upper_facts["plate"]]
 lower_plate = [-gap // 2 - value for value in lower_facts["plate"]]
 output_y = (-gap // 2 - lower_facts["split"] + 820, gap // 2 + upper_facts["split"] - 820)
-check("OUTX plate (TopMetal1)", currents["switch_ma"], wire_ma("TopMetal1", output_y[1] - output_y[0]),
+check("OUTX plate (TopMetal1)", currents["output_ma"], wire_ma("TopMetal1", output_y[1] - output_y[0]),
       f"{(output_y[1] - output_y[0]) / 1000:.2f} um")
 labels = [("VDDD", "TopMetal1", (0, rail_y, block_width, rail_y + strap_width)),
           ("VSS", "TopMetal1", (leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_SPACE))]
@@ -593,12 +595,23 @@ for text, layer, (x0, y0, x1, y1) in labels:
 
 # Write the GDS and the current table
 os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
-layout.write(out_path)
+over = [what for what, current, capacity, detail in report if capacity < current]
+if over:
+    # Leave no GDS behind, so that make does not take a layout with an overloaded strap as built
+    if os.path.exists(out_path):
+        os.remove(out_path)
+else:
+    layout.write(out_path)
 box = top.cell.dbbox()
-print(f"hbridge: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2, written to {out_path}",
+print(f"hbridge: {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2"
+      + ("" if over else f", written to {out_path}"),
       file=sys.stderr)
 print(f"{'strap or cut':44} {'mA':>7} {'limit mA':>9}  size", file=sys.stderr)
 for what, current, capacity, detail in report:
     flag = "" if capacity >= current else "  OVER"
     print(f"{what:44} {current:7.2f} {capacity:9.2f}  {detail}{flag}", file=sys.stderr)
+if over:
+    print(f"error: {len(over)} straps or cuts carry more than section 2.15 allows ({', '.join(over)}), "
+          "no GDS written", file=sys.stderr)
+    sys.exit(1)
 print(f"done in {time.time() - started:.1f} s", file=sys.stderr)

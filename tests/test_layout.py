@@ -1,0 +1,67 @@
+"""Layout generator tests: the strap current check and bad input."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "hbridge.toml"
+
+
+def generate(design, out):
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    return subprocess.run(["klayout", "-zz", "-rd", f"design={design}", "-rd", f"out={out}", "-r", "layout/hbridge.py"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def with_nmos_current(tmp_path, milliamps):
+    text = re.sub(r"(?m)^vss_switch_ma = .*$", f"vss_switch_ma = {milliamps}", DESIGN.read_text())
+    path = tmp_path / "hbridge.toml"
+    path.write_text(text)
+    return path
+
+
+def stripe_row(stderr):
+    return re.search(r"(?m)^MN_SW stripe half .*$", stderr)[0]
+
+
+def test_design_draws_within_every_limit(tmp_path):
+    print("drawing design/hbridge.toml")
+    done = generate(DESIGN, tmp_path / "hbridge.gds")
+    assert done.returncode == 0, done.stderr
+    assert "OVER" not in done.stderr
+    assert (tmp_path / "hbridge.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("milliamps, passes", [(86.3, True), (86.5, False)])
+def test_nmos_stripes_just_under_and_just_past_their_limit(tmp_path, milliamps, passes):
+    # 40 stripes of Metal1 to Metal4 carry 40 x 2.16 mA = 86.4 mA
+    out = tmp_path / "hbridge.gds"
+    done = generate(with_nmos_current(tmp_path, milliamps), out)
+    print(f"{milliamps} mA: {stripe_row(done.stderr)}")
+    assert (done.returncode == 0) == passes, done.stderr
+    assert out.exists() == passes
+    assert ("OVER" in stripe_row(done.stderr)) != passes
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "No such file"),
+    ("garbled", "TOMLDecodeError"),
+    ("no_current", "KeyError"),
+])
+def test_bad_sizing_file_fails(tmp_path, damage, message):
+    path = tmp_path / "hbridge.toml"
+    text = DESIGN.read_text()
+    if damage == "garbled":
+        path.write_text(text.replace("[switch]", "[switch", 1))
+    elif damage == "no_current":
+        path.write_text(re.sub(r"(?m)^vdd_switch_ma = .*$", "", text))
+    out = tmp_path / "hbridge.gds"
+    done = generate(path, out)
+    print(f"{damage}: exit {done.returncode}")
+    assert done.returncode != 0
+    assert message in done.stderr + done.stdout
+    assert not out.exists()
