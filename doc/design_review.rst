@@ -108,3 +108,18 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - Not built yet. The sizing layer must store a worker identity and a heartbeat with each trial and requeue
        only its own or expired trials, tested with a second live worker.
      - pending: sizing layer
+   * - R11
+     - The switch straps were sized for the 62 mA peak load current, but the extracted bench (signoff run of commit b812ad4) draws 108 mA peaks
+       from VDDA at ff_cold, because the turning-on switch's gate charge and the wiring capacitance between the
+       plates return through the source pins.
+     - medium
+     - The straps are sized from the bench's peak supply currents, and the layout generator stops without a GDS
+       when a strap or cut carries more than section 2.15 of the SG13G2 Process Specification allows.
+     - ``tests/test_layout.py`` (a current just past the stripe limit fails), design note, section Peak currents
+       and straps
+   * - R12
+     - Sign-off simulates the capacitance-only extraction, which leaves out the strap and stripe resistance.
+     - medium
+     - No change to sign-off, because resistance would make each run 2.4 times as long. A run with resistance at
+       the five corners met every row and cost 7 ps on the worst edge at ss_hot (71 ps against 80 ps).
+     - design note, section Wire resistance

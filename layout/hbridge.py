@@ -313,6 +313,7 @@ def build_half(name, switch, tap, chain, gap):
     leg = "GP" if switch.kind == "pmos" else "GN"
     gate_ma = max(device.current for device in chain[-1])
     switch_ma = currents["vdd_switch_ma" if switch.kind == "pmos" else "vss_switch_ma"]
+    device_ma = currents[f"{switch.kind}_switch_device_ma"]
     gate_bus = ceil_grid(nm(gate_ma / sum(WIRE_LIMITS[layer][0] for layer in gate_layers)), 50)
     x0 = switch_x if switch is switch_p else leg_width - TM1_SPACE - 500 - switch_span[switch]
     span = switch_span[switch]
@@ -327,7 +328,7 @@ def build_half(name, switch, tap, chain, gap):
     # finger feeds its own Metal5 band. Only the layers needed for that run the full finger, the rest land
     # the Via4 in the stripe's own half, which keeps the source to drain coupling low. Stripes at the narrow
     # width have the same fixed limit as wider ones.
-    stripe = switch_ma / switch.count * 2
+    stripe = device_ma / switch.count * 2
     widths = {"Metal1": 210, "Metal2": 200, "Metal3": 200, "Metal4": 200}
     full = 1
     while full < 4 and stack_ma_each(widths, METALS[:full]) < stripe / 2:

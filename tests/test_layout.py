@@ -18,7 +18,7 @@ def generate(design, out):
 
 
 def with_nmos_current(tmp_path, milliamps):
-    text = re.sub(r"(?m)^vss_switch_ma = .*$", f"vss_switch_ma = {milliamps}", DESIGN.read_text())
+    text = re.sub(r"(?m)^nmos_switch_device_ma = .*$", f"nmos_switch_device_ma = {milliamps}", DESIGN.read_text())
     path = tmp_path / "hbridge.toml"
     path.write_text(text)
     return path

@@ -108,10 +108,13 @@ width (slow, switch on). The last pull-up stage pulls the 1.45 pF PMOS gate down
 at tt, 25 ps for 1.2 V), and the last pull-down stage pulls the 0.58 pF NMOS gate up with its 105 um PMOS (about
 21 mA, 33 ps), so each switch turns on within a few tens of picoseconds once its turn.
 
-**Dead time against stress.** During the dead time the load current charges the node, and at 800 MHz with a
-periodic drive the edges fall near the zero of the load current, so the node moves little. The stream drive
-switches against up to 0.7 times the peak load current, which is where the dead time is bounded by the
-dsm_vds_peak row, and that row waits for the stream bench.
+**Dead time against stress.** The second cut leaves almost no dead time. On the schematic at tt the 50% points of
+the two gates lie 9 ps apart on the rise and 10.5 ps apart on the fall (gate waveforms of the periodic bench, sizing
+of commit 440f15c), and the turning-off switch conducts only a fraction of a milliampere backwards while the other
+turns on. With a periodic drive the edges fall near the zero of the load current, so the node moves little in any
+case. The stream drive switches against up to 0.7 times the peak load current, where a longer dead time would let
+the node swing to the substrate diode clamp. That case is judged by the dsm_vds_peak row, which waits for the stream
+bench.
 
 ## Layout
 
@@ -119,3 +122,69 @@ The generator `layout/hbridge.py` draws the block with the kit's SG13_dev PCells
 placed on the left and leg B is its mirror image. Every port is labelled on metal in the top cell. ptaps sit on
 VSS only, and every n-well is tied to VDDD by ntaps. The switch straps are sized for the peak currents in the
 [layout] table of the sizing file by the current densities of the SG13G2 Process Specification, section 2.15.
+
+## Results after extraction
+
+The table gives every periodic row of the specification at the five corners on the capacitance-only extraction,
+from the signoff run in CI of commit 440f15c. Every row is met. The 20 mismatch samples at tt read 0.32% to 0.56%
+shoot-through against the 10% limit, and the planted equal_driver_ratio fault reads 39% to 94% at the five corners.
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout_dbm | at least 12 | 15.46 | 13.89 | 16.63 | 15.52 | 15.41 |
+| eta_drain_pct | at least 45 | 81.0 | 76.5 | 83.6 | 81.5 | 80.5 |
+| eta_total_pct | at least 30 | 64.7 | 60.3 | 67.0 | 65.2 | 64.2 |
+| shoot_through_pct | at most 10 | 0.34 | 1.65 | 0.23 | 0.39 | 0.32 |
+| t_sw_ps | at most 80 | 27.9 | 64.4 | 17.8 | 26.4 | 29.6 |
+| vds_peak_v | at most 1.5 | 1.21 | 1.05 | 1.36 | 1.21 | 1.20 |
+| area_um2 | at most 40000 | 20853 | | | | |
+
+The hand calculation predicted 15.5 dBm, 83% drain efficiency and 69% total efficiency at tt. The extracted block
+gives 15.46 dBm, 81.0% and 64.7%. The driver power is the second check of the hand calculation: the schematic
+takes 9.4 mW from VDDD at tt (`rimdrive periodic --corner tt` at commit 440f15c) against the hand value of 8.8 mW,
+and the extraction's 3.3 pF of wiring capacitance brings it to 10.9 mW.
+
+The worst edge is the rise at ss_hot (64 ps against the 80 ps limit), where the PMOS is weakest. The worst stress is
+at ff_cold (1.36 V against 1.5 V), where the gate-drain coupling of the fast last stages pushes the node past the
+rail. The periodic edges fall near the zero of the load current, so these rows say little about switching against
+load current, which the stream bench will judge (rows dsm_t_switch and dsm_vds_peak, still open).
+
+## Peak currents and straps
+
+The layout's straps and cuts are sized from the design currents in the [layout] table of the sizing file, by the
+maximum current densities of the SG13G2 Process Specification, section 2.15. The generator prints each strap's
+current, its limit and its size, and stops without writing a GDS when a strap carries more than its limit. The
+design currents are checked against the bench's peak supply currents at ff_cold, the corner with the most current.
+
+| Net | Design current | Bench peak at ff_cold | Source of the bench figure |
+|---|---|---|---|
+| VDDA, VDDB plates | 115 mA | 104 mA | extracted, signoff run of commit 440f15c |
+| VSSA, VSSB plates | 95 mA | 88 mA | same |
+| PMOS switch stripes | 110 mA | 103 mA | schematic, `rimdrive periodic --corner ff_cold` at commit 440f15c |
+| NMOS switch stripes | 85 mA | 80 mA | same |
+| VDDD straps | 148 mA (last stages at saturation) | 98 mA | extracted, as above |
+| VSS spine | 148 mA (last stages at saturation) | 91 mA | same |
+
+The supply pins carry more than the 61 mA peak load current, because the gate charge of the switch that turns on
+and the wiring capacitance between the plates and the switch node return through them. The stripes over the
+fingers see only the switch's own current, so they are sized from the schematic, which has no wiring capacitance.
+
+## Wire resistance
+
+Sign-off simulates the capacitance-only extraction, because a run with wire resistance takes 2.4 times as long
+(README, section Run time). The resistance of the straps and stripes was checked once outside CI: the layout of
+commit 440f15c was extracted with `parasitics = "rc"` (4,464 resistors) by `signoff extract`, and
+`benches/periodic.py` was run on that netlist at the five corners.
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout_dbm | at least 12 | 15.17 | 13.61 | 16.34 | 15.23 | 15.12 |
+| eta_drain_pct | at least 45 | 78.2 | 74.0 | 80.7 | 78.7 | 77.7 |
+| eta_total_pct | at least 30 | 62.1 | 58.0 | 64.3 | 62.6 | 61.7 |
+| shoot_through_pct | at most 10 | 0.55 | 1.96 | 0.58 | 0.48 | 0.60 |
+| t_sw_ps | at most 80 | 30.5 | 71.0 | 20.1 | 28.9 | 32.3 |
+| vds_peak_v | at most 1.5 | 1.21 | 1.04 | 1.36 | 1.21 | 1.20 |
+
+Every row is still met. The wire resistance costs about 0.3 dB of output power, 2.5 points of drain efficiency and
+7 ps on the worst edge at ss_hot, which leaves 9 ps of the t_switch margin. A sizing that moves the ss_hot rise
+closer to 80 ps must be checked with resistance again.
