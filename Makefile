@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views faults periodic test signoff check clean
+.PHONY: all venv netlist gds views faults update periodic test signoff check clean
 
 all: signoff
 
@@ -37,6 +37,10 @@ views: netlist gds
 # regenerate the planted fault patches after a new sizing
 faults:
 	$(PYTHON) tests/faults/make_patches.py
+
+# refresh the committed netlist and the fault patches after a new sizing
+update: netlist faults
+	cp build/cells/hbridge.spice cells/hbridge.spice
 
 # run the periodic bench on the schematic, for design work
 periodic: netlist

@@ -38,12 +38,12 @@ figure not yet met and every part of the design not built yet.
 | Schematic | `make netlist` (`rimdrive netlist`) | build/cells/hbridge.spice, equal to the committed cells/hbridge.spice |
 | Layout | `make gds` (`klayout -zz -r layout/hbridge.py`) | build/gds/hbridge.gds |
 | Periodic bench on the schematic | `make periodic CORNER=tt` (`rimdrive periodic`) | figures on stdout, run folder in build/bench/periodic/ |
-| Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json, spec/table.md |
-| Planted fault patches | `make faults` | tests/faults/*.patch, made from design/hbridge.toml |
+| Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
+| Planted fault patches | `make faults` (or `make update`, which also refreshes cells/) | tests/faults/*.patch, made from design/hbridge.toml |
 | Tests | `make test` | pytest |
 
-After you change design/hbridge.toml, run `make netlist faults` and commit cells/hbridge.spice and the patches with
-it, because sign-off compares the committed netlist with the one it rebuilds. The sizing file's format and the
+After you change design/hbridge.toml, run `make update`, which rewrites cells/hbridge.spice and the fault patches,
+and commit them with the sizing, because sign-off compares the committed netlist with the one it rebuilds. The sizing file's format and the
 rules of the netlist writer are described in doc/design.md.
 
 Any corner of the specification can be run on the schematic:
