@@ -123,3 +123,11 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - No change to sign-off, because resistance would make each run 2.4 times as long. A run with resistance at
        the five corners met every row and cost 7 ps on the worst edge at ss_hot (71 ps against 80 ps).
      - design note, section Wire resistance
+   * - R13
+     - The switches' tap strips carry the drain junctions' C dV/dt current, 15 mA peak in the PMOS switch's n-well
+       at ff_cold (schematic, switch bulk on its own source, commit e312ca9), through about 1 um of Metal1 sized
+       for no current.
+     - medium
+     - The tap strips and their ties to VDDD and VSS are sized for 20 mA and 10 mA and are in the generator's
+       current table, which stops the build on an overload.
+     - design note, section Peak currents and straps; ``tests/test_layout.py``

@@ -49,6 +49,10 @@ SUPPLY_MIN = 800
 TIE_REACH = 18000
 TIE_CLEAR = 750
 
+# Switch tap strip metal, from the switch's edge and from the other half's strip
+STRIP_SPACE = 300
+HALF_SPACE = 600
+
 # Metal1 wider than 10 um needs 0.6 um to a neighbour along more than 10 um (M1.f). The deck's message
 # says 5 um because it prints half the width it checks.
 M1_WIDE = 10000
@@ -76,6 +80,10 @@ def stack_ma(width_nm, layers):
 
 def stack_ma_each(widths, layers):
     return sum(wire_ma(layer, widths[layer]) for layer in layers)
+
+
+def cut_inset(cut):
+    return TV1_IN_M5 if cut == "TopVia1" else 50
 
 
 def metal1_space(width):
@@ -177,6 +185,18 @@ def strip_width(finger, current):
         width += 10
 
 
+def tap_width(current, stack_length):
+    """Narrowest switch tap strip whose Metal1 to Metal4 and cuts up to the supply strap carry the tie current."""
+    width = TIE_CLEAR + TAP_HEIGHT - STRIP_SPACE
+    while True:
+        metals = stack_ma(width, METALS[:4])
+        cuts = [len(array(cut, 0, 0, stack_length - 2 * cut_inset(cut), width - 2 * cut_inset(cut))) * CUT_LIMITS[cut]
+                for cut in CUTS]
+        if min(metals, *cuts) >= current:
+            return width
+        width += 10
+
+
 # Drivers are drawn one finger per PCell, with a strip between fingers as wide as its current needs. A
 # driver finger at saturation carries up to 7 mA, which the 0.51 um pitch of a multi-finger PCell cannot.
 for chain in chains.values():
@@ -234,13 +254,15 @@ class Sheet:
         return len(found)
 
     def stack(self, x0, y0, x1, y1, bottom, top):
-        """Metals bottom to top over one rectangle, joined by via arrays."""
+        """Metals bottom to top over one rectangle, joined by via arrays; returns the cut count of each level."""
         first, last = METALS.index(bottom), METALS.index(top)
         for layer in METALS[first:last + 1]:
             self.box(layer, x0, y0, x1, y1)
+        counts = {}
         for level in range(first, last):
-            inset = TV1_IN_M5 if CUTS[level] == "TopVia1" else 50
-            self.cuts(CUTS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+            inset = cut_inset(CUTS[level])
+            counts[CUTS[level]] = self.cuts(CUTS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+        return counts
 
     def place(self, cell, x, y):
         self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
@@ -268,6 +290,14 @@ leg_width = ceil_grid(leg_width, 50)
 spine_width = strap_width
 plate_x = (strap_width + TM1_SPACE, leg_width - TM1_SPACE)
 input_route = (300, 800)
+
+# Size the switch tap strips and the gap between the halves that holds them
+tie_stacks = {"pmos": (1500, strap_width - 500), "nmos": (leg_width + 500, leg_width + spine_width // 2 - 300)}
+tie_currents = {"pmos": currents["well_ma"], "nmos": currents["substrate_ma"]}
+tie_widths = {kind: tap_width(tie_currents[kind], tie_stacks[kind][1] - tie_stacks[kind][0])
+              for kind in ("pmos", "nmos")}
+tie_reach = {kind: max(STRIP_SPACE + width, TIE_CLEAR + TAP_HEIGHT + 310) for kind, width in tie_widths.items()}
+gap = ceil_grid(max(800, tie_reach["pmos"] + tie_reach["nmos"] + HALF_SPACE), 2 * GRID)
 
 
 def driver_strips(device, boundary):
@@ -379,26 +409,47 @@ def build_half(name, switch, tap, chain, gap):
     gate_via1 = sheet.cuts("Via1", bar_x[0] + 50, bus_bottom + 50, bar_x[1] - 50, bar_top - 50)
     check(f"{leg}X gate contacts", gate_ma, contacts * CUT_LIMITS["Cont"], f"{contacts} cuts")
 
-    # Tie the switch's well or substrate with a tap strip, taken to the VDDD strap or the VSS spine
+    # Tie the switch's well or substrate with a tap strip along its outer edge, taken to the VDDD strap or
+    # the VSS spine. The gate side has the gate bus on Metal2 to Metal5 and the supply plate on TopMetal1,
+    # which leave nothing to stack over a strip there.
+    if top + TIE_CLEAR > TIE_REACH:
+        sys.exit(f"hbridge: the {side} switch's tap strip is {(top + TIE_CLEAR) / 1000:.2f} um from the far finger "
+                 f"ends, more than the {TIE_REACH / 1000:g} um that latch-up allows")
+    tie_ma = tie_currents[switch.kind]
+    tie_width = tie_widths[switch.kind]
     tap_cell = pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")
     tap_box = metal1_of(tap_cell)
-    bar_space = metal1_space(min(bar_x[1] - bar_x[0], bar_top - top - 250))
-    tap_y = ceil_grid(max(contact_top + 70 + 70, bar_top + bar_space - tap_box.bottom, top + 330))
-    if tap_y > TIE_REACH:
-        sys.exit(f"hbridge: the {side} switch's tap strip is {tap_y / 1000:.2f} um from the far finger ends, "
-                 f"more than the {TIE_REACH / 1000:g} um that latch-up allows")
-    sheet.place(tap_cell, x0, tap_y)
-    tap_metal = (tap_y + tap_box.bottom, tap_y + tap_box.top)
+    sheet.place(tap_cell, x0, -TIE_CLEAR - TAP_HEIGHT)
+    strip_y = (-STRIP_SPACE - tie_width, -STRIP_SPACE)
+    stack_x = tie_stacks[switch.kind]
+    via_clear = CUT_RULES["Via1"][2] + 50
     if switch.kind == "pmos":
-        sheet.box("NWell", x0 - 310, -310, x0 + span + 310, tap_y + TAP_HEIGHT + 310)
-        stack_x = (1500, strap_width - 500)
-        sheet.box("Metal1", stack_x[0], tap_metal[0], x0 + tap_box.left + 100, tap_metal[1])
+        sheet.box("NWell", x0 - 310, -TIE_CLEAR - TAP_HEIGHT - 310, x0 + span + 310, top + 310)
+        strip_x = (stack_x[0], x0 + tap_box.right)
+        vias_x = (stack_x[1] + via_clear, strip_x[1])
     else:
-        stack_x = (leg_width + 500, leg_width + spine_width // 2 - 300)
-        sheet.box("Metal1", x0 + tap_box.right - 100, tap_metal[0], stack_x[1], tap_metal[1])
-    sheet.stack(stack_x[0], tap_metal[0], stack_x[1], tap_metal[1], "Metal1", "Metal5")
-    sheet.cuts("TopVia1", stack_x[0] + TV1_IN_M5, tap_metal[0] + TV1_IN_M5, stack_x[1] - TV1_IN_M5,
-               tap_metal[1] - TV1_IN_M5)
+        strip_x = (x0 + tap_box.left, stack_x[1])
+        vias_x = (strip_x[0], stack_x[0] - via_clear)
+    for layer in METALS[:4]:
+        sheet.box(layer, strip_x[0], strip_y[0], strip_x[1], strip_y[1])
+    for cut in CUTS[:3]:
+        sheet.cuts(cut, vias_x[0] + 50, strip_y[0] + 50, vias_x[1] - 50, strip_y[1] - 50)
+
+    # Take the strip up to TopMetal1 under the strap
+    tie_cuts = sheet.stack(stack_x[0], strip_y[0], stack_x[1], strip_y[1], "Metal1", "Metal5")
+    tie_cuts["TopVia1"] = sheet.cuts("TopVia1", stack_x[0] + TV1_IN_M5, strip_y[0] + TV1_IN_M5,
+                                     stack_x[1] - TV1_IN_M5, strip_y[1] - TV1_IN_M5)
+
+    # Check the strip at the strap end, where it is tied. With a single tie the whole current can reach that
+    # end, and every cut level of the stack is held to the whole current too.
+    tie_net = "VDDD" if switch.kind == "pmos" else "VSS"
+    tap_contacts = tap_cell.shapes(layer_index["Cont"]).size()
+    weakest = min(CUTS, key=lambda cut: tie_cuts[cut] * CUT_LIMITS[cut])
+    check(f"{switch.name} tap contacts", tie_ma, tap_contacts * CUT_LIMITS["Cont"], f"{tap_contacts} cuts")
+    check(f"{switch.name} tap strip ({layer_names(METALS[:4])})", tie_ma, stack_ma(tie_width, METALS[:4]),
+          f"{tie_width / 1000:.2f} um, tied at the {tie_net} end")
+    check(f"{switch.name} tap cuts to {tie_net} ({layer_names(CUTS)})", tie_ma,
+          tie_cuts[weakest] * CUT_LIMITS[weakest], f"{tie_cuts[weakest]} {weakest} cuts")
 
     # Plan the driver stages outward from the gate bus, last stage first; each stage's input bar sits
     # over its gates
@@ -407,7 +458,7 @@ def build_half(name, switch, tap, chain, gap):
     p_left = min(driver_strips(p, boundary)[1][0][0] for _, p in chain)
     overhang = TV1_IN_TM1 - TV1_IN_M5
     plate_top_needed = split + 820 + plate_width + TM1_SPACE + overhang
-    bus_top = ceil_grid(max(bus_bottom + gate_bus, tap_y + TAP_HEIGHT + 600, plate_top_needed - 240))
+    bus_top = ceil_grid(max(bus_bottom + gate_bus, plate_top_needed - 240))
     stages = list(reversed(chain))
     plan = []
     base = bus_top + 240
@@ -526,8 +577,8 @@ def build_half(name, switch, tap, chain, gap):
         sheet.box(layer, bus_x[0], bus_bottom, bus_x[1], bus_top)
     for cut in ("Via2", "Via3", "Via4"):
         sheet.cuts(cut, bus_x[0] + 50, bus_bottom + 50, bus_x[1] - 50, bus_top - 50)
-    collector_space = metal1_space(min(driver_x[1] - driver_x[0], bus_top - tap_metal[1]))
-    collector = (tap_metal[1] + collector_space, bus_top)
+    collector_space = metal1_space(min(driver_x[1] - driver_x[0], bus_top - bar_top))
+    collector = (bar_top + collector_space, bus_top)
     sheet.box("Metal1", driver_x[0], collector[0], driver_x[1], collector[1])
     sheet.cuts("Via1", driver_x[0] + 50, collector[0] + 50, driver_x[1] - 50, collector[1] - 50)
     check(f"{leg}X gate bus ({layer_names(gate_layers)})", gate_ma,
@@ -535,8 +586,7 @@ def build_half(name, switch, tap, chain, gap):
     check(f"{leg}X gate Via1", gate_ma, gate_via1 * CUT_LIMITS["Via1"], f"{gate_via1} cuts")
 
     # Cover the wells of the drivers' PMOS column
-    well_bottom = tap_y if switch.kind == "pmos" else last_base - 310
-    sheet.box("NWell", p_left - 310, well_bottom, boundary, plan[-1]["ceiling"] + 310)
+    sheet.box("NWell", p_left - 310, last_base - 310, boundary, plan[-1]["ceiling"] + 310)
 
     # Cover the switch's supply half with TopMetal1
     plate = (split + 820, plan[0]["piece"][0] - TM1_SPACE)
@@ -551,7 +601,6 @@ def build_half(name, switch, tap, chain, gap):
 
 
 # Build the two halves and the leg
-gap = 800
 upper, upper_facts = build_half("hbridge_pull_up", switch_p, "ntap1", chains["pull_up"], gap)
 lower, lower_facts = build_half("hbridge_pull_down", switch_n, "ptap1", chains["pull_down"], gap)
 

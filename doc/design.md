@@ -164,6 +164,12 @@ design currents are checked against the bench's peak supply currents at ff_cold,
 | NMOS switch stripes | 85 mA | 80 mA | same |
 | VDDD straps | 148 mA (last stages at saturation) | 98 mA | extracted, as above |
 | VSS spine | 148 mA (last stages at saturation) | 91 mA | same |
+| PMOS switch well tie (VDDD) | 20 mA | 15 mA | schematic at ff_cold, switch bulk on its own 0 V source, commit e312ca9 |
+| NMOS switch substrate tie (VSS) | 10 mA | 6.8 mA | same |
+
+The well and substrate ties carry the C dV/dt current of the switches' drain junctions at every node edge. It
+averages to zero over a period but peaks at 15 mA in the PMOS switch's n-well, so the tap strips are sized like
+the other straps.
 
 The supply pins carry more than the 61 mA peak load current, because the gate charge of the switch that turns on
 and the wiring capacitance between the plates and the switch node return through them. The stripes over the
