@@ -131,3 +131,12 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - The tap strips and their ties to VDDD and VSS are sized for 20 mA and 10 mA and are in the generator's
        current table, which stops the build on an overload.
      - design note, section Peak currents and straps; ``tests/test_layout.py``
+   * - R14
+     - The generator's current table gives a stack of metals the sum of each layer's own limit, but the current
+       divides by sheet conductance. Metal1 takes about 21% of a Metal1 to Metal4 stack of equal widths, which
+       puts it near 1.5 mA/um at the strap end of the PMOS tap strip at its 20 mA design current, against 1 mA/um.
+     - low
+     - Still open. A check by conductance share would lower every stack's capacity by about a third and needs
+       wider straps, and the NMOS switch stripes (fixed by the PCell's finger pitch) would need a new stripe
+       arrangement. The design currents are peaks of currents that average to zero or are far lower on average.
+     - none yet

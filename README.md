@@ -57,28 +57,29 @@ build/venv/bin/rimdrive periodic --corner tt --seed 3 --design-only-figures
 
 The periodic bench runs 14.5 carrier periods (18.1 ns): 12 to settle from rest, 2 to measure and half a period
 so that the last commanded edges complete. Each run is one ngspice process on one thread. The figures below come
-from the CI run of commit 440f15c on an 8-core machine with no other load (`bash .ci/run`, 2026-12-22). The
+from the CI run of commit 9f052a0 on an 8-core machine with no other load (`bash .ci/run`, 2026-12-22). The
 capacitance-only extraction has one device per finger (446 devices).
 
 | Run | Netlist | Time |
 |---|---|---|
-| periodic bench at tt | extracted | 105 s |
-| periodic bench at ss_hot | extracted | 112 s |
-| periodic bench at ff_cold | extracted | 104 s |
-| periodic bench at sf | extracted | 104 s |
-| periodic bench at fs | extracted | 101 s |
-| periodic bench, 20 mismatch samples at tt | extracted | 91 s to 113 s each |
+| periodic bench at tt | extracted | 89 s |
+| periodic bench at ss_hot | extracted | 95 s |
+| periodic bench at ff_cold | extracted | 85 s |
+| periodic bench at sf | extracted | 93 s |
+| periodic bench at fs | extracted | 98 s |
+| periodic bench, 20 mismatch samples at tt | extracted | 84 s to 92 s each |
+| periodic bench, equal_driver_ratio fault, 5 corners | extracted | 84 s to 94 s each |
 | periodic bench at one corner | schematic | 7 s |
 
 One `signoff run` simulates the extracted netlist 30 times: 5 corners, 20 mismatch samples, and the 5 corners of
-the equal_driver_ratio fault's shoot_through row. In that CI run the spec check took 405 s, the faults check 106 s
-and DRC, LVS and extraction together 30 s. `make check` took 546 s and the whole of `.ci/run` 9 min 6 s.
+the equal_driver_ratio fault's shoot_through row. In that CI run the spec check took 351 s, the faults check 103 s
+and DRC, LVS and extraction together 28 s. `make check` took 488 s and the whole of `.ci/run` 8 min 8 s.
 
-On a 2-core machine the 30 extracted runs take about 30 x 105 s / 2 = 26 minutes, and CI about 30 minutes in all,
-within its 60-minute budget. With wire resistance extracted as well (`parasitics = "rc"`, 4,464 resistors) one run
-takes 2.4 times as long (210 s against 88 s, two runs side by side at ss_hot on the second-cut layout), which would leave a 2-core CI run at about 55 minutes, so
-sign-off uses the capacitance-only extraction and the resistance is checked in a separate study (design note,
-section Wire resistance).
+On a 2-core machine the 30 extracted runs take about 30 x 90 s / 2 = 23 minutes, and CI about 26 minutes in all,
+within its 60-minute budget. With wire resistance extracted as well (`parasitics = "rc"`, about 4,460 resistors)
+one run takes 2.4 times as long (210 s against 88 s, two runs side by side at ss_hot on the second-cut layout),
+which would put a 2-core CI run near 57 minutes. Sign-off therefore uses the capacitance-only extraction, and the
+resistance is checked in a separate study (design note, section Wire resistance).
 
 ## Layout of the repository
 

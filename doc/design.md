@@ -126,23 +126,23 @@ VSS only, and every n-well is tied to VDDD by ntaps. The switch straps are sized
 ## Results after extraction
 
 The table gives every periodic row of the specification at the five corners on the capacitance-only extraction,
-from the signoff run in CI of commit 440f15c. Every row is met. The 20 mismatch samples at tt read 0.32% to 0.56%
-shoot-through against the 10% limit, and the planted equal_driver_ratio fault reads 39% to 94% at the five corners.
+from the signoff run in CI of commit 9f052a0. Every row is met. The 20 mismatch samples at tt read 0.34% to 0.47%
+shoot-through against the 10% limit, and the planted equal_driver_ratio fault reads 38% to 94% at the five corners.
 
 | Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
 | pout_dbm | at least 12 | 15.46 | 13.89 | 16.63 | 15.52 | 15.41 |
-| eta_drain_pct | at least 45 | 81.0 | 76.5 | 83.6 | 81.5 | 80.5 |
+| eta_drain_pct | at least 45 | 80.9 | 76.4 | 83.5 | 81.4 | 80.4 |
 | eta_total_pct | at least 30 | 64.7 | 60.3 | 67.0 | 65.2 | 64.2 |
-| shoot_through_pct | at most 10 | 0.34 | 1.65 | 0.23 | 0.39 | 0.32 |
-| t_sw_ps | at most 80 | 27.9 | 64.4 | 17.8 | 26.4 | 29.6 |
+| shoot_through_pct | at most 10 | 0.36 | 1.71 | 0.21 | 0.37 | 0.34 |
+| t_sw_ps | at most 80 | 28.0 | 64.9 | 17.9 | 26.5 | 29.7 |
 | vds_peak_v | at most 1.5 | 1.21 | 1.05 | 1.36 | 1.21 | 1.20 |
-| area_um2 | at most 40000 | 20853 | | | | |
+| area_um2 | at most 40000 | 21695 | | | | |
 
 The hand calculation predicted 15.5 dBm, 83% drain efficiency and 69% total efficiency at tt. The extracted block
-gives 15.46 dBm, 81.0% and 64.7%. The driver power is the second check of the hand calculation: the schematic
+gives 15.46 dBm, 80.9% and 64.7%. The driver power is the second check of the hand calculation: the schematic
 takes 9.4 mW from VDDD at tt (`rimdrive periodic --corner tt` at commit 440f15c) against the hand value of 8.8 mW,
-and the extraction's 3.3 pF of wiring capacitance brings it to 10.9 mW.
+and the extraction's 3.6 pF of wiring capacitance brings it to 10.9 mW.
 
 The worst edge is the rise at ss_hot (64 ps against the 80 ps limit), where the PMOS is weakest. The worst stress is
 at ff_cold (1.36 V against 1.5 V), where the gate-drain coupling of the fast last stages pushes the node past the
@@ -158,11 +158,11 @@ design currents are checked against the bench's peak supply currents at ff_cold,
 
 | Net | Design current | Bench peak at ff_cold | Source of the bench figure |
 |---|---|---|---|
-| VDDA, VDDB plates | 115 mA | 104 mA | extracted, signoff run of commit 440f15c |
-| VSSA, VSSB plates | 95 mA | 88 mA | same |
+| VDDA, VDDB plates | 115 mA | 106 mA | extracted, signoff run of commit 9f052a0 |
+| VSSA, VSSB plates | 95 mA | 90 mA | same |
 | PMOS switch stripes | 110 mA | 103 mA | schematic, `rimdrive periodic --corner ff_cold` at commit 440f15c |
 | NMOS switch stripes | 85 mA | 80 mA | same |
-| VDDD straps | 148 mA (last stages at saturation) | 98 mA | extracted, as above |
+| VDDD straps | 148 mA (last stages at saturation) | 97 mA | extracted, as above |
 | VSS spine | 148 mA (last stages at saturation) | 91 mA | same |
 | PMOS switch well tie (VDDD) | 20 mA | 15 mA | schematic at ff_cold, switch bulk on its own 0 V source, commit e312ca9 |
 | NMOS switch substrate tie (VSS) | 10 mA | 6.8 mA | same |
