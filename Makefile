@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views faults update periodic test signoff check clean
+.PHONY: all venv netlist gds views faults update periodic characterise compare test signoff check clean
 
 all: signoff
 
@@ -46,13 +46,25 @@ update: netlist faults
 periodic: netlist
 	$(PYTHON) -m rimdrive.cli periodic --corner $(CORNER)
 
+# characterise the sized switches and chains at every corner, for the model
+build/characterisation.toml: design/hbridge.toml benches/switch_dc.sp benches/switch_ac.sp benches/periodic.sp \
+		benches/periodic.py $(wildcard rimdrive/*.py)
+	$(PYTHON) -m rimdrive.cli characterise --design design/hbridge.toml --jobs $(JOBS) --out $@
+
+characterise: build/characterisation.toml
+
+# the published set, then the model against the schematic and, after signoff, the extraction
+compare: build/characterisation.toml
+	$(PYTHON) -m rimdrive.cli model --published
+	$(PYTHON) -m rimdrive.cli compare --design design/hbridge.toml --characterisation build/characterisation.toml
+
 test: venv views
 	$(PY) -m pytest -q
 
 signoff: views
 	signoff run signoff/hbridge.toml -j $(JOBS)
 
-check: test signoff
+check: test signoff compare
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ from time import monotonic
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rimdrive import measure  # noqa: E402
+from rimdrive import bench, measure  # noqa: E402
 
 DECK = ROOT / "benches" / "periodic.sp"
 CELL = "hbridge"
@@ -27,10 +26,6 @@ WAVES = ("v(ina)", "v(inb)", "v(outa)", "v(outb)", "v(vdda)", "v(vddb)", "v(vddd
          "v(loadp)", "v(loadn)", "i(vload)", "i(vvdda)", "i(vvddb)", "i(vvddd)", "i(vvssa)", "i(vvssb)", "i(vvss)")
 SWITCH_WAVES = ("ip_a", "in_a", "ip_b", "in_b")
 WINDOW = ("fc", "period", "window_start", "window_stop", "stop_time")
-
-# ngspice exits 0 after most of these in batch mode, so its log is read as well
-FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation interrupted|"
-                      r"no such vector|cannot open|not found", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -198,19 +193,9 @@ def stage(run_dir, header, netlist):
 
 
 def simulate(run_dir):
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
     for name in ("periodic.txt", "switches.txt", "window.txt"):
         (run_dir / name).unlink(missing_ok=True)
-
-    log = run_dir / "ngspice.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "periodic.sp"], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    problems = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit status {result.returncode}"
-        raise BenchError(f"ngspice failed in {run_dir}: {detail} (see ngspice.log)")
+    bench.run_ngspice(run_dir, "periodic.sp", log_name="ngspice.log")
 
 
 def read_window(run_dir):
@@ -249,6 +234,8 @@ def figures(run_dir, vdd, with_switches, design_only):
 
     found = power_figures(waves, span)
     found.update(shoot_through_figures(waves, channels, span))
+    if channels is not None:
+        found.update(loss_figures(waves, channels, vdd, span))
     all_edges = []
     for leg in LEGS:
         key = leg.lower()
@@ -309,6 +296,13 @@ def shoot_through_figures(waves, channels, span):
     if channels is not None:
         found["i_st_peak_ma"] = by_channels.peak_a * 1e3
     return found
+
+
+def loss_figures(waves, channels, vdd, span):
+    legs = {leg: (channels[f"ip_{leg.lower()}"], channels[f"in_{leg.lower()}"], waves[f"v(vdd{leg.lower()})"],
+                  waves[f"v(out{leg.lower()})"], waves[f"v(vss{leg.lower()})"]) for leg in LEGS}
+    on_state, transition = measure.channel_loss(waves["time"], legs, vdd, *span)
+    return {"p_switch_on_mw": on_state * 1e3, "p_switch_edge_mw": transition * 1e3}
 
 
 def edge_figures(all_edges):
@@ -396,7 +390,7 @@ def main(argv=None):
 
         found = figures(run_dir, vdd, not args.no_switch_devices, args.design_only_figures)
         report(found)
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+    except (BenchError, bench.BenchError, measure.MeasureError, OSError, ValueError) as error:
         say(f"error: {error}")
         return 1
     return 0

@@ -57,8 +57,8 @@ A fix that belongs to a part not built yet names that part, and the part stands 
    * - R8
      - The model had no driver term but was compared on total efficiency.
      - medium
-     - Not built yet. The model adds the chains' capacitance times Vdd^2 f.
-     - pending: model layer
+     - The model adds the chains' capacitance times Vdd^2 f and reports drain and total efficiency apart.
+     - ``tests/test_model.py::test_driver_term_is_the_hand_sum_of_a_small_sizing``, ``rimdrive compare`` in CI
    * - R9
      - An ngspice ``meas ... fall=1`` took the first 90% crossing after a rise, so a 255 ps sag read as a 620 ps edge.
      - high

@@ -1,4 +1,4 @@
-"""Periodic bench outside signoff."""
+"""Bench runs outside signoff."""
 
 import math
 import os
@@ -18,6 +18,10 @@ SCHEMATIC = ROOT / "build" / "cells" / "hbridge.spice"
 RUNS = ROOT / "build" / "bench" / "periodic"
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# ngspice exits 0 after most of these in batch mode, so its log is read as well
+FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation interrupted|"
+                      r"no such vector|cannot open|not found", re.IGNORECASE)
 SPEC_FIGURES = ("pout_dbm", "eta_drain_pct", "eta_total_pct", "shoot_through_pct", "t_sw_ps", "vds_peak_v")
 
 
@@ -64,6 +68,39 @@ def header_text(entry, seed=None):
     return "\n".join(lines)
 
 
+def ngspice_environment():
+    """The environment of an ngspice run outside signoff, with the kit's PDK name set."""
+    env = dict(os.environ)
+    env.pop("SPICE_USERINIT_DIR", None)
+    env["PDK"] = KIT
+    return env
+
+
+def stage_kit(run_dir, entry, seed=None):
+    """Write the corner header and the kit's .spiceinit into a run folder."""
+    (Path(run_dir) / "header.spice").write_text(header_text(entry, seed))
+    shutil.copyfile(kit_root() / ".spiceinit", Path(run_dir) / ".spiceinit")
+
+
+def run_ngspice(run_dir, deck, log_name=None, env=None):
+    """Run one deck in batch mode in its own folder, on one thread (the deck sets num_threads).
+
+    A non-zero exit or an error line in the log raises BenchError.
+    """
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    run_dir = Path(run_dir)
+    log = run_dir / (log_name or f"{Path(deck).stem}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=env)
+    problems = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit status {result.returncode}"
+        raise BenchError(f"ngspice failed in {run_dir}: {detail} (see {log.name})")
+    return log
+
+
 def parse_figures(text, required=()):
     """Figures from the runner's output. A garbled or missing figure raises BenchError."""
     found = {}
@@ -106,15 +143,12 @@ def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, r
     if run_dir.exists() and any(run_dir.iterdir()):
         raise BenchError(f"{run_dir} is not empty")
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "header.spice").write_text(header_text(entry, seed))
+    stage_kit(run_dir, entry, seed)
     shutil.copyfile(netlist, run_dir / "cells.spice")
-    shutil.copyfile(kit_root() / ".spiceinit", run_dir / ".spiceinit")
 
     # set the environment that signoff would give
-    env = dict(os.environ)
-    env.pop("SPICE_USERINIT_DIR", None)
+    env = ngspice_environment()
     env.update({
-        "PDK": KIT,
         "SIGNOFF_DIR": str(run_dir),
         "SIGNOFF_HEADER": str(run_dir / "header.spice"),
         "SIGNOFF_NETLIST": str(run_dir / "cells.spice"),

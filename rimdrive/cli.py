@@ -3,7 +3,9 @@
 import argparse
 import sys
 
-from . import bench, netlist, sizing
+import os
+
+from . import bench, characterise, compare, model, netlist, sizing
 
 
 def _netlist(args):
@@ -18,6 +20,72 @@ def _periodic(args):
     for name, value in run.figures.items():
         print(f"{name} = {value:.6g}")
     print(f"rimdrive periodic: {args.corner} took {run.seconds:.1f} s in {run.run_dir}", file=sys.stderr)
+
+
+def _model(args):
+    if args.published:
+        params = model.Parameters(**model.PUBLISHED)
+        duty = model.duty_for_pout(params, model.PUBLISHED_POUT_DBM)
+        print("rimdrive model: published set of the H-bridge paper (Fig. 28) at 15 dBm", file=sys.stderr)
+    else:
+        missing = [option for option in ("cp", "tau", "ron") if getattr(args, option) is None]
+        if missing:
+            raise model.ModelError("give " + ", ".join(f"--{option}" for option in missing) + " (or --published)")
+        if (args.duty is None) == (args.pout_dbm is None):
+            raise model.ModelError("give exactly one of --duty and --pout-dbm")
+        c_drv = 0.0
+        if args.design:
+            caps = model.DriverCapacitance()
+            if args.characterisation:
+                caps = characterise.driver_capacitance(args.characterisation, args.corner)
+            c_drv = model.driver_capacitance_f(sizing.load(args.design), caps)
+            print(f"rimdrive model: driver capacitance {c_drv * 1e12:.3f} pF from {args.design} "
+                  f"({caps.source})", file=sys.stderr)
+        params = model.Parameters(
+            vdd=model.parse_value(args.vdd, "--vdd"), cp_f=model.parse_value(args.cp, "--cp"),
+            tau_rad=model.parse_angle(args.tau, "--tau"), ron_ohm=model.parse_value(args.ron, "--ron"),
+            r_ohm=model.parse_value(args.r, "--r"), f_hz=model.parse_value(args.f, "--f"),
+            rq_ohm=model.parse_value(args.rq, "--rq"), lc_db=model.parse_value(args.lc_db, "--lc-db"),
+            topology=args.topology, c_drv_f=c_drv)
+        if args.duty is not None:
+            duty = model.parse_angle(args.duty, "--duty")
+        else:
+            duty = model.duty_for_pout(params, model.parse_value(args.pout_dbm, "--pout-dbm"))
+
+    result = model.evaluate(params, duty)
+    for name, value in result.figures().items():
+        print(f"{name} = {value:.6g}")
+    if args.published:
+        print(f"published_eta_drain_pct = {model.PUBLISHED_ETA_DRAIN_PCT:g}")
+        print(f"rimdrive model: drain efficiency {result.eta_drain_pct:.2f}% against the published "
+              f"{model.PUBLISHED_ETA_DRAIN_PCT:g}% (Fig. 28), shown for comparison only", file=sys.stderr)
+
+
+def _characterise(args):
+    command = "rimdrive characterise " + " ".join(args.raw)
+    data = characterise.run(args.design, args.corner or None, jobs=args.jobs, out=args.out, command=command.strip())
+    for name, table in data["corner"].items():
+        print(f"[{name}] R_on {table['ron_n_ohm']:.3f} / {table['ron_p_ohm']:.3f} ohm (slope "
+              f"{table['ron_n_slope_ohm']:.3f} / {table['ron_p_slope_ohm']:.3f}), C_p {table['cp_f'] * 1e12:.3f} pF, "
+              f"Idsat {table['idsat_n_ua_per_um']:.0f} / {table['idsat_p_ua_per_um']:.0f} uA/um, "
+              f"edges {table['t_edge_ps']:.1f} ps (tau {table['tau_rad'] / 3.141592653589793:.4f} pi)")
+    print(f"rimdrive characterise: wrote {args.out} ({data['run']})", file=sys.stderr)
+
+
+def _compare(args):
+    inputs, found, sources, notes = compare.run(args.design, args.characterisation, args.report)
+    print("Model parameters (bridge, D = pi/2, R = 25 ohm differential):")
+    for corner, params in inputs.items():
+        print(f"  {corner}: R_on {params.ron_ohm:.3f} ohm per leg, C_p {params.cp_f * 1e12:.3f} pF per leg, "
+              f"tau {params.tau_rad / 3.141592653589793:.4f} pi, C_drv {params.c_drv_f * 1e12:.3f} pF")
+    print()
+    print(compare.render(found, sources))
+    print()
+    for note in notes:
+        print(note)
+    flags = sum(line.flags for line in found)
+    print(f"{flags} flags: power differing by more than {compare.POWER_FLAG_DB:g} dB or efficiency by more than "
+          f"{compare.EFFICIENCY_FLAG_POINTS:g} points")
 
 
 def main(argv=None):
@@ -39,10 +107,49 @@ def main(argv=None):
                                             "(default: build/bench/periodic/<corner>[_seed<n>], cleared first)")
     periodic.set_defaults(run=_periodic)
 
+    evaluate = commands.add_parser("model", help="evaluate the class-D loss model (Section V of the H-bridge paper)")
+    evaluate.add_argument("--vdd", default="1.2", help="supply voltage (V)")
+    evaluate.add_argument("--cp", help="off-state switch-node capacitance of one leg or half (4.7p)")
+    evaluate.add_argument("--tau", help="whole linear transition time, radians or a multiple of pi (0.1pi)")
+    evaluate.add_argument("--ron", help="on resistance of one leg or half (ohm)")
+    evaluate.add_argument("--r", default="25", help="differential load resistance (ohm)")
+    evaluate.add_argument("--f", default="800meg", help="carrier frequency (Hz)")
+    evaluate.add_argument("--rq", default="0", help="resonator loss resistance (ohm), per half for the paper's "
+                                                    "topology and for the whole loop for the bridge")
+    evaluate.add_argument("--lc-db", default="0", help="combiner loss (dB)")
+    evaluate.add_argument("--duty", help="duty ratio D, radians or a multiple of pi, in (0, pi/2]")
+    evaluate.add_argument("--pout-dbm", help="target output power; the model solves D for it")
+    evaluate.add_argument("--topology", default="bridge", choices=model.TOPOLOGIES,
+                          help="paper: each half into R through a combiner; bridge: each leg into R/2")
+    evaluate.add_argument("--design", help="sizing file whose chains give the driver term")
+    evaluate.add_argument("--characterisation", help="characterisation file for the driver capacitance per um "
+                                                     "(default: the architecture's budget values)")
+    evaluate.add_argument("--corner", default="tt", help="corner of the characterisation file")
+    evaluate.add_argument("--published", action="store_true",
+                          help="the published parameter set at 15 dBm, with the published 42%% beside it")
+    evaluate.set_defaults(run=_model)
+
+    measure = commands.add_parser("characterise", help="characterise the switches and chains at every corner")
+    measure.add_argument("--design", default="design/hbridge.toml")
+    measure.add_argument("--corner", action="append", help="one corner (repeat for more; default: all of them)")
+    measure.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
+    measure.add_argument("--out", default="build/characterisation.toml")
+    measure.set_defaults(run=_characterise)
+
+    table = commands.add_parser("compare", help="the model against the simulation of the current sizing")
+    table.add_argument("--design", default="design/hbridge.toml")
+    table.add_argument("--characterisation", default="build/characterisation.toml")
+    table.add_argument("--report", default="build/signoff/hbridge/report.json",
+                       help="signoff report whose extracted figures are shown where it exists")
+    table.set_defaults(run=_compare)
+
+    raw = list(sys.argv[2:] if argv is None else argv[1:])
     args = parser.parse_args(argv)
+    args.raw = raw
     try:
         args.run(args)
-    except (sizing.SizingError, bench.BenchError) as error:
+    except (sizing.SizingError, bench.BenchError, model.ModelError, characterise.CharacterisationError,
+            compare.CompareError) as error:
         print(f"rimdrive {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

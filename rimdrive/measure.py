@@ -249,3 +249,31 @@ def vds_peak(time, legs, start, stop):
     if worst is None:
         raise MeasureError("no leg to judge for drain-source voltage")
     return worst
+
+
+# switch channel dissipation
+
+def channel_loss(time, legs, vdd, start, stop, on_fraction=0.2):
+    """Mean channel dissipation of the switches over [start, stop], as (on-state, transition) in W.
+
+    legs maps a leg name to (i_p, i_n, v_vdd, v_out, v_vss), with i_p and i_n
+    positive from supply to ground. A switch is in its on state while its
+    drain-source voltage is at most on_fraction of vdd, where it dissipates
+    only by its resistance; above that it is charging the node or
+    overlapping with the other switch.
+    """
+    if not legs:
+        raise MeasureError("no leg to judge for channel dissipation")
+    limit = on_fraction * vdd
+    count = len(time)
+    on_state, transition = [0.0] * count, [0.0] * count
+    for leg, waves in legs.items():
+        if len(waves) != 5 or any(len(wave) != count for wave in waves):
+            raise MeasureError(f"leg {leg} needs i_p, i_n, v_vdd, v_out and v_vss, each with {count} points")
+        up, down, supply, node, ground = waves
+        for index in range(count):
+            for current, across in ((up[index], supply[index] - node[index]),
+                                    (down[index], node[index] - ground[index])):
+                target = on_state if abs(across) <= limit else transition
+                target[index] += current * across
+    return average(time, on_state, start, stop), average(time, transition, start, stop)

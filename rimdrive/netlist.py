@@ -21,11 +21,16 @@ def text(design):
     for leg in "AB":
         lines.append(f"* leg {leg}")
         for device in design.leg(leg):
-            lines.append(
-                f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {MODELS[device.kind]} "
-                f"w={_um(device.w_um)}u l={_um(device.l_um)}u ng={device.ng}")
+            lines.append(instance(device))
     lines += [".ends hbridge", ""]
     return "\n".join(lines)
+
+
+def instance(device, name=None, nodes=None):
+    """A kit device line, on the device's own nets unless nodes (drain, gate, source, bulk) are given."""
+    drain, gate, source, bulk = nodes or (device.drain, device.gate, device.source, device.bulk)
+    return (f"X{name or device.name} {drain} {gate} {source} {bulk} {MODELS[device.kind]} "
+            f"w={_um(device.w_um)}u l={_um(device.l_um)}u ng={device.ng}")
 
 
 def _um(value):

@@ -318,3 +318,55 @@ def test_missing_or_garbled_figure_line_fails(text):
 def test_dbm_of_the_hand_value():
     hand = 8 / math.pi ** 2 * VDD ** 2 / 25
     assert measure.dbm(hand) == pytest.approx(16.69, abs=0.01)
+
+
+# switch channel dissipation
+
+def sine_leg(amplitude, resistance, count=2000):
+    """One period of a leg whose PMOS conducts a sine of current with its drop i R across it."""
+    time = [k * PERIOD / count for k in range(count + 1)]
+    current = [amplitude * math.sin(2 * math.pi * t / PERIOD) for t in time]
+    supply = [VDD] * len(time)
+    node = [VDD - i * resistance for i in current]
+    zero = [0.0] * len(time)
+    return time, (current, zero, supply, node, zero)
+
+
+def test_on_state_loss_of_a_sine_is_half_i_squared_r():
+    time, waves = sine_leg(0.05, 2.0)
+    on_state, transition = measure.channel_loss(time, {"A": waves}, VDD, 0, PERIOD)
+    print(f"on-state {on_state * 1e3:.5f} mW against {0.5 * 0.05 ** 2 * 2 * 1e3:.5f} mW, transition {transition}")
+    assert on_state == pytest.approx(0.5 * 0.05 ** 2 * 2.0, rel=1e-4)
+    assert transition == 0
+
+
+def test_channel_loss_splits_at_the_on_state_limit():
+    # 1 mA at a drain-source voltage just below and just above 20% of vdd
+    time = [0.0, 1e-9]
+    for across, on_expected in ((0.2 * VDD - 1e-6, True), (0.2 * VDD + 1e-6, False)):
+        node = [VDD - across] * 2
+        legs = {"A": ([1e-3] * 2, [0.0] * 2, [VDD] * 2, node, [0.0] * 2)}
+        on_state, transition = measure.channel_loss(time, legs, VDD, 0, 1e-9)
+        print(f"{across:.6f} V: on-state {on_state:.4g} W, transition {transition:.4g} W")
+        assert (on_state > 0) == on_expected and (transition > 0) == (not on_expected)
+        assert on_state + transition == pytest.approx(1e-3 * across)
+
+
+def test_channel_loss_adds_both_legs_and_both_switches():
+    # NMOS of leg B conducting 2 mA at 0.1 V, PMOS of leg A at 0.6 V and 1 mA
+    time = [0.0, 1e-9]
+    legs = {"A": ([1e-3] * 2, [0.0] * 2, [VDD] * 2, [VDD - 0.6] * 2, [0.0] * 2),
+            "B": ([0.0] * 2, [2e-3] * 2, [VDD] * 2, [0.1] * 2, [0.0] * 2)}
+    on_state, transition = measure.channel_loss(time, legs, VDD, 0, 1e-9)
+    assert on_state == pytest.approx(2e-4)
+    assert transition == pytest.approx(6e-4)
+
+
+def test_channel_loss_refuses_short_or_missing_waves():
+    time = [0.0, 1e-9]
+    with pytest.raises(measure.MeasureError, match="each with 2 points"):
+        measure.channel_loss(time, {"A": ([1e-3], [0.0] * 2, [VDD] * 2, [0.0] * 2, [0.0] * 2)}, VDD, 0, 1e-9)
+    with pytest.raises(measure.MeasureError, match="needs i_p, i_n"):
+        measure.channel_loss(time, {"A": ([1e-3] * 2, [0.0] * 2)}, VDD, 0, 1e-9)
+    with pytest.raises(measure.MeasureError, match="no leg"):
+        measure.channel_loss(time, {}, VDD, 0, 1e-9)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Planted fault patches, made from the sizing file."""
+"""Planted fault patches, made from the files they change."""
 
 import argparse
 import difflib
@@ -17,7 +17,15 @@ HEADER = {
         "pull-down ratios, so the skew that keeps the two switches from conducting together is gone.",
         "It is made from design/hbridge.toml by tests/faults/make_patches.py.",
     ],
+    "printed_eq8": [
+        "Deliberate test bug: printed_eq8.",
+        "This patch is planted by signoff's faults check in a copy of the project and is never applied to it.",
+        "The model's supply power of one half takes equation (8) of the H-bridge paper as printed, without",
+        "the factor 1/pi of its integral, so the drain efficiency of the published set drops from 44.0% to 21.6%.",
+        "It is made from rimdrive/model.py by tests/faults/make_patches.py.",
+    ],
 }
+MODEL = "rimdrive/model.py"
 
 
 def equal_driver_ratio(text):
@@ -43,11 +51,21 @@ def equal_driver_ratio(text):
     return "".join(lines)
 
 
+def printed_eq8(text):
+    """The model text with the 1/pi of equation (8) dropped."""
+    pattern = re.compile(r"(?m)^(\s*supply = params\.vdd \* current \* math\.sin\(duty_rad\)) / math\.pi$")
+    faulty, count = pattern.subn(r"\1", text)
+    if count != 1:
+        raise ValueError(f"found {count} lines of equation (8) in the model, expected 1")
+    return faulty
+
+
 def patch(name, design):
-    original = Path(design).read_text()
-    faulty = {"equal_driver_ratio": equal_driver_ratio}[name](original)
+    changed = {"equal_driver_ratio": design, "printed_eq8": MODEL}[name]
+    original = Path(changed).read_text()
+    faulty = {"equal_driver_ratio": equal_driver_ratio, "printed_eq8": printed_eq8}[name](original)
     diff = difflib.unified_diff(original.splitlines(keepends=True), faulty.splitlines(keepends=True),
-                                f"a/{design}", f"b/{design}")
+                                f"a/{changed}", f"b/{changed}")
     return "".join(f"{line}\n" for line in HEADER[name]) + "\n" + "".join(diff)
 
 

@@ -38,13 +38,24 @@ figure not yet met and every part of the design not built yet.
 | Schematic | `make netlist` (`rimdrive netlist`) | build/cells/hbridge.spice, equal to the committed cells/hbridge.spice |
 | Layout | `make gds` (`klayout -zz -r layout/hbridge.py`) | build/gds/hbridge.gds |
 | Periodic bench on the schematic | `make periodic CORNER=tt` (`rimdrive periodic`) | figures on stdout, run folder in build/bench/periodic/ |
+| Characterisation | `make characterise` (`rimdrive characterise`) | build/characterisation.toml, run folders in build/characterise/ |
+| Model against simulation | `make compare` (`rimdrive model --published`, `rimdrive compare`) | the published comparison and the table on stdout |
 | Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
 | Planted fault patches | `make faults` (or `make update`, which also refreshes cells/) | tests/faults/*.patch, made from design/hbridge.toml |
 | Tests | `make test` | pytest |
+| Everything CI runs | `make check` | views, tests, sign-off and the comparison |
 
 After you change design/hbridge.toml, run `make update`, which rewrites cells/hbridge.spice and the fault patches,
 and commit them with the sizing, because sign-off compares the committed netlist with the one it rebuilds. The sizing file's format and the
 rules of the netlist writer are described in doc/design.md.
+
+`make check` runs the comparison after sign-off, so its table has a column for the extracted netlist as well
+as for the schematic. The loss model and its command are described in doc/model.md, and the characterisation
+in doc/characterisation.md. To evaluate the model at a point of your own:
+
+```
+build/venv/bin/rimdrive model --cp 0.72p --tau 0.036pi --ron 1.83 --duty 0.5pi --design design/hbridge.toml
+```
 
 Any corner of the specification can be run on the schematic:
 
@@ -85,11 +96,11 @@ resistance is checked in a separate study (design note, section Wire resistance)
 
 | Path | Contents |
 |---|---|
-| rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures, standalone bench runs |
+| rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures, standalone bench runs, loss model, characterisation, comparison |
 | design/ | sizing files |
 | cells/ | committed schematic netlists |
 | layout/ | the KLayout layout generator |
 | benches/ | ngspice decks and their runners |
 | signoff/ | sign-off configuration, the copied specification, the pending list |
 | tests/ | pytest; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted fault patches |
-| doc/ | design note, bench guide, design review |
+| doc/ | design note, bench guide, model guide, characterisation report, design review |
