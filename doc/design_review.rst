@@ -140,3 +140,13 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        wider straps, and the NMOS switch stripes (fixed by the PCell's finger pitch) would need a new stripe
        arrangement. The design currents are peaks of currents that average to zero or are far lower on average.
      - none yet
+   * - R15
+     - The model's driver term counts each chain gate and drain once at its charge-equivalent capacitance, so its
+       total efficiency lies 3.4 to 4.1 points above the schematic and 7.1 to 7.6 points above the extraction, which
+       the comparison flags at every corner (CI run of commit 597aff1). At tt the simulated VDDD power is 1.36 times
+       the term on the schematic and 1.57 times on the extraction.
+     - medium
+     - Still open. A hand estimate of the Miller charge (0.36 fF/um over 4,212 um of driven gate) explains about
+       1.5 pF of the 2.1 pF gap on the schematic. The wiring capacitance needs the parasitic estimates of the sizing
+       layer, which is not built yet. The drain figures agree within 0.7 points and need no change.
+     - ``rimdrive compare`` in CI; doc/characterisation.md

@@ -139,8 +139,6 @@ def evaluate(params, duty_rad):
     pout = 2 * delivered * transmitted
     p_dc = 2 * (supply + overlap + cap)
     p_drv = params.c_drv_f * params.vdd ** 2 * params.f_hz
-    if pout <= 0:
-        raise ModelError("the model gives no output power at these parameters")
     return Result(
         duty_rad=duty_rad,
         i_load_a=current,

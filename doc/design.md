@@ -44,8 +44,8 @@ different stage counts, an even count, a missing or garbled file and a width tha
 
 | Parameter | Value | Basis |
 |---|---|---|
-| NMOS switch width | 400 um per leg, 40 fingers of 10 um | R_on about 1.8 ohm |
-| PMOS switch width | 1000 um per leg, 100 fingers of 10 um | R_on about 2.0 ohm |
+| NMOS switch width | 400 um per leg, 40 fingers of 10 um | R_on 1.55 ohm at tt (characterised) |
+| PMOS switch width | 1000 um per leg, 100 fingers of 10 um | R_on 2.10 ohm at tt (characterised) |
 | Stage count | 3 for both chains | odd, so the node follows the input |
 | First stage NMOS | 10 um | tapers of 2.71, short chain delay |
 | Pull-up ratios | 4, 2, 1.5 (beta_pu = 1.5) | strong first-stage PMOS delays the PMOS switch's turn-on |
@@ -98,6 +98,12 @@ C Vdd^2 f = 0.87 mW per leg, so the drain efficiency comes to about 35.2 / (40.6
 **Driver loss.** Each leg drives 1400 um of switch gate and 776 um of chain gate, 2176 um x 1.45 fF/um = 3.2 pF,
 plus the chain drain capacitance, about 0.6 pF. Both legs take 2 x 3.8 pF x 1.44 V^2 x 800 MHz = 8.8 mW from VDDD,
 so the total efficiency is about 35.2 / (42.3 + 8.8) = 69%. The rows ask for 45% and 30%.
+
+The loss model of doc/model.md gives the same figures from the same budget values (`rimdrive model --cp 0.76p
+--tau 0.05pi --ron 1.9 --duty 0.5pi --design design/hbridge.toml`: 15.45 dBm, 83.1% drain and 69.9% total
+efficiency). Note that the characterised NMOS switch has 1.55 ohm (0.62 ohm mm), less than the budget's
+0.73 ohm mm, and the characterised PMOS switch 2.10 ohm. The characterised parameters and the model against the
+simulation at every corner are in doc/characterisation.md.
 
 **Chains.** Three stages taper from 50 um (pull-up) and 20 um (pull-down) onto the switch gates by
 (1000 / 50)^(1/3) = (400 / 20)^(1/3) = 2.71, so both chains have the same fanout per stage and nearly the same
