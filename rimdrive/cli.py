@@ -1,9 +1,9 @@
 """rimdrive command line."""
 
 import argparse
-import sys
-
+import math
 import os
+import sys
 
 from . import bench, characterise, compare, model, netlist, sizing
 
@@ -24,6 +24,10 @@ def _periodic(args):
 
 def _model(args):
     if args.published:
+        given = [option for option in ("cp", "tau", "ron", "duty", "pout_dbm", "design") if getattr(args, option)]
+        if given:
+            raise model.ModelError("--published takes its own parameter set, so leave out "
+                                   + ", ".join(f"--{option.replace('_', '-')}" for option in given))
         params = model.Parameters(**model.PUBLISHED)
         duty = model.duty_for_pout(params, model.PUBLISHED_POUT_DBM)
         print("rimdrive model: published set of the H-bridge paper (Fig. 28) at 15 dBm", file=sys.stderr)
@@ -68,16 +72,17 @@ def _characterise(args):
         print(f"[{name}] R_on {table['ron_n_ohm']:.3f} / {table['ron_p_ohm']:.3f} ohm (slope "
               f"{table['ron_n_slope_ohm']:.3f} / {table['ron_p_slope_ohm']:.3f}), C_p {table['cp_f'] * 1e12:.3f} pF, "
               f"Idsat {table['idsat_n_ua_per_um']:.0f} / {table['idsat_p_ua_per_um']:.0f} uA/um, "
-              f"edges {table['t_edge_ps']:.1f} ps (tau {table['tau_rad'] / 3.141592653589793:.4f} pi)")
+              f"edges {table['t_edge_ps']:.1f} ps (tau {table['tau_rad'] / math.pi:.4f} pi)")
     print(f"rimdrive characterise: wrote {args.out} ({data['run']})", file=sys.stderr)
 
 
 def _compare(args):
     inputs, found, sources, notes = compare.run(args.design, args.characterisation, args.report)
-    print("Model parameters (bridge, D = pi/2, R = 25 ohm differential):")
     for corner, params in inputs.items():
+        if corner == next(iter(inputs)):
+            print(f"Model parameters (bridge, D = pi/2, R = {params.r_ohm:g} ohm differential):")
         print(f"  {corner}: R_on {params.ron_ohm:.3f} ohm per leg, C_p {params.cp_f * 1e12:.3f} pF per leg, "
-              f"tau {params.tau_rad / 3.141592653589793:.4f} pi, C_drv {params.c_drv_f * 1e12:.3f} pF")
+              f"tau {params.tau_rad / math.pi:.4f} pi, C_drv {params.c_drv_f * 1e12:.3f} pF")
     print()
     print(compare.render(found, sources))
     print()

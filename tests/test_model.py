@@ -224,6 +224,7 @@ def test_driver_term_through_the_command():
     (("--cp", "0.7p", "--tau", "0.1", "--ron", "1"), "exactly one of --duty and --pout-dbm"),
     (("--cp", "0.7p", "--ron", "1", "--duty", "0.5pi"), "give --tau"),
     (("--cp", "0.7p", "--tau", "0.3pi", "--ron", "1", "--duty", "0.1pi"), "never reaches the rail"),
+    (("--published", "--ron", "1"), "leave out --ron"),
 ])
 def test_bad_input_fails_with_a_message(options, message):
     done = run_model(*options)

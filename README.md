@@ -67,30 +67,38 @@ build/venv/bin/rimdrive periodic --corner tt --seed 3 --design-only-figures
 ## Run time
 
 The periodic bench runs 14.5 carrier periods (18.1 ns): 12 to settle from rest, 2 to measure and half a period
-so that the last commanded edges complete. Each run is one ngspice process on one thread. The figures below come
-from the CI run of commit 9f052a0 on an 8-core machine with no other load (`bash .ci/run`, 2026-12-22). The
-capacitance-only extraction has one device per finger (446 devices).
+so that the last commanded edges complete. Each run is one ngspice process on one thread. The capacitance-only
+extraction has one device per finger (446 devices). The table gives two measurements. The first is the CI run of
+commit 9f052a0 on an 8-core machine with no other load (`bash .ci/run`). The second is the CI run of commit d3e826f
+on a machine of the same kind with eight runs side by side, where a single extracted run at tt alone, started
+after that CI run, took 175 s. The same deck and netlist therefore ran twice as slowly on the second machine, and
+the estimates below use its figures.
 
-| Run | Netlist | Time |
-|---|---|---|
-| periodic bench at tt | extracted | 89 s |
-| periodic bench at ss_hot | extracted | 95 s |
-| periodic bench at ff_cold | extracted | 85 s |
-| periodic bench at sf | extracted | 93 s |
-| periodic bench at fs | extracted | 98 s |
-| periodic bench, 20 mismatch samples at tt | extracted | 84 s to 92 s each |
-| periodic bench, equal_driver_ratio fault, 5 corners | extracted | 84 s to 94 s each |
-| periodic bench at one corner | schematic | 7 s |
+| Run | Netlist | Commit 9f052a0 | Commit d3e826f |
+|---|---|---|---|
+| periodic bench at tt | extracted | 89 s | 244 s |
+| periodic bench at ss_hot | extracted | 95 s | 245 s |
+| periodic bench at ff_cold | extracted | 85 s | 215 s |
+| periodic bench at sf | extracted | 93 s | 222 s |
+| periodic bench at fs | extracted | 98 s | 221 s |
+| periodic bench, 20 mismatch samples at tt | extracted | 84 s to 92 s each | 162 s to 241 s each |
+| periodic bench, equal_driver_ratio fault, 5 corners | extracted | 84 s to 94 s each | 144 s to 174 s each |
+| periodic bench at tt, alone | extracted | | 175 s |
+| periodic bench at one corner | schematic | 7 s | 9 s |
 
 One `signoff run` simulates the extracted netlist 30 times: 5 corners, 20 mismatch samples, and the 5 corners of
-the equal_driver_ratio fault's shoot_through row. In that CI run the spec check took 351 s, the faults check 103 s
-and DRC, LVS and extraction together 28 s. `make check` took 488 s and the whole of `.ci/run` 8 min 8 s.
+the equal_driver_ratio fault's shoot_through row. The printed_eq8 fault runs only the model tests in a copy of
+the project, a few seconds. In the CI run of commit d3e826f the spec check took 796 s, the faults check 315 s and
+DRC, LVS and extraction together 52 s. `make check` took 1179 s, of which the tests took 33 s and the
+characterisation and comparison after sign-off well under a minute (15 small switch decks and 5 schematic periodic
+runs).
 
-On a 2-core machine the 30 extracted runs take about 30 x 90 s / 2 = 23 minutes, and CI about 26 minutes in all,
-within its 60-minute budget. With wire resistance extracted as well (`parasitics = "rc"`, about 4,460 resistors)
-one run takes 2.4 times as long (210 s against 88 s, two runs side by side at ss_hot on the second-cut layout),
-which would put a 2-core CI run near 57 minutes. Sign-off therefore uses the capacitance-only extraction, and the
-resistance is checked in a separate study (design note, section Wire resistance).
+On a 2-core machine as slow as the second one, the 30 extracted runs take about 30 x 175 s / 2 = 44 minutes, and CI
+about 48 minutes in all, within its 60-minute budget but with little room for the stream bench's extracted runs.
+On the first machine the same estimate gives 26 minutes. With wire resistance extracted as well
+(`parasitics = "rc"`, about 4,460 resistors) one run takes 2.4 times as long (210 s against 88 s, two runs side by
+side at ss_hot on the second-cut layout, first machine). Sign-off therefore uses the capacitance-only extraction,
+and the resistance is checked in a separate study (design note, section Wire resistance).
 
 ## Layout of the repository
 
