@@ -7,7 +7,7 @@
 .param vsmall=0.05
 .param vsat=1.2
 .csparam vdd_now={vdd}
-.csparam vsat_now={vsat}
+.csparam vsmall_now={vsmall}
 
 * switches on, gate at the rail, small drain-source voltage
 vgn gn 0 {vdd}
@@ -32,8 +32,8 @@ set num_threads=1
 
 * chord resistance at 50 mV
 op
-let ron_n = 0.05 / (-i(vdn))
-let ron_p = 0.05 / (-i(vdp))
+let ron_n = const.vsmall_now / (-i(vdn))
+let ron_p = const.vsmall_now / (-i(vdp))
 let idsat_n = -i(vdsn)
 let idsat_p = -i(vdsp)
 print ron_n ron_p idsat_n idsat_p > switch_dc.txt

@@ -18,7 +18,6 @@ RUNS = ROOT / "build" / "characterise"
 OUTPUT = ROOT / "build" / "characterisation.toml"
 FRACTIONS = (0.0, 0.25, 0.5, 0.75, 1.0)
 FINGER_UM = 10.0
-VSMALL = 0.05
 PERIODIC_FIGURES = ("pout_dbm", "p_load_mw", "p_vdda_mw", "p_vddb_mw", "p_vddd_mw", "eta_drain_pct",
                     "eta_total_pct", "p_switch_on_mw", "p_switch_edge_mw", "t_rise_a_ps", "t_fall_a_ps",
                     "t_rise_b_ps", "t_fall_b_ps")
@@ -30,9 +29,14 @@ class CharacterisationError(RuntimeError):
 
 # decks
 
+def switch_devices(design):
+    """The NMOS and PMOS switch of leg A, by kind."""
+    return {device.kind: device for device in design.leg("A") if device.name.endswith("_SW")}
+
+
 def devices_text(design):
     """Subcircuits of the sized switches and of one 10 um finger of each kind."""
-    switches = {device.kind: device for device in design.leg("A") if device.name.endswith("_SW")}
+    switches = switch_devices(design)
     lines = [f"* switch devices of {design.path.as_posix()} ({design.run}), written by rimdrive characterise", ""]
     for kind in ("nmos", "pmos"):
         device = switches[kind]
@@ -108,7 +112,7 @@ def charge_equivalent(values):
 
 def switch_figures(design, entry, run_dir):
     """R_on by two methods, saturation current, and the off-state and gate capacitances."""
-    switches = {device.kind: device for device in design.leg("A") if device.name.endswith("_SW")}
+    switches = switch_devices(design)
     wn, wp = switches["nmos"].w_um, switches["pmos"].w_um
 
     dc_dir, ac_dir = run_dir / "dc", run_dir / "ac"
@@ -303,7 +307,11 @@ def corner_table(data, corner_name):
                                     f"(it has {', '.join(data['corner'])})") from None
 
 
-def driver_capacitance(path, corner_name):
-    table = corner_table(load(path), corner_name)
+def capacitance_per_um(table, source):
+    """Driver capacitances per um of one characterised corner."""
     return model.DriverCapacitance(table["cgate_n_f_per_um"], table["cgate_p_f_per_um"], table["cdrain_n_f_per_um"],
-                                   table["cdrain_p_f_per_um"], source=f"characterised at {corner_name}, {path}")
+                                   table["cdrain_p_f_per_um"], source=source)
+
+
+def driver_capacitance(path, corner_name):
+    return capacitance_per_um(corner_table(load(path), corner_name), f"characterised at {corner_name}, {path}")

@@ -84,8 +84,7 @@ def simulated(figures, source):
 
 def parameters(table, design, f_hz, rload):
     """Model parameters of one characterised corner, for the bridge at D = pi/2."""
-    caps = model.DriverCapacitance(table["cgate_n_f_per_um"], table["cgate_p_f_per_um"], table["cdrain_n_f_per_um"],
-                                   table["cdrain_p_f_per_um"], source="characterised")
+    caps = characterise.capacitance_per_um(table, "characterised")
     return model.Parameters(vdd=table["vdd"], cp_f=table["cp_f"], tau_rad=table["tau_rad"],
                             ron_ohm=table["ron_leg_ohm"], r_ohm=rload, f_hz=f_hz, topology="bridge",
                             c_drv_f=model.driver_capacitance_f(design, caps))
