@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views faults update periodic characterise compare test signoff check clean
+.PHONY: all venv netlist gds views faults update periodic dsm stream characterise compare test signoff check clean
 
 all: signoff
 
@@ -46,8 +46,16 @@ update: netlist faults
 periodic: netlist
 	$(PYTHON) -m rimdrive.cli periodic --corner $(CORNER)
 
+# run the stream bench on the schematic, for design work
+dsm: netlist
+	$(PYTHON) -m rimdrive.cli stream --corner $(CORNER)
+
+# write the sign-off stream again (its command line is in its second line)
+stream:
+	$(PYTHON) -m rimdrive.cli $$(sed -n 's/^# command: rimdrive //p' tests/cases/dsm_signoff.stream)
+
 # characterise the sized switches and chains at every corner, for the model
-build/characterisation.toml: design/hbridge.toml benches/switch_dc.sp benches/switch_ac.sp benches/periodic.sp \
+build/characterisation.toml: design/hbridge.toml benches/switch_dc.sp benches/switch_ac.sp benches/periodic.sp benches/load.spice \
 		benches/periodic.py $(wildcard rimdrive/*.py)
 	$(PYTHON) -m rimdrive.cli characterise --design design/hbridge.toml --jobs $(JOBS) --out $@
 

@@ -6,7 +6,7 @@
 
 * carrier and step
 .param fc=800meg
-.param max_step=1p
+.param max_step=2p
 .param tedge=20p
 .param period={1/fc}
 
@@ -26,35 +26,13 @@
 .csparam window_stop={(settle_periods+measure_periods)*period}
 .csparam stop_time={(settle_periods+measure_periods+0.5)*period}
 
-* load and resonator halves
-.param rload=25
-.param lres=29.84n
-.param cres=1.326p
-la outa na {lres/2}
-ca na loadp {2*cres}
-vload loadp loads 0
-rload loads loadn {rload}
-cb loadn nb {2*cres}
-lb nb outb {lres/2}
-* The series capacitors leave the load floating, so 1 Gohm holds its DC level.
-rfloat loadn 0 1g
-
-* supplies
-vvdda vdda 0 {vdd}
-vvddb vddb 0 {vdd}
-vvddd vddd 0 {vdd}
-vvssa vssa 0 0
-vvssb vssb 0 0
-vvss vss 0 0
+* load, resonator, supplies and the block
+.include load.spice
 
 * inputs, 50% points at T/4 and 3T/4 of every period
 vina ina 0 pulse(0 {vdd} {period/4-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
 vinb inb 0 pulse({vdd} 0 {period/4-tedge/2} {tedge} {tedge} {period/2-tedge} {period})
 
-xdut ina inb outa outb vdda vddb vddd vssa vssb vss hbridge
-
-.save v(ina) v(inb) v(outa) v(outb) v(vdda) v(vddb) v(vddd) v(vssa) v(vssb) v(vss)
-.save v(loadp) v(loadn) i(vload) i(vvdda) i(vvddb) i(vvddd) i(vvssa) i(vvssb) i(vvss)
 
 .control
 set num_threads=1

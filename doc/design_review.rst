@@ -2,7 +2,8 @@ Design review
 =============
 
 Each row is a failing case found against the plan, its severity, the fix or the reason for none, and the test or
-run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second.
+run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
+and rows S1 to S3 from the review of the stream bench.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -31,8 +32,9 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - Stream edges that leave level 0 against 11 to 24 mA of load current swing the node to the substrate diode
        clamp, and the PMOS sees up to 1.89 V.
      - high
-     - Not built yet. The row dsm_vds_peak is in the specification and stands open until the stream bench exists.
-     - pending: ``hbridge:spec:dsm_vds_peak``, stream bench
+     - The stream bench judges dsm_vds_peak at the five corners on the extracted netlist. The hand cut misses it:
+       1.563 V at tt, on the hard rises of both legs (design note, section Stream bench). Still open.
+     - ``signoff run``, spec row dsm_vds_peak; pending ``hbridge:spec:dsm_vds_peak``
    * - R4
      - The CI budget rested on schematic run times, and one device per finger took 240 s per 25 ns window.
      - high
@@ -91,9 +93,10 @@ A fix that belongs to a part not built yet names that part, and the part stands 
    * - C3
      - The sign-off stream need not contain the worst-phase edges at full-envelope current.
      - high
-     - Not built yet. The stream bench must contain, at every corner, the worst-phase segment for both legs at the
-       full-envelope settled load current, and fail when that current is not reached.
-     - pending: stream bench
+     - The sign-off stream holds four settled pattern parts with a hard rise and a hard fall on each leg at the
+       worst phase, at every corner, and the bench exits non-zero when a part's last two repeats differ by more
+       than 1% in peak load current.
+     - ``tests/test_dsm_bench.py`` (hand currents at the hard edges, settling check just past 1%)
    * - C4
      - The crossing study omits high supply with a slow PMOS, the worst case for switch stress. The periodic bench
        alone, on the second-cut schematic at 1.32 V, read vds_peak 1.42 V (fs, -40 C) and 1.44 V (ss, -40 C), and
@@ -150,3 +153,20 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        1.5 pF of the 2.1 pF gap on the schematic. The wiring capacitance needs the parasitic estimates of the sizing
        layer, which is not built yet. The drain figures agree within 0.7 points and need no change.
      - ``rimdrive compare`` in CI; doc/characterisation.md
+   * - S1
+     - The sign-off stream had no edge on which the NMOS fights the load current, so no hard fall.
+     - high
+     - Two more settled pattern parts, fall_a and fall_b, each with a hard fall at 0.76 of its peak load current.
+     - ``tests/test_dsm_bench.py`` (hand current of the hard fall on leg A, overshoot on the high rail),
+       spec row dsm_vds_peak at five corners
+   * - S2
+     - Pattern parts tied to the periodic settle count fail their own settling check.
+     - high
+     - Every pattern part settles for at least 11 carrier periods of its own. The reader refuses a shorter part.
+     - ``tests/test_dsm_bench.py`` (part shorter than the settle count fails the bench), ``tests/test_stream.py``
+   * - S3
+     - A hard edge that ends just under a fixed 90% level reads as a 312 ps edge.
+     - medium
+     - The edge runs over 10% to 90% of the node's own swing, from where the input leaves its rail to one bit
+       later, and an end level more than 20% of vdd from its rail is a stall.
+     - ``tests/test_measure.py`` (plateau at 88%, node held at 60%, end level either side of the stall bound)

@@ -13,9 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNNER = ROOT / "benches" / "periodic.py"
+DSM_RUNNER = ROOT / "benches" / "dsm.py"
 LIMITS = ROOT / "signoff" / "hbridge.limits.toml"
 SCHEMATIC = ROOT / "build" / "cells" / "hbridge.spice"
 RUNS = ROOT / "build" / "bench" / "periodic"
+DSM_RUNS = ROOT / "build" / "bench" / "dsm"
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -23,6 +25,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation interrupted|"
                       r"no such vector|cannot open|not found", re.IGNORECASE)
 SPEC_FIGURES = ("pout_dbm", "eta_drain_pct", "eta_total_pct", "shoot_through_pct", "t_sw_ps", "vds_peak_v")
+DSM_FIGURES = ("shoot_through_pct", "t_sw_ps", "vds_peak_v")
 
 
 class BenchError(RuntimeError):
@@ -128,6 +131,39 @@ def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, r
     no_switch_devices is for the ideal-source test block only, which has no
     channel currents to probe.
     """
+    args = list(runner_args)
+    required = SPEC_FIGURES
+    if design_only:
+        args.append("--design-only-figures")
+    if no_switch_devices:
+        args.append("--no-switch-devices")
+        required = tuple(name for name in SPEC_FIGURES if name != "shoot_through_pct")
+    return run_runner(RUNNER, required, corner_name, netlist, run_dir or _default_dir(RUNS, corner_name, seed),
+                      seed, args)
+
+
+def run_dsm(corner_name="tt", netlist=None, stream=None, run_dir=None, no_switch_devices=False, runner_args=()):
+    """Run benches/dsm.py on a netlist at one corner, in its own run folder."""
+    args = list(runner_args)
+    required = DSM_FIGURES
+    if stream is not None:
+        args += ["--stream", str(Path(stream).resolve())]
+    if no_switch_devices:
+        args.append("--no-switch-devices")
+        required = tuple(name for name in DSM_FIGURES if name != "shoot_through_pct")
+    return run_runner(DSM_RUNNER, required, corner_name, netlist, run_dir or _default_dir(DSM_RUNS, corner_name),
+                      None, args)
+
+
+def _default_dir(runs, corner_name, seed=None):
+    run_dir = runs / (corner_name if seed is None else f"{corner_name}_seed{seed}")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    return run_dir
+
+
+def run_runner(script, required, corner_name, netlist, run_dir, seed=None, runner_args=()):
+    """Run a bench runner as signoff would, at one corner, in an empty run folder."""
     entry = corner(corner_name)
     netlist = Path(netlist) if netlist else SCHEMATIC
     if not netlist.is_file():
@@ -135,10 +171,6 @@ def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, r
         raise BenchError(f"{netlist} does not exist{hint}")
 
     # lay out the run folder
-    if run_dir is None:
-        run_dir = RUNS / (corner_name if seed is None else f"{corner_name}_seed{seed}")
-        if run_dir.exists():
-            shutil.rmtree(run_dir)
     run_dir = Path(run_dir).resolve()
     if run_dir.exists() and any(run_dir.iterdir()):
         raise BenchError(f"{run_dir} is not empty")
@@ -159,14 +191,8 @@ def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, r
         "SIGNOFF_SEED": "" if seed is None else str(seed),
     })
 
-    command = [sys.executable, str(RUNNER), *runner_args]
-    required = SPEC_FIGURES
-    if design_only:
-        command.append("--design-only-figures")
-    if no_switch_devices:
-        command.append("--no-switch-devices")
-        required = tuple(name for name in SPEC_FIGURES if name != "shoot_through_pct")
     # run, passing the runner's progress on as it comes
+    command = [sys.executable, str(script), *runner_args]
     began = time.monotonic()
     messages = []
     with open(run_dir / "figures.txt", "w") as figures, open(run_dir / "runner.log", "w") as log:
@@ -179,5 +205,5 @@ def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, r
     seconds = time.monotonic() - began
     if status != 0:
         last = messages[-1] if messages else "no message"
-        raise BenchError(f"the periodic runner failed at {corner_name}: {last}")
+        raise BenchError(f"the {script.stem} runner failed at {corner_name}: {last}")
     return Run(parse_figures((run_dir / "figures.txt").read_text(), required), seconds, run_dir)

@@ -176,14 +176,14 @@ def periodic_figures(cell, corner_name, run_dir, f_hz):
 
 # whole run
 
-def bench_constants(deck=DECKS / "periodic.sp"):
-    """Load resistance and carrier frequency of the periodic bench, read from its deck."""
-    text = Path(deck).read_text()
+def bench_constants(deck=DECKS / "periodic.sp", load=DECKS / "load.spice"):
+    """Load resistance and carrier frequency of the periodic bench, read from its deck and its load."""
+    text = Path(deck).read_text() + "\n" + Path(load).read_text()
     found = {}
     for name in ("rload", "fc"):
         matches = re.findall(rf"(?m)^\.param {name}=(\S+)$", text)
         if len(matches) != 1:
-            raise CharacterisationError(f"{deck} has no single '.param {name}=' line")
+            raise CharacterisationError(f"{deck} and {load} hold no single '.param {name}=' line")
         found[name] = model.parse_value(matches[0], name)
     return found["rload"], found["fc"]
 

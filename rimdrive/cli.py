@@ -22,6 +22,14 @@ def _periodic(args):
     print(f"rimdrive periodic: {args.corner} took {run.seconds:.1f} s in {run.run_dir}", file=sys.stderr)
 
 
+def _stream(args):
+    run = bench.run_dsm(args.corner, netlist=args.netlist, stream=args.stream, run_dir=args.run_dir,
+                        runner_args=["--design-only-figures"] if args.design_only_figures else [])
+    for name, value in run.figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"rimdrive stream: {args.corner} took {run.seconds:.1f} s in {run.run_dir}", file=sys.stderr)
+
+
 def _model(args):
     if args.published:
         given = [option for option in ("cp", "tau", "ron", "duty", "pout_dbm", "design") if getattr(args, option)]
@@ -93,6 +101,78 @@ def _compare(args):
           f"{compare.EFFICIENCY_FLAG_POINTS:g} points")
 
 
+def _dsm(args):
+    import shlex
+
+    from . import dsm, stream
+
+    options = {"bits": str(args.bits), "levels": str(args.levels), "signal": args.signal, "amplitude": args.amplitude}
+    if args.signal == "envelope":
+        if args.offset is not None:
+            raise model.ModelError("--offset only goes with --signal tone")
+        options |= {"bandwidth": args.bandwidth or "25meg", "seed": str(1 if args.seed is None else args.seed)}
+    else:
+        given = [option for option in ("bandwidth", "seed") if getattr(args, option) is not None]
+        if given:
+            raise model.ModelError(" and ".join(f"--{option}" for option in given)
+                                   + (" only goes" if len(given) == 1 else " only go") + " with --signal envelope")
+        options["offset"] = args.offset or "5meg"
+    options |= {"fs": args.fs, "skip": str(args.skip)}
+    if args.patterns:
+        options |= {"patterns": None, "settle-periods": str(args.settle_periods),
+                    "measure-repeats": str(args.measure_repeats)}
+    options["out"] = args.out
+    command = "rimdrive dsm " + " ".join(f"--{name}" if value is None else f"--{name} {shlex.quote(value)}"
+                                         for name, value in options.items())
+
+    # check the settings
+    if args.bits < 1 or args.skip < 0:
+        raise model.ModelError("--bits must be at least 1 and --skip at least 0")
+    if args.settle_periods < stream.SETTLE_PERIODS or args.measure_repeats < 1:
+        raise model.ModelError(f"--settle-periods must be at least {stream.SETTLE_PERIODS} and --measure-repeats "
+                               f"at least 1")
+    try:
+        signal = dsm.Signal(kind=args.signal, amplitude=model.parse_value(args.amplitude, "--amplitude"),
+                            fs_hz=model.parse_value(args.fs, "--fs"),
+                            bandwidth_hz=model.parse_value(options.get("bandwidth", "25meg"), "--bandwidth"),
+                            offset_hz=model.parse_value(options.get("offset", "5meg"), "--offset"),
+                            seed=int(options.get("seed", 1)))
+    except dsm.DsmError as error:
+        raise model.ModelError(str(error)) from error
+
+    # run the loop and assemble the parts
+    try:
+        levels = dsm.generate(signal, args.bits, args.levels, args.skip)
+    except dsm.Overload as overload:
+        limit = dsm.largest_stable_amplitude(signal, args.bits, args.levels, args.skip,
+                                             top=max(dsm.SEARCH_TOP, signal.amplitude))
+        print(f"rimdrive dsm: amplitude {signal.amplitude:g} overloads the loop at bit {overload.bit} of the run "
+              f"(skip included), where state {overload.state} reaches {overload.value:.4g} against the bound of "
+              f"{overload.bound:g}. The largest stable amplitude of this signal, seed and length is {limit:g} "
+              f"(resolution {dsm.RESOLUTION:g}).", file=sys.stderr)
+        raise SystemExit(1) from overload
+    parts = []
+    if args.patterns:
+        parts = [stream.pattern_part(name, pattern, args.settle_periods, args.measure_repeats)
+                 for name, pattern in stream.SIGNOFF_PATTERNS.items()]
+    parts.append(stream.modulator_part(levels))
+    stream.write(args.out, parts, command)
+
+    # report the statistics
+    every = [level for part in parts for level in part.levels]
+    print(f"rimdrive dsm: wrote {args.out} ({len(every)} bits in {len(parts)} parts)", file=sys.stderr)
+    print(f"{'part':<10} {'bits':>7} {'+1':>7} {'0':>7} {'-1':>7} {'changes':>8}", file=sys.stderr)
+    for name, values in [(part.name, part.levels) for part in parts] + [("all", every)]:
+        counts, changes = dsm.statistics(values)
+        print(f"{name:<10} {len(values):>7} {counts[1]:>7} {counts[0]:>7} {counts[-1]:>7} {changes:>8}",
+              file=sys.stderr)
+    if args.find_limit:
+        limit = dsm.largest_stable_amplitude(signal, args.bits, args.levels, args.skip,
+                                             top=max(dsm.SEARCH_TOP, signal.amplitude))
+        print(f"rimdrive dsm: largest stable amplitude {limit:g} for this signal, seed and length (resolution "
+              f"{dsm.RESOLUTION:g}, state bound {dsm.STATE_BOUND:g})", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rimdrive", description="Sizing of switching RF output stages on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -111,6 +191,15 @@ def main(argv=None):
     periodic.add_argument("--run-dir", help="an empty or new run folder, for runs in parallel "
                                             "(default: build/bench/periodic/<corner>[_seed<n>], cleared first)")
     periodic.set_defaults(run=_periodic)
+
+    drive = commands.add_parser("stream", help="run the three-level stream bench at one corner, outside signoff")
+    drive.add_argument("--corner", default="tt", help="a corner of signoff/hbridge.limits.toml")
+    drive.add_argument("--netlist", help="the cell netlist (default: the schematic, build/cells/hbridge.spice)")
+    drive.add_argument("--stream", help="stream file (default: tests/cases/dsm_signoff.stream)")
+    drive.add_argument("--design-only-figures", action="store_true", help="also print per-leg edges")
+    drive.add_argument("--run-dir", help="an empty or new run folder (default: build/bench/dsm/<corner>, cleared "
+                                         "first)")
+    drive.set_defaults(run=_stream)
 
     evaluate = commands.add_parser("model", help="evaluate the class-D loss model (Section V of the H-bridge paper)")
     evaluate.add_argument("--vdd", default="1.2", help="supply voltage (V)")
@@ -147,6 +236,30 @@ def main(argv=None):
     table.add_argument("--report", default="build/signoff/hbridge/report.json",
                        help="signoff report whose extracted figures are shown where it exists")
     table.set_defaults(run=_compare)
+
+    from . import dsm, stream
+
+    stream_command = commands.add_parser("dsm", help="write a three-level drive stream from the fs/4 bandpass "
+                                                     "delta-sigma modulator")
+    stream_command.add_argument("--bits", type=int, required=True, help="bits of the modulator part")
+    stream_command.add_argument("--levels", type=int, default=3, choices=dsm.LEVELS, help="quantizer levels")
+    stream_command.add_argument("--signal", default="envelope", choices=dsm.SIGNALS,
+                                help="envelope: band-limited random envelope; tone: one tone at fs/4 + offset")
+    stream_command.add_argument("--amplitude", required=True, help="peak envelope magnitude, full scale 1")
+    stream_command.add_argument("--bandwidth", help="envelope bandwidth (default 25meg)")
+    stream_command.add_argument("--offset", help="tone offset from fs/4 (default 5meg)")
+    stream_command.add_argument("--fs", default="3.2g", help="bit rate (Hz)")
+    stream_command.add_argument("--seed", type=int, help="envelope seed (default 1)")
+    stream_command.add_argument("--skip", type=int, default=0, help="bits the loop runs before the modulator part")
+    stream_command.add_argument("--patterns", action="store_true",
+                                help="write the four sign-off pattern parts before the modulator part")
+    stream_command.add_argument("--settle-periods", type=int, default=stream.SETTLE_PERIODS,
+                                help="carrier periods of settle before a pattern's measured repeats")
+    stream_command.add_argument("--measure-repeats", type=int, default=1, help="measured repeats of each pattern")
+    stream_command.add_argument("--find-limit", action="store_true",
+                                help="also report the largest stable amplitude of the signal")
+    stream_command.add_argument("--out", required=True, help="stream file to write")
+    stream_command.set_defaults(run=_dsm)
 
     raw = list(sys.argv[2:] if argv is None else argv[1:])
     args = parser.parse_args(argv)

@@ -139,6 +139,18 @@ def shoot_through(time, legs, load_current, start, stop):
     return ShootThrough(worst, per_leg[worst], load_peak, per_leg)
 
 
+def shoot_through_over(time, legs, load_current, spans):
+    """shoot_through over several spans: the worst leg's crowbar peak in any of them over the largest load peak."""
+    if not spans:
+        raise MeasureError("no span to judge for shoot-through")
+    load_peak = max(peak(time, [abs(i) for i in load_current], *span) for span in spans)
+    if load_peak <= 0:
+        raise MeasureError("the load current is zero over the window, so shoot-through has no reference")
+    per_leg = {leg: max(peak(time, crowbar(up, down), *span) for span in spans) for leg, (up, down) in legs.items()}
+    worst = max(per_leg, key=per_leg.get)
+    return ShootThrough(worst, per_leg[worst], load_peak, per_leg)
+
+
 # switch-node edges
 
 @dataclass(frozen=True)
@@ -156,10 +168,19 @@ class Edge:
     start: float
     end: float
     stalled: bool
+    begin_level: float = 0.0
+    end_level: float = 0.0
 
     @property
     def duration(self):
         return self.end - self.start
+
+
+# a node that ends further than this from its rail, in parts of vdd, has stalled
+STALL_FRACTION = 0.2
+
+# an input has left its rail once it is this far from it, in parts of vdd
+DEPARTURE_FRACTION = 0.005
 
 
 def crossings(time, values, level):
@@ -182,48 +203,80 @@ def commands(time, drive, vdd):
     return crossings(time, drive, vdd / 2)
 
 
-def edges(time, node, drive, vdd, start, stop, leg=""):
-    """Every switch-node edge commanded inside [start, stop).
+@dataclass(frozen=True)
+class Command:
+    rising: bool
+    departure: float      # the input leaves its rail
+    middle: float         # the input crosses 50% of vdd
 
-    A rise runs from the last crossing of 10% of vdd to the first crossing of
-    90% after its command, a fall from 90% to 10%. The start-level crossing is
-    looked for back to the previous command of the leg, and a node that has
-    not crossed it since then is taken to leave at the command. An edge that
-    misses its end level before the next command of the leg is stalled and
-    lasts until that command. A node already at its end level when commanded
-    gives an edge of zero length.
-    """
-    low, high = 0.1 * vdd, 0.9 * vdd
-    ordered = commands(time, drive, vdd)
-    at_high = crossings(time, node, high)
-    at_low = crossings(time, node, low)
+
+def input_changes(time, drive, vdd):
+    """Every change of a leg input, with the time it left its rail and the time it crossed half supply."""
     found = []
-    for index, command in enumerate(ordered):
-        if not start <= command.time < stop:
-            continue
-        if index + 1 == len(ordered):
-            raise MeasureError(
-                f"leg {leg} command at {command.time * 1e12:.1f} ps has no next command in the data, "
-                "so the bench window is laid too close to the end of the run")
-        deadline = ordered[index + 1].time
-        previous = ordered[index - 1].time if index > 0 else time[0]
-        begin_level, end_level = (at_low, at_high) if command.rising else (at_high, at_low)
-        found.append(_edge(time, node, leg, command, previous, deadline, begin_level, end_level,
-                           high if command.rising else low))
+    near_low = crossings(time, drive, DEPARTURE_FRACTION * vdd)
+    near_high = crossings(time, drive, (1 - DEPARTURE_FRACTION) * vdd)
+    for middle in commands(time, drive, vdd):
+        leaving = near_low if middle.rising else near_high
+        before = [c.time for c in leaving if c.rising == middle.rising and c.time <= middle.time]
+        found.append(Command(middle.rising, before[-1] if before else middle.time, middle.time))
     return found
 
 
-def _edge(time, node, leg, command, previous, deadline, begin_level, end_level, end_value):
-    at_command = interpolate(time, node, command.time)
-    already = at_command >= end_value if command.rising else at_command <= end_value
-    if already:
-        return Edge(leg, command.rising, command.time, deadline, command.time, command.time, False)
+def edges(time, node, drive, vdd, start, stop, leg="", bit_time=None):
+    """Every switch-node edge commanded inside [start, stop).
 
-    arrivals = [c.time for c in end_level if c.rising == command.rising and command.time < c.time < deadline]
-    end = arrivals[0] if arrivals else deadline
-    departures = [c.time for c in begin_level if previous < c.time <= end]
-    begin = departures[-1] if departures else command.time
-    return Edge(leg, command.rising, command.time, deadline, begin, end, not arrivals)
+    The swing runs from the node's level where the input leaves its rail to
+    its level one bit period later, or at the leg's next input change if that
+    comes first. The edge runs from the last crossing of 10% of the swing to
+    the first crossing of 90% of it. An end level further than STALL_FRACTION
+    of vdd from the rail is a stall, and the edge then lasts until the next
+    input change. A node that does not move towards an end level that is at
+    its rail gives an edge of zero length.
+    """
+    if bit_time is None or bit_time <= 0:
+        raise MeasureError("the edge pick needs the bit period of the drive")
+    ordered = input_changes(time, drive, vdd)
+    found = []
+    for index, command in enumerate(ordered):
+        if not start <= command.middle < stop:
+            continue
+        following = ordered[index + 1].departure if index + 1 < len(ordered) else None
+        settled = command.departure + bit_time
+        if following is None and settled > time[-1]:
+            raise MeasureError(
+                f"leg {leg} command at {command.middle * 1e12:.1f} ps has no next command and no full bit "
+                "period in the data, so the bench window is laid too close to the end of the run")
+        deadline = following if following is not None else time[-1]
+        found.append(_edge(time, node, vdd, leg, command, min(settled, deadline), deadline))
+    return found
+
+
+def _edge(time, node, vdd, leg, command, settled, deadline):
+    begin_level = interpolate(time, node, command.departure)
+    end_level = interpolate(time, node, settled)
+    rail = vdd if command.rising else 0.0
+    swing = end_level - begin_level
+    towards = swing > 0 if command.rising else swing < 0
+    stalled = abs(end_level - rail) > STALL_FRACTION * vdd
+
+    if not towards and not stalled:
+        return Edge(leg, command.rising, command.middle, deadline, command.middle, command.middle, False,
+                    begin_level, end_level)
+
+    low = begin_level + 0.1 * swing
+    high = begin_level + 0.9 * swing
+    if stalled:
+        end = deadline
+    else:
+        arrivals = [c.time for c in crossings(time, node, high)
+                    if c.rising == command.rising and command.departure < c.time <= settled]
+        if not arrivals:
+            raise MeasureError(f"leg {leg} edge at {command.middle * 1e12:.1f} ps never crosses 90% of its swing")
+        end = arrivals[0]
+    departures = [c.time for c in crossings(time, node, low)
+                  if c.rising == command.rising and command.departure <= c.time <= end] if towards else []
+    begin = departures[-1] if departures else command.departure
+    return Edge(leg, command.rising, command.middle, deadline, begin, end, stalled, begin_level, end_level)
 
 
 def worst_edge(found, rising=None):

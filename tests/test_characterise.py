@@ -169,5 +169,7 @@ def test_bench_constants_come_from_the_deck(tmp_path):
     assert characterise.bench_constants() == (25.0, 800e6)
     deck = tmp_path / "periodic.sp"
     deck.write_text(".param fc=800meg\n")
+    load = tmp_path / "load.spice"
+    load.write_text("* no load resistor\n")
     with pytest.raises(characterise.CharacterisationError, match="rload"):
-        characterise.bench_constants(deck)
+        characterise.bench_constants(deck, load)

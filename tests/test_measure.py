@@ -59,6 +59,9 @@ def leg(commands, delay, rise, fall, stop):
 COMMANDS = [300 * PS, 925 * PS, 1550 * PS, 2175 * PS, 2800 * PS]
 STOP = 3100 * PS
 WINDOW = (0.0, 2500 * PS)
+BIT = 312.5 * PS
+# the input ramps of square() leave their rail this long before their 50% point
+LEAD = 10 * PS * (1 - 2 * measure.DEPARTURE_FRACTION)
 
 
 def later_edges(first, rise=50 * PS, fall=40 * PS):
@@ -72,8 +75,8 @@ def later_edges(first, rise=50 * PS, fall=40 * PS):
 def two_leg_edges(rise_a, fall_a, rise_b, fall_b):
     time, drive_a, node_a = leg(COMMANDS, 100 * PS, rise_a, fall_a, STOP)
     _, drive_b, node_b = leg(COMMANDS, 100 * PS, rise_b, fall_b, STOP)
-    return (measure.edges(time, node_a, drive_a, VDD, *WINDOW, "A")
-            + measure.edges(time, node_b, drive_b, VDD, *WINDOW, "B"))
+    return (measure.edges(time, node_a, drive_a, VDD, *WINDOW, "A", bit_time=BIT)
+            + measure.edges(time, node_b, drive_b, VDD, *WINDOW, "B", bit_time=BIT))
 
 
 # edge pick
@@ -98,28 +101,88 @@ def test_worst_edge_follows_the_slower_leg(rise_a, rise_b, worst_leg):
     assert worst.duration / PS == pytest.approx(70, abs=0.01)
 
 
-def test_sag_after_a_rise_is_no_edge():
-    # rise of 50 ps, sag to 80% for 200 ps, back to the rail, then a 40 ps fall
+def test_sag_after_a_rise_is_measured_by_its_swing():
+    # rise of 50 ps, sag to 85% for 200 ps, back to the rail, then a 40 ps fall
     rise_start = COMMANDS[0] + 100 * PS
     knots = [(0.0, 0.0)] + ramp(rise_start, 50 * PS, True)
-    knots += [(rise_start + 100 * PS, VDD), (rise_start + 150 * PS, 0.8 * VDD),
-              (rise_start + 350 * PS, 0.8 * VDD), (rise_start + 400 * PS, VDD)]
+    knots += [(rise_start + 100 * PS, VDD), (rise_start + 150 * PS, 0.85 * VDD),
+              (rise_start + 350 * PS, 0.85 * VDD), (rise_start + 400 * PS, VDD)]
     knots += later_edges(1)
     time, drive = piecewise(square(COMMANDS), STOP)
     node = [_at(knots, t) for t in time]
 
-    found = measure.edges(time, node, drive, VDD, *WINDOW, "A")
+    # one bit after the command the node sits in the sag, so the swing ends at 85%
+    found = measure.edges(time, node, drive, VDD, *WINDOW, "A", bit_time=BIT)
     print("sag case:", [f"{e.duration / PS:.1f}" for e in found])
     assert len(found) == 4
     assert not any(edge.stalled for edge in found)
+    rise = found[0]
+    assert rise.rising and rise.end_level == pytest.approx(0.85 * VDD)
+    assert rise.duration / PS == pytest.approx(0.85 * 50, abs=0.01)
     assert measure.worst_edge(found, rising=True).duration / PS == pytest.approx(50, abs=0.01)
     assert measure.worst_edge(found, rising=False).duration / PS == pytest.approx(40, abs=0.01)
+
+
+def plateau_leg(level, rise=40 * PS):
+    """Leg A whose first rise ends on a plateau at level (a fraction of vdd) until the fall command."""
+    rise_start = COMMANDS[0] + 100 * PS
+    top = rise_start + rise / 0.8
+    fall_start = COMMANDS[1] + 100 * PS
+    knots = [(0.0, 0.0), (rise_start, 0.0), (top, level * VDD), (fall_start, level * VDD),
+             (fall_start + 40 * PS / 0.8 * level, 0.0)]
+    knots += later_edges(2)
+    time, drive = piecewise(square(COMMANDS), STOP)
+    return time, drive, [_at(knots, t) for t in time]
+
+
+def test_loaded_edge_on_a_plateau_at_88_percent_counts_by_its_swing():
+    # a hard rise ends at vdd minus the load current times R_on
+    time, drive, node = plateau_leg(0.88)
+    found = measure.edges(time, node, drive, VDD, *WINDOW, "A", bit_time=BIT)
+    rise = next(edge for edge in found if edge.rising)
+    print(f"plateau at 88%: {rise.duration / PS:.2f} ps, stalled {rise.stalled}")
+    assert not rise.stalled
+    assert rise.duration / PS == pytest.approx(40, abs=0.01)
+    # the later regular rises of 50 ps are the worst edges
+    assert measure.worst_edge(found).duration / PS == pytest.approx(50, abs=0.01)
+
+
+def test_node_held_at_60_percent_is_a_stall_until_the_next_input_change():
+    time, drive, node = plateau_leg(0.6)
+    found = measure.edges(time, node, drive, VDD, *WINDOW, "A", bit_time=BIT)
+    rise = next(edge for edge in found if edge.rising)
+    leave = COMMANDS[0] + 100 * PS + 0.1 * 40 * PS / 0.8
+    print(f"node held at 60%: {rise.duration / PS:.2f} ps, stalled {rise.stalled}")
+    assert rise.stalled
+    assert rise.start == pytest.approx(leave, abs=1e-15)
+    assert rise.end == pytest.approx(COMMANDS[1] - LEAD, abs=1e-15)
+    assert measure.worst_edge(found) is rise
+    assert rise.duration > 80 * PS
+
+
+@pytest.mark.parametrize("level, stalled", [(0.795, True), (0.805, False)])
+def test_end_level_just_past_and_just_inside_the_stall_bound(level, stalled):
+    time, drive, node = plateau_leg(level)
+    rise = next(edge for edge in measure.edges(time, node, drive, VDD, *WINDOW, "A", bit_time=BIT) if edge.rising)
+    assert rise.stalled is stalled
+
+
+@pytest.mark.parametrize("stalled_leg", ["A", "B"])
+def test_stall_on_either_leg_is_the_worst_edge(stalled_leg):
+    time, drive, stalled_node = plateau_leg(0.6)
+    _, _, good_node = leg(COMMANDS, 100 * PS, 50 * PS, 40 * PS, STOP)
+    nodes = {"A": stalled_node, "B": good_node} if stalled_leg == "A" else {"A": good_node, "B": stalled_node}
+    found = []
+    for name, node in nodes.items():
+        found += measure.edges(time, node, drive, VDD, *WINDOW, name, bit_time=BIT)
+    worst = measure.worst_edge(found)
+    assert worst.leg == stalled_leg and worst.stalled
 
 
 def test_edge_that_stalls_is_counted_in_full():
     # the first rise leaves 10% and stalls at 70% until the fall command
     rise_start = COMMANDS[0] + 100 * PS
-    leave = rise_start + 0.1 / 0.7 * 30 * PS
+    leave = rise_start + 0.1 * 30 * PS
     knots = [(0.0, 0.0), (rise_start, 0.0), (rise_start + 30 * PS, 0.7 * VDD),
              (COMMANDS[1] + 100 * PS, 0.7 * VDD), (COMMANDS[1] + 100 * PS + 0.6 * 50 * PS, 0.1 * VDD),
              (COMMANDS[1] + 100 * PS + 50 * PS, 0.0)]
@@ -127,19 +190,21 @@ def test_edge_that_stalls_is_counted_in_full():
     time, drive = piecewise(square(COMMANDS), STOP)
     node = [_at(knots, t) for t in time]
 
-    found = measure.edges(time, node, drive, VDD, *WINDOW, "A")
+    found = measure.edges(time, node, drive, VDD, *WINDOW, "A", bit_time=BIT)
     stalled = [edge for edge in found if edge.stalled]
     assert len(stalled) == 1 and stalled[0].rising
     assert stalled[0].start == pytest.approx(leave, abs=1e-15)
-    assert stalled[0].end == pytest.approx(COMMANDS[1], abs=1e-15)
+    assert stalled[0].end == pytest.approx(COMMANDS[1] - LEAD, abs=1e-15)
     worst = measure.worst_edge(found)
     print(f"stalled rise counted as {worst.duration / PS:.1f} ps")
     assert worst is stalled[0]
     assert worst.duration > 80 * PS
 
-    # the fall that follows never crossed 90%, so it runs from its command
+    # the fall that follows swings from 70% to the rail
     fall = next(edge for edge in found if not edge.rising and edge.command == pytest.approx(COMMANDS[1]))
-    assert fall.start == pytest.approx(COMMANDS[1], abs=1e-15)
+    assert fall.begin_level == pytest.approx(0.7 * VDD)
+    assert fall.start == pytest.approx(COMMANDS[1] + 103.5 * PS, abs=1e-15)
+    assert fall.end == pytest.approx(COMMANDS[1] + 136 * PS, abs=1e-15)
     assert not fall.stalled
 
 
@@ -160,14 +225,21 @@ def test_zero_delay_edge_starts_before_its_command():
         knots += ramp(at - 10 * PS, 16 * PS, index % 2 == 0)
     time, drive = piecewise(square(commands), STOP)
     node = [_at(knots, t) for t in time]
-    found = measure.edges(time, node, drive, VDD, *WINDOW, "A")
-    assert [round(edge.duration / PS, 3) for edge in found] == [16.0] * 4
+    found = measure.edges(time, node, drive, VDD, *WINDOW, "A", bit_time=BIT)
+    # the swing starts where the input leaves its rail, 0.5% of vdd into the node's ramp
+    assert [round(edge.duration / PS, 3) for edge in found] == [15.92] * 4
 
 
 def test_command_without_a_next_command_is_a_bench_error():
     time, drive, node = leg(COMMANDS, 100 * PS, 50 * PS, 40 * PS, STOP)
     with pytest.raises(measure.MeasureError, match="no next command"):
-        measure.edges(time, node, drive, VDD, 0.0, STOP, "A")
+        measure.edges(time, node, drive, VDD, 0.0, STOP, "A", bit_time=BIT)
+
+
+def test_edge_pick_without_a_bit_period_fails():
+    time, drive, node = leg(COMMANDS, 100 * PS, 50 * PS, 40 * PS, STOP)
+    with pytest.raises(measure.MeasureError, match="bit period"):
+        measure.edges(time, node, drive, VDD, *WINDOW, "A")
 
 
 def test_window_without_a_rising_edge_has_no_rise_figure():

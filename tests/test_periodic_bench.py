@@ -1,6 +1,5 @@
 """Periodic bench through ngspice on stand-in blocks"""
 
-import importlib.util
 import math
 import os
 import re
@@ -11,20 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from rimdrive import bench, measure
+from rimdrive import bench, measure, runner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RUNNER = ROOT / "benches" / "periodic.py"
 
-def load_runner():
-    spec = importlib.util.spec_from_file_location("periodic_runner", RUNNER)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-runner = load_runner()
 
 
 def hand_power(vdd, load=25.0):

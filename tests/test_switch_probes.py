@@ -1,16 +1,13 @@
 """Switch discovery and channel probes of the periodic runner"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from rimdrive import runner
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-spec = importlib.util.spec_from_file_location("periodic_runner", ROOT / "benches" / "periodic.py")
-runner = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(runner)
 
 
 def by_leg(switches):

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""hbridge stream bench runner"""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+from time import monotonic
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rimdrive import dsm_bench, runner, stream  # noqa: E402
+
+DECK = ROOT / "benches" / "dsm.sp"
+LOAD = ROOT / "benches" / "load.spice"
+STREAM = ROOT / "tests" / "cases" / "dsm_signoff.stream"
+say = runner.teller("dsm")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the hbridge three-level stream bench and print its figures.")
+    parser.add_argument("--stream", default=str(STREAM), help="stream file written by rimdrive dsm")
+    parser.add_argument("--no-switch-devices", action="store_true",
+                        help="the block has no switch transistors (ideal-source test block), so the channel "
+                             "shoot-through figures are left out")
+    parser.add_argument("--design-only-figures", action="store_true", help="also print per-leg edges")
+    parser.add_argument("--measure-only", action="store_true", help="measure the run folder again without simulating")
+    parser.add_argument("--max-step", help="largest time step, with unit (1p)")
+    args = parser.parse_args(argv)
+
+    try:
+        where = runner.context()
+        run_dir = where.run_dir
+        bit_time, edge = 1 / runner.deck_param(DECK, "fbit"), runner.deck_param(DECK, "tedge")
+        resonator = (runner.deck_param(LOAD, "lres"), runner.deck_param(LOAD, "cres"))
+        # the first bit starts one bit after the run, both inputs low before it
+        lead = bit_time
+        used = run_dir / "stream.txt"
+        if not args.measure_only:
+            parts = dsm_bench.read_parts(args.stream)
+            shutil.copyfile(args.stream, used)
+            runner.stage(run_dir, where.header, where.netlist, [LOAD])
+            runner.write_probes(run_dir, where.netlist, args.no_switch_devices, say)
+            text, _ = dsm_bench.inputs_text(parts, where.vdd, bit_time, edge, lead)
+            (run_dir / "inputs.spice").write_text(text)
+            runner.write_deck(DECK, run_dir, {"max_step": args.max_step} if args.max_step else {})
+            names = ", ".join(f"{part.name} ({len(part.levels)})" for part in parts)
+            say(f"stream {Path(args.stream).name}: {names} bits; running ngspice in {run_dir}")
+            began = monotonic()
+            runner.simulate(run_dir, DECK.name, ("dsm.txt", "switches.txt", "window.txt"))
+            say(f"ngspice finished in {monotonic() - began:.1f} s")
+        else:
+            parts = dsm_bench.read_parts(used)
+
+        stop_time = runner.read_printed(run_dir / "window.txt", ("stop_time",))["stop_time"]
+        waves, channels = runner.read_waves(run_dir, "dsm.txt", where.vdd, stop_time, not args.no_switch_devices)
+        found = dsm_bench.figures(waves, channels, parts, where.vdd, bit_time, lead, resonator,
+                                   args.design_only_figures)
+        runner.report(found)
+    except (*runner.ERRORS, stream.StreamError) as error:
+        say(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

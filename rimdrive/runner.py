@@ -1,0 +1,378 @@
+"""Bench runner parts"""
+
+import math
+import os
+import re
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bench, measure
+from .bench import BenchError
+from .model import parse_value
+
+CELL = "hbridge"
+PORTS = ("INA", "INB", "OUTA", "OUTB", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS")
+SWITCH_MODELS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
+LEGS = ("A", "B")
+
+WAVES = ("v(ina)", "v(inb)", "v(outa)", "v(outb)", "v(vdda)", "v(vddb)", "v(vddd)", "v(vssa)", "v(vssb)", "v(vss)",
+         "v(loadp)", "v(loadn)", "i(vload)", "i(vvdda)", "i(vvddb)", "i(vvddd)", "i(vvssa)", "i(vvssb)", "i(vvss)")
+SWITCH_WAVES = ("ip_a", "in_a", "ip_b", "in_b")
+ERRORS = (BenchError, measure.MeasureError, OSError, ValueError)
+
+
+# netlist
+
+@dataclass(frozen=True)
+class Switch:
+    leg: str
+    model: str
+    path: str             # instance path below xdut, lower case, dot separated
+    drain_on_node: bool   # drain on OUTx rather than on the supply
+
+    @property
+    def kind(self):
+        return SWITCH_MODELS[self.model]
+
+    def probe(self, quantity):
+        return f"@n.xdut.{self.path}.n{self.model}[{quantity}]"
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist as name -> (ports, body lines), names in lower case."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1].lower(), ports, [])
+        elif head == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt in the netlist")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    return found
+
+
+def base_net(net):
+    """A net's name without the piece suffix that RC extraction adds (OUTA__3 is OUTA)."""
+    return net.upper().split("__")[0]
+
+
+def instances(cells, name, nets=None, prefix=""):
+    """Flatten a cell into (path, model, nets) of its kit devices."""
+    ports, body = cells[name]
+    mapping = dict(zip([port.upper() for port in ports], nets or [port.upper() for port in ports]))
+    flat = []
+    for words in body:
+        if not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain:
+            continue
+        model = plain[-1].lower()
+        local = [mapping.get(net.upper(), f"{prefix}{net.upper()}") for net in plain[:-1]]
+        path = f"{prefix}{words[0].lower()}"
+        if model in SWITCH_MODELS:
+            flat.append((path, model, local))
+        elif model in cells:
+            flat += instances(cells, model, local, f"{path}.")
+    return flat
+
+
+def find_switches(netlist_text):
+    """The switch devices of every leg, found by the nets on their drain and source."""
+    cells = subcircuits(netlist_text)
+    if CELL not in cells:
+        raise BenchError(f"the netlist holds no .subckt {CELL}")
+    ports = tuple(port.upper() for port in cells[CELL][0])
+    if ports != PORTS:
+        raise BenchError(f"{CELL} has the ports {' '.join(ports)}, the deck connects {' '.join(PORTS)}")
+
+    found = []
+    for path, model, nets in instances(cells, CELL):
+        if len(nets) != 4:
+            raise BenchError(f"{path} ({model}) has {len(nets)} terminals, a kit MOSFET has 4")
+        kind = SWITCH_MODELS[model]
+        drain, source = base_net(nets[0]), base_net(nets[2])
+        for leg in LEGS:
+            supply = f"VDD{leg}" if kind == "pmos" else f"VSS{leg}"
+            if {drain, source} == {f"OUT{leg}", supply}:
+                found.append(Switch(leg, model, path, drain == f"OUT{leg}"))
+
+    for leg in LEGS:
+        for kind in ("pmos", "nmos"):
+            if not any(s.leg == leg and s.kind == kind for s in found):
+                raise BenchError(f"no {kind} switch of leg {leg} (drain and source on OUT{leg} and "
+                                 f"{'VDD' if kind == 'pmos' else 'VSS'}{leg}) in the netlist")
+    return found
+
+
+def saves_text(switches, source):
+    """Probe lines for the switch channel currents and the control block that sums them per leg.
+
+    PSP reports ids in its own frame, where it is never negative, and sdint is
+    -1 where the model has swapped drain and source. ids*sdint therefore runs
+    from the instance's drain to its source for the NMOS and from its source to
+    its drain for the PMOS. It is added where the drain is on OUTx and
+    subtracted where the drain is on the supply.
+    """
+    lines = [f"* switch channel probes for {source}", ""]
+    for switch in switches:
+        lines.append(f".save {switch.probe('ids')} {switch.probe('sdint')}")
+    lines += ["", ".control"]
+    for leg in LEGS:
+        for kind, tag in (("pmos", "ip"), ("nmos", "in")):
+            vector = f"{tag}_{leg.lower()}"
+            lines.append(f"let {vector} = 0*time")
+            for switch in (s for s in switches if s.leg == leg and s.kind == kind):
+                sign = "+" if switch.drain_on_node else "-"
+                lines.append(f"let {vector} = {vector} {sign} {switch.probe('ids')}*{switch.probe('sdint')}")
+    lines.append("wrdata switches.txt " + " ".join(SWITCH_WAVES))
+    lines += [".endc", ""]
+    return "\n".join(lines)
+
+
+def write_probes(run_dir, netlist, no_switch_devices, say):
+    """Write saves.spice into the run folder: the channel probes of the netlist's switches."""
+    if no_switch_devices:
+        (run_dir / "saves.spice").write_text("* block without switch devices, no channel probes\n")
+        say("no switch devices, channel shoot-through left out")
+        return
+    switches = find_switches(netlist.read_text())
+    (run_dir / "saves.spice").write_text(saves_text(switches, netlist.name))
+    counts = ", ".join(f"{leg} {sum(s.leg == leg for s in switches)}" for leg in LEGS)
+    say(f"switch instances per leg: {counts}")
+
+
+# run folder
+
+@dataclass(frozen=True)
+class Context:
+    run_dir: Path
+    vdd: float
+    netlist: Path
+    header: Path
+
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"${name} is not set; run this under signoff or through the rimdrive command")
+    return value
+
+
+def context():
+    """The run folder, corner supply, netlist and header that signoff (or rimdrive) gives a runner."""
+    found = Context(Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD")),
+                    Path(environment("SIGNOFF_NETLIST")), Path(environment("SIGNOFF_HEADER")))
+    found.run_dir.mkdir(parents=True, exist_ok=True)
+    return found
+
+
+def stage(run_dir, header, netlist, extra=()):
+    """Copy the header, the cells and any shared deck parts into the run folder."""
+    sources = [(header, "header.spice"), (netlist, "cells.spice")] + [(path, path.name) for path in extra]
+    for source, name in sources:
+        target = run_dir / name
+        if not source.is_file():
+            raise BenchError(f"{source} does not exist")
+        if source.resolve() != target.resolve():
+            shutil.copyfile(source, target)
+
+
+def write_deck(deck, run_dir, overrides):
+    """Copy a deck into the run folder with some of its .param lines set."""
+    text = deck.read_text()
+    for name, value in overrides.items():
+        pattern = re.compile(rf"^\.param {name}=\S+$", re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise BenchError(f"{deck.name} has no single '.param {name}=' line to override")
+        text = pattern.sub(f".param {name}={value}", text)
+    (run_dir / deck.name).write_text(text)
+
+
+def deck_param(path, name):
+    """The value of a deck's single '.param NAME=' line."""
+    found = re.findall(rf"(?m)^\.param {name}=(\S+)$", Path(path).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{Path(path).name} has no single '.param {name}=' line")
+    return parse_value(found[0], name)
+
+
+def simulate(run_dir, deck_name, outputs):
+    for name in outputs:
+        (run_dir / name).unlink(missing_ok=True)
+    bench.run_ngspice(run_dir, deck_name, log_name="ngspice.log")
+
+
+def read_printed(path, names):
+    """Values that an ngspice 'print ... > file' wrote, one 'name = value' a line."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, so the run did not finish")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def read_waves(run_dir, table, vdd, stop_time, with_switches):
+    """The bench's waveforms and, for a block with switches, the summed channel currents."""
+    waves = measure.read_table(run_dir / table, WAVES)
+    time = waves["time"]
+    if time[-1] < stop_time * (1 - 1e-6):
+        raise BenchError(f"the run ends at {time[-1]:.6g} s, short of {stop_time:.6g} s")
+    supply = waves["v(vdda)"][0]
+    if abs(supply - vdd) > 1e-3:
+        raise BenchError(f"VDDA sits at {supply:.4g} V, but the corner's vdd is {vdd:.4g} V")
+
+    channels = None
+    if with_switches:
+        channels = measure.read_table(run_dir / "switches.txt", SWITCH_WAVES)
+        if len(channels["time"]) != len(time) or any(abs(a - b) > 1e-18 for a, b in zip(channels["time"], time)):
+            raise BenchError(f"switches.txt and {table} do not share their time points")
+    return waves, channels
+
+
+# figures
+
+def load_power(waves):
+    voltage = [p - n for p, n in zip(waves["v(loadp)"], waves["v(loadn)"])]
+    return measure.product(voltage, waves["i(vload)"])
+
+
+def supply_powers(waves, span):
+    """Mean power drawn from VDDA, VDDB and VDDD over a span, in W."""
+    found = {}
+    for pin in ("vdda", "vddb", "vddd"):
+        # ngspice gives a source's current into its positive node
+        drawn = [-i for i in waves[f"i(v{pin})"]]
+        found[pin] = measure.average(waves["time"], measure.product(waves[f"v({pin})"], drawn), *span)
+    return found
+
+
+def power_figures(waves, span):
+    time = waves["time"]
+    load_w = measure.average(time, load_power(waves), *span)
+    supplies_w = supply_powers(waves, span)
+    # peak drawn currents, against the layout's strap currents
+    peaks_ma = {pin: 1e3 * measure.peak(time, [abs(i) for i in waves[f"i(v{pin})"]], *span)
+                for pin in ("vdda", "vddb", "vddd", "vssa", "vssb", "vss")}
+    return {
+        "i_vdd_switch_peak_ma": max(peaks_ma["vdda"], peaks_ma["vddb"]),
+        "i_vss_switch_peak_ma": max(peaks_ma["vssa"], peaks_ma["vssb"]),
+        "i_vddd_peak_ma": peaks_ma["vddd"],
+        "i_vss_peak_ma": peaks_ma["vss"],
+        "pout_dbm": measure.dbm(load_w),
+        "p_load_mw": load_w * 1e3,
+        "p_vdda_mw": supplies_w["vdda"] * 1e3,
+        "p_vddb_mw": supplies_w["vddb"] * 1e3,
+        "p_vddd_mw": supplies_w["vddd"] * 1e3,
+        "eta_drain_pct": measure.efficiency_pct(load_w, [supplies_w["vdda"], supplies_w["vddb"]]),
+        "eta_total_pct": measure.efficiency_pct(load_w, supplies_w.values()),
+    }
+
+
+def pin_currents(waves):
+    """Each leg's source-pin currents, positive from supply to ground."""
+    return {leg: ([-i for i in waves[f"i(vvdd{leg.lower()})"]], waves[f"i(vvss{leg.lower()})"]) for leg in LEGS}
+
+
+def channel_currents(channels):
+    return {leg: (channels[f"ip_{leg.lower()}"], channels[f"in_{leg.lower()}"]) for leg in LEGS}
+
+
+def shoot_through_figures(waves, channels, spans):
+    """Crowbar peak over the load-current peak, both taken over every span of the window."""
+    time, load = waves["time"], waves["i(vload)"]
+    by_pins = measure.shoot_through_over(time, pin_currents(waves), load, spans)
+    found = {}
+    if channels is not None:
+        by_channels = measure.shoot_through_over(time, channel_currents(channels), load, spans)
+        found["shoot_through_pct"] = by_channels.pct
+    found["shoot_through_pin_pct"] = by_pins.pct
+    found["i_load_peak_ma"] = by_pins.load_peak_a * 1e3
+    if channels is not None:
+        found["i_st_peak_ma"] = by_channels.peak_a * 1e3
+    return found
+
+
+def loss_figures(waves, channels, vdd, span):
+    legs = {leg: (channels[f"ip_{leg.lower()}"], channels[f"in_{leg.lower()}"], waves[f"v(vdd{leg.lower()})"],
+                  waves[f"v(out{leg.lower()})"], waves[f"v(vss{leg.lower()})"]) for leg in LEGS}
+    on_state, transition = measure.channel_loss(waves["time"], legs, vdd, *span)
+    return {"p_switch_on_mw": on_state * 1e3, "p_switch_edge_mw": transition * 1e3}
+
+
+def leg_edges(waves, vdd, spans, bit_time):
+    """Every commanded switch-node edge of both legs inside the spans."""
+    found = []
+    for leg in LEGS:
+        key = leg.lower()
+        for span in spans:
+            found += measure.edges(waves["time"], waves[f"v(out{key})"], waves[f"v(in{key})"], vdd, *span, leg,
+                                   bit_time=bit_time)
+    return found
+
+
+def edge_figures(all_edges):
+    return {
+        "t_sw_ps": measure.worst_edge(all_edges).duration * 1e12,
+        "t_rise_ps": measure.worst_edge(all_edges, rising=True).duration * 1e12,
+        "t_fall_ps": measure.worst_edge(all_edges, rising=False).duration * 1e12,
+        "edge_count": len(all_edges),
+        "stalled_edge_count": sum(edge.stalled for edge in all_edges),
+    }
+
+
+def leg_edge_figures(all_edges):
+    found = {}
+    for leg in LEGS:
+        for rising, name in ((True, "rise"), (False, "fall")):
+            edge = measure.worst_edge([e for e in all_edges if e.leg == leg], rising=rising)
+            found[f"t_{name}_{leg.lower()}_ps"] = edge.duration * 1e12
+    return found
+
+
+def stress_legs(waves):
+    return {leg: (waves[f"v(vdd{leg.lower()})"], waves[f"v(out{leg.lower()})"], waves[f"v(vss{leg.lower()})"])
+            for leg in LEGS}
+
+
+def report(found):
+    """Print every figure as 'name = value'; a figure that is not finite is a bench error."""
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} came out as {value}")
+    for name, value in found.items():
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}")
+
+
+def teller(bench_name):
+    def say(message):
+        print(f"{bench_name}: {message}", file=sys.stderr, flush=True)
+    return say

@@ -10,7 +10,7 @@ The load is 25 ohm between the two halves of a series resonator (L = 29.84 nH an
 |---|---|---|
 | settle_periods | 12 | From rest, the load power is within 0.2% of its final value after 11 periods at tt and fs, 12 at ff_cold and 10 at ss_hot (first cut, schematic, runs of `rimdrive periodic --design-only-figures` at commit ac25e26). |
 | measure_periods | 2 | Every figure repeats each period, and the extracted run time grows with the window. |
-| max_step | 1 ps | Halving it moved no figure by more than 0.05% at tt and fs (same runs, with `--max-step 0.5p`). |
+| max_step | 2 ps | Against 1 ps on the extracted netlist at tt (runs of `rimdrive periodic --max-step` before commit, side by side), t_sw_ps moved from 28.04 to 28.12 ps, shoot_through_pct from 0.364% to 0.397% and pout_dbm by 0.0001 dB, and the run took 75 s against 148 s. 5 ps read 28.58 ps. |
 
 The run continues half a period past the window, so that every command inside the window has its next command inside the data. The resonator starts from rest. A start with the ideal steady-state inductor current saved only one period, because the block delay shifts the phase of the current by about 60 degrees and that delay changes with the corner.
 
@@ -37,9 +37,11 @@ The runner finds the switches by their nets, so renumbered instances, one instan
 
 ## Edges
 
-Each 50% crossing of a leg input commands an edge of its switch node in the same direction. A rise runs from the last crossing of 10% of vdd to the first crossing of 90% before the next command of the leg, and a fall runs from 90% to 10%. The start-level crossing is searched back to the previous command. An excursion that is not commanded (a sag below 90% after a rise that recovers) is not an edge.
+Each 50% crossing of a leg input commands an edge of its switch node in the same direction. The swing runs from the node's level where the input leaves its rail (0.5% of vdd from it) to its level one bit period later (312.5 ps, a quarter of the carrier period), or at the leg's next input change if that comes first. The edge runs from the last crossing of 10% of that swing to the first crossing of 90% of it. A hard edge ends at vdd minus the load current times R_on, not at the rail, so a fixed 90% level would read a node that slewed in tens of picoseconds as a stall.
 
-An edge that has not reached its end level by the next command is counted in full, from its last start-level crossing to that command. If the node never crossed the start level, the edge is counted from its own command. At ss_hot the first cut showed this case (schematic, commit ac25e26), because the PMOS drop at 42 mA keeps the node below 90% of 1.08 V until after the fall command.
+An end level more than 20% of vdd from its rail is a stall, and the edge then lasts until the next input change of the leg. An excursion that is not commanded (a sag after a rise that recovers) is not an edge. A node already at its end level when commanded gives an edge of zero length.
+
+The swing definition replaced fixed levels of 10% and 90% of vdd at this commit. On the extracted netlist at tt (1 ps step) t_sw_ps reads 23.47 ps against 28.04 ps with the fixed levels, and t_rise_ps 19.63 ps against 23.77 ps, from the same run folder measured again with `--measure-only`.
 
 ## Options
 
