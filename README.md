@@ -38,6 +38,8 @@ figure not yet met and every part of the design not built yet.
 | Schematic | `make netlist` (`rimdrive netlist`) | build/cells/hbridge.spice, equal to the committed cells/hbridge.spice |
 | Layout | `make gds` (`klayout -zz -r layout/hbridge.py`) | build/gds/hbridge.gds |
 | Periodic bench on the schematic | `make periodic CORNER=tt` (`rimdrive periodic`) | figures on stdout, run folder in build/bench/periodic/ |
+| Stream bench on the schematic | `make dsm CORNER=tt` (`rimdrive stream`) | figures on stdout, run folder in build/bench/dsm/ |
+| Sign-off stream | `make stream` (`rimdrive dsm`, the command line recorded in the file) | tests/cases/dsm_signoff.stream |
 | Characterisation | `make characterise` (`rimdrive characterise`) | build/characterisation.toml, run folders in build/characterise/ |
 | Model against simulation | `make compare` (`rimdrive model --published`, `rimdrive compare`) | the published comparison and the table on stdout |
 | Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
@@ -66,49 +68,46 @@ build/venv/bin/rimdrive periodic --corner tt --seed 3 --design-only-figures
 
 ## Run time
 
-The periodic bench runs 14.5 carrier periods (18.1 ns): 12 to settle from rest, 2 to measure and half a period
-so that the last commanded edges complete. Each run is one ngspice process on one thread. The capacitance-only
-extraction has one device per finger (446 devices). The table gives two measurements. The first is the CI run of
-commit 9f052a0 on an 8-core machine with no other load (`bash .ci/run`). The second is the CI run of commit d3e826f
-on a machine of the same kind with eight runs side by side, where a single extracted run at tt alone, started
-after that CI run, took 175 s. The same deck and netlist therefore ran twice as slowly on the second machine, and
-the estimates below use its figures.
+The periodic bench runs 14.5 carrier periods (18.1 ns) and the stream bench the 272 bits of
+tests/cases/dsm_signoff.stream (85.3 ns): four pattern parts of 48, 48, 56 and 56 bits, each settling for at least
+11 carrier periods, and a modulator segment of 64 bits. Both decks use a largest step of 2 ps, which halves the
+run time of 1 ps and moved no spec figure by more than 3% of its value on the extracted netlist at tt. Each run is
+one ngspice process on one thread. The capacitance-only extraction has one device per finger (446 devices).
 
-| Run | Netlist | Commit 9f052a0 | Commit d3e826f |
-|---|---|---|---|
-| periodic bench at tt | extracted | 89 s | 244 s |
-| periodic bench at ss_hot | extracted | 95 s | 245 s |
-| periodic bench at ff_cold | extracted | 85 s | 215 s |
-| periodic bench at sf | extracted | 93 s | 222 s |
-| periodic bench at fs | extracted | 98 s | 221 s |
-| periodic bench, 20 mismatch samples at tt | extracted | 84 s to 92 s each | 162 s to 241 s each |
-| periodic bench, equal_driver_ratio fault, 5 corners | extracted | 84 s to 94 s each | 144 s to 174 s each |
-| periodic bench at tt, alone | extracted | | 175 s |
-| periodic bench at one corner | schematic | 7 s | 9 s |
+| Run | Netlist | Step | Time | How it was measured |
+|---|---|---|---|---|
+| periodic bench at tt | extracted | 1 ps | 148 s | four runs side by side on 8 cores, before commit cd14c55 |
+| periodic bench at tt | extracted | 2 ps | 75 s | same |
+| periodic bench at tt, alone | extracted | 1 ps | 175 s | after the CI run of commit d3e826f |
+| stream bench at tt | extracted | 1 ps | 1004 s | eight runs side by side on 8 cores, before commit cd14c55 |
+| stream bench at tt | extracted | 2 ps | 544 s | same |
+| stream bench, each corner | extracted | 2 ps | 512 s to 547 s | five `signoff sim` runs side by side, before commit cd14c55 |
+| stream bench at one corner | schematic | 1 ps | 67 s to 82 s | five runs side by side |
 
-One `signoff run` simulates the extracted netlist 30 times: 5 corners, 20 mismatch samples, and the 5 corners of
-the equal_driver_ratio fault's shoot_through row. The printed_eq8 fault runs only the model tests in a copy of
-the project, a few seconds. In the CI run of commit d3e826f the spec check took 796 s, the faults check 315 s and
-DRC, LVS and extraction together 52 s. `make check` took 1179 s, of which the tests took 33 s and the
-characterisation and comparison after sign-off well under a minute (15 small switch decks and 5 schematic periodic
-runs).
+One `signoff run` simulates the extracted netlist 35 times: the periodic bench at 5 corners, 20 mismatch samples
+and the 5 corners of the equal_driver_ratio fault's shoot_through row, and the stream bench at 5 corners. No
+stream or periodic run has been timed alone at 2 ps. The 2-core estimate therefore scales the one alone
+measurement (175 s at 1 ps) by the measured step ratio (75/148) to 89 s for a periodic run and by the stream's
+length (4.7 times) to about 420 s for a stream run. On a 2-core machine as slow as this one, the 30 periodic runs
+take about 30 x 89 s / 2 = 22 minutes and the 5 stream runs about 5 x 420 s / 2 = 18 minutes. With DRC, LVS,
+extraction, the tests and the characterisation (about 4 minutes in the CI run of commit d3e826f) CI comes to
+about 44 minutes, within its 60-minute budget. On 8 cores the CI run of commit cd14c55 on a clean clone took
+1120 s for `make check`, of which the spec check took 872 s and the faults check 177 s.
 
-On a 2-core machine as slow as the second one, the 30 extracted runs take about 30 x 175 s / 2 = 44 minutes, and CI
-about 48 minutes in all, within its 60-minute budget but with little room for the stream bench's extracted runs.
-On the first machine the same estimate gives 26 minutes. With wire resistance extracted as well
-(`parasitics = "rc"`, about 4,460 resistors) one run takes 2.4 times as long (210 s against 88 s, two runs side by
-side at ss_hot on the second-cut layout, first machine). Sign-off therefore uses the capacitance-only extraction,
-and the resistance is checked in a separate study (design note, section Wire resistance).
+With wire resistance extracted as well (`parasitics = "rc"`, about 4,460 resistors) one run takes 2.4 times as
+long (210 s against 88 s, two runs side by side at ss_hot on the second-cut layout, first machine). Sign-off
+therefore uses the capacitance-only extraction, and the resistance is checked in a separate study (design note,
+section Wire resistance).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures, standalone bench runs, loss model, characterisation, comparison |
+| rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures and runner parts, standalone bench runs, loss model, characterisation, comparison, stream generator and stream files |
 | design/ | sizing files |
 | cells/ | committed schematic netlists |
 | layout/ | the KLayout layout generator |
 | benches/ | ngspice decks and their runners |
 | signoff/ | sign-off configuration, the copied specification, the pending list |
 | tests/ | pytest; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted fault patches |
-| doc/ | design note, bench guide, model guide, characterisation report, design review |
+| doc/ | design note, bench guides, model guide, characterisation report, design review |

@@ -181,6 +181,42 @@ The supply pins carry more than the 61 mA peak load current, because the gate ch
 and the wiring capacitance between the plates and the switch node return through them. The stripes over the
 fingers see only the switch's own current, so they are sized from the schematic, which has no wiring capacitance.
 
+## Stream bench
+
+The stream bench (doc/dsm_bench.md) was run at the five corners on the extracted netlist with capacitance only
+(`signoff sim signoff/hbridge.toml dsm --corner` for each corner, before commit cd14c55; the CI run of that commit read the same figures). The hand cut meets
+dsm_t_switch at every corner and dsm_shoot_through at four, and misses dsm_vds_peak at all five.
+
+| Corner | shoot_through_pct | t_sw_ps | vds_peak_v | vds_peak of rise_b | vds_peak of fall_a | vds_peak of modulator |
+|---|---|---|---|---|---|---|
+| tt | 4.68 | 33.7 | 1.563 | 1.563 | 1.540 | 1.487 |
+| ss_hot | 2.37 | 66.7 | 1.520 | 1.520 | 1.494 | 1.439 |
+| ff_cold | 12.51 | 18.1 | 1.596 | 1.596 | 1.577 | 1.529 |
+| sf | 6.34 | 37.3 | 1.600 | 1.601 | 1.577 | 1.517 |
+| fs | 4.53 | 37.0 | 1.536 | 1.536 | 1.516 | 1.464 |
+
+The worst stress is on the hard rises of rise_b and rise_a. At tt the load current out of the node is 24 mA
+halfway through the edge. The NMOS turns off first, as the first stages of the chains order it, and in the gap
+before the PMOS turns on the load current pulls the node to about -0.35 V, where the turned-off NMOS conducts in
+its third quadrant. The PMOS then sees vdd plus that dip. The hard falls push the node about 0.34 V above the rail
+in the same way on the NMOS side. Both legs read the same within 1 mV, so the cause is the gap of the chains and
+not one leg's layout.
+
+The shoot-through miss at ff_cold (12.5%) lies in the modulator segment, at 6.4 mA of crowbar on leg A, against
+1.6 mA to 3.2 mA in the pattern parts. It sits on a soft rise, where the load current flows into the node. The
+fast PMOS turns on while the NMOS still carries part of the load current.
+
+Closing the gap on the edges that leave level 0 moves the PMOS turn-on towards the NMOS turn-off on every rise,
+the periodic edges included, where it adds overlap. No hand mend has been tried yet, so both rows stay pending
+with the figures above, and the trade is left to the sizing layer.
+
+The change to the swing-based edge time moved the periodic figures as follows, on the extracted netlist at tt
+(1 ps step, the same run folder measured again): t_sw_ps 28.04 ps before and 23.47 ps after, t_rise_ps 23.77 ps
+and 19.63 ps, t_fall_ps 28.04 ps and 23.47 ps.
+
+The pattern parts on the resistance extraction at the five corners have not been run yet, and stand in
+signoff/pending.
+
 ## Wire resistance
 
 Sign-off simulates the capacitance-only extraction, because a run with wire resistance takes 2.4 times as long
