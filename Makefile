@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views faults update periodic dsm stream characterise compare test signoff check clean
+.PHONY: all venv netlist gds views faults update periodic dsm stream characterise compare wire test signoff check clean
 
 all: signoff
 
@@ -65,6 +65,30 @@ characterise: build/characterisation.toml
 compare: build/characterisation.toml
 	$(PYTHON) -m rimdrive.cli model --published
 	$(PYTHON) -m rimdrive.cli compare --design design/hbridge.toml --characterisation build/characterisation.toml
+
+# extract the layout with wire resistance and run the periodic bench and the stream bench's pattern parts at
+# every corner, outside CI (design note, section Wire resistance); run it with make -j wire
+WIRE := build/wire
+CORNERS := tt ss_hot ff_cold sf fs
+PATTERN_PARTS := rise_b,rise_a,fall_a,fall_b
+
+$(WIRE)/extracted/hbridge.spice: build/gds/hbridge.gds signoff/hbridge.toml
+	mkdir -p $(WIRE)
+	sed '/^\[library\]/a parasitics = "rc"' signoff/hbridge.toml > $(WIRE)/hbridge.toml
+	signoff extract $(WIRE)/hbridge.toml --out $(WIRE)/log --to $(WIRE)/extracted
+
+$(WIRE)/periodic_%.txt: $(WIRE)/extracted/hbridge.spice
+	rm -rf $(WIRE)/periodic_$*
+	$(PYTHON) -m rimdrive.cli periodic --corner $* --netlist $< --run-dir $(WIRE)/periodic_$* > $@.part
+	mv $@.part $@
+
+$(WIRE)/dsm_%.txt: $(WIRE)/extracted/hbridge.spice tests/cases/dsm_signoff.stream
+	rm -rf $(WIRE)/dsm_$*
+	$(PYTHON) -m rimdrive.cli stream --corner $* --netlist $< --parts $(PATTERN_PARTS) --run-dir $(WIRE)/dsm_$* > $@.part
+	mv $@.part $@
+
+wire: $(foreach corner,$(CORNERS),$(WIRE)/periodic_$(corner).txt $(WIRE)/dsm_$(corner).txt)
+	@for file in $^; do echo "== $$file"; cat $$file; done
 
 test: venv views
 	$(PY) -m pytest -q

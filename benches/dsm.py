@@ -21,6 +21,8 @@ say = runner.teller("dsm")
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the hbridge three-level stream bench and print its figures.")
     parser.add_argument("--stream", default=str(STREAM), help="stream file written by rimdrive dsm")
+    parser.add_argument("--parts", help="run only these parts of the stream, names with commas between them "
+                                        "(default: every part)")
     parser.add_argument("--no-switch-devices", action="store_true",
                         help="the block has no switch transistors (ideal-source test block), so the channel "
                              "shoot-through figures are left out")
@@ -39,7 +41,13 @@ def main(argv=None):
         used = run_dir / "stream.txt"
         if not args.measure_only:
             parts = dsm_bench.read_parts(args.stream)
-            shutil.copyfile(args.stream, used)
+            if args.parts:
+                given = stream.read(args.stream)
+                parts = given.only(args.parts.split(","))
+                stream.write(used, parts, given.command, f"parts {', '.join(part.name for part in parts)} of "
+                                                          f"{Path(args.stream).name}, kept by the stream bench's --parts")
+            else:
+                shutil.copyfile(args.stream, used)
             runner.stage(run_dir, where.header, where.netlist, [LOAD])
             runner.write_probes(run_dir, where.netlist, args.no_switch_devices, say)
             text, _ = dsm_bench.inputs_text(parts, where.vdd, bit_time, edge, lead)

@@ -33,8 +33,11 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        clamp, and the PMOS sees up to 1.89 V.
      - high
      - The stream bench judges dsm_vds_peak at the five corners on the extracted netlist. The hand cut misses it:
-       1.563 V at tt, on the hard rises of both legs (design note, section Stream bench). Still open.
-     - ``signoff run``, spec row dsm_vds_peak; pending ``hbridge:spec:dsm_vds_peak``
+       1.563 V at tt, on the hard rises of both legs (design note, section Stream bench). A hand mend of the chain
+       ratios found no cut that meets it without shoot-through far above 10%, so it is left to the sizing layer.
+       Still open.
+     - ``signoff run``, spec row dsm_vds_peak; hand-mend runs in the design note, section Stream bench; pending
+       ``hbridge:spec:dsm_vds_peak``
    * - R4
      - The CI budget rested on schematic run times, and one device per finger took 240 s per 25 ns window.
      - high

@@ -142,12 +142,15 @@ def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, r
                       seed, args)
 
 
-def run_dsm(corner_name="tt", netlist=None, stream=None, run_dir=None, no_switch_devices=False, runner_args=()):
-    """Run benches/dsm.py on a netlist at one corner, in its own run folder."""
+def run_dsm(corner_name="tt", netlist=None, stream=None, run_dir=None, no_switch_devices=False, runner_args=(),
+            parts=None):
+    """Run benches/dsm.py on a netlist at one corner, in its own run folder; parts names the parts to run."""
     args = list(runner_args)
     required = DSM_FIGURES
     if stream is not None:
         args += ["--stream", str(Path(stream).resolve())]
+    if parts:
+        args += ["--parts", ",".join(parts)]
     if no_switch_devices:
         args.append("--no-switch-devices")
         required = tuple(name for name in DSM_FIGURES if name != "shoot_through_pct")

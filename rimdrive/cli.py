@@ -24,7 +24,8 @@ def _periodic(args):
 
 def _stream(args):
     run = bench.run_dsm(args.corner, netlist=args.netlist, stream=args.stream, run_dir=args.run_dir,
-                        runner_args=["--design-only-figures"] if args.design_only_figures else [])
+                        runner_args=["--design-only-figures"] if args.design_only_figures else [],
+                        parts=args.parts.split(",") if args.parts else None)
     for name, value in run.figures.items():
         print(f"{name} = {value:.6g}")
     print(f"rimdrive stream: {args.corner} took {run.seconds:.1f} s in {run.run_dir}", file=sys.stderr)
@@ -196,6 +197,8 @@ def main(argv=None):
     drive.add_argument("--corner", default="tt", help="a corner of signoff/hbridge.limits.toml")
     drive.add_argument("--netlist", help="the cell netlist (default: the schematic, build/cells/hbridge.spice)")
     drive.add_argument("--stream", help="stream file (default: tests/cases/dsm_signoff.stream)")
+    drive.add_argument("--parts", help="run only these parts of the stream, names with commas between them, for "
+                                       "example rise_b,rise_a,fall_a,fall_b (default: every part)")
     drive.add_argument("--design-only-figures", action="store_true", help="also print per-leg edges")
     drive.add_argument("--run-dir", help="an empty or new run folder (default: build/bench/dsm/<corner>, cleared "
                                          "first)")

@@ -76,6 +76,19 @@ class Stream:
                 return part
         raise StreamError(f"no part named {name}")
 
+    def only(self, names):
+        """The named parts, in file order; every name must be a part of the stream."""
+        names = [name.strip() for name in names]
+        if not names or any(not name for name in names):
+            raise StreamError(f"name the parts to keep, got {', '.join(names)!r}")
+        known = [part.name for part in self.parts]
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise StreamError(f"no part named {', '.join(unknown)}; the stream holds {', '.join(known)}")
+        if len(set(names)) != len(names):
+            raise StreamError(f"a part is named twice in {', '.join(names)}")
+        return tuple(part for part in self.parts if part.name in names)
+
 
 # parts
 
@@ -111,11 +124,13 @@ def check_settle(part):
 
 # writer
 
-def dumps(parts, command):
-    """The text of a stream file."""
+def dumps(parts, command, note=None):
+    """The text of a stream file; note is a comment line after the command line."""
     if not command.startswith("rimdrive dsm"):
         raise StreamError(f"the command line must start with 'rimdrive dsm', got {command!r}")
     lines = [FIRST_LINE, COMMAND_PREFIX + command]
+    if note:
+        lines.append("# " + note)
     symbols = {level: symbol for symbol, level in SYMBOLS.items()}
     for part in parts:
         lines.append(part.header())
@@ -123,10 +138,10 @@ def dumps(parts, command):
     return "\n".join(lines) + "\n"
 
 
-def write(path, parts, command):
+def write(path, parts, command, note=None):
     """Write a stream file, reading the text back first so that no unreadable file is written."""
     path = Path(path)
-    text = dumps(parts, command)
+    text = dumps(parts, command, note)
     loads(text, path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -74,6 +74,11 @@ def ideal_runs(tmp_path_factory):
         print(f"running the stream bench on the ideal source, part {name}")
         runs[name] = bench.run_dsm("tt", netlist=CASES / "hbridge_ideal_source.spice", stream=path,
                                    run_dir=folder / "run", no_switch_devices=True)
+    # fall_a kept by --parts from a stream that holds rise_a before it
+    folder = tmp_path_factory.mktemp("kept")
+    path = write_stream(folder / "two.stream", ["rise_a", "fall_a"])
+    runs["kept"] = bench.run_dsm("tt", netlist=CASES / "hbridge_ideal_source.spice", stream=path,
+                                 run_dir=folder / "run", no_switch_devices=True, parts=["fall_a"])
     return runs
 
 
@@ -113,7 +118,26 @@ def test_ideal_stream_draws_what_it_delivers(ideal_runs):
     assert figures["stalled_edge_count"] == 0
 
 
+def test_kept_part_runs_as_if_alone(ideal_runs):
+    alone, kept = ideal_runs["fall_a"], ideal_runs["kept"]
+    assert [part.name for part in stream.read(kept.run_dir / "stream.txt").parts] == ["fall_a"]
+    assert "vds_peak_rise_a_v" not in kept.figures
+    for name in ("i_load_peak_fall_a_ma", "p_load_fall_a_mw", "i_hard_fall_a_ma", "vds_peak_v"):
+        assert kept.figures[name] == pytest.approx(alone.figures[name], rel=1e-6)
+
+
 # runner refusals
+
+def test_unknown_part_fails_the_bench(tmp_path):
+    path = write_stream(tmp_path / "ok.stream", ["rise_b"])
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    result = subprocess.run([sys.executable, str(RUNNER), "--stream", str(path), "--parts", "rise_b,fall_c",
+                             "--no-switch-devices"], cwd=ROOT, env=runner_env(run_dir), capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode != 0 and result.stdout == ""
+    assert "no part named fall_c" in result.stderr
+
 
 def runner_env(run_dir):
     return dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_VDD="1.2", PDK=bench.KIT,

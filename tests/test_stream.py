@@ -218,3 +218,40 @@ def test_settle_of_eight_bit_patterns():
 def test_settle_check_refuses_a_modulator_part():
     with pytest.raises(stream.StreamError, match="no settle length"):
         stream.check_settle(stream.modulator_part([1, 0]))
+
+
+# keeping some parts (the stream bench's --parts)
+
+SIGNOFF = [stream.pattern_part(name, pattern) for name, pattern in stream.SIGNOFF_PATTERNS.items()]
+
+
+def test_only_keeps_file_order_whatever_the_order_asked():
+    given = stream.Stream(COMMAND, tuple(SIGNOFF) + (stream.modulator_part([1, 0, -1]),))
+    assert [part.name for part in given.only(["fall_a", "rise_b"])] == ["rise_b", "fall_a"]
+    assert [part.name for part in given.only(["rise_b", "fall_a"])] == ["rise_b", "fall_a"]
+    assert given.only([" modulator "])[0].kind == "modulator"
+
+
+@pytest.mark.parametrize("names, words", [
+    (["rise_c"], ["no part named rise_c", "rise_b, rise_a, fall_a, fall_b"]),
+    ([], ["name the parts"]),
+    (["rise_b", ""], ["name the parts"]),
+    (["rise_b", "rise_b"], ["named twice"]),
+])
+def test_only_refuses_unknown_empty_or_repeated_names(names, words):
+    given = stream.Stream(COMMAND, tuple(SIGNOFF))
+    with pytest.raises(stream.StreamError) as caught:
+        given.only(names)
+    for word in words:
+        assert word in str(caught.value)
+
+
+def test_kept_parts_round_trip_with_their_note(tmp_path):
+    given = stream.Stream(COMMAND, tuple(SIGNOFF))
+    kept = given.only(["rise_a", "fall_b"])
+    path = stream.write(tmp_path / "kept.stream", kept, COMMAND, "parts rise_a, fall_b of x, kept by a test")
+    lines = path.read_text().splitlines()
+    assert lines[2] == "# parts rise_a, fall_b of x, kept by a test"
+    found = stream.read(path)
+    assert found.command == COMMAND
+    assert found.parts == kept

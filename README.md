@@ -40,6 +40,7 @@ figure not yet met and every part of the design not built yet.
 | Periodic bench on the schematic | `make periodic CORNER=tt` (`rimdrive periodic`) | figures on stdout, run folder in build/bench/periodic/ |
 | Stream bench on the schematic | `make dsm CORNER=tt` (`rimdrive stream`) | figures on stdout, run folder in build/bench/dsm/ |
 | Sign-off stream | `make stream` (`rimdrive dsm`, the command line recorded in the file) | tests/cases/dsm_signoff.stream |
+| Wire resistance, outside CI | `make -j wire` (`signoff extract` with `parasitics = "rc"`, then `rimdrive periodic` and `rimdrive stream --parts rise_b,rise_a,fall_a,fall_b` at the five corners) | build/wire/periodic_CORNER.txt and dsm_CORNER.txt, run folders beside them |
 | Characterisation | `make characterise` (`rimdrive characterise`) | build/characterisation.toml, run folders in build/characterise/ |
 | Model against simulation | `make compare` (`rimdrive model --published`, `rimdrive compare`) | the published comparison and the table on stdout |
 | Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
@@ -59,6 +60,9 @@ in doc/characterisation.md. To evaluate the model at a point of your own:
 build/venv/bin/rimdrive model --cp 0.72p --tau 0.036pi --ron 1.83 --duty 0.5pi --design design/hbridge.toml
 ```
 
+`rimdrive stream --parts` runs some parts of a stream file only, for example the four pattern parts without the
+modulator segment; the run folder's stream.txt then holds only those parts and says which were kept.
+
 Any corner of the specification can be run on the schematic:
 
 ```
@@ -76,28 +80,31 @@ one ngspice process on one thread. The capacitance-only extraction has one devic
 
 | Run | Netlist | Step | Time | How it was measured |
 |---|---|---|---|---|
+| periodic bench at tt, alone | extracted | 2 ps | 88 s | `signoff sim signoff/hbridge.toml periodic --corner tt --samples 0 -j 1`, nothing else running, commit 78bebc0 |
+| stream bench at tt, alone | extracted | 2 ps | 490 s | `signoff sim signoff/hbridge.toml dsm --corner tt -j 1`, nothing else running, commit 78bebc0 |
+| periodic bench at tt, alone | extracted | 1 ps | 175 s | after the CI run of commit d3e826f |
 | periodic bench at tt | extracted | 1 ps | 148 s | four runs side by side on 8 cores, before commit cd14c55 |
 | periodic bench at tt | extracted | 2 ps | 75 s | same |
-| periodic bench at tt, alone | extracted | 1 ps | 175 s | after the CI run of commit d3e826f |
 | stream bench at tt | extracted | 1 ps | 1004 s | eight runs side by side on 8 cores, before commit cd14c55 |
 | stream bench at tt | extracted | 2 ps | 544 s | same |
 | stream bench, each corner | extracted | 2 ps | 512 s to 547 s | five `signoff sim` runs side by side, before commit cd14c55 |
 | stream bench at one corner | schematic | 1 ps | 67 s to 82 s | five runs side by side |
 
-One `signoff run` simulates the extracted netlist 35 times: the periodic bench at 5 corners, 20 mismatch samples
-and the 5 corners of the equal_driver_ratio fault's shoot_through row, and the stream bench at 5 corners. No
-stream or periodic run has been timed alone at 2 ps. The 2-core estimate therefore scales the one alone
-measurement (175 s at 1 ps) by the measured step ratio (75/148) to 89 s for a periodic run and by the stream's
-length (4.7 times) to about 420 s for a stream run. On a 2-core machine as slow as this one, the 30 periodic runs
-take about 30 x 89 s / 2 = 22 minutes and the 5 stream runs about 5 x 420 s / 2 = 18 minutes. With DRC, LVS,
-extraction, the tests and the characterisation (about 4 minutes in the CI run of commit d3e826f) CI comes to
-about 44 minutes, within its 60-minute budget. On 8 cores the CI run of commit cd14c55 on a clean clone took
-1120 s for `make check`, of which the spec check took 872 s and the faults check 177 s.
+The alone times include the extraction that `signoff sim` makes first (about 8 s). One `signoff run` simulates the
+extracted netlist 35 times: the periodic bench at 5 corners, 20 mismatch samples and the 5 corners of the
+equal_driver_ratio fault's shoot_through row, and the stream bench at 5 corners. On a 2-core machine as fast as
+this one, the 30 periodic runs take about 30 x 88 s / 2 = 22 minutes and the 5 stream runs about 5 x 490 s / 2 =
+20.4 minutes, which comes to about 42 minutes of simulation. On 8 cores the CI run of commit 78bebc0 took 1195 s
+in all, of which `make check` took 940 s. Outside the simulations (set-up, tests, DRC, LVS, extraction and the
+characterisation) that comes to about 5.5 minutes, using the 71 s of `make check` that the CI run of commit
+cd14c55 spent outside its spec and faults checks. Allowing 8 minutes for that part on 2 cores, CI comes to about
+51 minutes, or 55 minutes if the last stream run ends alone, within its 60-minute budget.
 
-With wire resistance extracted as well (`parasitics = "rc"`, about 4,460 resistors) one run takes 2.4 times as
-long (210 s against 88 s, two runs side by side at ss_hot on the second-cut layout, first machine). Sign-off
-therefore uses the capacitance-only extraction, and the resistance is checked in a separate study (design note,
-section Wire resistance).
+With wire resistance extracted as well (`parasitics = "rc"`, 4,474 resistors) a run takes about twice as long:
+the stream bench's four pattern parts took 993 s to 1171 s against 550 s to 580 s on the capacitance-only
+extraction, each set run five corners side by side with about eight other runs on 8 cores (`make -j wire` and
+`rimdrive stream --parts`, with the code of commit 78bebc0). Sign-off therefore uses the capacitance-only
+extraction, and the resistance is checked outside CI (design note, section Wire resistance).
 
 ## Layout of the repository
 

@@ -196,43 +196,121 @@ dsm_t_switch at every corner and dsm_shoot_through at four, and misses dsm_vds_p
 | fs | 4.53 | 37.0 | 1.536 | 1.536 | 1.516 | 1.464 |
 
 The worst stress is on the hard rises of rise_b and rise_a. At tt the load current out of the node is 24 mA
-halfway through the edge. The NMOS turns off first, as the first stages of the chains order it, and in the gap
-before the PMOS turns on the load current pulls the node to about -0.35 V, where the turned-off NMOS conducts in
-its third quadrant. The PMOS then sees vdd plus that dip. The hard falls push the node about 0.34 V above the rail
-in the same way on the NMOS side. Both legs read the same within 1 mV, so the cause is the gap of the chains and
-not one leg's layout.
+halfway through the edge. The hard falls push the node about 0.34 V above the rail in the same way on the NMOS
+side. Both legs read the same within 1 mV, so the cause is the timing of the chains and not one leg's layout.
+
+The gates of leg B were saved on the last measured hard rise of rise_b (the part run alone on the extracted hand
+cut, `v(xdut.gpb)` and `v(xdut.gnb)` added to the deck's saves, with the code of commit 78bebc0). Times are from the 50%
+point of INB:
+
+| Corner | GNB at 50% | GNB below 0.35 V | GPB at 50% | GPB below vdd - 0.35 V | load current at the command | OUTB lowest |
+|---|---|---|---|---|---|---|
+| tt | 117.2 ps | 128.9 ps | 133.4 ps | 123.4 ps | 20.1 mA out of OUTB | -0.363 V at 136.0 ps |
+| ff_cold | 81.1 ps | 91.3 ps | 92.1 ps | 84.0 ps | 31.7 mA out of OUTB | -0.276 V at 92.0 ps |
+
+So there is no dead time by the threshold measure: the PMOS gate passes its threshold 5.6 ps (7.3 ps at ff_cold)
+before the NMOS gate falls below 0.35 V. But the PMOS gate reaches its 50% point 16.2 ps (11.0 ps) after the
+NMOS gate, and a PMOS with its gate half way can't carry the load current yet. The NMOS channel closes, the load
+current pulls the node down until the NMOS conducts in its third quadrant, and the node is lowest just when GPB
+passes 50%. The PMOS then sees vdd plus that dip.
 
 The shoot-through miss at ff_cold (12.5%) lies in the modulator segment, at 6.4 mA of crowbar on leg A, against
 1.6 mA to 3.2 mA in the pattern parts. It sits on a soft rise, where the load current flows into the node. The
 fast PMOS turns on while the NMOS still carries part of the load current.
 
-Closing the gap on the edges that leave level 0 moves the PMOS turn-on towards the NMOS turn-off on every rise,
-the periodic edges included, where it adds overlap. No hand mend has been tried yet, so both rows stay pending
-with the figures above, and the trade is left to the sizing layer.
-
 The change to the swing-based edge time moved the periodic figures as follows, on the extracted netlist at tt
 (1 ps step, the same run folder measured again): t_sw_ps 28.04 ps before and 23.47 ps after, t_rise_ps 23.77 ps
 and 19.63 ps, t_fall_ps 28.04 ps and 23.47 ps.
 
-The pattern parts on the resistance extraction at the five corners have not been run yet, and stand in
-signoff/pending.
+### The hand mend that was tried
+
+Moving the PMOS turn-on towards the NMOS turn-off cuts the dip on the hard rises, but the same chains switch the
+soft rises, where the overlap is crowbar current. The chain ratios of the hand cut were changed by hand in three
+kinds of step: the first stages' skew smaller (m1 to m3) or larger (p1); the last stages set to favour the
+turn-off as well (t1 to t3); and the last stages set more strongly for the turn-on, with a larger first-stage
+skew to keep the order (u1, u2, w1 to w4). Each cut was laid out by layout/hbridge.py, extracted with capacitance
+only by `signoff extract` and run by `rimdrive stream --netlist` on a stream of the sign-off stream's parts
+rise_b, fall_a and modulator, 2 ps step (runs with the code of commit 78bebc0; the sizing files were scratch files
+and are not committed). Both legs of the hand cut read the same within 1 mV, so one hard rise and one hard fall stand for
+both legs.
+
+| Cut | pull_up ratios | pull_down ratios | ff_cold ST % | ff_cold vds V | sf ST % | sf vds V | tt ST % | tt vds V | ss_hot ST % | ss_hot vds V | ss_hot t_sw ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| hand cut | 4, 2, 1.5 | 1, 1.5, 2.5 | 12.5 | 1.596 | 6.32 | 1.600 | 4.68 | 1.563 | 2.37 | 1.520 | 66.8 |
+| m1 | 3, 2, 1.5 | 1.3, 1.5, 2.5 | 63.1 | 1.531 | 47.0 | 1.515 | 43.2 | 1.494 | 29.3 | 1.454 | 58.9 |
+| m2 | 2.2, 2, 1.5 | 1.8, 1.5, 2.5 | 179 | 1.450 | 129 | 1.387 | 118 | 1.384 | 84.9 | 1.336 | 49.6 |
+| m3 | 1.5, 2, 1.5 | 2.5, 1.5, 2.5 | 356 | 1.421 | 258 | 1.327 | 253 | 1.335 | 175 | 1.270 | 75.6 |
+| p1 | 6, 2, 1.5 | 0.7, 1.5, 2.5 | 0.50 | 1.792 | 0.07 | 1.768 | 0.22 | 1.730 | 0.16 | 1.644 | 2520 (stall) |
+| t1 | 3, 2, 2.5 | 1.3, 1.5, 1.5 | 23.5 | 1.745 | 18.6 | 1.731 | 16.1 | 1.702 | 9.39 | 1.623 | 78.1 |
+| t2 | 2.2, 2, 2.5 | 1.8, 1.5, 1.5 | 90.1 | 1.624 | 68.5 | 1.608 | 62.6 | 1.596 | 45.6 | 1.535 | 63.3 |
+| t3 | 2.6, 2, 2 | 1.5, 1.5, 2 | 73.4 | 1.581 | 55.2 | 1.569 | 50.7 | 1.551 | 36.4 | 1.502 | 61.6 |
+| u2 | 5, 2, 1 | 0.8, 1.5, 3.5 | 16.7 | 1.576 | 7.18 | 1.525 | 9.69 | 1.543 | 5.90 | 1.465 | 72.7 |
+| w1 | 5, 2, 1 | 1, 1.5, 3.5 | 20.2 | 1.531 | 12.2 | 1.528 | not run | | not run | | |
+| u1 | 4, 2, 1 | 1, 1.5, 3.5 | layout refused (GPX gate bus) | | | | | | | | |
+| w2 | 5.5, 2, 1 | 1, 1.5, 3.5 | layout refused (MN_PU3 supply) | | | | | | | | |
+| w3 | 5, 2, 1.2 | 0.8, 1.5, 3.5 | layout refused (VDDD and VSS straps) | | | | | | | | |
+| w4 | 6, 2, 1 | 0.8, 1.5, 3.5 | layout refused (MN_PU3 supply) | | | | | | | | |
+
+ST is dsm shoot_through_pct and vds is dsm vds_peak_v, both over the three parts run. w1 was run at ff_cold and
+sf only.
+
+No cut reaches dsm_vds_peak at ff_cold and sf without shoot-through far above 10%. Along the first-stage skew
+(p1, the hand cut, m1, m2, m3), the first step towards the turn-on (m1) takes 0.065 V off the ff_cold stress and
+multiplies the crowbar current by five, and 1.5 V at ff_cold lies between m1 and m2, at 63% to 179%
+shoot-through. Favouring the turn-off in the last stages (t1 to t3) is worse on both rows. The best trades found set the last stages for a fast turn-on (ratios 1.0 and
+3.5) and give the first stages a larger skew to keep the order. u2 (first stages 5.0 and 0.8) meets dsm_vds_peak
+at ss_hot and lowers it by 0.02 V to 0.075 V at the other three corners run, and its worst stress moves from the
+hard rise to the hard fall. But it raises shoot-through at ff_cold from 12.5% to 16.7%, comes within 0.4% of the
+limit at tt, and takes the ss_hot edge to 72.7 ps, which leaves less than the 7 ps that wire resistance once added
+to that edge (section Wire resistance). w1 (first stages 5.0 and 1.0) comes closest to 1.5 V at ff_cold and sf
+(1.531 V and 1.528 V) at 20.2% and 12.2% shoot-through, so on this front 1.5 V at ff_cold lies beyond 20%
+shoot-through. Neither cut was run on the periodic bench or over the mismatch samples. Larger steps in
+the same direction (u1, w2 to w4) stopped in the layout generator, because the last stages' supply straps or gate
+bus then carry more than section 2.15 of the SG13G2 Process Specification allows at the present cell outline.
+
+So the hand cut stays as it is: no hand step meets a missed dsm row while keeping the other rows, and a step
+that trades one missed row for the other is not a mend. Both rows stay pending with the hand cut's figures. The
+trade between the turn-on speed of the last stages, the first-stage skew and the strap widths is the sizing
+layer's to resolve, together with the switch widths, which were not changed here.
 
 ## Wire resistance
 
-Sign-off simulates the capacitance-only extraction, because a run with wire resistance takes 2.4 times as long
-(README, section Run time). The resistance of the straps and stripes was checked once outside CI: the layout of
-commit 440f15c was extracted with `parasitics = "rc"` (4,464 resistors) by `signoff extract`, and
-`benches/periodic.py` was run on that netlist at the five corners.
+Sign-off simulates the capacitance-only extraction, because a run with wire resistance takes about twice as long
+(README, section Run time). The resistance of the straps and stripes is checked outside CI with `make -j wire`,
+which extracts the layout with `parasitics = "rc"` by `signoff extract` (4,474 resistors) and runs the periodic
+bench and the stream bench's four pattern parts (`--parts rise_b,rise_a,fall_a,fall_b`) on that netlist at the
+five corners. The tables below come from that run on the layout of commit 78bebc0, unchanged since commit
+9f052a0. The figures in parentheses are the same benches on the capacitance-only extraction of the same layout
+(`signoff sim signoff/hbridge.toml periodic --samples 0`, and `rimdrive stream --parts` with the four pattern
+parts on signoff's extracted netlist), run the same day.
+
+Periodic bench:
 
 | Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| pout_dbm | at least 12 | 15.17 | 13.61 | 16.34 | 15.23 | 15.12 |
-| eta_drain_pct | at least 45 | 78.2 | 74.0 | 80.7 | 78.7 | 77.7 |
-| eta_total_pct | at least 30 | 62.1 | 58.0 | 64.3 | 62.6 | 61.7 |
-| shoot_through_pct | at most 10 | 0.55 | 1.96 | 0.58 | 0.48 | 0.60 |
-| t_sw_ps | at most 80 | 30.5 | 71.0 | 20.1 | 28.9 | 32.3 |
-| vds_peak_v | at most 1.5 | 1.21 | 1.04 | 1.36 | 1.21 | 1.20 |
+| pout_dbm | at least 12 | 15.18 (15.47) | 13.62 (13.89) | 16.35 (16.63) | 15.24 (15.52) | 15.13 (15.41) |
+| eta_drain_pct | at least 45 | 78.2 (80.9) | 74.0 (76.4) | 80.6 (83.5) | 78.7 (81.4) | 77.7 (80.4) |
+| eta_total_pct | at least 30 | 62.2 (64.7) | 58.1 (60.3) | 64.3 (67.0) | 62.6 (65.2) | 61.8 (64.2) |
+| shoot_through_pct | at most 10 | 0.64 (0.40) | 1.86 (1.52) | 0.51 (0.19) | 0.38 (0.28) | 0.68 (0.40) |
+| t_sw_ps | at most 80 | 24.6 (23.6) | 42.4 (41.3) | 17.0 (15.9) | 23.7 (22.6) | 25.8 (24.6) |
+| vds_peak_v | at most 1.5 | 1.206 (1.209) | 1.040 (1.045) | 1.362 (1.363) | 1.211 (1.213) | 1.200 (1.204) |
 
-Every row is still met. The wire resistance costs about 0.3 dB of output power, 2.5 points of drain efficiency and
-7 ps on the worst edge at ss_hot, which leaves 9 ps of the t_switch margin. A sizing that moves the ss_hot rise
-closer to 80 ps must be checked with resistance again.
+Stream bench, the four pattern parts:
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| shoot_through_pct | at most 10 | 5.55 (4.68) | 2.63 (2.30) | 9.11 (6.38) | 6.45 (5.43) | 4.10 (3.63) |
+| t_sw_ps | at most 80 | 29.6 (28.9) | 63.4 (62.5) | 20.6 (17.8) | 33.4 (32.7) | 32.7 (32.2) |
+| vds_peak_v | at most 1.5 | 1.562 (1.563) | 1.516 (1.520) | 1.597 (1.596) | 1.596 (1.600) | 1.535 (1.536) |
+| vds_peak of rise_b | | 1.562 (1.563) | 1.516 (1.520) | 1.597 (1.596) | 1.596 (1.600) | 1.535 (1.536) |
+| vds_peak of fall_a | | 1.538 (1.540) | 1.490 (1.494) | 1.579 (1.577) | 1.573 (1.577) | 1.512 (1.516) |
+| load current at the hard rise of leg B, mA | | 35.5 (36.8) | 28.5 (29.5) | 40.9 (42.5) | 35.5 (36.7) | 35.5 (36.7) |
+| load current at the hard fall of leg A, mA | | 31.3 (32.4) | 24.7 (25.7) | 36.3 (37.7) | 31.3 (32.4) | 31.3 (32.4) |
+
+Every periodic row is still met. The wire resistance costs about 0.3 dB of output power, 2.2 to 2.9 points
+of efficiency and about 1 ps on the worst edge. On the pattern parts it adds shoot-through (9.1% against 6.4% at
+ff_cold, close to the 10% limit) and up to 2.8 ps of edge time, and it leaves dsm_vds_peak where it was, because
+the stress is set by the third-quadrant clamp of the switch that turns off. The pattern parts settled within 0.2%
+at every corner on both netlists. The modulator segment was not run with resistance, and its shoot-through
+(12.5% at ff_cold on the capacitance-only netlist) will rise in the same way, so a sizing that brings
+dsm_shoot_through under 10% must be checked with resistance again.

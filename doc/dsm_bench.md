@@ -4,6 +4,10 @@ The stream bench drives `hbridge` with a three-level stream at 3.2 GHz, so one b
 800 MHz carrier period. Its deck is `benches/dsm.sp`, which shares the load, resonator and supplies of the periodic
 bench (`benches/load.spice`), and `benches/dsm.py` runs it and prints the figures. Signoff runs it once for each
 corner on the extracted netlist. You can run it on the schematic with `rimdrive stream --corner tt`.
+`rimdrive stream --parts rise_b,rise_a,fall_a,fall_b` (or `benches/dsm.py --parts`) runs only the named parts of
+the stream, in file order, and writes them into the run folder's stream.txt with a line that says which parts
+were kept; a name that the stream lacks stops the bench. The wire-resistance runs (`make -j wire`) use it to leave
+out the modulator segment.
 
 ## Levels and inputs
 
