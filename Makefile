@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views faults update periodic dsm stream characterise compare wire test signoff check clean
+.PHONY: all venv netlist gds views faults update periodic dsm stream characterise compare wire parasitics size-short test signoff check clean
 
 all: signoff
 
@@ -17,7 +17,7 @@ all: signoff
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PY) -m pip install --quiet -e '.[test,size]'
 	touch $@
 
 venv: $(VENV)/.done
@@ -90,13 +90,23 @@ $(WIRE)/dsm_%.txt: $(WIRE)/extracted/hbridge.spice tests/cases/dsm_signoff.strea
 wire: $(foreach corner,$(CORNERS),$(WIRE)/periodic_$(corner).txt $(WIRE)/dsm_$(corner).txt)
 	@for file in $^; do echo "== $$file"; cat $$file; done
 
+# refresh the sizing layer's capacitance per um and area formula from the current layout (design/parasitics.toml)
+parasitics: venv views
+	signoff run signoff/hbridge.toml --only pex
+	$(PY) -m rimdrive.cli parasitics --area --run "signoff run --only pex of design/hbridge.toml at commit $$(git rev-parse --short HEAD)"
+
+# a short sizing study on the schematic: two batches of two trials at ff_cold, with its report
+size-short: venv
+	rm -rf build/studies/short
+	$(PY) -m rimdrive.cli size --study short --trials 4 --workers 2 --seed 1 --corner ff_cold --stream-corner ff_cold
+
 test: venv views
 	$(PY) -m pytest -q
 
 signoff: views
 	signoff run signoff/hbridge.toml -j $(JOBS)
 
-check: test signoff compare
+check: test size-short signoff compare
 
 clean:
 	rm -rf build spec

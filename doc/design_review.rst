@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found against the plan, its severity, the fix or the reason for none, and the test or
 run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
-and rows S1 to S3 from the review of the stream bench.
+and rows S1 to S5 from the review of the architecture changes (stream bench and study storage).
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -25,9 +25,12 @@ A fix that belongs to a part not built yet names that part, and the part stands 
    * - R2
      - A sizing trial ran only the periodic deck, so four binding rows had no figure and every trial was infeasible.
      - high
-     - Not built yet. The sizing layer must run the periodic deck at every corner, a worst-pattern stream at the
-       worst corners, and estimate the area, and print which rows it judged, estimated or left to sign-off.
-     - pending: sizing layer
+     - A trial runs the periodic bench at every study corner and the stream bench's four pattern parts at the
+       stream corners (ss_hot, ff_cold, sf and fs by default), and estimates the area from a formula calibrated on
+       layouts drawn by the generator. The end-of-study table names every row as judged, estimated or left to
+       sign-off.
+     - ``tests/test_trial.py`` (one constraint for every judged row), ``tests/test_size.py`` (the table names every
+       row with its source), ``tests/test_area.py``, the short study in CI (``make size-short``)
    * - R3
      - Stream edges that leave level 0 against 11 to 24 mA of load current swing the node to the substrate diode
        clamp, and the PMOS sees up to 1.89 V.
@@ -57,8 +60,10 @@ A fix that belongs to a part not built yet names that part, and the part stands 
    * - R7
      - A resumed study loses the trials of the interrupted batch and repeats its start-up points.
      - medium
-     - Not built yet. See also C5.
-     - pending: sizing layer
+     - Trials whose heartbeat has expired are failed and queued again before each batch, and each worker saves its
+       sampler state after every ask and restores it on resume. The worker's record says how often it was resumed.
+     - ``tests/test_study.py`` (a worker killed mid-batch and resumed loses no trial and runs none twice; one seed
+       and K give the same trials twice)
    * - R8
      - The model had no driver term but was compared on total efficiency.
      - medium
@@ -111,9 +116,10 @@ A fix that belongs to a part not built yet names that part, and the part stands 
    * - C5
      - Resuming a shared study fails the trials that other machines are still running.
      - medium
-     - Not built yet. The sizing layer must store a worker identity and a heartbeat with each trial and requeue
-       only its own or expired trials, tested with a second live worker.
-     - pending: sizing layer
+     - Each trial holds the index of the worker that asked it and a heartbeat on a timer. Only trials whose
+       heartbeat has expired are failed and queued again, so a resuming worker leaves the live trials of another
+       worker alone.
+     - ``tests/test_study.py`` (two live workers, one killed and resumed, on SQLite and on PostgreSQL)
    * - R11
      - The switch straps were sized for the 62 mA peak load current, but the extracted bench (signoff run of commit b812ad4) draws 108 mA peaks
        from VDDA at ff_cold, because the turning-on switch's gate charge and the wiring capacitance between the
@@ -173,3 +179,16 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - The edge runs over 10% to 90% of the node's own swing, from where the input leaves its rail to one bit
        later, and an end level more than 20% of vdd from its rail is a stall.
      - ``tests/test_measure.py`` (plateau at 88%, node held at 60%, end level either side of the stall bound)
+   * - S4
+     - Optuna's heartbeat does not run under ask and tell, so a study killed with a batch in flight keeps those
+       trials running for ever and the resume loses them.
+     - high
+     - The batch runner records a heartbeat for every asked trial on a timer until it is told, and calls
+       ``fail_stale_trials`` before it asks each batch.
+     - ``tests/test_study.py`` (a real batch killed and resumed; two workers on SQLite and PostgreSQL)
+   * - S5
+     - Workers sharing one study with one seed ask for the same trials.
+     - medium
+     - Each worker seeds its sampler from the study seed plus its index, kept in the study's record, and saves its
+       sampler state under that index.
+     - ``tests/test_study.py`` (the two-worker test finds no parameter set asked by both workers)

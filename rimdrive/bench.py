@@ -49,6 +49,15 @@ def corner(name, limits=LIMITS):
     raise BenchError(f"no corner {name} in {limits} (it has {known})")
 
 
+def corner_names(limits=LIMITS):
+    """Names of the corners of a limits file, in file order."""
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise BenchError(f"no [[corner]] in {limits}")
+    return tuple(entry["name"] for entry in corners)
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

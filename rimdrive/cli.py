@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from . import bench, characterise, compare, model, netlist, sizing
+from . import bench, characterise, compare, model, netlist, size, sizing
 
 
 def _netlist(args):
@@ -83,6 +83,24 @@ def _characterise(args):
               f"Idsat {table['idsat_n_ua_per_um']:.0f} / {table['idsat_p_ua_per_um']:.0f} uA/um, "
               f"edges {table['t_edge_ps']:.1f} ps (tau {table['tau_rad'] / math.pi:.4f} pi)")
     print(f"rimdrive characterise: wrote {args.out} ({data['run']})", file=sys.stderr)
+
+
+def _parasitics(args):
+    from . import area, parasitics
+
+    try:
+        if not args.area_only:
+            found = parasitics.estimate(args.extracted, sizing.load(args.design))
+            parasitics.write(args.out, found, args.run_name)
+            for kind, entry in found.items():
+                print(f"{kind:<12} {entry['ff_per_um']:.4f} fF per um of {entry['per']}")
+        if args.area or args.area_only:
+            calibration = area.refit(args.out, run=args.run_name)
+            for shown, drawn, estimated in calibration["fitted"]:
+                print(f"area of {shown}: {drawn:.0f} um2 drawn, {estimated:.0f} um2 by the formula")
+    except (parasitics.ParasiticsError, area.AreaError) as error:
+        raise size.SizeError(str(error)) from None
+    print(f"rimdrive parasitics: wrote {args.out} ({args.run_name})", file=sys.stderr)
 
 
 def _compare(args):
@@ -264,13 +282,27 @@ def main(argv=None):
     stream_command.add_argument("--out", required=True, help="stream file to write")
     stream_command.set_defaults(run=_dsm)
 
+    size.add_parser(commands)
+
+    estimates = commands.add_parser("parasitics", help="estimate the layout capacitance per um and the area formula "
+                                                       "for sizing studies")
+    estimates.add_argument("--extracted", default="build/signoff/hbridge/netlists/hbridge.spice",
+                           help="capacitance-only extraction of the layout of --design")
+    estimates.add_argument("--design", default="design/hbridge.toml")
+    estimates.add_argument("--out", default="design/parasitics.toml")
+    estimates.add_argument("--run", dest="run_name", required=True,
+                           help="the run that made the extraction, kept with each value")
+    estimates.add_argument("--area", action="store_true", help="also draw the fit set and fit the area formula")
+    estimates.add_argument("--area-only", action="store_true", help="fit the area formula only")
+    estimates.set_defaults(run=_parasitics)
+
     raw = list(sys.argv[2:] if argv is None else argv[1:])
     args = parser.parse_args(argv)
     args.raw = raw
     try:
         args.run(args)
     except (sizing.SizingError, bench.BenchError, model.ModelError, characterise.CharacterisationError,
-            compare.CompareError) as error:
+            compare.CompareError, size.SizeError) as error:
         print(f"rimdrive {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

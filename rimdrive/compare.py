@@ -227,7 +227,9 @@ def run(design_path, characterisation_path=characterise.OUTPUT, report_path=REPO
     notes = [f"model: Section V with the driver term, bridge at D = pi/2, parameters from {characterisation_path} "
              f"({data.get('run', 'no run name')})",
              f"schematic: rimdrive's periodic bench on the schematic, the same run ({data.get('run', '')})"]
-    if Path(report_path).exists():
+    if report_path is None:
+        notes.append("extracted: not shown, because this sizing has not been laid out and extracted")
+    elif Path(report_path).exists():
         extracted = extracted_figures(report_path, corners)
         sources["extracted"] = {corner: simulated(values, f"{report_path} at {corner}")
                                 for corner, values in extracted.items()}

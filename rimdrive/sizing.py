@@ -122,15 +122,23 @@ def _ratios(chains, name):
     return tuple(float(ratio) for ratio in ratios)
 
 
+def read_toml(path, what, error_type):
+    """The tables of a TOML file; a missing, unreadable or garbled file raises error_type naming what it is."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error_type(f"{path}: no such {what}") from None
+    except OSError as error:
+        raise error_type(f"{path}: can't read the {what} ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise error_type(f"{path}: not a readable TOML file ({error})") from None
+
+
 def load(path):
     """Read and check a sizing file. Raises SizingError with the reason."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such sizing file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: not a readable TOML file ({error})") from None
+    data = read_toml(path, "sizing file", SizingError)
 
     device = _table(data, "device", str(path))
     switch = _table(data, "switch", str(path))

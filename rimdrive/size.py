@@ -1,0 +1,212 @@
+"""Sizing study command."""
+
+import functools
+import sys
+import time
+from pathlib import Path
+
+from . import characterise, compare, rows, space as spaces
+
+# study defaults, kept here because study and trial import optuna, which only the venv holds
+STUDIES = Path("build/studies")
+DSM_CORNERS = ("ss_hot", "ff_cold", "sf", "fs")
+
+PARAMETER_LABELS = {
+    "switch.wn_um": "wn",
+    "switch.wp_um": "wp",
+    "chains.stages": "stages",
+    "chains.first_wn_um": "first_wn",
+}
+
+
+class SizeError(RuntimeError):
+    """A study that can't be run or reported."""
+
+
+def short_params(params):
+    """Parameters in a short form: ratios of the used stages only."""
+    stages = int(params.get("chains.stages", 0))
+    shown = [f"{label}={params[name]:g}" for name, label in PARAMETER_LABELS.items() if name in params]
+    for chain, label in (("pull_up", "up"), ("pull_down", "down")):
+        ratios = [params[f"chains.{chain}.ratio{stage}"] for stage in range(1, stages + 1)
+                  if f"chains.{chain}.ratio{stage}" in params]
+        shown.append(f"{label}=[{', '.join(f'{ratio:g}' for ratio in ratios)}]")
+    return " ".join(shown)
+
+
+def worst_text(worst, row_list):
+    """'row value@corner' for every judged or estimated row of a trial, in the limits file's order."""
+    found = []
+    for row in row_list:
+        if row.name in worst:
+            corner, value, violation = worst[row.name]
+            mark = "" if violation <= 0 else "!"
+            found.append(f"{row.name} {value:.4g}{mark}@{corner}")
+    return ", ".join(found)
+
+
+def progress_line(entry, row_list):
+    """One line a finished trial: number, parameters, worst figure of each row with its corner, feasibility."""
+    head = entry.line()
+    trial_attrs = entry.attrs or {}
+    worst = (trial_attrs.get("figures") or {}).get("worst", {})
+    parts = [head, "  " + short_params(entry.params)]
+    if worst:
+        parts.append("  " + worst_text(worst, row_list))
+    return "\n".join(parts)
+
+
+def report_rows(best, margins, row_list, setup_):
+    """The end-of-study table: every row of the specification with its source and the best trial's figure."""
+    worst = {}
+    if best is not None:
+        worst = (best.user_attrs.get("figures") or {}).get("worst", {})
+    header = ("row", "limit", "margin", "source", "worst", "corner", "with margin")
+    lines = [header]
+    for row in row_list:
+        kind, reason = row.source()
+        limit = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g} {row.unit}".strip()
+        margin = f"{margins[row.name][0]:g}" if row.name in margins else ""
+        if kind == rows.JUDGED:
+            corners = setup_.corners(row)
+            kind = f"judged ({', '.join(corners)})" if corners else "not run by this study (no corner)"
+        if row.name in worst:
+            corner, value, violation = worst[row.name]
+            lines.append((row.name, limit, margin, kind, f"{value:.4g}", corner,
+                          "met" if violation <= 0 else "missed"))
+        else:
+            lines.append((row.name, limit, margin, kind if kind != rows.SIGNOFF else f"{kind}: {reason}", "", "", ""))
+    widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines)
+
+
+def nearest(trials):
+    """The finished trial without a failure whose constraints are the least violated in sum, lowest number first."""
+    found = None
+    for entry in sorted(trials, key=lambda entry: entry.number):
+        constraints = entry.user_attrs.get("constraints")
+        if entry.user_attrs.get("failure") is not None or not constraints or entry.value is None:
+            continue
+        total = sum(max(0.0, value) for value in constraints)
+        if found is None or total < found[0]:
+            found = (total, entry)
+    return None if found is None else found[1]
+
+
+def write_best(best, space_, path, plan):
+    """Write the best feasible trial's sizing file with its run name."""
+    run = f"study {plan.name}, trial {best.number}, seed {plan.seed}"
+    text = space_.sizing_text(best.params, run)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    return run
+
+
+def model_table(sizing_path, corners, jobs, folder):
+    """rimdrive compare's table for a sizing file, characterised at the study's periodic corners."""
+    out = Path(folder) / "characterisation.toml"
+    characterise.run(sizing_path, list(corners), jobs=jobs, out=out, runs=Path(folder) / "characterise",
+                     command=f"rimdrive size (best trial, {sizing_path})")
+    inputs, found, sources, notes = compare.run(sizing_path, out, report_path=None)
+    return compare.render(found, sources), notes
+
+
+def run(args):
+    from . import study, trial
+
+    space_ = spaces.load(args.space, args.design)
+    setup_ = trial.setup(args.space, args.design, None, args.parasitics, args.corner, args.stream_corner,
+                         keep_waves=args.keep_waves)
+    row_list = rows.read(setup_.limits)
+    names = [row.name for row in row_list if setup_.judges(row)]
+    missing = [name for name in names if name not in space_.margins]
+    if missing:
+        raise SizeError(f"{args.space} has no margin for {', '.join(missing)}")
+
+    plan = study.Plan(name=args.study, budget=args.trials, seed=args.seed, workers=args.workers,
+                      storage=args.storage, root=Path(args.root))
+    print(f"rimdrive size: study {plan.name}, seed {plan.seed}, {plan.workers} workers, {plan.budget} trials, "
+          f"storage {study.public_url(plan.url)}", file=sys.stderr)
+    print(f"rimdrive size: periodic bench at {', '.join(setup_.periodic_corners)}; stream bench's "
+          f"{', '.join(setup_.parts)} at {', '.join(setup_.dsm_corners) or 'no corner'}", file=sys.stderr)
+
+    enqueue = [space_.baseline()]
+    result = study.run(plan, space_.distributions(), names, functools.partial(trial.evaluate, setup_),
+                       enqueue=enqueue, on_progress=lambda entry: print(progress_line(entry, row_list), flush=True),
+                       worker=args.worker)
+    best = result.best
+
+    print()
+    pick = best
+    if best is None:
+        pick = nearest(result.study.get_trials(deepcopy=False))
+        print(f"No feasible trial in study {plan.name}. Rows of the specification, nearest trial "
+              f"{'none' if pick is None else pick.number} (least summed violation):")
+    else:
+        print(f"Rows of the specification, best feasible trial {best.number} of study {plan.name}:")
+    print(report_rows(pick, space_.margins, row_list, setup_))
+    if pick is None:
+        print(f"rimdrive size: no trial of {plan.name} ran without a failure", file=sys.stderr)
+        return 1
+    print(f"{'best' if best else 'nearest'} trial {pick.number}: worst-corner eta_total {pick.value:.3f} %, "
+          f"{short_params(pick.params)}")
+
+    # write the sizing and compare it with the model
+    if best is not None and args.write:
+        pick_file = Path(args.write)
+    else:
+        pick_file = plan.folder / ("best.toml" if best else "nearest.toml")
+    run_name = write_best(pick, space_, pick_file, plan)
+    print(f"rimdrive size: wrote {pick_file} ({run_name})", file=sys.stderr)
+    if not args.no_compare:
+        table, notes = model_table(pick_file, setup_.periodic_corners, args.workers, plan.folder / "compare")
+        print()
+        print(f"Model against simulation, trial {pick.number}:")
+        for note in notes:
+            print(f"  {note}")
+        print(table)
+    if best is None:
+        print(f"rimdrive size: no feasible trial in {plan.name}", file=sys.stderr)
+        return 1 if args.write else 0
+    return 0
+
+
+def add_parser(commands):
+    command = commands.add_parser("size", help="size the block with an Optuna study of batch ngspice runs")
+    command.add_argument("--study", default="hbridge", help="study name (default hbridge)")
+    command.add_argument("--trials", type=int, required=True, help="finished trials the study holds at the end")
+    command.add_argument("--workers", type=int, default=1, help="trials asked and run at once (K)")
+    command.add_argument("--seed", type=int, default=0, help="sampler seed")
+    command.add_argument("--storage", help="RDB URL (default: a SQLite file in the study's folder)")
+    command.add_argument("--root", default=str(STUDIES), help="folder of the studies (default build/studies)")
+    command.add_argument("--worker", type=int, help="worker index to resume (default: the next free one)")
+    command.add_argument("--space", default=str(spaces.SPACE), help="search space (default design/space.toml)")
+    command.add_argument("--design", default=str(spaces.DESIGN), help="sizing file of the hand cut")
+    command.add_argument("--parasitics", default=None, help="parasitic estimates (default design/parasitics.toml)")
+    command.add_argument("--corner", action="append", help="periodic corner (repeat; default every corner)")
+    command.add_argument("--stream-corner", action="append",
+                         help=f"stream corner (repeat; default {', '.join(DSM_CORNERS)}; 'none' for none)")
+    command.add_argument("--write", help="write the best feasible trial's sizing to this file")
+    command.add_argument("--no-compare", action="store_true", help="leave out the model-against-simulation table")
+    command.add_argument("--keep-waves", action="store_true", help="keep the waveform tables of every run")
+    command.set_defaults(run=_run)
+    return command
+
+
+def _run(args):
+    from . import area, parasitics, study, trial
+
+    began = time.monotonic()
+
+    if args.stream_corner == ["none"]:
+        args.stream_corner = []
+    if args.trials < 1 or args.workers < 1:
+        raise SizeError("--trials and --workers must be at least 1")
+    try:
+        code = run(args)
+    except (spaces.SpaceError, rows.RowError, parasitics.ParasiticsError, area.AreaError, study.StudyError,
+            trial.TrialError) as error:
+        raise SizeError(str(error)) from None
+    print(f"rimdrive size: took {time.monotonic() - began:.0f} s", file=sys.stderr)
+    if code:
+        sys.exit(code)

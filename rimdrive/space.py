@@ -1,0 +1,325 @@
+"""Sizing search space."""
+
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import rows as limit_rows, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+SPACE = ROOT / "design" / "space.toml"
+DESIGN = ROOT / "design" / "hbridge.toml"
+LIMITS = ROOT / "signoff" / "hbridge.limits.toml"
+
+CHAINS = ("pull_up", "pull_down")
+FLOATS = ("switch.wn_um", "switch.wp_um", "chains.first_wn_um")
+STAGES = "chains.stages"
+
+# tables that sizing_text writes from the parameters; every other table is copied from the base file
+SAMPLED_TABLES = ("switch", "chains", "chains.pull_up", "chains.pull_down")
+
+
+class SpaceError(ValueError):
+    """A search space that can't be sampled."""
+
+
+@dataclass(frozen=True)
+class Range:
+    name: str
+    low: float
+    high: float
+    step: float
+
+    def count(self):
+        return round((self.high - self.low) / self.step) + 1
+
+    def on_grid(self, value):
+        position = (value - self.low) / self.step
+        return self.low - 1e-9 <= value <= self.high + 1e-9 and abs(position - round(position)) < 1e-6
+
+    def snap(self, value):
+        """The grid value nearest to value, rounded so that it prints as written."""
+        digits = max(0, -math.floor(math.log10(self.step)) + 3)
+        return round(self.low + round((value - self.low) / self.step) * self.step, digits)
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    bound: str          # "min" or "max"
+    limit: float
+    unit: str
+    margin: float
+    reason: str
+
+    @property
+    def target(self):
+        """The limit moved inward by the margin, which a trial must meet."""
+        return self.limit + self.margin if self.bound == "min" else self.limit - self.margin
+
+    def meets(self, value):
+        return value >= self.target if self.bound == "min" else value <= self.target
+
+
+def ratio_name(chain, stage):
+    return f"chains.{chain}.ratio{stage}"
+
+
+def _read(path, what):
+    return sizing.read_toml(path, what, SpaceError)
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpaceError(f"{where}: {key} must be a number, got {value!r}")
+    return float(value)
+
+
+def _in_sizing(data, name):
+    """True when the sizing file holds the key that parameter name sets."""
+    parts = name.split(".")
+    if re.fullmatch(r"ratio\d+", parts[-1]):
+        parts[-1] = "ratios"
+    table = data
+    for part in parts:
+        if not isinstance(table, dict) or part not in table:
+            return False
+        table = table[part]
+    return True
+
+
+def _range(name, entry, where):
+    if not isinstance(entry, dict):
+        raise SpaceError(f"{where}: parameter {name} must be a table of low, high and step")
+    low, high, step = (_number(entry, key, f"{where}, parameter {name}") for key in ("low", "high", "step"))
+    if not low < high:
+        raise SpaceError(f"{where}: parameter {name} has low {low:g} not below high {high:g}")
+    if step <= 0:
+        raise SpaceError(f"{where}: parameter {name} has a step of {step:g}, which must be above 0")
+    span = (high - low) / step
+    if abs(span - round(span)) > 1e-6:
+        raise SpaceError(f"{where}: parameter {name} has a step of {step:g}, which does not divide "
+                         f"its range {low:g} to {high:g}")
+    return Range(name, low, high, step)
+
+
+def _stage_choices(entry, where):
+    choices = entry.get("choices") if isinstance(entry, dict) else None
+    if not isinstance(choices, list) or not choices:
+        raise SpaceError(f"{where}: parameter {STAGES} must have a list of choices")
+    for choice in choices:
+        if isinstance(choice, bool) or not isinstance(choice, int):
+            raise SpaceError(f"{where}: stage choice {choice!r} of {STAGES} is not an integer")
+        if choice < 1 or choice % 2 == 0:
+            raise SpaceError(f"{where}: stage choice {choice} of {STAGES} must be odd and at least 1, "
+                             "so that the switch node follows the leg input")
+    if len(set(choices)) != len(choices):
+        raise SpaceError(f"{where}: {STAGES} lists a stage choice twice")
+    return tuple(sorted(choices))
+
+
+def _rows(limits_path, margins, where):
+    """The binding rows of the limits file with their margins, and the stretch rows left out."""
+    try:
+        specs = limit_rows.read(limits_path)
+    except limit_rows.RowError as error:
+        raise SpaceError(str(error)) from None
+    if not isinstance(margins, dict):
+        raise SpaceError(f"{where}: no [margin] table")
+    known = {spec.name: spec for spec in specs}
+    for name in margins:
+        if name not in known:
+            raise SpaceError(f"{where}: margin.{name} names a row that {limits_path} lacks")
+        if known[name].stretch:
+            raise SpaceError(f"{where}: margin.{name} is given for a stretch row, which a study does not judge")
+
+    rows, skipped = [], []
+    for spec in specs:
+        if spec.stretch:
+            skipped.append(spec.name)
+            continue
+        entry = margins.get(spec.name)
+        if not isinstance(entry, dict):
+            raise SpaceError(f"{where}: the binding row {spec.name} of {limits_path} has no margin.{spec.name}")
+        margin = _number(entry, "value", f"{where}, margin.{spec.name}")
+        if margin < 0:
+            raise SpaceError(f"{where}: margin.{spec.name} is {margin:g}, and a margin must not loosen the limit")
+        reason = entry.get("reason")
+        if not isinstance(reason, str) or not reason.strip():
+            raise SpaceError(f"{where}: margin.{spec.name} has no reason")
+        rows.append(Row(spec.name, spec.figure, spec.sense, spec.limit, spec.unit, margin, reason.strip()))
+    return tuple(rows), tuple(skipped)
+
+
+@dataclass(frozen=True)
+class Space:
+    path: Path
+    sizing_path: Path
+    limits_path: Path
+    ranges: dict            # name -> Range, in sampling order
+    stage_choices: tuple
+    rows: tuple             # Row of every binding row, in the limits file's order
+    skipped: tuple          # stretch rows, left to sign-off
+    base: sizing.Sizing
+    base_text: str
+
+    @property
+    def margins(self):
+        return {row.name: (row.margin, row.reason) for row in self.rows}
+
+    @property
+    def most_stages(self):
+        return max(self.stage_choices)
+
+    def row(self, name):
+        for row in self.rows:
+            if row.name == name:
+                return row
+        raise SpaceError(f"{self.path}: no binding row {name}")
+
+    def limit_with_margin(self, name):
+        return self.row(name).target
+
+    def names(self):
+        return [*FLOATS[:2], STAGES, FLOATS[2],
+                *(ratio_name(chain, stage) for chain in CHAINS for stage in range(1, self.most_stages + 1))]
+
+    def distributions(self):
+        import optuna
+
+        found = {}
+        for name in self.names():
+            if name == STAGES:
+                found[name] = optuna.distributions.CategoricalDistribution(self.stage_choices)
+            else:
+                entry = self.ranges[name]
+                found[name] = optuna.distributions.FloatDistribution(entry.low, entry.high, step=entry.step)
+        return found
+
+    def baseline(self):
+        """The base sizing as parameters. Ratios past its stage count repeat the chain's last ratio."""
+        base = self.base
+        params = {"switch.wn_um": base.wn_um, "switch.wp_um": base.wp_um, STAGES: base.stages,
+                  "chains.first_wn_um": base.first_wn_um}
+        for chain in (base.pull_up, base.pull_down):
+            for stage in range(1, self.most_stages + 1):
+                params[ratio_name(chain.name, stage)] = chain.ratios[min(stage, base.stages) - 1]
+        if base.stages not in self.stage_choices:
+            raise SpaceError(f"{self.sizing_path}: {base.stages} stages is not among the choices "
+                             f"{list(self.stage_choices)} of {self.path}")
+        for name, value in params.items():
+            if name != STAGES and not self.ranges[name].on_grid(value):
+                entry = self.ranges[name]
+                raise SpaceError(f"{self.sizing_path}: {name} = {value:g} lies outside the range {entry.low:g} "
+                                 f"to {entry.high:g} or off the step {entry.step:g} of {self.path}")
+        return params
+
+    def values(self, params):
+        """(wn, wp, stages, first_wn, pull-up ratios, pull-down ratios) of a parameter set, checked."""
+        missing = [name for name in self.names() if name not in params]
+        extra = [name for name in params if name not in self.ranges and name != STAGES]
+        if missing or extra:
+            raise SpaceError(f"parameters of {self.path} do not match: missing {missing}, unknown {extra}")
+        stages = params[STAGES]
+        if stages not in self.stage_choices:
+            raise SpaceError(f"{STAGES} = {stages!r} is not among the choices {list(self.stage_choices)}")
+        snapped = {}
+        for name, entry in self.ranges.items():
+            value = params[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not entry.on_grid(value):
+                raise SpaceError(f"{name} = {value!r} lies outside {entry.low:g} to {entry.high:g} "
+                                 f"or off the step {entry.step:g}")
+            snapped[name] = entry.snap(value)
+        ratios = [tuple(snapped[ratio_name(chain, stage)] for stage in range(1, stages + 1)) for chain in CHAINS]
+        return (snapped["switch.wn_um"], snapped["switch.wp_um"], stages, snapped["chains.first_wn_um"], *ratios)
+
+    def sizing_text(self, params, run):
+        """A complete sizing file for params: the base file's other tables copied, the sampled ones written."""
+        wn, wp, stages, first_wn, up, down = self.values(params)
+        written = {
+            "switch": [f"wn_um = {wn!r}", f"wp_um = {wp!r}"],
+            "chains": [f"stages = {stages}", f"first_wn_um = {first_wn!r}"],
+            "chains.pull_up": [f"ratios = [{', '.join(repr(ratio) for ratio in up)}]"],
+            "chains.pull_down": [f"ratios = [{', '.join(repr(ratio) for ratio in down)}]"],
+        }
+        lines = ["# H-bridge class-D stage sizing",
+                 f"# Written by rimdrive size from {_shown(self.path)}, with the other tables of "
+                 f"{_shown(self.sizing_path)}.",
+                 f"run = {json.dumps(run)}"]
+        for name, header, body in sections(self.base_text):
+            if name is None:
+                continue
+            lines.append("")
+            lines += header
+            lines += written[name] if name in SAMPLED_TABLES else body
+        return "\n".join(lines).rstrip() + "\n"
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
+
+
+def sections(text):
+    """(table name, header lines, body lines) of a TOML file; the comment block above a header belongs to it."""
+    sections = [[None, [], []]]
+    for line in text.splitlines():
+        match = re.match(r"\s*\[([A-Za-z0-9_.]+)\]\s*(#.*)?$", line)
+        if match:
+            body = sections[-1][2]
+            comments = []
+            while body and body[-1].lstrip().startswith("#"):
+                comments.insert(0, body.pop())
+            while body and not body[-1].strip():
+                body.pop()
+            sections.append([match[1], comments + [line], []])
+        else:
+            sections[-1][2].append(line)
+    for section in sections:
+        while section[2] and not section[2][-1].strip():
+            section[2].pop()
+    return [tuple(section) for section in sections]
+
+
+def load(space_path=SPACE, sizing_path=DESIGN, limits_path=LIMITS):
+    """Read and check a search space against its base sizing file and the limits file."""
+    space_path, sizing_path, limits_path = Path(space_path), Path(sizing_path), Path(limits_path)
+    data = _read(space_path, "search space file")
+    sizing_data = _read(sizing_path, "sizing file")
+    try:
+        base = sizing.load(sizing_path)
+    except sizing.SizingError as error:
+        raise SpaceError(f"base sizing: {error}") from None
+
+    parameters = data.get("parameter")
+    if not isinstance(parameters, dict) or not parameters:
+        raise SpaceError(f"{space_path}: no [parameter] tables")
+    for name in parameters:
+        if not _in_sizing(sizing_data, name):
+            raise SpaceError(f"{space_path}: parameter {name} sets a key that {sizing_path} lacks")
+    if STAGES not in parameters:
+        raise SpaceError(f"{space_path}: no parameter {STAGES}")
+    choices = _stage_choices(parameters[STAGES], space_path)
+
+    expected = [*FLOATS, *(ratio_name(chain, stage) for chain in CHAINS for stage in range(1, max(choices) + 1))]
+    missing = [name for name in expected if name not in parameters]
+    if missing:
+        raise SpaceError(f"{space_path}: no range for {', '.join(missing)}")
+    unknown = [name for name in parameters if name not in expected and name != STAGES]
+    if unknown:
+        raise SpaceError(f"{space_path}: parameters {', '.join(unknown)} are not sampled by the study "
+                         f"(the most stages is {max(choices)})")
+    ranges = {}
+    for name in expected:
+        ranges[name] = _range(name, parameters[name], space_path)
+        if ranges[name].low <= 0:
+            raise SpaceError(f"{space_path}: parameter {name} has low {ranges[name].low:g}, "
+                             "and a width or ratio must be above 0")
+
+    rows, skipped = _rows(limits_path, data.get("margin"), space_path)
+    return Space(space_path, sizing_path, limits_path, ranges, choices, rows, skipped, base,
+                 sizing_path.read_text())

@@ -1,0 +1,171 @@
+"""Parasitic estimate tests."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rimdrive import area, netlist, parasitics, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+EXTRACTED = CASES / "extracted_small.spice"
+THREE_STAGE = CASES / "sizing_three_stage.toml"
+
+
+def changed(tmp_path, old, new):
+    text = EXTRACTED.read_text()
+    assert old in text
+    path = tmp_path / "extracted.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_net_sums_by_hand():
+    found = parasitics.estimate(EXTRACTED, sizing.load(THREE_STAGE))
+    for kind, entry in found.items():
+        print(f"{kind}: {entry['ff_per_um']:.4f} fF/um over {entry['width_um']:g} um, {entry['nets']}")
+
+    # OUTA 20 + 4 + 1 fF, OUTB 20 + 8 + 1 fF over 2 x (16 + 24) um
+    assert found["switch_node"]["nets"] == pytest.approx({"OUTA": 25.0, "OUTB": 29.0})
+    assert found["switch_node"]["ff_per_um"] == pytest.approx(54 / 80)
+    assert found["switch_node"]["switching_ff"] == pytest.approx(2.0)
+    assert found["pmos_gate"]["nets"] == pytest.approx({"GPA": 12.0, "GPB": 12.0})
+    assert found["pmos_gate"]["ff_per_um"] == pytest.approx(0.5)
+    assert found["nmos_gate"]["ff_per_um"] == pytest.approx(0.25)
+    assert found["pmos_plate"]["ff_per_um"] == pytest.approx(1.0)
+    assert found["nmos_plate"]["ff_per_um"] == pytest.approx(0.1)
+
+    # chain nets over the two stages each joins: PUA1 3 + 6 um, PUA2 6 + 12, PDA1 2 + 4, PDA2 4 + 8
+    assert found["chain_net"]["nets"]["PUA1"] == pytest.approx(1.8)
+    assert found["chain_net"]["nets"]["PUA2"] == pytest.approx(3.6)
+    assert found["chain_net"]["width_um"] == pytest.approx(90.0)
+    assert found["chain_net"]["ff_per_um"] == pytest.approx(0.2)
+    assert found["chain_net"]["switching_ff"] == pytest.approx(3.6)
+
+
+def test_coupling_is_counted_once_on_each_net():
+    totals = parasitics.net_totals([("OUTA", "GPA", 1e-15), ("OUTA", "VSS", 2e-15), ("GPA", "GPA", 5e-15)])
+    assert totals == pytest.approx({"OUTA": 3e-15, "GPA": 6e-15, "VSS": 2e-15})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw5 VSS gpa 3e-15", "Cw5 VSS gpa 3e-1x5", r"extracted.spice:\d+: can't read capacitor line 'Cw5 VSS gpa 3e-1x5'"),
+    ("Cw5 VSS gpa 3e-15", "Cw5 VSS gpa", r"can't read capacitor line 'Cw5 VSS gpa'"),
+    ("Cw5 VSS gpa 3e-15", "Cw5 VSS gpa -3e-15", r"can't read capacitor line"),
+    ("Cw9 VSS VSSA 1.6e-15", "", "no capacitance on net VSSA"),
+    ("Cw13 VSS pda1 1.2e-15\n", "", "no capacitance on net PDA1"),
+    ("w=8u l=0.13u pre_layout=0\nX3", "w=9u l=0.13u pre_layout=0\nX3", "devices on GPA are 25 um wide"),
+])
+def test_bad_extraction_fails(tmp_path, old, new, message):
+    path = changed(tmp_path, old, new)
+    print(f"refusal: {message}")
+    with pytest.raises(parasitics.ParasiticsError, match=message):
+        parasitics.estimate(path, sizing.load(THREE_STAGE))
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticsError, match="no such extracted netlist"):
+        parasitics.estimate(tmp_path / "hbridge.spice", sizing.load(THREE_STAGE))
+
+
+def test_extraction_of_another_sizing_fails():
+    with pytest.raises(parasitics.ParasiticsError, match="extraction is of another sizing"):
+        parasitics.estimate(EXTRACTED, sizing.load(CASES / "sizing_small.toml"))
+
+
+def test_capacitors_go_inside_the_subcircuit():
+    design = sizing.load(THREE_STAGE)
+    found = parasitics.estimate(EXTRACTED, design)
+    text = parasitics.netlist_with_parasitics(netlist.text(design), design, found)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if line.startswith("CPAR")))
+    assert sum(line.lower().startswith(".subckt") for line in lines) == 1
+    assert sum(line.lower().startswith(".ends") for line in lines) == 1
+    start, end = lines.index(next(line for line in lines if line.startswith(".subckt"))), lines.index(".ends hbridge")
+    added = [index for index, line in enumerate(lines) if line.startswith("CPAR_")]
+    assert len(added) == 10 + 8
+    assert all(start < index < end for index in added)
+    assert "CPAR_OUTA OUTA 0 27f" in lines
+    assert "CPAR_GNB GNB 0 4f" in lines
+    assert "CPAR_PDA2 PDA2 0 2.4f" in lines
+    assert lines[-1] == ".ends hbridge"
+
+
+def test_netlist_with_two_subcircuits_is_refused():
+    design = sizing.load(THREE_STAGE)
+    found = parasitics.estimate(EXTRACTED, design)
+    with pytest.raises(parasitics.ParasiticsError, match="one subcircuit"):
+        parasitics.netlist_with_parasitics(netlist.text(design) * 2, design, found)
+
+
+def test_committed_netlist_has_no_estimated_capacitors():
+    assert "CPAR" not in (ROOT / "cells" / "hbridge.spice").read_text().upper()
+
+
+def test_file_round_trips_and_keeps_the_area_table(tmp_path):
+    path = tmp_path / "parasitics.toml"
+    calibration = {"width": [1.0, 2.0, 3.0], "height": [4.0, 5.0, 6.0, 7.0], "nmos_ma_per_um": 0.78,
+                   "pmos_ma_per_um": 0.36, "fitted": [("design/hbridge.toml", 21695.0, 21500.0)]}
+    area.write(path, calibration, "test fit")
+    found = parasitics.estimate(EXTRACTED, sizing.load(THREE_STAGE))
+    parasitics.write(path, found, "test extraction")
+    print(path.read_text())
+    loaded = parasitics.load(path)
+    assert loaded["switch_node"]["ff_per_um"] == pytest.approx(0.675)
+    assert loaded["chain_net"]["run"] == "test extraction"
+    assert area.load(path)["height"] == [4.0, 5.0, 6.0, 7.0]
+    assert path.read_text().startswith("# Layout estimates of the hbridge sizing study, generated")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ff_per_um = 0.675", "", "capacitance.switch_node.ff_per_um must be a number"),
+    ("ff_per_um = 0.675", 'ff_per_um = "0.675"', "capacitance.switch_node.ff_per_um must be a number"),
+    ("ff_per_um = 0.675", "ff_per_um = nan", "capacitance.switch_node.ff_per_um must be a number"),
+    ("[capacitance.nmos_plate]", "[capacitance.nmos_plates]", r"no \[capacitance.nmos_plate\] table"),
+    ('run = "test extraction"', 'run = ""', "capacitance.switch_node has no run"),
+    ("[capacitance.switch_node]", "[capacitance.switch_node", "not a readable TOML file"),
+])
+def test_bad_parasitics_file_fails(tmp_path, old, new, message):
+    path = tmp_path / "parasitics.toml"
+    parasitics.write(path, parasitics.estimate(EXTRACTED, sizing.load(THREE_STAGE)), "test extraction")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(parasitics.ParasiticsError, match=message):
+        parasitics.load(path)
+
+
+def test_missing_parasitics_file_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticsError, match="no such parasitics file"):
+        parasitics.load(tmp_path / "parasitics.toml")
+
+
+def test_estimate_of_the_real_extraction_matches_a_second_sum():
+    # Build the extraction of design/hbridge.toml, because extraction output stays out of the tree
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    for command in (["make", "views"], ["signoff", "run", "signoff/hbridge.toml", "--only", "pex"]):
+        print("running", " ".join(command))
+        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    design = sizing.load(ROOT / "design" / "hbridge.toml")
+    found = parasitics.estimate(parasitics.EXTRACTED, design)
+
+    # Sum every capacitor on each net by a plain pattern over the file
+    text = parasitics.EXTRACTED.read_text()
+    for kind, net in (("switch_node", "OUTA"), ("pmos_gate", "GPB"), ("nmos_gate", "GNA"), ("pmos_plate", "VDDA"),
+                      ("nmos_plate", "VSSB"), ("chain_net", "PUA2")):
+        pattern = rf"(?mi)^C\S*\s+(?:{net}\s+\S+|\S+\s+{net})\s+(\S+)\s*$"
+        total = sum(float(value) for value in re.findall(pattern, text)) * 1e15
+        print(f"{net}: {total:.2f} fF by pattern, {found[kind]['nets'][net]:.2f} fF by the estimate")
+        assert total > 0
+        assert found[kind]["nets"][net] == pytest.approx(total, rel=1e-6)
+    width = design.wn_um + design.wp_um
+    assert found["switch_node"]["ff_per_um"] * width == pytest.approx(found["switch_node"]["nets"]["OUTA"], rel=0.01)
+
+    # The committed estimate must come from the layout as it stands
+    committed = parasitics.load()
+    for kind, entry in found.items():
+        assert committed[kind]["ff_per_um"] == pytest.approx(entry["ff_per_um"], rel=0.01), kind

@@ -1,0 +1,49 @@
+"""Sizing study report"""
+
+import optuna
+import pytest
+
+from rimdrive import rows, size, space as spaces, trial
+
+LIMITS = rows.read()
+
+
+def frozen(number, constraints, failure=None, worst=None):
+    entry = optuna.trial.create_trial(value=50.0, user_attrs={"constraints": constraints, "failure": failure,
+                                                              "figures": {"worst": worst or {}}})
+    entry.number = number
+    return entry
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ([0.2, -1.0], [0.1, 0.05], 1),
+    ([0.1, 0.05], [0.2, -1.0], 0),
+])
+def test_nearest_trial_has_the_least_summed_violation_in_both_orders(first, second, expected):
+    assert size.nearest([frozen(0, first), frozen(1, second)]).number == expected
+
+
+def test_nearest_trial_leaves_out_failed_trials():
+    trials = [frozen(0, [1.0, 1.0], failure="ngspice exited with 1"), frozen(1, [0.5, 0.5])]
+    assert size.nearest(trials).number == 1
+    assert size.nearest([trials[0]]) is None
+
+
+def test_report_names_every_row_with_its_source():
+    setup_ = trial.setup(periodic_corners=["tt"], dsm_corners=[])
+    worst = {"t_switch": ["tt", 81.0, 0.1], "eta_total": ["tt", 60.0, -0.5]}
+    text = size.report_rows(frozen(3, [0.1, -0.5], worst=worst), spaces.load().margins, LIMITS, setup_)
+    print(text)
+    lines = {line.split()[0]: line for line in text.splitlines()[1:]}
+    assert set(lines) == {row.name for row in LIMITS}
+    assert "missed" in lines["t_switch"] and "met" in lines["eta_total"]
+    assert "not run by this study" in lines["dsm_vds_peak"]
+    assert "left to sign-off" in lines["shoot_through_mc"] and "left to sign-off" in lines["acpr"]
+    assert "estimated" in lines["area"]
+
+
+def test_progress_names_parameters_and_marks_missed_rows():
+    params = spaces.load().baseline()
+    assert size.short_params(params) == "wn=400 wp=1000 stages=3 first_wn=10 up=[4, 2, 1.5] down=[1, 1.5, 2.5]"
+    text = size.worst_text({"vds_peak": ["ff_cold", 1.6, 0.07], "pout": ["ss_hot", 13.9, -0.1]}, LIMITS)
+    assert text == "pout 13.9@ss_hot, vds_peak 1.6!@ff_cold"

@@ -1,0 +1,192 @@
+"""Search space tests."""
+
+import re
+import tomllib
+from pathlib import Path
+
+import optuna
+import pytest
+
+from rimdrive import netlist, sizing, space
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SPACE = ROOT / "design" / "space.toml"
+DESIGN = ROOT / "design" / "hbridge.toml"
+
+
+def write_sizing(tmp_path, loaded, params, run="test trial"):
+    path = tmp_path / "trial.toml"
+    path.write_text(loaded.sizing_text(params, run))
+    return path
+
+
+def subcircuit(text):
+    return text[text.index(".subckt"):]
+
+
+def edited(tmp_path, pattern, replacement, count=1):
+    text, made = re.subn(pattern, replacement, SPACE.read_text(), count=count, flags=re.M)
+    assert made, f"no match for {pattern!r} in design/space.toml"
+    path = tmp_path / "space.toml"
+    path.write_text(text)
+    return path
+
+
+def test_hand_sizing_round_trips(tmp_path):
+    loaded = space.load(SPACE, DESIGN)
+    params = loaded.baseline()
+    print(f"baseline: {params}")
+    trial = sizing.load(write_sizing(tmp_path, loaded, params))
+    hand = sizing.load(DESIGN)
+    assert trial.devices() == hand.devices()
+    assert trial.run == "test trial"
+    assert subcircuit(netlist.text(trial)) == subcircuit(netlist.text(hand))
+
+
+def test_device_and_layout_tables_are_copied(tmp_path):
+    loaded = space.load(SPACE, DESIGN)
+    trial = tomllib.loads(loaded.sizing_text(loaded.baseline(), "copy"))
+    hand = tomllib.loads(DESIGN.read_text())
+    print(f"layout keys: {sorted(trial['layout'])}")
+    assert trial["layout"] == hand["layout"]
+    assert trial["device"] == hand["device"]
+    assert "# Peak currents that size the layout's metal and vias, in mA" in loaded.sizing_text(loaded.baseline(), "x")
+
+
+def test_five_stages_give_five_ratios(tmp_path):
+    loaded = space.load(SPACE, DESIGN)
+    params = loaded.baseline()
+    params.update({"chains.stages": 5, "chains.pull_up.ratio4": 3.0, "chains.pull_up.ratio5": 1.25,
+                   "chains.pull_down.ratio4": 0.5, "chains.pull_down.ratio5": 3.75})
+    trial = sizing.load(write_sizing(tmp_path, loaded, params))
+    print(f"pull-up {trial.pull_up.ratios}, pull-down {trial.pull_down.ratios}")
+    assert trial.stages == 5
+    assert trial.pull_up.ratios == (4.0, 2.0, 1.5, 3.0, 1.25)
+    assert trial.pull_down.ratios == (1.0, 1.5, 2.5, 0.5, 3.75)
+    assert len(trial.devices()) == 2 * (2 * 2 * 5 + 2)
+
+
+def test_three_stage_trial_ignores_ratio4_and_ratio5():
+    loaded = space.load(SPACE, DESIGN)
+    params = loaded.baseline()
+    changed = dict(params, **{"chains.pull_up.ratio4": 4.0, "chains.pull_down.ratio5": 0.75})
+    assert loaded.sizing_text(params, "same") == loaded.sizing_text(changed, "same")
+
+
+def test_sampled_floats_are_written_on_their_grid(tmp_path):
+    loaded = space.load(SPACE, DESIGN)
+    params = dict(loaded.baseline(), **{"switch.wn_um": 400.0 + 3 * 20.000000000000004,
+                                       "chains.pull_up.ratio3": 0.1 + 0.65 + 0.25})
+    text = loaded.sizing_text(params, "grid")
+    print(re.findall(r"(?m)^(wn_um = .*|ratios = .*)$", text))
+    assert "wn_um = 460.0" in text
+    assert "ratios = [4.0, 2.0, 1.0]" in text
+
+
+def test_distributions_hold_the_baseline():
+    loaded = space.load(SPACE, DESIGN)
+    found = loaded.distributions()
+    assert list(found) == loaded.names()
+    assert list(found)[:4] == ["switch.wn_um", "switch.wp_um", "chains.stages", "chains.first_wn_um"]
+    assert found["chains.stages"] == optuna.distributions.CategoricalDistribution((3, 5))
+    assert found["switch.wn_um"].step == 20.0
+    for name, value in loaded.baseline().items():
+        distribution = found[name]
+        assert distribution._contains(distribution.to_internal_repr(value)), name
+
+
+def test_trial_parameters_are_checked():
+    loaded = space.load(SPACE, DESIGN)
+    params = loaded.baseline()
+    with pytest.raises(space.SpaceError, match="off the step"):
+        loaded.sizing_text(dict(params, **{"switch.wn_um": 410.0}), "x")
+    with pytest.raises(space.SpaceError, match="outside"):
+        loaded.sizing_text(dict(params, **{"switch.wn_um": 620.0}), "x")
+    with pytest.raises(space.SpaceError, match="not among the choices"):
+        loaded.sizing_text(dict(params, **{"chains.stages": 7}), "x")
+    with pytest.raises(space.SpaceError, match="missing"):
+        loaded.sizing_text({key: value for key, value in params.items() if key != "switch.wp_um"}, "x")
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'^\[parameter."switch.wn_um"\]', '[parameter."switch.wx_um"]', "switch.wx_um sets a key that"),
+    (r"^high = 600.0", "high = 400.0", "low 400 not below high 400"),
+    (r"^high = 600.0", "high = 380.0", "low 400 not below high 380"),
+    (r"^step = 20.0", "step = 70.0", "does not divide"),
+    (r"^choices = \[3, 5\]", "choices = [3, 4]", "stage choice 4"),
+    (r"^choices = \[3, 5\]", "choices = [-1, 3]", "stage choice -1"),
+    (r"^\[margin.area\]", "[margin.area_total]", "margin.area_total names a row that"),
+    (r"^\[margin.vds_peak\]", "[margin.acpr]", "stretch row"),
+    (r'^reason = """The overshoot', 'note = """The overshoot', "margin.vds_peak has no reason"),
+    (r"^value = 0.5$", "value = -0.5", "must not loosen"),
+    (r'^\[parameter."chains.pull_down.ratio5"\]\nlow = 0.75\nhigh = 4.0\nstep = 0.25\n', "",
+     "no range for chains.pull_down.ratio5"),
+])
+def test_space_refusals(tmp_path, pattern, replacement, message):
+    path = edited(tmp_path, pattern, replacement)
+    print(f"refusal: {message}")
+    with pytest.raises(space.SpaceError, match=re.escape(message)) as caught:
+        space.load(path, DESIGN)
+    assert str(path) in str(caught.value)
+
+
+def test_binding_row_without_margin_is_refused(tmp_path):
+    path = edited(tmp_path, r'^\[margin.eta_total\]\nvalue = 4.0\nreason = """(.|\n)*?"""\n', "")
+    with pytest.raises(space.SpaceError, match="binding row eta_total .* has no margin.eta_total"):
+        space.load(path, DESIGN)
+
+
+@pytest.mark.parametrize("space_path, sizing_path, message", [
+    (CASES / "space_missing.toml", DESIGN, "space_missing.toml: no such search space file"),
+    (CASES / "space_garbled.toml", DESIGN, "space_garbled.toml: not a readable TOML file"),
+    (SPACE, CASES / "sizing_missing.toml", "no such sizing file"),
+    (SPACE, CASES / "sizing_garbled.toml", "not a readable TOML file"),
+])
+def test_missing_or_garbled_files_are_refused(space_path, sizing_path, message):
+    print(f"refusal: {space_path.name} with {sizing_path.name}")
+    with pytest.raises(space.SpaceError, match=re.escape(message)):
+        space.load(space_path, sizing_path)
+
+
+def test_missing_limits_file_is_refused():
+    with pytest.raises(space.SpaceError, match="no such limits file"):
+        space.load(SPACE, DESIGN, CASES / "limits_missing.toml")
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'^\[parameter."switch.wn_um"\]\nlow = 400.0', '[parameter."switch.wn_um"]\nlow = 420.0',
+     "wn_um = 400 lies outside"),
+    (r'^\[parameter."switch.wp_um"\]\nlow = 600.0\nhigh = 1200.0\nstep = 50.0',
+     '[parameter."switch.wp_um"]\nlow = 600.0\nhigh = 1500.0\nstep = 300.0', "wp_um = 1000 lies outside"),
+    (r"^choices = \[3, 5\]", "choices = [5]", "3 stages is not among the choices"),
+])
+def test_baseline_outside_the_space_is_refused(tmp_path, pattern, replacement, message):
+    loaded = space.load(edited(tmp_path, pattern, replacement), DESIGN)
+    with pytest.raises(space.SpaceError, match=message):
+        loaded.baseline()
+
+
+def test_margin_moves_a_min_row_up_and_a_max_row_down():
+    loaded = space.load(SPACE, DESIGN)
+    pout, t_switch = loaded.row("pout"), loaded.row("t_switch")
+    print(f"pout {pout.bound} {pout.limit} -> {pout.target}, t_switch {t_switch.bound} {t_switch.limit} -> "
+          f"{t_switch.target}")
+    assert (pout.bound, pout.limit, pout.target) == ("min", 12.0, 12.5)
+    assert (t_switch.bound, t_switch.limit, t_switch.target) == ("max", 80.0, 70.0)
+    assert loaded.limit_with_margin("pout") == 12.5
+    assert pout.meets(12.5) and not pout.meets(12.49)
+    assert t_switch.meets(70.0) and not t_switch.meets(70.01)
+    assert loaded.margins["t_switch"][0] == 10.0
+    assert "Wire resistance" in loaded.margins["t_switch"][1]
+
+
+def test_every_binding_row_has_a_margin_and_stretch_rows_are_left_out():
+    loaded = space.load(SPACE, DESIGN)
+    with open(ROOT / "signoff" / "hbridge.limits.toml", "rb") as handle:
+        specs = tomllib.load(handle)["spec"]
+    binding = [spec["name"] for spec in specs if not spec.get("stretch")]
+    assert [row.name for row in loaded.rows] == binding
+    assert loaded.skipped == ("acpr",)
+    with pytest.raises(space.SpaceError, match="no binding row acpr"):
+        loaded.row("acpr")

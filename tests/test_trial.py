@@ -1,0 +1,107 @@
+"""Trial evaluation of a sizing study"""
+
+import pytest
+
+from rimdrive import bench, netlist, rows, sizing, space as spaces, trial
+
+LIMITS = rows.read()
+MARGINS = {row.name: (0.0, "test") for row in LIMITS}
+
+
+def full_result(setup_, value=None):
+    """Figures that meet every judged row at every planned corner."""
+    good = {"pout_dbm": 15.0, "eta_drain_pct": 80.0, "eta_total_pct": 60.0, "shoot_through_pct": 1.0,
+            "t_sw_ps": 30.0, "vds_peak_v": 1.2}
+    result = trial.Result()
+    for corner in setup_.periodic_corners:
+        result.add("periodic", corner, good)
+    for corner in setup_.dsm_corners:
+        result.add("dsm", corner, {"shoot_through_pct": 2.0, "t_sw_ps": 40.0, "vds_peak_v": 1.4})
+    result.add("hbridge", "estimate", {"area_um2": 20000.0})
+    return result
+
+
+def test_every_judged_row_gets_one_constraint_in_file_order():
+    setup_ = trial.setup(periodic_corners=["tt", "ss_hot"], dsm_corners=["ff_cold"])
+    objective, constraints, worst = trial.judge(setup_, full_result(setup_), MARGINS, LIMITS)
+    assert objective == 60.0
+    assert list(worst) == [row.name for row in LIMITS if setup_.judges(row)]
+    assert len(constraints) == len(worst)
+    assert all(value <= 0 for value in constraints)
+    assert "shoot_through_mc" not in worst and "acpr" not in worst
+
+
+@pytest.mark.parametrize("row, figure, value, margin, met", [
+    ("t_switch", "t_sw_ps", 69.99, 10.0, True),
+    ("t_switch", "t_sw_ps", 70.01, 10.0, False),
+    ("eta_total", "eta_total_pct", 34.01, 4.0, True),
+    ("eta_total", "eta_total_pct", 33.99, 4.0, False),
+])
+def test_a_row_just_past_its_margin_is_infeasible(row, figure, value, margin, met):
+    setup_ = trial.setup(periodic_corners=["tt", "ss_hot"], dsm_corners=[])
+    result = full_result(setup_)
+    result.figures[f"periodic.{figure}"]["ss_hot"] = value
+    margins = dict(MARGINS, **{row: (margin, "test")})
+    _, _, worst = trial.judge(setup_, result, margins, LIMITS)
+    corner, found, violation = worst[row]
+    assert (corner, found) == ("ss_hot", value)
+    assert (violation <= 0) == met
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_objective_is_the_worst_corner_in_both_orders(order):
+    setup_ = trial.setup(periodic_corners=list(order), dsm_corners=[])
+    result = full_result(setup_)
+    result.figures["periodic.eta_total_pct"] = {"tt": 64.0, "ss_hot": 58.0}
+    objective, _, worst = trial.judge(setup_, result, MARGINS, LIMITS)
+    assert objective == 58.0
+    assert worst["eta_total"][:2] == ("ss_hot", 58.0)
+
+
+def test_a_missing_figure_at_a_planned_corner_fails():
+    setup_ = trial.setup(periodic_corners=["tt", "ss_hot"], dsm_corners=["ff_cold"])
+    result = full_result(setup_)
+    del result.figures["dsm.vds_peak_v"]["ff_cold"]
+    with pytest.raises(trial.TrialError, match="no dsm.vds_peak_v at ff_cold"):
+        trial.judge(setup_, result, MARGINS, LIMITS)
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(trial.TrialError, match="no corner nokit_hot"):
+        trial.setup(periodic_corners=["tt", "nokit_hot"])
+
+
+def test_a_failed_simulation_makes_the_trial_infeasible(tmp_path, monkeypatch):
+    real = bench.run_periodic
+
+    def failing(corner_name, **options):
+        if corner_name == "ss_hot":
+            raise bench.BenchError("ngspice exited with 1 (planted for the test)")
+        return real(corner_name, **options)
+
+    monkeypatch.setattr(bench, "run_periodic", failing)
+    setup_ = trial.setup(periodic_corners=["tt", "ss_hot"], dsm_corners=[])
+    space = spaces.load()
+    outcome = trial.evaluate(setup_, space.baseline(), tmp_path / "trial")
+    print(outcome.failure)
+    assert outcome.failure is not None
+    assert "periodic at ss_hot" in outcome.failure and str(tmp_path / "trial" / "periodic_ss_hot") in outcome.failure
+
+
+def test_trial_runs_the_hand_cut_and_its_netlist_reads_back(tmp_path):
+    setup_ = trial.setup(periodic_corners=["tt"], dsm_corners=[])
+    space = spaces.load()
+    outcome = trial.evaluate(setup_, space.baseline(), tmp_path / "trial")
+    print(outcome)
+    assert outcome.failure is None
+    worst = outcome.figures["worst"]
+    assert outcome.value == pytest.approx(worst["eta_total"][1])
+    assert worst["t_switch"][0] == "tt"
+    assert not (tmp_path / "trial" / "periodic_tt" / "periodic.txt").exists()
+
+    # the written sizing gives the study's netlist, with the estimated capacitance added
+    design = sizing.load(tmp_path / "trial" / "hbridge.toml")
+    cell = (tmp_path / "trial" / "hbridge.spice").read_text()
+    assert cell.startswith(netlist.text(design).split(".ends")[0])
+    assert "CPAR_OUTA OUTA 0" in cell
+    assert netlist.text(design).split("\n", 2)[2] == netlist.text(sizing.load(spaces.DESIGN)).split("\n", 2)[2]

@@ -14,7 +14,8 @@ make          # builds the netlist and the layout, then runs sign-off
 make check    # runs everything that CI runs: views, tests and sign-off
 ```
 
-`make` creates a virtual environment in build/venv with the package and its test tools. The tools below must be on
+`make` creates a virtual environment in build/venv with the package, its test tools and the sizing layer's
+Optuna and PostgreSQL driver (`make venv` alone does only that). The tools below must be on
 PATH, and the PDK must be under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every ngspice run,
 because the machine default is sky130A.
 
@@ -24,6 +25,7 @@ because the machine default is sky130A.
 | KLayout | the layout generator (`klayout -zz`) and the kit's DRC deck |
 | Magic | extraction for LVS and parasitics |
 | netgen | LVS |
+| PostgreSQL 15 (initdb, pg_ctl) | the sizing layer's two-worker test, which starts its own server on a local socket (`.ci/run` installs Debian's postgresql package when it is missing) |
 | OpenVAF | the Verilog-A view (not built yet) |
 | signoff | the project's sign-off: DRC, LVS, extraction, every row of the specification over corners and mismatch, the lock, the committed views and the planted faults |
 
@@ -43,6 +45,9 @@ figure not yet met and every part of the design not built yet.
 | Wire resistance, outside CI | `make -j wire` (`signoff extract` with `parasitics = "rc"`, then `rimdrive periodic` and `rimdrive stream --parts rise_b,rise_a,fall_a,fall_b` at the five corners) | build/wire/periodic_CORNER.txt and dsm_CORNER.txt, run folders beside them |
 | Characterisation | `make characterise` (`rimdrive characterise`) | build/characterisation.toml, run folders in build/characterise/ |
 | Model against simulation | `make compare` (`rimdrive model --published`, `rimdrive compare`) | the published comparison and the table on stdout |
+| Sizing study | `build/venv/bin/rimdrive size --trials 16 --workers 8` (doc/sizing.md) | progress lines, the table of every row and the model table on stdout, the study in build/studies/ |
+| Short sizing study, as CI runs it | `make size-short` | the same, for 4 trials at ff_cold |
+| Parasitic and area estimates for studies | `make parasitics` (`rimdrive parasitics --area`) | design/parasitics.toml |
 | Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
 | Planted fault patches | `make faults` (or `make update`, which also refreshes cells/) | tests/faults/*.patch, made from design/hbridge.toml |
 | Tests | `make test` | pytest |
@@ -110,11 +115,11 @@ extraction, and the resistance is checked outside CI (design note, section Wire 
 
 | Path | Contents |
 |---|---|
-| rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures and runner parts, standalone bench runs, loss model, characterisation, comparison, stream generator and stream files |
-| design/ | sizing files |
+| rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures and runner parts, standalone bench runs, loss model, characterisation, comparison, stream generator and stream files, and the sizing layer (search space, parasitic and area estimates, trial evaluation, study engine) |
+| design/ | sizing files, the search space of sizing studies (space.toml) and their parasitic and area estimates (parasitics.toml) |
 | cells/ | committed schematic netlists |
 | layout/ | the KLayout layout generator |
 | benches/ | ngspice decks and their runners |
 | signoff/ | sign-off configuration, the copied specification, the pending list |
 | tests/ | pytest; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted fault patches |
-| doc/ | design note, bench guides, model guide, characterisation report, design review |
+| doc/ | design note, bench guides, model guide, characterisation report, sizing guide, design review |

@@ -1,0 +1,156 @@
+# Sizing studies
+
+`rimdrive size` sizes the H-bridge with an Optuna study. Each trial is a sizing file drawn from the search space
+of design/space.toml. The trial's schematic netlist, with the layout capacitance estimated from the last
+extraction, runs the periodic bench at the study's corners and the stream bench's four pattern parts at its stream
+corners, with the decks that sign-off runs. The sampler is TPE with a fixed seed, and the binding rows of the
+specification are its constraints. The objective is the worst-corner total efficiency (eta_total_pct), which is
+maximised.
+
+## Starting a study
+
+Set up the machine as the README describes (`make venv`), then run, for example:
+
+```
+build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
+```
+
+| Option | Meaning |
+|---|---|
+| `--study NAME` | study name; its folder is build/studies/NAME |
+| `--trials N` | the study ends when it holds N finished trials, whichever worker finished them |
+| `--workers K` | trials asked and run at once, each in its own process and run folder |
+| `--seed S` | sampler seed; one seed and one K give the same trials in the same order |
+| `--storage URL` | any SQLAlchemy URL (default: build/studies/NAME/study.db, SQLite) |
+| `--corner C` | periodic corner, repeated (default: every corner of the specification) |
+| `--stream-corner C` | stream corner, repeated (default: ss_hot, ff_cold, sf and fs; `none` for none) |
+| `--write FILE` | write the best feasible trial's sizing file, with `run = "study NAME, trial N, seed S"` |
+| `--no-compare` | leave out the model-against-simulation table at the end |
+| `--worker I` | resume the worker of index I (see below) |
+
+The hand cut in design/hbridge.toml is always the study's first trial, so every study reports it as its baseline.
+Each trial's folder (build/studies/NAME/trial_NNNN) holds its sizing file, its netlist and one run folder per
+bench and corner. The waveform tables are deleted once their figures are read, unless you give `--keep-waves`.
+
+A trial runs one ngspice process at a time, on one thread. With the default corners a trial runs 9 benches on
+the schematic, about 5 x 10 s of periodic runs and 4 x 40 s of stream runs on this machine, so 8 workers finish a
+batch of 8 trials in about 3.5 minutes.
+
+## What a trial judges
+
+| Row | Source in a study | How |
+|---|---|---|
+| pout, eta_drain, eta_total, shoot_through, t_switch, vds_peak | judged | periodic bench at every study corner |
+| dsm_shoot_through, dsm_t_switch, dsm_vds_peak | judged | stream bench's pattern parts rise_b, rise_a, fall_a and fall_b at the stream corners |
+| area | estimated | formula of the [area] table of design/parasitics.toml, from the sizing file |
+| shoot_through_mc | left to sign-off | 20 mismatch samples, run on the sized block by sign-off |
+| acpr | left to sign-off | stretch row of its own bench |
+
+The modulator segment of the sign-off stream, the mismatch samples and the extraction are left to sign-off. A row
+is met in a study when its worst corner lies inside the limit moved inward by the row's margin. The margins and
+their reasons are kept with the search space in design/space.toml, and the end-of-study table prints each one.
+
+Layout capacitance is estimated per um of device width on the switch nodes, the switch gates, the supply plates
+and the chain nets, from the last capacitance-only extraction (design/parasitics.toml, written by
+`rimdrive parasitics`). A trial netlist adds one capacitor to ground on each of those nets. The committed
+cells/hbridge.spice never holds them.
+
+A run that fails (an ngspice error, a missing or garbled figure, a runner that exits with an error) makes its
+trial infeasible. The trial is printed with the failure, the bench, the corner and the run folder, and it never
+counts as a pass.
+
+## Progress and report
+
+Each finished trial prints one line with its number, its worker, its value and whether it is feasible, then its
+parameters and the worst figure of every judged row with its corner. A figure outside its bound with margin is
+marked `!`. At the end the tool prints the table of every row of the specification for the best feasible trial
+(or, when no trial is feasible, for the trial whose constraints are least violated in sum), and then the
+`rimdrive compare` table of the model against the simulation for that sizing, characterised at the study's
+periodic corners.
+
+## Resuming and sharing a study
+
+A study lives in its storage, so running the same command again resumes it. Each `rimdrive size` process is a
+worker with an index kept in the study's record. A new process takes the next free index, and `--worker I`
+resumes index I. A worker seeds its sampler from the study seed plus its index and saves its sampler state in
+the study after every ask, so two workers never ask the same trials, and a resumed worker goes on where it
+stopped. The record of each worker holds its seed, K, budget, storage URL (without password) and how often it
+was resumed.
+
+Optuna records trial heartbeats only inside `optimize()`, which a batch runner does not use. Every asked trial
+therefore gets a heartbeat on a timer until it is told, and stale trials are failed before each batch is asked.
+Only a trial whose heartbeat has expired is failed and queued again, so the running trials of another worker on
+the same study are left alone. To share a study between machines, give every worker the same PostgreSQL URL:
+
+```
+build/venv/bin/rimdrive size --study hbridge --trials 200 --workers 8 --seed 1 \
+    --storage postgresql+psycopg2://USER@HOST/DATABASE
+```
+
+With several workers the order in which trials finish depends on timing, so only a study run by one worker is
+reproducible trial by trial.
+
+## A first study
+
+`rimdrive size --study s16 --trials 16 --workers 8 --seed 1`, with every default, took 9 min 4 s on this machine
+(8 cores, run on the working tree of the commit that added the sizing layer). No trial was feasible. The hand cut
+(trial 0) was the nearest, missing dsm_shoot_through at ff_cold (7.3% against 6% with margin) and dsm_vds_peak at
+sf (1.615 V against 1.45 V). Three of the fifteen sampled trials failed to converge ("timestep too small" on a
+switch node, trials 8, 9 and 14) and were counted infeasible. Each of the twelve others missed t_switch with its
+margin, and seven of them the periodic shoot-through as well. Sixteen trials are far too few for this space. The full study, the
+sized block and the sizer against a random search are the next step.
+
+## A short study
+
+CI runs `make size-short`, a study of four trials in two batches of two, with both benches at ff_cold on the
+schematic. The output below is that command's, run on the working tree of the commit that added the sizing layer
+(1 min 60 s on 8 cores shared with other runs). The hand cut (trial 0) misses dsm_shoot_through and dsm_vds_peak
+with their margins, as sign-off finds on the extracted netlist, and none of the three TPE trials meets every row.
+The model table's schematic column is the characterisation's periodic run of that sizing, without the estimated
+layout capacitance, so it reads higher efficiency than the trial.
+
+```
+trial 0 (worker 0) 1/4: 65.6284 infeasible, none feasible
+  wn=400 wp=1000 stages=3 first_wn=10 up=[4, 2, 1.5] down=[1, 1.5, 2.5]
+  pout 16.63@ff_cold, eta_drain 83.33@ff_cold, eta_total 65.63@ff_cold, shoot_through 0.8178@ff_cold, t_switch 15.47@ff_cold, vds_peak 1.363@ff_cold, dsm_shoot_through 7.318!@ff_cold, dsm_t_switch 17.56@ff_cold, dsm_vds_peak 1.598!@ff_cold, area 2.167e+04@estimate
+trial 1 (worker 0) 2/4: 64.5169 infeasible, none feasible
+  wn=480 wp=1050 stages=5 first_wn=3 up=[1.5, 1, 1.75, 2, 2.5] down=[1, 3, 1.25, 4, 0.75]
+  pout 16.62@ff_cold, eta_drain 85.8@ff_cold, eta_total 64.52@ff_cold, shoot_through 0.0002055@ff_cold, t_switch 49.11@ff_cold, vds_peak 1.385@ff_cold, dsm_shoot_through 0.000443@ff_cold, dsm_t_switch 52.68@ff_cold, dsm_vds_peak 1.945!@ff_cold, area 2.783e+04@estimate
+trial 2 (worker 0) 3/4: 61.6022 infeasible, none feasible
+  wn=540 wp=850 stages=3 first_wn=4 up=[5, 4, 1.75] down=[2, 0.5, 0.75]
+  pout 16.63@ff_cold, eta_drain 74.82@ff_cold, eta_total 61.6@ff_cold, shoot_through 96.84!@ff_cold, t_switch 23.89@ff_cold, vds_peak 1.326@ff_cold, dsm_shoot_through 132.2!@ff_cold, dsm_t_switch 28.28@ff_cold, dsm_vds_peak 1.39@ff_cold, area 1.636e+04@estimate
+trial 3 (worker 0) 4/4: 65.7668 infeasible, none feasible
+  wn=420 wp=850 stages=3 first_wn=10 up=[2.5, 3, 3.5] down=[2, 3, 1.5]
+  pout 16.57@ff_cold, eta_drain 81.83@ff_cold, eta_total 65.77@ff_cold, shoot_through 39.93!@ff_cold, t_switch 20.07@ff_cold, vds_peak 1.376@ff_cold, dsm_shoot_through 61.87!@ff_cold, dsm_t_switch 27.37@ff_cold, dsm_vds_peak 1.829!@ff_cold, area 1.617e+04@estimate
+
+No feasible trial in study short. Rows of the specification, nearest trial 0 (least summed violation):
+row                limit         margin  source                                                                     worst      corner    with margin
+pout               >= 12 dBm     0.5     judged (ff_cold)                                                           16.63      ff_cold   met
+eta_drain          >= 45 %       4       judged (ff_cold)                                                           83.33      ff_cold   met
+eta_total          >= 30 %       4       judged (ff_cold)                                                           65.63      ff_cold   met
+shoot_through      <= 10 %       2       judged (ff_cold)                                                           0.8178     ff_cold   met
+t_switch           <= 80 ps      10      judged (ff_cold)                                                           15.47      ff_cold   met
+vds_peak           <= 1.5 V      0.05    judged (ff_cold)                                                           1.363      ff_cold   met
+shoot_through_mc   <= 10 %       2       left to sign-off: 20 mismatch samples, run on the best sizing by sign-off
+dsm_shoot_through  <= 10 %       4       judged (ff_cold)                                                           7.318      ff_cold   missed
+dsm_t_switch       <= 80 ps      10      judged (ff_cold)                                                           17.56      ff_cold   met
+dsm_vds_peak       <= 1.5 V      0.05    judged (ff_cold)                                                           1.598      ff_cold   missed
+acpr               <= -42 dBc            left to sign-off: stretch row of its own bench
+area               <= 40000 um2  2000    estimated                                                                  2.167e+04  estimate  met
+nearest trial 0: worst-corner eta_total 65.628 %, wn=400 wp=1000 stages=3 first_wn=10 up=[4, 2, 1.5] down=[1, 1.5, 2.5]
+
+Model against simulation, trial 0:
+  model: Section V with the driver term, bridge at D = pi/2, parameters from build/studies/short/compare/characterisation.toml (rimdrive characterise at commit a4c4c0d with uncommitted changes)
+  schematic: rimdrive's periodic bench on the schematic, the same run (rimdrive characterise at commit a4c4c0d with uncommitted changes)
+  extracted: not shown, because this sizing has not been laid out and extracted
+corner   figure           unit  model   schematic  diff    flag
+ff_cold  pout_dbm         dBm   16.646  16.636     +0.010
+ff_cold  eta_drain_pct    %     87.093  86.429     +0.664
+ff_cold  eta_total_pct    %     74.587  70.429     +4.158
+ff_cold  p_drain_loss_mw  mW    6.845   7.236      -0.391
+ff_cold  p_ron_mw         mW    4.892   5.107      -0.215
+ff_cold  p_overlap_mw     mW    0.000   -          -
+ff_cold  p_cap_mw         mW    1.953   -          -
+ff_cold  p_edge_mw        mW    1.953   3.031      -1.078
+ff_cold  p_drv_mw         mW    8.893   12.114     -3.221
+```
