@@ -80,6 +80,14 @@ def report_rows(best, margins, row_list, setup_):
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines)
 
 
+def summary_text(found):
+    """The study's summary in one line."""
+    first = "none feasible" if found["first_feasible"] is None else f"first feasible after {found['first_feasible']}"
+    best = ", ".join(f"{count}: {'-' if value is None else f'{value:.3f}'}" for count, value in found["best_after"].items())
+    return (f"Study summary: {found['finished']} finished trials, {first}, best feasible value after ({best}), "
+            f"feasible share {100 * found['feasible_share']:.1f}%")
+
+
 def nearest(trials):
     """The finished trial without a failure whose constraints are the least violated in sum, lowest number first."""
     found = None
@@ -124,18 +132,21 @@ def run(args):
         raise SizeError(f"{args.space} has no margin for {', '.join(missing)}")
 
     plan = study.Plan(name=args.study, budget=args.trials, seed=args.seed, workers=args.workers,
-                      storage=args.storage, root=Path(args.root))
-    print(f"rimdrive size: study {plan.name}, seed {plan.seed}, {plan.workers} workers, {plan.budget} trials, "
+                      storage=args.storage, root=Path(args.root), sampler=args.sampler)
+    print(f"rimdrive size: study {plan.name}, {plan.sampler} sampler, seed {plan.seed}, {plan.workers} workers, "
+          f"{plan.budget} trials, "
           f"storage {study.public_url(plan.url)}", file=sys.stderr)
     print(f"rimdrive size: periodic bench at {', '.join(setup_.periodic_corners)}; stream bench's "
           f"{', '.join(setup_.parts)} at {', '.join(setup_.dsm_corners) or 'no corner'}", file=sys.stderr)
 
-    enqueue = [space_.baseline()]
+    enqueue = [] if args.no_baseline else [space_.baseline()]
     result = study.run(plan, space_.distributions(), names, functools.partial(trial.evaluate, setup_),
                        enqueue=enqueue, on_progress=lambda entry: print(progress_line(entry, row_list), flush=True),
                        worker=args.worker)
     best = result.best
 
+    print()
+    print(summary_text(study.summary(result.study.get_trials(deepcopy=False))))
     print()
     pick = best
     if best is None:
@@ -180,6 +191,9 @@ def add_parser(commands):
     command.add_argument("--storage", help="RDB URL (default: a SQLite file in the study's folder)")
     command.add_argument("--root", default=str(STUDIES), help="folder of the studies (default build/studies)")
     command.add_argument("--worker", type=int, help="worker index to resume (default: the next free one)")
+    command.add_argument("--sampler", choices=("tpe", "random"), default="tpe",
+                         help="TPE with the rows as constraints, or Optuna's random sampler (default tpe)")
+    command.add_argument("--no-baseline", action="store_true", help="do not queue the hand cut as the first trial")
     command.add_argument("--space", default=str(spaces.SPACE), help="search space (default design/space.toml)")
     command.add_argument("--design", default=str(spaces.DESIGN), help="sizing file of the hand cut")
     command.add_argument("--parasitics", default=None, help="parasitic estimates (default design/parasitics.toml)")

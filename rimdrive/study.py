@@ -28,6 +28,7 @@ from optuna.trial import TrialState
 
 ROOT = Path("build/studies")
 FAILED_CONSTRAINT = 1.0
+SAMPLERS = ("tpe", "random")
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 
 
@@ -53,6 +54,7 @@ class Plan:
     root: Path = ROOT
     heartbeat: int = 10
     grace: int = 60
+    sampler: str = "tpe"
 
     @property
     def folder(self):
@@ -110,6 +112,18 @@ def best_feasible(trials):
         if feasible(trial) and (best is None or trial.value > best.value):
             best = trial
     return best
+
+
+def summary(trials, checkpoints=(25, 50, 100)):
+    """Trials to the first feasible one, the best feasible value after each checkpoint count, the feasible share."""
+    finished = sorted((trial for trial in trials if trial.state == TrialState.COMPLETE), key=lambda trial: trial.number)
+    first = next((count for count, trial in enumerate(finished, start=1) if feasible(trial)), None)
+    best_after = {}
+    for checkpoint in checkpoints:
+        best = best_feasible(finished[:checkpoint]) if len(finished) >= checkpoint else None
+        best_after[checkpoint] = None if best is None else best.value
+    share = sum(feasible(trial) for trial in finished) / len(finished) if finished else 0.0
+    return {"finished": len(finished), "first_feasible": first, "best_after": best_after, "feasible_share": share}
 
 
 def progress(trial, finished, budget):
@@ -352,12 +366,16 @@ def _open(plan, storage, distributions, names, enqueue):
     if created:
         study.set_user_attr("distributions", spaces)
         study.set_user_attr("constraints", list(names))
+        study.set_user_attr("sampler", plan.sampler)
         for params in enqueue:
             study.enqueue_trial(params)
         return study
 
     if study.direction != optuna.study.StudyDirection.MAXIMIZE:
         raise StudyError(f"study {plan.name} in {public_url(plan.url)} does not maximise its value")
+    if study.user_attrs.get("sampler", "tpe") != plan.sampler:
+        raise StudyError(f"study {plan.name} in {public_url(plan.url)} was started with the "
+                         f"{study.user_attrs.get('sampler', 'tpe')} sampler, not {plan.sampler}")
     if study.user_attrs.get("distributions") != spaces:
         raise StudyError(f"study {plan.name} in {public_url(plan.url)} was started with other distributions")
     if study.user_attrs.get("constraints") != list(names):
@@ -376,7 +394,8 @@ def _claim(study, plan, worker):
         raise StudyError(f"worker index must be a whole number from 0, got {worker!r}")
 
     previous = records.get(worker)
-    record = {"worker": worker, "seed": plan.seed, "sampler_seed": plan.seed + worker, "workers": plan.workers,
+    record = {"worker": worker, "sampler": plan.sampler, "seed": plan.seed, "sampler_seed": plan.seed + worker,
+              "workers": plan.workers,
               "budget": plan.budget, "storage": public_url(plan.url), "host": socket.gethostname(),
               "resumed": previous is not None, "resumes": 0 if previous is None else previous.get("resumes", 0) + 1}
     study.set_user_attr(f"worker:{worker}", record)
@@ -390,6 +409,8 @@ def _sampler(study, plan, worker, resumed):
             return pickle.loads(base64.b64decode(state))
         except Exception as error:
             raise StudyError(f"sampler state of worker {worker} in study {plan.name} can't be read: {error}")
+    if plan.sampler == "random":
+        return optuna.samplers.RandomSampler(seed=plan.seed + worker)
     return optuna.samplers.TPESampler(seed=plan.seed + worker, constraints_func=_constraints)
 
 
@@ -398,6 +419,8 @@ def _save_sampler(study, worker):
 
 
 def _check(plan, distributions, names, evaluate, enqueue):
+    if plan.sampler not in SAMPLERS:
+        raise StudyError(f"sampler must be one of {', '.join(SAMPLERS)}, got {plan.sampler!r}")
     if not NAME.fullmatch(plan.name):
         raise StudyError(f"study name {plan.name!r} must be letters, digits, '_', '-' or '.'")
     for label, number, least in (("budget", plan.budget, 1), ("workers", plan.workers, 1),

@@ -47,3 +47,11 @@ def test_progress_names_parameters_and_marks_missed_rows():
     assert size.short_params(params) == "wn=400 wp=1000 stages=3 first_wn=10 up=[4, 2, 1.5] down=[1, 1.5, 2.5]"
     text = size.worst_text({"vds_peak": ["ff_cold", 1.6, 0.07], "pout": ["ss_hot", 13.9, -0.1]}, LIMITS)
     assert text == "pout 13.9@ss_hot, vds_peak 1.6!@ff_cold"
+
+
+def test_summary_text_with_and_without_a_feasible_trial():
+    found = {"finished": 100, "first_feasible": 12, "best_after": {25: 61.2345, 50: None}, "feasible_share": 0.25}
+    assert size.summary_text(found) == ("Study summary: 100 finished trials, first feasible after 12, best feasible "
+                                        "value after (25: 61.234, 50: -), feasible share 25.0%")
+    found = {"finished": 4, "first_feasible": None, "best_after": {25: None}, "feasible_share": 0.0}
+    assert "none feasible" in size.summary_text(found)

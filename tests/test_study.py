@@ -10,6 +10,7 @@ import subprocess
 import sys
 import tempfile
 import time
+from dataclasses import replace
 from datetime import datetime
 from pathlib import Path
 
@@ -144,11 +145,41 @@ def test_one_seed_and_k_give_the_same_trials(tmp_path):
     assert [data.number for data in seen] == list(range(13))
     assert trials(other)[0] == trials(first)[0]
     assert trials(other)[1:] != trials(first)[1:]
-    assert first.record == {"worker": 0, "seed": 7, "sampler_seed": 7, "workers": 3, "budget": 13,
+    assert first.record == {"worker": 0, "sampler": "tpe", "seed": 7, "sampler_seed": 7, "workers": 3, "budget": 13,
                             "storage": first.record["storage"], "host": first.record["host"],
                             "resumed": False, "resumes": 0}
     assert first.best.number == max(first.study.trials, key=lambda trial: (study.feasible(trial), trial.value)).number
     assert len(log_lines(tmp_path / "studies" / "first")) == 13
+
+
+def test_random_sampler_is_reproducible_and_kept_on_resume(tmp_path):
+    runs = [study.run(replace(plan(tmp_path, name, 6), sampler="random"), helpers.DISTRIBUTIONS, helpers.CONSTRAINTS,
+                      helpers.evaluate) for name in ("random_a", "random_b")]
+    assert trials(runs[0]) == trials(runs[1])
+    assert runs[0].record["sampler"] == "random"
+    assert type(runs[0].study.sampler).__name__ == "RandomSampler"
+    with pytest.raises(study.StudyError, match="started with the random sampler, not tpe"):
+        study.run(plan(tmp_path, "random_a", 8), helpers.DISTRIBUTIONS, helpers.CONSTRAINTS, helpers.evaluate)
+    with pytest.raises(study.StudyError, match="sampler must be one of tpe, random"):
+        study.run(replace(plan(tmp_path, "grid", 2), sampler="grid"), helpers.DISTRIBUTIONS, helpers.CONSTRAINTS,
+                  helpers.evaluate)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_summary_counts_to_the_first_feasible_trial_in_trial_order(order):
+    made = [frozen(0, 0.9, [0.2]), frozen(1, 0.5, [-0.1]), frozen(2, 0.7, [-0.1]), frozen(3, 0.99, [0.1])]
+    made.append(frozen(4, 0.0, [1.0], failure="ngspice exited with 1"))
+    made.append(frozen(5, None, None, state=TrialState.FAIL))
+    found = study.summary([made[index] for index in order] + made[4:], checkpoints=(1, 2, 3, 6))
+    assert found["finished"] == 5
+    assert found["first_feasible"] == 2
+    assert found["best_after"] == {1: None, 2: 0.5, 3: 0.7, 6: None}
+    assert found["feasible_share"] == pytest.approx(2 / 5)
+
+
+def test_summary_of_a_study_without_a_feasible_trial():
+    found = study.summary([frozen(0, 0.9, [0.2]), frozen(1, 0.5, [0.1])], checkpoints=(2,))
+    assert found == {"finished": 2, "first_feasible": None, "best_after": {2: None}, "feasible_share": 0.0}
 
 
 def test_evaluate_can_carry_its_setup(tmp_path):

@@ -27,6 +27,8 @@ build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
 | `--write FILE` | write the best feasible trial's sizing file, with `run = "study NAME, trial N, seed S"` |
 | `--no-compare` | leave out the model-against-simulation table at the end |
 | `--worker I` | resume the worker of index I (see below) |
+| `--sampler tpe` or `random` | TPE with the rows as constraints (default), or Optuna's random sampler, for comparing the two on one space |
+| `--no-baseline` | do not queue the hand cut as the first trial |
 
 The hand cut in design/hbridge.toml is always the study's first trial, so every study reports it as its baseline.
 Each trial's folder (build/studies/NAME/trial_NNNN) holds its sizing file, its netlist and one run folder per
@@ -68,6 +70,11 @@ marked `!`. At the end the tool prints the table of every row of the specificati
 `rimdrive compare` table of the model against the simulation for that sizing, characterised at the study's
 periodic corners.
 
+After the trials, a summary line gives the number of finished trials, after how many of them (in trial order)
+the first feasible one came, the best feasible value after 25, 50 and 100 trials, and the share of feasible
+trials. Note that TPE draws its first ten trials at random from its seeded generator, so a TPE study and a random
+study with one seed ask the same first ten trials.
+
 ## Resuming and sharing a study
 
 A study lives in its storage, so running the same command again resumes it. Each `rimdrive size` process is a
@@ -97,8 +104,38 @@ reproducible trial by trial.
 (trial 0) was the nearest, missing dsm_shoot_through at ff_cold (7.3% against 6% with margin) and dsm_vds_peak at
 sf (1.615 V against 1.45 V). Three of the fifteen sampled trials failed to converge ("timestep too small" on a
 switch node, trials 8, 9 and 14) and were counted infeasible. Each of the twelve others missed t_switch with its
-margin, and seven of them the periodic shoot-through as well. Sixteen trials are far too few for this space. The full study, the
-sized block and the sizer against a random search are the next step.
+margin, and seven of them the periodic shoot-through as well. Sixteen trials are far too few for this space.
+
+## The first full study
+
+`rimdrive size --study full --trials 96 --workers 8 --seed 1`, with every default, took 50 min 36 s on this
+machine (8 cores, shared for its first 35 minutes with a CI run; the code of commit 51303e9 with the `--sampler`
+option and the summary line added). Its summary line:
+
+```
+Study summary: 96 finished trials, none feasible, best feasible value after (25: -, 50: -, 100: -), feasible share 0.0%
+```
+
+The hand cut (trial 0) stayed the nearest trial. Sixteen trials failed to converge ("timestep too small") and
+were counted infeasible. The two stream rows pull against each other. The trials that lie on the front of the two
+(no other trial better in both) are, with the margins of the study's bounds (dsm_shoot_through 6%, dsm_vds_peak
+1.45 V):
+
+| Trial | wn, wp um | stages | first_wn um | pull-up ratios | pull-down ratios | dsm_shoot_through % | dsm_vds_peak V | shoot_through % | dsm_t_switch ps |
+|---|---|---|---|---|---|---|---|---|---|
+| 52 | 560, 650 | 3 | 10 | 2.5, 1.5, 1.75 | 2, 3.5, 1.75 | 6.6 | 1.675 | 1.2 | 673 (stall) |
+| 0 (hand cut) | 400, 1000 | 3 | 10 | 4, 2, 1.5 | 1, 1.5, 2.5 | 7.3 | 1.615 | 2.2 | 63.6 |
+| 21 | 540, 800 | 3 | 9 | 2.5, 1.5, 2.75 | 2, 3, 4 | 23.7 | 1.513 | 8.2 | 646 (stall) |
+| 34 | 520, 700 | 3 | 13 | 2, 2, 3 | 1.5, 2, 2.25 | 24.5 | 1.497 | 12.4 | 678 (stall) |
+| 42 | 520, 700 | 3 | 11 | 1.5, 1.5, 1.75 | 1.75, 2.5, 2.5 | 65.0 | 1.435 | 44.9 | 45.6 |
+
+Each figure is the worst over the study's corners on the schematic with the estimated layout capacitance, and
+the stream figures cover the four pattern parts. Trials further along the front with a wider gap lower the
+crowbar current to nearly nothing but stall their hard edges and raise dsm_vds_peak above 1.7 V, and at the other
+end trials 12 and 2 reach 1.42 V and 1.39 V at about 130% shoot-through. The front
+agrees with the hand mend of the design note (section Stream bench): meeting dsm_vds_peak costs well over 10%
+shoot-through with this circuit, so 96 trials found no feasible sizing, and the sized block, the three recorded
+attempts and the comparison with a random search are still to come.
 
 ## A short study
 
