@@ -106,13 +106,12 @@ cd14c55 spent outside its spec and faults checks. Allowing 8 minutes for that pa
 51 minutes before the sizing layer, or 55 minutes if the last stream run ends alone.
 
 The sizing layer adds its tests and the short study of `make size-short`. In the clean-clone CI run of commit
-51303e9 on 8 cores, the test run took 162 s against 67 s before, because the resume and two-worker tests wait for
-heartbeats to expire, and the short study took 123 s, both beside a 96-trial study on the same cores. On 2 cores
-the short study runs its two workers on the two cores (two batches of a periodic and a stream run, about 45 s
-each alone) and the tests take about 2.5 minutes more, so CI comes to about 55 minutes, or 59 minutes if the last
-stream run ends alone. That is inside the 60-minute budget with little to spare, so a longer deck or stream must
-be timed again before it lands. The whole clean-clone CI run of commit 51303e9 took 2468 s for `make check` on 8
-cores shared with that study.
+1c7137a on 8 cores, with nothing else running, the test run took 149 s against 67 s before, because the resume
+and two-worker tests wait for heartbeats to expire, and the short study took 101 s. The short study runs its two
+workers on two cores either way, and the tests take about 2.5 minutes more on 2 cores, so CI comes to about 55
+minutes, or 59 minutes if the last stream run ends alone. That is inside the 60-minute budget with little to
+spare, so a longer deck or stream must be timed again before it lands. That CI run took 1602 s for `make
+check` in all.
 
 With wire resistance extracted as well (`parasitics = "rc"`, 4,474 resistors) a run takes about twice as long:
 the stream bench's four pattern parts took 993 s to 1171 s against 550 s to 580 s on the capacitance-only

@@ -30,7 +30,8 @@ build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
 | `--sampler tpe` or `random` | TPE with the rows as constraints (default), or Optuna's random sampler, for comparing the two on one space |
 | `--no-baseline` | do not queue the hand cut as the first trial |
 
-The hand cut in design/hbridge.toml is always the study's first trial, so every study reports it as its baseline.
+The hand cut in design/hbridge.toml is the study's first trial unless you give `--no-baseline`, so a study
+reports it as its baseline.
 Each trial's folder (build/studies/NAME/trial_NNNN) holds its sizing file, its netlist and one run folder per
 bench and corner. The waveform tables are deleted once their figures are read, unless you give `--keep-waves`.
 
@@ -97,7 +98,7 @@ build/venv/bin/rimdrive size --study hbridge --trials 200 --workers 8 --seed 1 \
 With several workers the order in which trials finish depends on timing, so only a study run by one worker is
 reproducible trial by trial.
 
-## A first study
+## A 16-trial study
 
 `rimdrive size --study s16 --trials 16 --workers 8 --seed 1`, with every default, took 9 min 4 s on this machine
 (8 cores, run on the working tree of the commit that added the sizing layer). No trial was feasible. The hand cut
@@ -106,7 +107,7 @@ sf (1.615 V against 1.45 V). Three of the fifteen sampled trials failed to conve
 switch node, trials 8, 9 and 14) and were counted infeasible. Each of the twelve others missed t_switch with its
 margin, and seven of them the periodic shoot-through as well. Sixteen trials are far too few for this space.
 
-## The first full study
+## A 96-trial study
 
 `rimdrive size --study full --trials 96 --workers 8 --seed 1`, with every default, took 50 min 36 s on this
 machine (8 cores, shared for its first 35 minutes with a CI run; the code of commit 51303e9 with the `--sampler`
@@ -118,8 +119,8 @@ Study summary: 96 finished trials, none feasible, best feasible value after (25:
 
 The hand cut (trial 0) stayed the nearest trial. Sixteen trials failed to converge ("timestep too small") and
 were counted infeasible. The two stream rows pull against each other. The trials that lie on the front of the two
-(no other trial better in both) are, with the margins of the study's bounds (dsm_shoot_through 6%, dsm_vds_peak
-1.45 V):
+(no other trial better in both) are listed below. The study's bounds, the limits moved inward by their margins,
+are 6% and 1.45 V.
 
 | Trial | wn, wp um | stages | first_wn um | pull-up ratios | pull-down ratios | dsm_shoot_through % | dsm_vds_peak V | shoot_through % | dsm_t_switch ps |
 |---|---|---|---|---|---|---|---|---|---|
