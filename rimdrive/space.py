@@ -47,21 +47,38 @@ class Range:
 
 @dataclass(frozen=True)
 class Row:
-    name: str
-    figure: str
-    bound: str          # "min" or "max"
-    limit: float
-    unit: str
+    """A binding row of the limits file with the study's margin on it."""
+    spec: limit_rows.Row
     margin: float
     reason: str
 
     @property
+    def name(self):
+        return self.spec.name
+
+    @property
+    def figure(self):
+        return self.spec.figure
+
+    @property
+    def bound(self):
+        return self.spec.sense
+
+    @property
+    def limit(self):
+        return self.spec.limit
+
+    @property
+    def unit(self):
+        return self.spec.unit
+
+    @property
     def target(self):
         """The limit moved inward by the margin, which a trial must meet."""
-        return self.limit + self.margin if self.bound == "min" else self.limit - self.margin
+        return self.spec.bound(self.margin)
 
     def meets(self, value):
-        return value >= self.target if self.bound == "min" else value <= self.target
+        return self.spec.violation(value, self.margin) <= 0
 
 
 def ratio_name(chain, stage):
@@ -151,7 +168,7 @@ def _rows(limits_path, margins, where):
         reason = entry.get("reason")
         if not isinstance(reason, str) or not reason.strip():
             raise SpaceError(f"{where}: margin.{spec.name} has no reason")
-        rows.append(Row(spec.name, spec.figure, spec.sense, spec.limit, spec.unit, margin, reason.strip()))
+        rows.append(Row(spec, margin, reason.strip()))
     return tuple(rows), tuple(skipped)
 
 
