@@ -3,7 +3,8 @@ Design review
 
 Each row is a failing case found against the plan, its severity, the fix or the reason for none, and the test or
 run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
-and rows S1 to S5 from the review of the architecture changes (stream bench and study storage).
+rows S1 to S5 from the review of the architecture changes (stream bench and study storage), and rows F1 to F4
+from a run of ``.ci/run`` on a fresh machine's system Python.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -192,3 +193,29 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - Each worker seeds its sampler from the study seed plus its index, kept in the study's record, and saves its
        sampler state under that index.
      - ``tests/test_study.py`` (the two-worker test finds no parameter set asked by both workers)
+   * - F1
+     - Tests asserted argparse's wording of a bad value, which Python 3.12.8 and 3.13.1 changed (the value is now
+       quoted), so ``make test`` failed under the system Python 3.13.
+     - medium
+     - Integer and choice options take the project's own value types, whose messages name the value, and the tests
+       assert exit status 2, the option's name and that message. The layout generator's messages for a missing,
+       garbled or incomplete sizing file are its own too.
+     - ``tests/test_arguments.py``, ``tests/test_dsm.py`` (bad input exits 2), ``tests/test_layout.py`` (bad
+       sizing file), the two runs of ``.ci/run`` named in the README
+   * - F2
+     - The PostgreSQL test called runuser by name and crashed where /usr/sbin is not on PATH.
+     - medium
+     - initdb, pg_ctl and runuser are looked up on PATH and then in the folders where Debian installs them, and a
+       missing one fails the test with its name.
+     - ``tests/test_study.py`` (newest Debian folder, missing tool named, two workers on PostgreSQL)
+   * - F3
+     - KLayout ends a script that calls ``sys.exit`` with a text with exit code 0 and no message, so the layout
+       generator's latch-up reach check ended a run with exit code 0, no GDS and no message.
+     - high
+     - Every refusal of the generator prints its message and exits 1.
+     - ``tests/test_layout.py`` (a PMOS finger of 17.25 um drawn, 17.26 um refused)
+   * - F4
+     - rimdrive.trial took its stream corners from rimdrive.size, which imports rimdrive.trial, an import circle.
+     - low
+     - The stream corners are the ``stream_corners`` of the space file's [study] table, read by rimdrive.space.
+     - ``tests/test_space.py``, ``tests/test_trial.py`` (stream corners from the space file)

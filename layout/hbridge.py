@@ -12,8 +12,40 @@ started = time.time()
 design_path = globals().get("design", "design/hbridge.toml")
 out_path = globals().get("out", "build/gds/hbridge.gds")
 
-with open(design_path, "rb") as handle:
-    sizing = tomllib.load(handle)
+# keys the generator reads, by table
+NEEDED = {"switch": ("wn_um", "wp_um"), "chains": ("first_wn_um",), "chains.pull_up": ("ratios",),
+          "chains.pull_down": ("ratios",), "device": ("finger_max_um", "length_um"),
+          "layout": ("nmos_ma_per_um", "pmos_ma_per_um", "vdd_switch_ma", "vss_switch_ma", "nmos_switch_device_ma",
+                     "pmos_switch_device_ma", "well_ma", "substrate_ma")}
+
+
+def fail(message):
+    # KLayout ends a script that calls sys.exit with a text with exit code 0 and drops the text, so print it first
+    print(f"hbridge: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_sizing(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        fail(f"no such sizing file {path}")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"{path} is not a readable TOML file ({error})")
+    for table_name, keys in NEEDED.items():
+        table = data
+        for part in table_name.split("."):
+            table = table.get(part) if isinstance(table, dict) else None
+        if not isinstance(table, dict):
+            fail(f"{path} lacks the table [{table_name}]")
+        missing = [key for key in keys if key not in table]
+        if missing:
+            fail(f"{path} lacks {', '.join(missing)} in [{table_name}]")
+    return data
+
+
+sizing = read_sizing(design_path)
 currents = sizing["layout"]
 
 # GDS layers of SG13G2
@@ -413,8 +445,8 @@ def build_half(name, switch, tap, chain, gap):
     # the VSS spine. The gate side has the gate bus on Metal2 to Metal5 and the supply plate on TopMetal1,
     # which leave nothing to stack over a strip there.
     if top + TIE_CLEAR > TIE_REACH:
-        sys.exit(f"hbridge: the {side} switch's tap strip is {(top + TIE_CLEAR) / 1000:.2f} um from the far finger "
-                 f"ends, more than the {TIE_REACH / 1000:g} um that latch-up allows")
+        fail(f"the {side} switch's tap strip is {(top + TIE_CLEAR) / 1000:.2f} um from the far finger "
+             f"ends, more than the {TIE_REACH / 1000:g} um that latch-up allows")
     tie_ma = tie_currents[switch.kind]
     tie_width = tie_widths[switch.kind]
     tap_cell = pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")

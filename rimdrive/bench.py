@@ -26,6 +26,8 @@ FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|sim
                       r"no such vector|cannot open|not found", re.IGNORECASE)
 SPEC_FIGURES = ("pout_dbm", "eta_drain_pct", "eta_total_pct", "shoot_through_pct", "t_sw_ps", "vds_peak_v")
 DSM_FIGURES = ("shoot_through_pct", "t_sw_ps", "vds_peak_v")
+# spec figures that each runner prints, by bench
+PRINTED = {"periodic": SPEC_FIGURES, "dsm": DSM_FIGURES}
 
 
 class BenchError(RuntimeError):

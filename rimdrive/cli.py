@@ -6,6 +6,7 @@ import os
 import sys
 
 from . import bench, characterise, compare, model, netlist, size, sizing
+from .arguments import metavar, one_of, whole
 
 
 def _netlist(args):
@@ -206,7 +207,7 @@ def main(argv=None):
     periodic.add_argument("--netlist", help="the cell netlist (default: the schematic, build/cells/hbridge.spice)")
     periodic.add_argument("--design-only-figures", action="store_true",
                           help="also print per-leg edges, per-leg shoot-through and the settling drift")
-    periodic.add_argument("--seed", type=int, help="mismatch sample seed (the corner's mismatch model section)")
+    periodic.add_argument("--seed", type=whole, help="mismatch sample seed (the corner's mismatch model section)")
     periodic.add_argument("--run-dir", help="an empty or new run folder, for runs in parallel "
                                             "(default: build/bench/periodic/<corner>[_seed<n>], cleared first)")
     periodic.set_defaults(run=_periodic)
@@ -234,7 +235,8 @@ def main(argv=None):
     evaluate.add_argument("--lc-db", default="0", help="combiner loss (dB)")
     evaluate.add_argument("--duty", help="duty ratio D, radians or a multiple of pi, in (0, pi/2]")
     evaluate.add_argument("--pout-dbm", help="target output power; the model solves D for it")
-    evaluate.add_argument("--topology", default="bridge", choices=model.TOPOLOGIES,
+    evaluate.add_argument("--topology", default="bridge", type=one_of(*model.TOPOLOGIES),
+                          metavar=metavar(*model.TOPOLOGIES),
                           help="paper: each half into R through a combiner; bridge: each leg into R/2")
     evaluate.add_argument("--design", help="sizing file whose chains give the driver term")
     evaluate.add_argument("--characterisation", help="characterisation file for the driver capacitance per um "
@@ -247,7 +249,7 @@ def main(argv=None):
     measure = commands.add_parser("characterise", help="characterise the switches and chains at every corner")
     measure.add_argument("--design", default="design/hbridge.toml")
     measure.add_argument("--corner", action="append", help="one corner (repeat for more; default: all of them)")
-    measure.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
+    measure.add_argument("--jobs", type=whole, default=os.cpu_count() or 1, help="ngspice runs side by side")
     measure.add_argument("--out", default="build/characterisation.toml")
     measure.set_defaults(run=_characterise)
 
@@ -262,21 +264,23 @@ def main(argv=None):
 
     stream_command = commands.add_parser("dsm", help="write a three-level drive stream from the fs/4 bandpass "
                                                      "delta-sigma modulator")
-    stream_command.add_argument("--bits", type=int, required=True, help="bits of the modulator part")
-    stream_command.add_argument("--levels", type=int, default=3, choices=dsm.LEVELS, help="quantizer levels")
-    stream_command.add_argument("--signal", default="envelope", choices=dsm.SIGNALS,
+    stream_command.add_argument("--bits", type=whole, required=True, help="bits of the modulator part")
+    stream_command.add_argument("--levels", default=3, type=one_of(*dsm.LEVELS), metavar=metavar(*dsm.LEVELS),
+                                help="quantizer levels")
+    stream_command.add_argument("--signal", default="envelope", type=one_of(*dsm.SIGNALS),
+                                metavar=metavar(*dsm.SIGNALS),
                                 help="envelope: band-limited random envelope; tone: one tone at fs/4 + offset")
     stream_command.add_argument("--amplitude", required=True, help="peak envelope magnitude, full scale 1")
     stream_command.add_argument("--bandwidth", help="envelope bandwidth (default 25meg)")
     stream_command.add_argument("--offset", help="tone offset from fs/4 (default 5meg)")
     stream_command.add_argument("--fs", default="3.2g", help="bit rate (Hz)")
-    stream_command.add_argument("--seed", type=int, help="envelope seed (default 1)")
-    stream_command.add_argument("--skip", type=int, default=0, help="bits the loop runs before the modulator part")
+    stream_command.add_argument("--seed", type=whole, help="envelope seed (default 1)")
+    stream_command.add_argument("--skip", type=whole, default=0, help="bits the loop runs before the modulator part")
     stream_command.add_argument("--patterns", action="store_true",
                                 help="write the four sign-off pattern parts before the modulator part")
-    stream_command.add_argument("--settle-periods", type=int, default=stream.SETTLE_PERIODS,
+    stream_command.add_argument("--settle-periods", type=whole, default=stream.SETTLE_PERIODS,
                                 help="carrier periods of settle before a pattern's measured repeats")
-    stream_command.add_argument("--measure-repeats", type=int, default=1, help="measured repeats of each pattern")
+    stream_command.add_argument("--measure-repeats", type=whole, default=1, help="measured repeats of each pattern")
     stream_command.add_argument("--find-limit", action="store_true",
                                 help="also report the largest stable amplitude of the signal")
     stream_command.add_argument("--out", required=True, help="stream file to write")

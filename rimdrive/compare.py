@@ -93,11 +93,12 @@ def parameters(table, design, f_hz, rload):
 # signoff's extracted figures
 
 def spec_figures(limits=bench.LIMITS):
-    """Periodic figures that rows of the specification judge, as row name -> figure name."""
+    """Periodic figures that rows of the specification judge and the runner prints, as row name -> figure name."""
     with open(limits, "rb") as handle:
         rows = tomllib.load(handle).get("spec", [])
     return {row["name"]: row["figure"].split(".", 1)[1] for row in rows
-            if row.get("figure", "").startswith("periodic.") and "samples" not in row}
+            if row.get("figure", "").startswith("periodic.") and "samples" not in row
+            and row["figure"].split(".", 1)[1] in bench.SPEC_FIGURES}
 
 
 def read_log_figures(path):

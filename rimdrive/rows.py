@@ -9,6 +9,7 @@ from . import bench, sizing
 JUDGED = "judged"
 ESTIMATED = "estimated"
 SIGNOFF = "left to sign-off"
+NOT_MEASURED = "not measured yet"
 
 # benches a trial runs, and the figure of the area estimate
 TRIAL_BENCHES = ("periodic", "dsm")
@@ -54,6 +55,9 @@ class Row:
             return SIGNOFF, "stretch row of its own bench"
         if self.figure == AREA_FIGURE:
             return ESTIMATED, "area formula calibrated on the last layout"
+        printed = bench.PRINTED.get(self.bench)
+        if printed is not None and self.key not in printed:
+            return NOT_MEASURED, f"the {self.bench} bench does not print {self.key} yet"
         if self.bench == "periodic":
             return JUDGED, "periodic bench at every corner"
         if self.bench == "dsm":

@@ -6,10 +6,8 @@ import time
 from pathlib import Path
 
 from . import characterise, compare, rows, space as spaces
+from .arguments import whole
 
-# study defaults, kept here because study and trial import optuna, which only the venv holds
-STUDIES = Path("build/studies")
-DSM_CORNERS = ("ss_hot", "ff_cold", "sf", "fs")
 
 PARAMETER_LABELS = {
     "switch.wn_um": "wn",
@@ -75,7 +73,7 @@ def report_rows(best, margins, row_list, setup_):
             lines.append((row.name, limit, margin, kind, f"{value:.4g}", corner,
                           "met" if violation <= 0 else "missed"))
         else:
-            lines.append((row.name, limit, margin, kind if kind != rows.SIGNOFF else f"{kind}: {reason}", "", "", ""))
+            lines.append((row.name, limit, margin, kind if kind == rows.ESTIMATED else f"{kind}: {reason}", "", "", ""))
     widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines)
 
@@ -132,7 +130,8 @@ def run(args):
         raise SizeError(f"{args.space} has no margin for {', '.join(missing)}")
 
     plan = study.Plan(name=args.study, budget=args.trials, seed=args.seed, workers=args.workers,
-                      storage=args.storage, root=Path(args.root), sampler=args.sampler)
+                      storage=args.storage, root=Path(args.root) if args.root else study.ROOT,
+                      sampler=args.sampler)
     print(f"rimdrive size: study {plan.name}, {plan.sampler} sampler, seed {plan.seed}, {plan.workers} workers, "
           f"{plan.budget} trials, "
           f"storage {study.public_url(plan.url)}", file=sys.stderr)
@@ -185,13 +184,13 @@ def run(args):
 def add_parser(commands):
     command = commands.add_parser("size", help="size the block with an Optuna study of batch ngspice runs")
     command.add_argument("--study", default="hbridge", help="study name (default hbridge)")
-    command.add_argument("--trials", type=int, required=True, help="finished trials the study holds at the end")
-    command.add_argument("--workers", type=int, default=1, help="trials asked and run at once (K)")
-    command.add_argument("--seed", type=int, default=0, help="sampler seed")
+    command.add_argument("--trials", type=whole, required=True, help="finished trials the study holds at the end")
+    command.add_argument("--workers", type=whole, default=1, help="trials asked and run at once (K)")
+    command.add_argument("--seed", type=whole, default=0, help="sampler seed")
     command.add_argument("--storage", help="RDB URL (default: a SQLite file in the study's folder)")
-    command.add_argument("--root", default=str(STUDIES), help="folder of the studies (default build/studies)")
-    command.add_argument("--worker", type=int, help="worker index to resume (default: the next free one)")
-    command.add_argument("--sampler", choices=("tpe", "random"), default="tpe",
+    command.add_argument("--root", help="folder of the studies (default build/studies)")
+    command.add_argument("--worker", type=whole, help="worker index to resume (default: the next free one)")
+    command.add_argument("--sampler", default="tpe",
                          help="TPE with the rows as constraints, or Optuna's random sampler (default tpe)")
     command.add_argument("--no-baseline", action="store_true", help="do not queue the hand cut as the first trial")
     command.add_argument("--space", default=str(spaces.SPACE), help="search space (default design/space.toml)")
@@ -199,7 +198,7 @@ def add_parser(commands):
     command.add_argument("--parasitics", default=None, help="parasitic estimates (default design/parasitics.toml)")
     command.add_argument("--corner", action="append", help="periodic corner (repeat; default every corner)")
     command.add_argument("--stream-corner", action="append",
-                         help=f"stream corner (repeat; default {', '.join(DSM_CORNERS)}; 'none' for none)")
+                         help="stream corner (repeat; default the space file's stream_corners; 'none' for none)")
     command.add_argument("--write", help="write the best feasible trial's sizing to this file")
     command.add_argument("--no-compare", action="store_true", help="leave out the model-against-simulation table")
     command.add_argument("--keep-waves", action="store_true", help="keep the waveform tables of every run")

@@ -302,6 +302,18 @@ def sections(text):
     return [tuple(section) for section in sections]
 
 
+def stream_corners(space_path=SPACE):
+    """The corners at which a trial runs the stream bench's pattern parts, from the [study] table."""
+    where = Path(space_path)
+    study = _read(where, "search space file").get("study")
+    corners = study.get("stream_corners") if isinstance(study, dict) else None
+    if not isinstance(corners, list) or not all(isinstance(corner, str) and corner for corner in corners):
+        raise SpaceError(f"{where}: [study] needs stream_corners, a list of corner names (empty for none)")
+    if len(set(corners)) != len(corners):
+        raise SpaceError(f"{where}: [study] stream_corners names a corner twice")
+    return tuple(corners)
+
+
 def load(space_path=SPACE, sizing_path=DESIGN, limits_path=LIMITS):
     """Read and check a search space against its base sizing file and the limits file."""
     space_path, sizing_path, limits_path = Path(space_path), Path(sizing_path), Path(limits_path)

@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import area, bench, netlist, parasitics, rows, sizing, space as spaces
-from .size import DSM_CORNERS
 from .study import Outcome
 
 ROOT = bench.ROOT
@@ -28,7 +27,7 @@ class Setup:
     limits: str = str(bench.LIMITS)
     parasitics: str = str(parasitics.PARASITICS)
     periodic_corners: tuple = ()
-    dsm_corners: tuple = DSM_CORNERS
+    dsm_corners: tuple = ()
     parts: tuple = PATTERN_PARTS
     stream: str = str(ROOT / "tests" / "cases" / "dsm_signoff.stream")
     keep_waves: bool = False
@@ -54,7 +53,7 @@ def setup(space=None, sizing_path=None, limits=None, parasitics_path=None, perio
     limits = str(limits or bench.LIMITS)
     known = bench.corner_names(limits)
     periodic_corners = tuple(periodic_corners or known)
-    dsm_corners = tuple(DSM_CORNERS if dsm_corners is None else dsm_corners)
+    dsm_corners = tuple(spaces.stream_corners(space or spaces.SPACE) if dsm_corners is None else dsm_corners)
     unknown = [corner for corner in (*periodic_corners, *dsm_corners) if corner not in known]
     if unknown:
         raise TrialError(f"no corner {', '.join(unknown)} in {limits} (it has {', '.join(known)})")

@@ -67,6 +67,13 @@ def signoff_dir(tmp_path, corners=("tt", "ss_hot"), log_extra="", netlist=ROOT /
     return top / "report.json"
 
 
+def test_spec_figures_are_those_the_runner_prints():
+    found = compare.spec_figures()
+    print(found)
+    assert found["vds_peak"] == "vds_peak_v" and found["pout"] == "pout_dbm"
+    assert "soa_peak" not in found and "shoot_through_mc" not in found and "dsm_vds_peak" not in found
+
+
 def test_extracted_figures_by_corner(tmp_path):
     found = compare.extracted_figures(signoff_dir(tmp_path), ["tt", "ss_hot"])
     assert found["tt"]["pout_dbm"] == 15.4

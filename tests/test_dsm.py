@@ -281,14 +281,14 @@ def test_overload_exit_code_from_the_shell(tmp_path):
 
 
 @pytest.mark.parametrize("options, words", [
-    (["--bits", "many"], "argument --bits: invalid int value"),
+    (["--bits", "many"], "'many' is no whole number"),
     (["--amplitude", "0.5q"], "--amplitude '0.5q' is no number"),
     (["--bandwidth", "25mag"], "--bandwidth '25mag' is no number"),
     (["--fs", "fast"], "--fs 'fast' is no number"),
-    (["--levels", "4"], "argument --levels: invalid choice: 4"),
-    (["--levels", "1"], "argument --levels: invalid choice: 1"),
+    (["--levels", "4"], "'4' is not one of 2, 3"),
+    (["--levels", "1"], "'1' is not one of 2, 3"),
     (["--amplitude", "-0.1"], "amplitude must not be negative"),
-    (["--signal", "chirp"], "argument --signal: invalid choice: 'chirp'"),
+    (["--signal", "chirp"], "'chirp' is not one of envelope, tone"),
     (["--bits", "0"], "--bits must be at least 1"),
     (["--skip", "-1"], "--skip at least 0"),
     (["--patterns", "--settle-periods", "10"], "--settle-periods must be at least 11"),
@@ -312,6 +312,15 @@ def test_cli_bad_input_exits_2(tmp_path, capsys, options, words):
     print(message)
     assert words in message
     assert not path.exists()
+
+
+@pytest.mark.parametrize("option, value", [("--levels", "4"), ("--bits", "many"), ("--signal", "chirp")])
+def test_bad_option_value_names_the_option(tmp_path, capsys, option, value):
+    values = {"--bits": "64", "--amplitude": "0.5", option: value}
+    arguments = [item for pair in values.items() for item in pair] + ["--out", str(tmp_path / "x.stream")]
+    assert run_cli(*arguments) == 2
+    message = capsys.readouterr().err
+    assert option in message and f"'{value}'" in message
 
 
 def test_missing_options_exit_2(tmp_path, capsys):

@@ -48,9 +48,9 @@ def test_nmos_stripes_just_under_and_just_past_their_limit(tmp_path, milliamps, 
 
 
 @pytest.mark.parametrize("damage, message", [
-    ("missing", "No such file"),
-    ("garbled", "TOMLDecodeError"),
-    ("no_current", "KeyError"),
+    ("missing", "no such sizing file"),
+    ("garbled", "is not a readable TOML file"),
+    ("no_current", "lacks vdd_switch_ma in [layout]"),
 ])
 def test_bad_sizing_file_fails(tmp_path, damage, message):
     path = tmp_path / "hbridge.toml"
@@ -65,3 +65,19 @@ def test_bad_sizing_file_fails(tmp_path, damage, message):
     assert done.returncode != 0
     assert message in done.stderr + done.stdout
     assert not out.exists()
+
+
+@pytest.mark.parametrize("finger_um, passes", [(17.25, True), (17.26, False)])
+def test_tap_strip_reach_just_inside_and_just_past_latch_up(tmp_path, finger_um, passes):
+    # a PMOS finger of 17.25 um puts its far end 18.00 um from the tap strip, the reach the generator allows
+    text = re.sub(r"(?m)^finger_max_um = .*$", f"finger_max_um = {finger_um}", DESIGN.read_text())
+    text = re.sub(r"(?m)^wp_um = .*$", f"wp_um = {round(58 * finger_um, 2)}", text)
+    path = tmp_path / "hbridge.toml"
+    path.write_text(text)
+    done = generate(path, tmp_path / "hbridge.gds")
+    found = re.search(r"(?m)^hbridge: the pull-up switch's tap strip .*$", done.stderr)
+    print(f"{finger_um} um: exit {done.returncode}, {found[0] if found else 'tap strip within reach'}")
+    assert (found is None) == passes
+    if not passes:
+        assert done.returncode == 1 and "18.01 um from the far finger ends" in found[0]
+        assert not (tmp_path / "hbridge.gds").exists()

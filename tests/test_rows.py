@@ -16,9 +16,26 @@ def test_reads_every_row_of_the_specification():
     assert found["acpr"].source()[0] == rows.SIGNOFF
     assert found["area"].source()[0] == rows.ESTIMATED
     assert found["dsm_vds_peak"].source()[0] == rows.JUDGED
+    assert found["soa_peak"].source()[0] == rows.NOT_MEASURED
+    assert found["dsm_soa_peak"].source()[0] == rows.NOT_MEASURED
     assert {row.name for row in rows.judged(found.values())} == {
         "pout", "eta_drain", "eta_total", "shoot_through", "t_switch", "vds_peak",
         "dsm_shoot_through", "dsm_t_switch", "dsm_vds_peak"}
+
+
+@pytest.mark.parametrize("figure, kind", [
+    ("periodic.vds_peak_v", rows.JUDGED),
+    ("dsm.vds_peak_v", rows.JUDGED),
+    ("periodic.ripple_v", rows.NOT_MEASURED),
+    ("dsm.ripple_v", rows.NOT_MEASURED),
+    ("acpr.ripple_v", rows.SIGNOFF),
+])
+def test_a_figure_that_no_bench_prints_is_not_judged(figure, kind):
+    row = rows.Row("probe", figure, "V", None, 1.5, None, 0, False)
+    found, reason = row.source()
+    print(f"{figure}: {found}, {reason}")
+    assert found == kind
+    assert (row in rows.judged([row])) == (kind == rows.JUDGED)
 
 
 @pytest.mark.parametrize("row, margin, inside, outside", [

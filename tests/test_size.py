@@ -40,6 +40,8 @@ def test_report_names_every_row_with_its_source():
     assert "not run by this study" in lines["dsm_vds_peak"]
     assert "left to sign-off" in lines["shoot_through_mc"] and "left to sign-off" in lines["acpr"]
     assert "estimated" in lines["area"]
+    assert "not measured yet: the periodic bench does not print soa_peak_v yet" in lines["soa_peak"]
+    assert "not measured yet: the dsm bench does not print soa_peak_v yet" in lines["dsm_soa_peak"]
 
 
 def test_progress_names_parameters_and_marks_missed_rows():

@@ -190,3 +190,21 @@ def test_every_binding_row_has_a_margin_and_stretch_rows_are_left_out():
     assert loaded.skipped == ("acpr",)
     with pytest.raises(space.SpaceError, match="no binding row acpr"):
         loaded.row("acpr")
+
+
+def test_stream_corners_come_from_the_space_file(tmp_path):
+    assert space.stream_corners(SPACE) == ("ss_hot", "ff_cold", "sf", "fs")
+    path = edited(tmp_path, r"^stream_corners = .*$", "stream_corners = []")
+    assert space.stream_corners(path) == ()
+
+
+@pytest.mark.parametrize("replacement, message", [
+    ("", "[study] needs stream_corners"),
+    ('stream_corners = "ss_hot"', "[study] needs stream_corners"),
+    ('stream_corners = ["ss_hot", 3]', "[study] needs stream_corners"),
+    ('stream_corners = ["ss_hot", "sf", "ss_hot"]', "names a corner twice"),
+])
+def test_bad_stream_corners_are_refused(tmp_path, replacement, message):
+    path = edited(tmp_path, r"^stream_corners = .*$", replacement)
+    with pytest.raises(space.SpaceError, match=re.escape(message)):
+        space.stream_corners(path)

@@ -385,24 +385,55 @@ def test_two_workers_on_sqlite(tmp_path):
     two_workers(f"sqlite:///{root / 'shared.db'}", root)
 
 
-def postgres_tool(name):
-    """A PostgreSQL server program: on PATH, or where Debian's postgresql package puts it."""
-    found = shutil.which(name)
+# folders where Debian installs the server programs, for a PATH without /usr/sbin or the server's bin folder
+DEBIAN_FOLDERS = {"initdb": ("/usr/lib/postgresql/*/bin",), "pg_ctl": ("/usr/lib/postgresql/*/bin",),
+                  "runuser": ("/usr/sbin", "/sbin")}
+
+
+class MissingTool(RuntimeError):
+    """A program the PostgreSQL test needs and can't find."""
+
+
+def version_key(path):
+    return [int(part) if part.isdigit() else part for part in Path(path).parts]
+
+
+def server_tool(name, folders=None, path=None):
+    """A program on PATH, or the newest copy in its Debian folders."""
+    folders = DEBIAN_FOLDERS[name] if folders is None else folders
+    found = shutil.which(name, path=path)
     if found is None:
-        installed = sorted(Path("/usr/lib/postgresql").glob(f"*/bin/{name}"))
-        found = str(installed[-1]) if installed else None
+        installed = [str(entry) for pattern in folders for entry in Path("/").glob(pattern.lstrip("/") + "/" + name)
+                     if os.access(entry, os.X_OK)]
+        found = max(installed, key=version_key) if installed else None
     if found is None:
-        pytest.fail(f"{name} is neither on PATH nor in /usr/lib/postgresql, so the PostgreSQL study can't run")
+        raise MissingTool(f"{name} is neither on PATH nor in {', '.join(folders)}, so the PostgreSQL study can't run")
     return found
+
+
+def test_server_tool_found_in_the_newest_debian_folder(tmp_path):
+    for version in ("9", "15"):
+        program = tmp_path / "postgresql" / version / "bin" / "initdb"
+        program.parent.mkdir(parents=True)
+        program.write_text("#!/bin/sh\n")
+        program.chmod(0o755)
+    found = server_tool("initdb", (f"{tmp_path}/postgresql/*/bin",), path=str(tmp_path / "empty"))
+    assert found == str(tmp_path / "postgresql" / "15" / "bin" / "initdb")
+
+
+def test_missing_server_tool_is_named(tmp_path):
+    with pytest.raises(MissingTool, match="runuser is neither on PATH nor in"):
+        server_tool("runuser", (f"{tmp_path}/sbin",), path=str(tmp_path / "empty"))
 
 
 @contextlib.contextmanager
 def postgres_server():
-    initdb, pg_ctl = postgres_tool("initdb"), postgres_tool("pg_ctl")
-    folder = Path(tempfile.mkdtemp(prefix="rimdrive-pg-"))
+    initdb, pg_ctl = server_tool("initdb"), server_tool("pg_ctl")
     prefix = []
     if os.geteuid() == 0:
-        prefix = ["runuser", "-u", "postgres", "--"]
+        prefix = [server_tool("runuser"), "-u", "postgres", "--"]
+    folder = Path(tempfile.mkdtemp(prefix="rimdrive-pg-"))
+    if prefix:
         shutil.chown(folder, "postgres")
     data = folder / "data"
     commands = [[initdb, "-D", str(data), "-U", "postgres", "--auth=trust", "-E", "UTF8", "--no-sync"],

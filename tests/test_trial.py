@@ -31,6 +31,15 @@ def test_every_judged_row_gets_one_constraint_in_file_order():
     assert "shoot_through_mc" not in worst and "acpr" not in worst
 
 
+def test_stream_corners_default_to_the_space_file(tmp_path):
+    edited = tmp_path / "space.toml"
+    edited.write_text(spaces.SPACE.read_text().replace('stream_corners = ["ss_hot", "ff_cold", "sf", "fs"]',
+                                                       'stream_corners = ["sf"]'))
+    assert trial.setup(periodic_corners=["tt"]).dsm_corners == ("ss_hot", "ff_cold", "sf", "fs")
+    assert trial.setup(edited, periodic_corners=["tt"]).dsm_corners == ("sf",)
+    assert trial.setup(edited, periodic_corners=["tt"], dsm_corners=[]).dsm_corners == ()
+
+
 @pytest.mark.parametrize("row, figure, value, margin, met", [
     ("t_switch", "t_sw_ps", 69.99, 10.0, True),
     ("t_switch", "t_sw_ps", 70.01, 10.0, False),

@@ -15,7 +15,10 @@ make check    # runs everything that CI runs: views, tests and sign-off
 ```
 
 `make` creates a virtual environment in build/venv with the package, its test tools and the sizing layer's
-Optuna and PostgreSQL driver (`make venv` alone does only that). The tools below must be on
+Optuna and PostgreSQL driver (`make venv` alone does only that). The venv is made by the `python3` found first on
+PATH, or by `make PYTHON=...`. The set-up and the whole of `.ci/run` have been run with Python 3.11.7 (the
+machine's usual `python3`) and with Debian's system Python 3.13.5 (/usr/bin/python3, first on PATH); the runs
+are named in the design review table. The tools below must be on
 PATH, and the PDK must be under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every ngspice run,
 because the machine default is sky130A.
 
@@ -25,7 +28,7 @@ because the machine default is sky130A.
 | KLayout | the layout generator (`klayout -zz`) and the kit's DRC deck |
 | Magic | extraction for LVS and parasitics |
 | netgen | LVS |
-| PostgreSQL 15 (initdb, pg_ctl) | the sizing layer's two-worker test, which starts its own server on a local socket (`.ci/run` installs Debian's postgresql package when it is missing) |
+| PostgreSQL 15 (initdb, pg_ctl, and runuser when run as root) | the sizing layer's two-worker test, which starts its own server on a local socket; it finds the programs on PATH or where Debian installs them (/usr/lib/postgresql/VERSION/bin, /usr/sbin), and `.ci/run` installs Debian's postgresql package when they are missing |
 | OpenVAF | the Verilog-A view (not built yet) |
 | signoff | the project's sign-off: DRC, LVS, extraction, every row of the specification over corners and mismatch, the lock, the committed views and the planted faults |
 

@@ -23,7 +23,7 @@ build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
 | `--seed S` | sampler seed; one seed and one K give the same trials in the same order |
 | `--storage URL` | any SQLAlchemy URL (default: build/studies/NAME/study.db, SQLite) |
 | `--corner C` | periodic corner, repeated (default: every corner of the specification) |
-| `--stream-corner C` | stream corner, repeated (default: ss_hot, ff_cold, sf and fs; `none` for none) |
+| `--stream-corner C` | stream corner, repeated (default: the `stream_corners` of the [study] table of the space file, today ss_hot, ff_cold, sf and fs; `none` for none) |
 | `--write FILE` | write the best feasible trial's sizing file, with `run = "study NAME, trial N, seed S"` |
 | `--no-compare` | leave out the model-against-simulation table at the end |
 | `--worker I` | resume the worker of index I (see below) |
