@@ -55,7 +55,8 @@ stream:
 	$(PYTHON) -m rimdrive.cli $$(sed -n 's/^# command: rimdrive //p' tests/cases/dsm_signoff.stream)
 
 # characterise the sized switches and chains at every corner, for the model
-build/characterisation.toml: design/hbridge.toml benches/switch_dc.sp benches/switch_ac.sp benches/periodic.sp benches/load.spice \
+build/characterisation.toml: design/hbridge.toml benches/switch_dc.sp benches/switch_ac.sp benches/cascode_dc.sp \
+		benches/cascode_ac.sp benches/periodic.sp benches/load.spice \
 		benches/periodic.py $(wildcard rimdrive/*.py)
 	$(PYTHON) -m rimdrive.cli characterise --design design/hbridge.toml --jobs $(JOBS) --out $@
 

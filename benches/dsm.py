@@ -29,6 +29,8 @@ def main(argv=None):
     parser.add_argument("--design-only-figures", action="store_true", help="also print per-leg edges")
     parser.add_argument("--measure-only", action="store_true", help="measure the run folder again without simulating")
     parser.add_argument("--max-step", help="largest time step, with unit (1p)")
+    parser.add_argument("--design", default=str(runner.DESIGN),
+                        help="sizing file that gives a cascode leg's bias (default design/hbridge.toml)")
     args = parser.parse_args(argv)
 
     try:
@@ -49,22 +51,26 @@ def main(argv=None):
             else:
                 shutil.copyfile(args.stream, used)
             runner.stage(run_dir, where.header, where.netlist, [LOAD])
-            runner.write_probes(run_dir, where.netlist, args.no_switch_devices, say)
+            parts_found = runner.write_probes(run_dir, where.netlist, args.no_switch_devices, say)
+            bias = runner.write_dut(run_dir, where.netlist, args.design, say)
             text, _ = dsm_bench.inputs_text(parts, where.vdd, bit_time, edge, lead)
             (run_dir / "inputs.spice").write_text(text)
             runner.write_deck(DECK, run_dir, {"max_step": args.max_step} if args.max_step else {})
             names = ", ".join(f"{part.name} ({len(part.levels)})" for part in parts)
             say(f"stream {Path(args.stream).name}: {names} bits; running ngspice in {run_dir}")
             began = monotonic()
-            runner.simulate(run_dir, DECK.name, ("dsm.txt", "switches.txt", "window.txt"))
+            runner.simulate(run_dir, DECK.name, ("dsm.txt", "switches.txt", "nodes.txt", "window.txt"))
             say(f"ngspice finished in {monotonic() - began:.1f} s")
         else:
             parts = dsm_bench.read_parts(used)
+            parts_found = runner.block_parts(where.netlist, args.no_switch_devices)
+            bias = runner.write_dut(run_dir, where.netlist, args.design, say)
 
         stop_time = runner.read_printed(run_dir / "window.txt", ("stop_time",))["stop_time"]
         waves, channels = runner.read_waves(run_dir, "dsm.txt", where.vdd, stop_time, not args.no_switch_devices)
         found = dsm_bench.figures(waves, channels, parts, where.vdd, bit_time, lead, resonator,
-                                   args.design_only_figures)
+                                   args.design_only_figures,
+                                   runner.BlockStress.read(run_dir, waves, *parts_found, bias), say)
         runner.report(found)
     except (*runner.ERRORS, stream.StreamError) as error:
         say(f"error: {error}")

@@ -12,6 +12,7 @@
 
 * load, resonator, supplies and the block
 .include load.spice
+.include dut.spice
 
 * leg inputs from the stream and the stop time, written by the runner
 .include inputs.spice

@@ -21,7 +21,6 @@ vvssa vssa 0 0
 vvssb vssb 0 0
 vvss vss 0 0
 
-xdut ina inb outa outb vdda vddb vddd vssa vssb vss hbridge
 
 .save v(ina) v(inb) v(outa) v(outb) v(vdda) v(vddb) v(vddd) v(vssa) v(vssb) v(vss)
 .save v(loadp) v(loadn) i(vload) i(vvdda) i(vvddb) i(vvddd) i(vvssa) i(vvssb) i(vvss)

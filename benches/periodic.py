@@ -17,9 +17,10 @@ WINDOW = ("fc", "period", "window_start", "window_stop", "stop_time")
 say = runner.teller("periodic")
 
 
-def figures(run_dir, vdd, with_switches, design_only):
+def figures(run_dir, vdd, parts, bias, design_only):
+    devices, switches = parts
     window = runner.read_printed(run_dir / "window.txt", WINDOW)
-    waves, channels = runner.read_waves(run_dir, "periodic.txt", vdd, window["stop_time"], with_switches)
+    waves, channels = runner.read_waves(run_dir, "periodic.txt", vdd, window["stop_time"], bool(switches))
     span = (window["window_start"], window["window_stop"])
 
     found = runner.power_figures(waves, span)
@@ -29,7 +30,7 @@ def figures(run_dir, vdd, with_switches, design_only):
     # one bit of the three-level stream is a quarter of the carrier period
     all_edges = runner.leg_edges(waves, vdd, [span], window["period"] / 4)
     found.update(runner.edge_figures(all_edges))
-    found["vds_peak_v"] = measure.vds_peak(waves["time"], runner.stress_legs(waves), *span)[0]
+    found.update(runner.BlockStress.read(run_dir, waves, devices, switches, bias).figures([span], say))
 
     if design_only:
         found.update(design_figures(waves, channels, all_edges, window))
@@ -64,25 +65,30 @@ def main(argv=None):
     parser.add_argument("--settle-periods", type=int)
     parser.add_argument("--measure-periods", type=int)
     parser.add_argument("--max-step", help="largest time step, with unit (1p)")
+    parser.add_argument("--design", default=str(runner.DESIGN),
+                        help="sizing file that gives a cascode leg's bias (default design/hbridge.toml)")
     args = parser.parse_args(argv)
 
     try:
         where = runner.context()
         run_dir = where.run_dir
-        if not args.measure_only:
+        if args.measure_only:
+            parts = runner.block_parts(where.netlist, args.no_switch_devices)
+        else:
             runner.stage(run_dir, where.header, where.netlist, [LOAD])
-            runner.write_probes(run_dir, where.netlist, args.no_switch_devices, say)
-
+            parts = runner.write_probes(run_dir, where.netlist, args.no_switch_devices, say)
+        bias = runner.write_dut(run_dir, where.netlist, args.design, say)
+        if not args.measure_only:
             # set the window and run
             overrides = {"settle_periods": args.settle_periods, "measure_periods": args.measure_periods,
                          "max_step": args.max_step}
             runner.write_deck(DECK, run_dir, {name: value for name, value in overrides.items() if value is not None})
             say(f"running ngspice in {run_dir}")
             began = monotonic()
-            runner.simulate(run_dir, DECK.name, ("periodic.txt", "switches.txt", "window.txt"))
+            runner.simulate(run_dir, DECK.name, ("periodic.txt", "switches.txt", "nodes.txt", "window.txt"))
             say(f"ngspice finished in {monotonic() - began:.1f} s")
 
-        runner.report(figures(run_dir, where.vdd, not args.no_switch_devices, args.design_only_figures))
+        runner.report(figures(run_dir, where.vdd, parts, bias, args.design_only_figures))
     except runner.ERRORS as error:
         say(f"error: {error}")
         return 1

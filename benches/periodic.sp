@@ -28,6 +28,7 @@
 
 * load, resonator, supplies and the block
 .include load.spice
+.include dut.spice
 
 * inputs, 50% points at T/4 and 3T/4 of every period
 vina ina 0 pulse(0 {vdd} {period/4-tedge/2} {tedge} {tedge} {period/2-tedge} {period})

@@ -3,8 +3,8 @@ Design review
 
 Each row is a failing case found against the plan, its severity, the fix or the reason for none, and the test or
 run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
-rows S1 to S5 from the review of the architecture changes (stream bench and study storage), and rows F1 to F4
-from a run of ``.ci/run`` on a fresh machine's system Python.
+rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
+from a run of ``.ci/run`` on a fresh machine's system Python, and rows T1 to T5 from the review of the cascode leg.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -219,3 +219,43 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - low
      - The stream corners are the ``stream_corners`` of the space file's [study] table, read by rimdrive.space.
      - ``tests/test_space.py``, ``tests/test_trial.py`` (stream corners from the space file)
+   * - T1
+     - Cascodes with their gates on the rails move the overstress from the drain to the gate oxide and the
+       junctions, where the drain-source row cannot see it (1.73 V gate to drain at ff_cold).
+     - high
+     - The rows soa_peak and dsm_soa_peak hold all six terminal pairs of every device to 1.5 V. Both benches print
+       soa_peak_v with its device and pair. In the cascode style the NMOS cascode's bulk is its inner net (an
+       isolated p-well in the layout), and the writer refuses a bias outside the rails at any corner. The cascode
+       hand cut reads at most 1.412 V on the schematic (design note, section Cascode leg). The single leg that is
+       signed off misses dsm_soa_peak, which stays pending until the cascode layout exists.
+     - ``tests/test_measure.py`` (terminal pairs, worst first and last, missing node), ``tests/test_netlist.py``
+       (bias refusals, cascode bulks), signoff spec rows soa_peak and dsm_soa_peak, ``rimdrive corners`` run of the
+       hand cut; pending ``hbridge:spec:dsm_soa_peak`` and ``rimdrive:layout:cascode``
+   * - T2
+     - The single_leg fault would crash a tracer that accepts only complete stacks, and a crash is no catch.
+     - high
+     - The tracer accepts a complete single device or a complete stack on each side and stops only on an incomplete
+       structure. The single_leg fault itself comes with the cascode layout.
+     - ``tests/test_switch_probes.py`` (single leg, stacks, broken stacks, split nets); pending
+       ``rimdrive:fault:single_leg``
+   * - T3
+     - An NMOS pair with shared diffusion gives one inner net per finger, so LVS against one inner net fails.
+     - high
+     - The switch and its cascode sit in different wells and share no diffusion, and each inner net is strapped in
+       metal and labelled. Not built yet.
+     - pending ``rimdrive:layout:cascode`` (LVS in signoff and the KLayout LVS once drawn)
+   * - T4
+     - The ss_hot edge passes on the capacitance-only extraction but may not with wire resistance, and a resistance
+       extraction splits the inner nets.
+     - medium
+     - The tracer merges the pieces of a net by name before it follows the channels, and the stress figures read a
+       split net at its named piece. The per-um capacitance of the inner nets and the resistance runs wait for the
+       cascode layout.
+     - ``tests/test_switch_probes.py`` (split inner nets); pending ``rimdrive:study:topology`` and
+       ``rimdrive:layout:cascode``
+   * - T5
+     - The inner-net loss term used C dV^2, 30% low for PSx at tt.
+     - medium
+     - The model adds C_inner dV Vdd f for each inner net to the switch supply power.
+     - ``tests/test_model.py`` (the term against ngspice, one capacitor charged from 0.35 V to 1.2 V through a
+       switch: 1.7% apart, and the C dV^2 form 30% low)

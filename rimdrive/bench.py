@@ -24,8 +24,11 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # ngspice exits 0 after most of these in batch mode, so its log is read as well
 FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|simulation interrupted|"
                       r"no such vector|cannot open|not found", re.IGNORECASE)
-SPEC_FIGURES = ("pout_dbm", "eta_drain_pct", "eta_total_pct", "shoot_through_pct", "t_sw_ps", "vds_peak_v")
-DSM_FIGURES = ("shoot_through_pct", "t_sw_ps", "vds_peak_v")
+SPEC_FIGURES = ("pout_dbm", "eta_drain_pct", "eta_total_pct", "shoot_through_pct", "t_sw_ps", "vds_peak_v",
+                "soa_peak_v")
+DSM_FIGURES = ("shoot_through_pct", "t_sw_ps", "vds_peak_v", "soa_peak_v")
+# figures that need the block's devices, left out for a block without switch devices
+DEVICE_FIGURES = ("shoot_through_pct", "soa_peak_v")
 # spec figures that each runner prints, by bench
 PRINTED = {"periodic": SPEC_FIGURES, "dsm": DSM_FIGURES}
 
@@ -136,27 +139,28 @@ def parse_figures(text, required=()):
 
 
 def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, run_dir=None,
-                 no_switch_devices=False, runner_args=()):
+                 no_switch_devices=False, runner_args=(), design=None):
     """Run benches/periodic.py on a netlist at one corner, in its own run folder.
 
     no_switch_devices is for the ideal-source test block only, which has no
-    channel currents to probe.
+    channel currents to probe. design is the sizing file that gives a cascode
+    leg's bias.
     """
-    args = list(runner_args)
+    args = list(runner_args) + (["--design", str(Path(design).resolve())] if design else [])
     required = SPEC_FIGURES
     if design_only:
         args.append("--design-only-figures")
     if no_switch_devices:
         args.append("--no-switch-devices")
-        required = tuple(name for name in SPEC_FIGURES if name != "shoot_through_pct")
+        required = tuple(name for name in SPEC_FIGURES if name not in DEVICE_FIGURES)
     return run_runner(RUNNER, required, corner_name, netlist, run_dir or _default_dir(RUNS, corner_name, seed),
                       seed, args)
 
 
 def run_dsm(corner_name="tt", netlist=None, stream=None, run_dir=None, no_switch_devices=False, runner_args=(),
-            parts=None):
+            parts=None, design=None):
     """Run benches/dsm.py on a netlist at one corner, in its own run folder; parts names the parts to run."""
-    args = list(runner_args)
+    args = list(runner_args) + (["--design", str(Path(design).resolve())] if design else [])
     required = DSM_FIGURES
     if stream is not None:
         args += ["--stream", str(Path(stream).resolve())]
@@ -164,7 +168,7 @@ def run_dsm(corner_name="tt", netlist=None, stream=None, run_dir=None, no_switch
         args += ["--parts", ",".join(parts)]
     if no_switch_devices:
         args.append("--no-switch-devices")
-        required = tuple(name for name in DSM_FIGURES if name != "shoot_through_pct")
+        required = tuple(name for name in DSM_FIGURES if name not in DEVICE_FIGURES)
     return run_runner(DSM_RUNNER, required, corner_name, netlist, run_dir or _default_dir(DSM_RUNS, corner_name),
                       None, args)
 

@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, measure, model, netlist, sizing
+from . import bench, measure, model, netlist, runner, sizing
 
 ROOT = bench.ROOT
 DECKS = ROOT / "benches"
@@ -18,6 +18,8 @@ RUNS = ROOT / "build" / "characterise"
 OUTPUT = ROOT / "build" / "characterisation.toml"
 FRACTIONS = (0.0, 0.25, 0.5, 0.75, 1.0)
 FINGER_UM = 10.0
+# inner nets of leg A in the periodic run's nodes.txt, by side
+INNER_NODES = {"p": "v(xdut.psa)", "n": "v(xdut.nsa)"}
 PERIODIC_FIGURES = ("pout_dbm", "p_load_mw", "p_vdda_mw", "p_vddb_mw", "p_vddd_mw", "eta_drain_pct",
                     "eta_total_pct", "p_switch_on_mw", "p_switch_edge_mw", "t_rise_a_ps", "t_fall_a_ps",
                     "t_rise_b_ps", "t_fall_b_ps")
@@ -34,25 +36,35 @@ def switch_devices(design):
     return {device.kind: device for device in design.leg("A") if device.name.endswith("_SW")}
 
 
+def cascode_devices(design):
+    """The NMOS and PMOS cascode of leg A, by kind; empty for a single leg."""
+    return {device.kind: device for device in design.leg("A") if device.name.endswith("_CS")}
+
+
 def devices_text(design):
-    """Subcircuits of the sized switches and of one 10 um finger of each kind."""
-    switches = switch_devices(design)
+    """Subcircuits of the sized switches, of a cascode leg's cascodes and of one 10 um finger of each kind."""
+    switches, cascodes = switch_devices(design), cascode_devices(design)
     lines = [f"* switch devices of {design.path.as_posix()} ({design.run}), written by rimdrive characterise", ""]
     for kind in ("nmos", "pmos"):
-        device = switches[kind]
         finger = sizing.Device(f"M{kind[0].upper()}_FINGER", kind, "d", "g", "s", "b", FINGER_UM, 1, design.length_um)
-        for name, part in ((f"{kind[0]}switch", device), (f"{kind[0]}finger", finger)):
+        parts = [(f"{kind[0]}switch", switches[kind]), (f"{kind[0]}finger", finger)]
+        if kind in cascodes:
+            parts.append((f"{kind[0]}cascode", cascodes[kind]))
+        for name, part in parts:
             lines += [f".subckt {name} d g s b", netlist.instance(part, "M", ("d", "g", "s", "b")), f".ends {name}", ""]
     return "\n".join(lines)
 
 
-def stage(run_dir, deck, design, entry):
-    """A run folder with the corner, the sized devices and a copy of the deck."""
+def stage(run_dir, deck, design, entry, settings=None):
+    """A run folder with the corner, the sized devices and a copy of the deck, some of its .param lines set."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     bench.stage_kit(run_dir, entry)
     (run_dir / "devices.spice").write_text(devices_text(design))
-    shutil.copyfile(deck, run_dir / Path(deck).name)
+    if settings:
+        runner.write_deck(Path(deck), run_dir, {name: f"{value:.6g}" for name, value in settings.items()})
+    else:
+        shutil.copyfile(deck, run_dir / Path(deck).name)
 
 
 # readers
@@ -108,6 +120,51 @@ def charge_equivalent(values):
     return sum(w * v for w, v in zip(weights, values)) / 12
 
 
+def read_swing(path, start, stop):
+    """Lowest and highest voltage of each inner net of leg A over [start, stop], as {side: (low, high)}.
+
+    The window's ends are interpolated, so that a swing that peaks on them is not cut short.
+    """
+    try:
+        table = measure.read_table(path, list(INNER_NODES.values()))
+        time = table[next(iter(table))]
+        if not time[0] <= start < stop <= time[-1]:
+            raise CharacterisationError(f"{path} runs from {time[0]:.6g} s to {time[-1]:.6g} s, which does not "
+                                        f"cover the window {start:.6g} s to {stop:.6g} s")
+        found = {}
+        for side, column in INNER_NODES.items():
+            values = [measure.interpolate(time, table[column], start), measure.interpolate(time, table[column], stop)]
+            values += [value for at, value in zip(time, table[column]) if start < at < stop]
+            found[side] = (min(values), max(values))
+    except measure.MeasureError as error:
+        raise CharacterisationError(str(error)) from None
+    return found
+
+
+def inner_swing(run_dir):
+    """The swing of each inner net of leg A over the measuring window of a periodic run folder."""
+    try:
+        window = runner.read_printed(Path(run_dir) / "window.txt", ("window_start", "window_stop"))
+    except (bench.BenchError, ValueError) as error:
+        raise CharacterisationError(f"the periodic run's window: {error}") from None
+    return read_swing(Path(run_dir) / "nodes.txt", window["window_start"], window["window_stop"])
+
+
+def read_cascode_ac(path):
+    """Capacitance columns of cascode_ac.sp by bias fraction, checked against FRACTIONS."""
+    names = ["fraction", "c_inner_n", "c_inner_p", "cp_follow_n", "cp_follow_p", "cp_held_n", "cp_held_p"]
+    try:
+        columns = measure.read_table(path, names)
+    except measure.MeasureError as error:
+        raise CharacterisationError(str(error)) from None
+    if tuple(columns["fraction"]) != FRACTIONS:
+        raise CharacterisationError(f"{path} holds the bias fractions {columns['fraction']}, not {FRACTIONS}")
+    for name in names[1:]:
+        if any(not value > 0 for value in columns[name]):
+            raise CharacterisationError(f"{path} has no positive column {name}")
+    return columns
+
+
 # one corner
 
 def switch_figures(design, entry, run_dir):
@@ -156,9 +213,77 @@ def switch_figures(design, entry, run_dir):
     }
 
 
-def periodic_figures(cell, corner_name, run_dir, f_hz):
-    """The schematic periodic run, and tau from its edges."""
-    run = bench.run_periodic(corner_name, netlist=cell, design_only=True, run_dir=run_dir)
+def stack_figures(design, entry, run_dir, switch):
+    """R_on of each cascode alone and of each stack, with the series sums that the model takes."""
+    cascode = design.cascode
+    stage(run_dir, DECKS / "cascode_dc.sp", design, entry, {"vbp": cascode.vbp, "vbn": cascode.vbn})
+    bench.run_ngspice(run_dir, "cascode_dc.sp", env=bench.ngspice_environment())
+    dc = read_values(run_dir / "cascode_dc.txt")
+    names = ("ron_cascode_n", "ron_cascode_p", "ron_stack_n", "ron_stack_p")
+    missing = [name for name in names if name not in dc]
+    if missing:
+        raise CharacterisationError(f"{run_dir / 'cascode_dc.txt'} lacks {', '.join(missing)}")
+    for name in names:
+        if not dc[name] > 0:
+            raise CharacterisationError(f"{name} came out as {dc[name]:.4g}, which is not positive")
+
+    # add the separate switch and cascode figures
+    series = {kind: model.series_ron(switch[f"ron_{kind}_ohm"], dc[f"ron_cascode_{kind}"]) for kind in "np"}
+    return {
+        "ron_leg_ohm": (series["n"] + series["p"]) / 2,
+        "ron_cascode_n_ohm": dc["ron_cascode_n"],
+        "ron_cascode_p_ohm": dc["ron_cascode_p"],
+        "ron_stack_n_ohm": series["n"],
+        "ron_stack_p_ohm": series["p"],
+        "ron_stack_direct_n_ohm": dc["ron_stack_n"],
+        "ron_stack_direct_p_ohm": dc["ron_stack_p"],
+    }
+
+
+def inner_figures(design, entry, run_dir, swing):
+    """C_p of the cascodes' drains, and the capacitance and swing of each inner net, for a swing {side: (low, high)}.
+
+    The NMOS inner net follows the switch node up to the top of its swing and
+    rests there once its cascode is cut off; the PMOS one rests at the bottom of
+    its swing and follows the node above it. Each part of the node's range is
+    averaged over its own length.
+    """
+    vdd = entry["vdd"]
+    (low_n, high_n), (low_p, high_p) = swing["n"], swing["p"]
+    for side, (low, high) in swing.items():
+        if not high > low:
+            raise CharacterisationError(f"the {side}mos inner net does not swing ({low:.4g} V to {high:.4g} V)")
+    rest_n, rest_p = min(max(high_n, 0.0), vdd), min(max(low_p, 0.0), vdd)
+    settings = {"vbp": design.cascode.vbp, "vbn": design.cascode.vbn, "low_n": low_n, "high_n": high_n,
+                "low_p": low_p, "high_p": high_p, "rest_n": rest_n, "rest_p": rest_p}
+    stage(run_dir, DECKS / "cascode_ac.sp", design, entry, settings)
+    bench.run_ngspice(run_dir, "cascode_ac.sp", env=bench.ngspice_environment())
+    ac = read_cascode_ac(run_dir / "cascode_ac.txt")
+
+    # weight the following and resting parts of the node's range by their length
+    cp_n = (rest_n * charge_equivalent(ac["cp_follow_n"])
+            + (vdd - rest_n) * charge_equivalent(ac["cp_held_n"])) / vdd
+    cp_p = (rest_p * charge_equivalent(ac["cp_held_p"])
+            + (vdd - rest_p) * charge_equivalent(ac["cp_follow_p"])) / vdd
+    return {
+        "cp_n_f": cp_n,
+        "cp_p_f": cp_p,
+        "cp_f": cp_n + cp_p,
+        "c_inner_n_f": charge_equivalent(ac["c_inner_n"]),
+        "c_inner_p_f": charge_equivalent(ac["c_inner_p"]),
+        # the supply delivers the charge only between the rails; the excursions past them come from the load
+        "dv_inner_n_v": min(high_n, vdd) - max(low_n, 0.0),
+        "dv_inner_p_v": min(high_p, vdd) - max(low_p, 0.0),
+        "v_inner_n_low_v": low_n,
+        "v_inner_n_high_v": high_n,
+        "v_inner_p_low_v": low_p,
+        "v_inner_p_high_v": high_p,
+    }
+
+
+def periodic_figures(cell, corner_name, run_dir, f_hz, design=None):
+    """The schematic periodic run, and tau from its edges; design is the sizing file that gives a cascode's bias."""
+    run = bench.run_periodic(corner_name, netlist=cell, design_only=True, run_dir=run_dir, design=design)
     missing = [name for name in PERIODIC_FIGURES if name not in run.figures]
     if missing:
         raise CharacterisationError(f"the periodic run at {corner_name} printed no {', '.join(missing)}")
@@ -206,6 +331,7 @@ def commit():
 def run(design_path, corners=None, jobs=1, out=OUTPUT, runs=RUNS, command=""):
     """Characterise a sizing at the given corners (default: every corner of the specification)."""
     design = sizing.load(design_path)
+    cascode = design.style == "cascode"
     with open(bench.LIMITS, "rb") as handle:
         known = [entry["name"] for entry in tomllib.load(handle).get("corner", [])]
     corners = list(corners or known)
@@ -223,14 +349,18 @@ def run(design_path, corners=None, jobs=1, out=OUTPUT, runs=RUNS, command=""):
     tasks = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for name in corners:
-            print(f"characterise: {name}: switches and periodic bench", file=sys.stderr, flush=True)
-            tasks[name] = (pool.submit(switch_figures, design, entries[name], runs / name),
-                           pool.submit(periodic_figures, cell, name, runs / name / "periodic", f_hz))
+            parts = "switches, cascodes and periodic bench" if cascode else "switches and periodic bench"
+            print(f"characterise: {name}: {parts}", file=sys.stderr, flush=True)
+            tasks[name] = (pool.submit(device_figures, design, entries[name], runs / name),
+                           pool.submit(node_figures, design, design_path, cell, name, entries[name], runs / name,
+                                       f_hz))
         results = {}
-        for name, (switch_task, periodic_task) in tasks.items():
-            figures = switch_task.result()
-            periodic, edges = periodic_task.result()
+        for name, (device_task, node_task) in tasks.items():
+            figures = device_task.result()
+            periodic, edges = node_task.result()
             figures.update(edges)
+            if cascode:
+                figures.pop("cp_mid_f")
             results[name] = (figures, periodic)
 
     record = {
@@ -240,8 +370,30 @@ def run(design_path, corners=None, jobs=1, out=OUTPUT, runs=RUNS, command=""):
         "command": command,
         "f_hz": f_hz,
     }
+    if cascode:
+        record["style"] = "cascode"
     write(out, record, entries, results)
     return load(out)
+
+
+def device_figures(design, entry, run_dir):
+    """The switch benches and, for a cascode leg, the cascode and stack R_on."""
+    figures = switch_figures(design, entry, run_dir)
+    if design.style == "cascode":
+        print(f"characterise: {entry['name']}: cascode and stack R_on", file=sys.stderr, flush=True)
+        figures.update(stack_figures(design, entry, run_dir / "cascode_dc", figures))
+    return figures
+
+
+def node_figures(design, design_path, cell, corner_name, entry, run_dir, f_hz):
+    """The periodic run and, for a cascode leg, the capacitances over the swing of its inner nets."""
+    periodic, edges = periodic_figures(cell, corner_name, run_dir / "periodic", f_hz, design_path)
+    if design.style == "cascode":
+        swing = inner_swing(run_dir / "periodic")
+        print(f"characterise: {corner_name}: inner nets swing {swing['p'][0]:.3f} V to {swing['p'][1]:.3f} V "
+              f"(PSA) and {swing['n'][0]:.3f} V to {swing['n'][1]:.3f} V (NSA)", file=sys.stderr, flush=True)
+        edges.update(inner_figures(design, entry, run_dir / "cascode_ac", swing))
+    return periodic, edges
 
 
 def write(path, record, entries, results):
@@ -273,6 +425,9 @@ def _toml(value):
 
 CORNER_KEYS = ("vdd", "ron_n_ohm", "ron_p_ohm", "ron_leg_ohm", "cp_f", "tau_rad", "cgate_n_f_per_um",
                "cgate_p_f_per_um", "cdrain_n_f_per_um", "cdrain_p_f_per_um")
+CASCODE_KEYS = ("ron_cascode_n_ohm", "ron_cascode_p_ohm", "ron_stack_n_ohm", "ron_stack_p_ohm",
+                "ron_stack_direct_n_ohm", "ron_stack_direct_p_ohm", "c_inner_n_f", "c_inner_p_f", "dv_inner_n_v",
+                "dv_inner_p_v")
 
 
 def load(path=OUTPUT, design_path=None):
@@ -287,16 +442,36 @@ def load(path=OUTPUT, design_path=None):
     corners = data.get("corner")
     if not isinstance(corners, dict) or not corners:
         raise CharacterisationError(f"{path} has no [corner.NAME] tables")
+    style = data.get("style", "single")
+    if style not in sizing.STYLES:
+        raise CharacterisationError(f"{path}: style is {style!r}, not one of {', '.join(sizing.STYLES)}")
     for name, table in corners.items():
         missing = [key for key in CORNER_KEYS if not isinstance(table.get(key), (int, float))]
         if missing:
             raise CharacterisationError(f"{path}: corner {name} lacks {', '.join(missing)}")
+        if style == "cascode":
+            missing = [key for key in CASCODE_KEYS if not _number(table.get(key))]
+            if missing:
+                raise CharacterisationError(f"{path}: corner {name} of a cascode leg lacks {', '.join(missing)} "
+                                            "(run 'rimdrive characterise' again)")
+            invalid = [key for key in CASCODE_KEYS if not table[key] > 0]
+            if invalid:
+                raise CharacterisationError(f"{path}: corner {name} has {', '.join(invalid)} at or below 0")
         if not isinstance(table.get("periodic"), dict):
             raise CharacterisationError(f"{path}: corner {name} has no periodic table")
-    if design_path is not None and data.get("design_sha256") != fingerprint(design_path):
-        raise CharacterisationError(f"{path} was made from another version of {design_path} "
-                                    "(run 'rimdrive characterise' again)")
+    if design_path is not None:
+        if data.get("design_sha256") != fingerprint(design_path):
+            raise CharacterisationError(f"{path} was made from another version of {design_path} "
+                                        "(run 'rimdrive characterise' again)")
+        sized = sizing.load(design_path).style
+        if sized != style:
+            raise CharacterisationError(f"{path} holds the figures of a {style} leg, but {design_path} sizes a "
+                                        f"{sized} leg")
     return data
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def corner_table(data, corner_name):

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from . import bench, characterise, compare, model, netlist, size, sizing
+from . import bench, characterise, compare, corners, model, netlist, size, sizing
 from .arguments import metavar, one_of, whole
 
 
@@ -17,7 +17,7 @@ def _netlist(args):
 
 def _periodic(args):
     run = bench.run_periodic(args.corner, netlist=args.netlist, design_only=args.design_only_figures, seed=args.seed,
-                             run_dir=args.run_dir)
+                             run_dir=args.run_dir, design=args.design)
     for name, value in run.figures.items():
         print(f"{name} = {value:.6g}")
     print(f"rimdrive periodic: {args.corner} took {run.seconds:.1f} s in {run.run_dir}", file=sys.stderr)
@@ -26,15 +26,17 @@ def _periodic(args):
 def _stream(args):
     run = bench.run_dsm(args.corner, netlist=args.netlist, stream=args.stream, run_dir=args.run_dir,
                         runner_args=["--design-only-figures"] if args.design_only_figures else [],
-                        parts=args.parts.split(",") if args.parts else None)
+                        parts=args.parts.split(",") if args.parts else None, design=args.design)
     for name, value in run.figures.items():
         print(f"{name} = {value:.6g}")
     print(f"rimdrive stream: {args.corner} took {run.seconds:.1f} s in {run.run_dir}", file=sys.stderr)
 
 
 def _model(args):
+    inner = ("c_inner_p", "dv_inner_p", "c_inner_n", "dv_inner_n")
     if args.published:
-        given = [option for option in ("cp", "tau", "ron", "duty", "pout_dbm", "design") if getattr(args, option)]
+        given = [option for option in ("cp", "tau", "ron", "duty", "pout_dbm", "design") + inner
+                 if getattr(args, option) is not None]
         if given:
             raise model.ModelError("--published takes its own parameter set, so leave out "
                                    + ", ".join(f"--{option.replace('_', '-')}" for option in given))
@@ -47,6 +49,12 @@ def _model(args):
             raise model.ModelError("give " + ", ".join(f"--{option}" for option in missing) + " (or --published)")
         if (args.duty is None) == (args.pout_dbm is None):
             raise model.ModelError("give exactly one of --duty and --pout-dbm")
+        for side in "pn":
+            if (getattr(args, f"c_inner_{side}") is None) != (getattr(args, f"dv_inner_{side}") is None):
+                raise model.ModelError(f"give --c-inner-{side} and --dv-inner-{side} together, because an inner net "
+                                       f"needs both its capacitance and its swing")
+        values = {option: 0.0 if getattr(args, option) is None
+                  else model.parse_value(getattr(args, option), f"--{option.replace('_', '-')}") for option in inner}
         c_drv = 0.0
         if args.design:
             caps = model.DriverCapacitance()
@@ -60,7 +68,8 @@ def _model(args):
             tau_rad=model.parse_angle(args.tau, "--tau"), ron_ohm=model.parse_value(args.ron, "--ron"),
             r_ohm=model.parse_value(args.r, "--r"), f_hz=model.parse_value(args.f, "--f"),
             rq_ohm=model.parse_value(args.rq, "--rq"), lc_db=model.parse_value(args.lc_db, "--lc-db"),
-            topology=args.topology, c_drv_f=c_drv)
+            topology=args.topology, c_drv_f=c_drv, c_inner_p_f=values["c_inner_p"],
+            dv_inner_p_v=values["dv_inner_p"], c_inner_n_f=values["c_inner_n"], dv_inner_n_v=values["dv_inner_n"])
         if args.duty is not None:
             duty = model.parse_angle(args.duty, "--duty")
         else:
@@ -83,6 +92,13 @@ def _characterise(args):
               f"{table['ron_n_slope_ohm']:.3f} / {table['ron_p_slope_ohm']:.3f}), C_p {table['cp_f'] * 1e12:.3f} pF, "
               f"Idsat {table['idsat_n_ua_per_um']:.0f} / {table['idsat_p_ua_per_um']:.0f} uA/um, "
               f"edges {table['t_edge_ps']:.1f} ps (tau {table['tau_rad'] / math.pi:.4f} pi)")
+        if data.get("style") == "cascode":
+            print(f"[{name}] cascode R_on {table['ron_cascode_n_ohm']:.3f} / {table['ron_cascode_p_ohm']:.3f} ohm, "
+                  f"stack {table['ron_stack_n_ohm']:.3f} / {table['ron_stack_p_ohm']:.3f} ohm in series (direct "
+                  f"{table['ron_stack_direct_n_ohm']:.3f} / {table['ron_stack_direct_p_ohm']:.3f}), leg "
+                  f"{table['ron_leg_ohm']:.3f} ohm, C_inner {table['c_inner_n_f'] * 1e12:.3f} / "
+                  f"{table['c_inner_p_f'] * 1e12:.3f} pF over {table['dv_inner_n_v']:.3f} / "
+                  f"{table['dv_inner_p_v']:.3f} V")
     print(f"rimdrive characterise: wrote {args.out} ({data['run']})", file=sys.stderr)
 
 
@@ -111,6 +127,9 @@ def _compare(args):
             print(f"Model parameters (bridge, D = pi/2, R = {params.r_ohm:g} ohm differential):")
         print(f"  {corner}: R_on {params.ron_ohm:.3f} ohm per leg, C_p {params.cp_f * 1e12:.3f} pF per leg, "
               f"tau {params.tau_rad / math.pi:.4f} pi, C_drv {params.c_drv_f * 1e12:.3f} pF")
+        if params.c_inner_p_f or params.c_inner_n_f:
+            print(f"  {corner}: C_inner {params.c_inner_p_f * 1e12:.3f} pF over {params.dv_inner_p_v:.3f} V (PSx), "
+                  f"{params.c_inner_n_f * 1e12:.3f} pF over {params.dv_inner_n_v:.3f} V (NSx) per leg")
     print()
     print(compare.render(found, sources))
     print()
@@ -210,6 +229,7 @@ def main(argv=None):
     periodic.add_argument("--seed", type=whole, help="mismatch sample seed (the corner's mismatch model section)")
     periodic.add_argument("--run-dir", help="an empty or new run folder, for runs in parallel "
                                             "(default: build/bench/periodic/<corner>[_seed<n>], cleared first)")
+    periodic.add_argument("--design", help="sizing file that gives a cascode leg's bias (default design/hbridge.toml)")
     periodic.set_defaults(run=_periodic)
 
     drive = commands.add_parser("stream", help="run the three-level stream bench at one corner, outside signoff")
@@ -221,6 +241,7 @@ def main(argv=None):
     drive.add_argument("--design-only-figures", action="store_true", help="also print per-leg edges")
     drive.add_argument("--run-dir", help="an empty or new run folder (default: build/bench/dsm/<corner>, cleared "
                                          "first)")
+    drive.add_argument("--design", help="sizing file that gives a cascode leg's bias (default design/hbridge.toml)")
     drive.set_defaults(run=_stream)
 
     evaluate = commands.add_parser("model", help="evaluate the class-D loss model (Section V of the H-bridge paper)")
@@ -238,6 +259,10 @@ def main(argv=None):
     evaluate.add_argument("--topology", default="bridge", type=one_of(*model.TOPOLOGIES),
                           metavar=metavar(*model.TOPOLOGIES),
                           help="paper: each half into R through a combiner; bridge: each leg into R/2")
+    evaluate.add_argument("--c-inner-p", help="capacitance of a cascode leg's pull-up inner net, PSx (default 0)")
+    evaluate.add_argument("--dv-inner-p", help="swing of PSx each period, at most vdd (V, default 0)")
+    evaluate.add_argument("--c-inner-n", help="capacitance of a cascode leg's pull-down inner net, NSx (default 0)")
+    evaluate.add_argument("--dv-inner-n", help="swing of NSx each period, at most vdd (V, default 0)")
     evaluate.add_argument("--design", help="sizing file whose chains give the driver term")
     evaluate.add_argument("--characterisation", help="characterisation file for the driver capacitance per um "
                                                      "(default: the architecture's budget values)")
@@ -247,7 +272,8 @@ def main(argv=None):
     evaluate.set_defaults(run=_model)
 
     measure = commands.add_parser("characterise", help="characterise the switches and chains at every corner")
-    measure.add_argument("--design", default="design/hbridge.toml")
+    measure.add_argument("--design", default="design/hbridge.toml",
+                         help="sizing file; a cascode leg also gets its cascodes, stacks and inner nets measured")
     measure.add_argument("--corner", action="append", help="one corner (repeat for more; default: all of them)")
     measure.add_argument("--jobs", type=whole, default=os.cpu_count() or 1, help="ngspice runs side by side")
     measure.add_argument("--out", default="build/characterisation.toml")
@@ -287,6 +313,7 @@ def main(argv=None):
     stream_command.set_defaults(run=_dsm)
 
     size.add_parser(commands)
+    corners.add_parser(commands)
 
     estimates = commands.add_parser("parasitics", help="estimate the layout capacitance per um and the area formula "
                                                        "for sizing studies")

@@ -8,9 +8,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, characterise, model, sizing
+from . import bench, characterise, model, runner, sizing
 
 REPORT = bench.ROOT / "build" / "signoff" / "hbridge" / "report.json"
+COMMITTED = bench.ROOT / "cells" / "hbridge.spice"
 POWER_FLAG_DB = 1.0
 EFFICIENCY_FLAG_POINTS = 5.0
 
@@ -43,6 +44,9 @@ ROWS = (
     Row("p_edge_mw", "mW", None),
     Row("p_drv_mw", "mW", None),
 )
+# a cascode leg's inner nets, shown before the driver row
+INNER_ROW = Row("p_inner_mw", "mW", None)
+CASCODE_ROWS = ROWS[:-1] + (INNER_ROW,) + ROWS[-1:]
 
 # bench figures that the simulated side of the table needs
 BENCH_FIGURES = ("pout_dbm", "eta_drain_pct", "eta_total_pct", "p_load_mw", "p_vdda_mw", "p_vddb_mw", "p_vddd_mw",
@@ -60,12 +64,18 @@ def modelled(result):
         "p_overlap_mw": result.p_overlap_w * 1e3,
         "p_cap_mw": result.p_cap_w * 1e3,
         "p_edge_mw": (result.p_overlap_w + result.p_cap_w) * 1e3,
+        "p_inner_mw": result.p_inner_w * 1e3,
         "p_drv_mw": result.p_drv_w * 1e3,
     }
 
 
 def simulated(figures, source):
-    """The simulation's side of every row; overlap and capacitance loss can't be told apart there."""
+    """The simulation's side of every row.
+
+    Overlap and capacitance loss can't be told apart there. Nor can the inner
+    nets' loss, because the bench probes only the rail-side channels, whose
+    current carries both the inner net's charge and the load current.
+    """
     missing = [name for name in BENCH_FIGURES if name not in figures]
     if missing:
         raise CompareError(f"{source} has no {', '.join(missing)}")
@@ -78,16 +88,22 @@ def simulated(figures, source):
         "p_overlap_mw": None,
         "p_cap_mw": None,
         "p_edge_mw": figures["p_switch_edge_mw"],
+        "p_inner_mw": None,
         "p_drv_mw": figures["p_vddd_mw"],
     }
 
 
 def parameters(table, design, f_hz, rload):
-    """Model parameters of one characterised corner, for the bridge at D = pi/2."""
+    """Model parameters of one characterised corner, for the bridge at D = pi/2.
+
+    For a cascode leg, ron_leg_ohm is already the series R_on of the stacks, and
+    the inner-net keys of the file carry the model's own field names.
+    """
     caps = characterise.capacitance_per_um(table, "characterised")
+    inner = {name: table[name] for name in model.INNER_FIELDS} if design.style == "cascode" else {}
     return model.Parameters(vdd=table["vdd"], cp_f=table["cp_f"], tau_rad=table["tau_rad"],
                             ron_ohm=table["ron_leg_ohm"], r_ohm=rload, f_hz=f_hz, topology="bridge",
-                            c_drv_f=model.driver_capacitance_f(design, caps))
+                            c_drv_f=model.driver_capacitance_f(design, caps), **inner)
 
 
 # signoff's extracted figures
@@ -114,7 +130,19 @@ def read_log_figures(path):
         raise CompareError(f"{path}: {error}") from None
 
 
-def extracted_figures(report_path, corners, committed=bench.ROOT / "cells" / "hbridge.spice"):
+def committed_style(committed=COMMITTED):
+    """The leg style of the committed cell that signoff extracts, told by its bias pins."""
+    try:
+        cells = runner.subcircuits(Path(committed).read_text())
+    except OSError as error:
+        raise CompareError(f"can't read {committed}: {error.strerror}") from None
+    if runner.CELL not in cells:
+        raise CompareError(f"{committed} holds no .subckt {runner.CELL}")
+    ports = {port.upper() for port in cells[runner.CELL][0]}
+    return "cascode" if set(sizing.BIAS_PORTS) <= ports else "single"
+
+
+def extracted_figures(report_path, corners, committed=COMMITTED):
     """Periodic figures of signoff's extracted runs by corner.
 
     The spec rows come from the run's values.csv and the other figures from
@@ -179,11 +207,11 @@ class Line:
         return sum(flag for _, flag in self.columns)
 
 
-def lines(corners, model_values, sources):
+def lines(corners, model_values, sources, rows=ROWS):
     """Every corner and row, with each source's value and flag."""
     found = []
     for corner in corners:
-        for row in ROWS:
+        for row in rows:
             columns = []
             for values in sources.values():
                 value = values[corner][row.name]
@@ -228,8 +256,16 @@ def run(design_path, characterisation_path=characterise.OUTPUT, report_path=REPO
     notes = [f"model: Section V with the driver term, bridge at D = pi/2, parameters from {characterisation_path} "
              f"({data.get('run', 'no run name')})",
              f"schematic: rimdrive's periodic bench on the schematic, the same run ({data.get('run', '')})"]
+    rows = ROWS
+    if design.style == "cascode":
+        rows = CASCODE_ROWS
+        notes.append("cascode leg: R_on is the series R_on of switch and cascode, and p_inner_mw has no simulated "
+                     "value, because the bench probes only the rail-side channels")
     if report_path is None:
         notes.append("extracted: not shown, because this sizing has not been laid out and extracted")
+    elif (committed := committed_style()) != design.style:
+        notes.append(f"extracted: not shown, because signoff extracts the {committed} leg of cells/hbridge.spice, "
+                     f"not this {design.style} leg")
     elif Path(report_path).exists():
         extracted = extracted_figures(report_path, corners)
         sources["extracted"] = {corner: simulated(values, f"{report_path} at {corner}")
@@ -237,4 +273,4 @@ def run(design_path, characterisation_path=characterise.OUTPUT, report_path=REPO
         notes.append(f"extracted: signoff's periodic bench on the capacitance-only extraction, {report_path}")
     else:
         notes.append(f"extracted: not shown, because {report_path} does not exist (run signoff first)")
-    return inputs, lines(corners, model_values, sources), list(sources), notes
+    return inputs, lines(corners, model_values, sources, rows), list(sources), notes

@@ -128,8 +128,12 @@ def resonator_energy(time, load, inductance, capacitance):
     return energy
 
 
-def figures(waves, channels, parts, vdd, bit_time, lead, resonator, design_only=False):
+def figures(waves, channels, parts, vdd, bit_time, lead, resonator, design_only=False, stress=None, say=None):
+    """The stream's figures; without stress (a runner.BlockStress) the drain-source stress is judged at the
+    block's pins."""
     time, load = waves["time"], waves["i(vload)"]
+    if stress is None:
+        stress = runner.BlockStress(waves, [], [], {})
     timings = timeline(parts, bit_time, lead)
     settled = check_settled(time, load, timings)
     spans = [(timing.measured, timing.stop) for timing in timings]
@@ -140,11 +144,13 @@ def figures(waves, channels, parts, vdd, bit_time, lead, resonator, design_only=
     for timing in timings:
         all_edges += runner.leg_edges(waves, vdd, [edge_span(timing, bit_time)], bit_time)
     found.update(runner.edge_figures(all_edges))
-    found["vds_peak_v"] = max(measure.vds_peak(time, runner.stress_legs(waves), *span)[0] for span in spans)
+    found.update(stress.figures(spans, say))
 
     # supporting figures of each part
     for timing, span in zip(timings, spans):
-        found[f"vds_peak_{timing.name}_v"] = measure.vds_peak(time, runner.stress_legs(waves), *span)[0]
+        for name, value in stress.figures([span]).items():
+            if name.endswith("_peak_v"):
+                found[f"{name[:-2]}_{timing.name}_v"] = value
         if timing.name in settled:
             found[f"i_load_peak_{timing.name}_ma"] = settled[timing.name][0] * 1e3
             found[f"settle_{timing.name}_pct"] = settled[timing.name][1]

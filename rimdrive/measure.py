@@ -304,6 +304,63 @@ def vds_peak(time, legs, start, stop):
     return worst
 
 
+# terminal-pair stress
+
+# terminal pairs of a MOSFET by (drain, gate, source, bulk) position
+PAIRS = {"gs": (1, 2), "gd": (1, 0), "gb": (1, 3), "ds": (0, 2), "db": (0, 3), "sb": (2, 3)}
+
+
+@dataclass(frozen=True)
+class Stress:
+    value: float
+    device: str
+    pair: str
+    first: str
+    second: str
+    time: float
+
+
+def terminal_peak(time, nodes, devices, spans, pairs=tuple(PAIRS)):
+    """Largest |V(a) - V(b)| inside the spans across the given terminal pairs of every device.
+
+    devices lists (name, (drain, gate, source, bulk) node names) and nodes maps a node name to its waveform.
+    On a tie the first device in the list and its first pair in order are named.
+    """
+    if not devices:
+        raise MeasureError("no device to judge for terminal-pair voltage")
+    unknown = [pair for pair in pairs if pair not in PAIRS]
+    if unknown:
+        raise MeasureError(f"no terminal pair {', '.join(unknown)} (pairs are {', '.join(PAIRS)})")
+    inside = [index for index, at in enumerate(time) if any(start <= at <= stop for start, stop in spans)]
+    if not inside:
+        raise MeasureError("no sample inside the window for the terminal-pair voltages")
+
+    peaks, best = {}, None
+    for name, terminals in devices:
+        if len(terminals) != 4:
+            raise MeasureError(f"{name} has {len(terminals)} terminals, a MOSFET has 4")
+        for node in terminals:
+            if node not in nodes:
+                raise MeasureError(f"no waveform of node {node}, a terminal of {name}")
+            if len(nodes[node]) != len(time):
+                raise MeasureError(f"node {node} has {len(nodes[node])} points, the time axis {len(time)}")
+        for pair in pairs:
+            first, second = (terminals[position] for position in PAIRS[pair])
+            if first == second:
+                continue
+            key = tuple(sorted((first, second)))
+            if key not in peaks:
+                high, low = nodes[key[0]], nodes[key[1]]
+                index = max(inside, key=lambda at: abs(high[at] - low[at]))
+                peaks[key] = (abs(high[index] - low[index]), time[index])
+            value, at = peaks[key]
+            if best is None or value > best.value:
+                best = Stress(value, name, pair, first, second, at)
+    if best is None:
+        raise MeasureError("every judged terminal pair joins a node to itself")
+    return best
+
+
 # switch channel dissipation
 
 def channel_loss(time, legs, vdd, start, stop, on_fraction=0.2):

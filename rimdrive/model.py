@@ -16,6 +16,9 @@ PUBLISHED = {"vdd": 2.0, "cp_f": 4.7e-12, "tau_rad": 0.1 * math.pi, "ron_ohm": 0
 PUBLISHED_POUT_DBM = 15.0
 PUBLISHED_ETA_DRAIN_PCT = 42.0
 
+# inner nets of one cascode leg, capacitance and swing of each side
+INNER_FIELDS = ("c_inner_p_f", "dv_inner_p_v", "c_inner_n_f", "dv_inner_n_v")
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -32,6 +35,11 @@ class Parameters:
     half. In the bridge each leg sees r_ohm / 2, cp_f and ron_ohm belong to one
     leg, and rq_ohm is the resonator loss of the whole differential loop.
     c_drv_f is the driver capacitance of both legs together.
+
+    The inner-net fields belong to one cascode leg: c_inner_p_f and
+    dv_inner_p_v are the capacitance and swing of the pull-up side's net
+    (PSx), c_inner_n_f and dv_inner_n_v those of the pull-down side's (NSx).
+    They stay 0 for the single leg.
     """
     vdd: float
     cp_f: float
@@ -43,18 +51,26 @@ class Parameters:
     lc_db: float = 0.0
     topology: str = "bridge"
     c_drv_f: float = 0.0
+    c_inner_p_f: float = 0.0
+    dv_inner_p_v: float = 0.0
+    c_inner_n_f: float = 0.0
+    dv_inner_n_v: float = 0.0
 
     def __post_init__(self):
-        for name in ("vdd", "cp_f", "tau_rad", "ron_ohm", "r_ohm", "f_hz", "rq_ohm", "lc_db", "c_drv_f"):
+        for name in ("vdd", "cp_f", "tau_rad", "ron_ohm", "r_ohm", "f_hz", "rq_ohm", "lc_db", "c_drv_f") + INNER_FIELDS:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"{name} must be a finite number, got {value!r}")
         for name in ("vdd", "r_ohm", "f_hz"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, got {getattr(self, name)!r}")
-        for name in ("cp_f", "ron_ohm", "rq_ohm", "lc_db", "c_drv_f"):
+        for name in ("cp_f", "ron_ohm", "rq_ohm", "lc_db", "c_drv_f") + INNER_FIELDS:
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, got {getattr(self, name)!r}")
+        for name in ("dv_inner_p_v", "dv_inner_n_v"):
+            if getattr(self, name) > self.vdd:
+                raise ModelError(f"{name} {getattr(self, name)!r} V is larger than vdd {self.vdd!r} V, and an inner "
+                                 f"net can't swing past the supply that charges it")
         if not 0 <= self.tau_rad < math.pi:
             raise ModelError(f"tau must lie in [0, pi) radians, got {self.tau_rad!r}")
         if self.topology not in TOPOLOGIES:
@@ -82,6 +98,7 @@ class Result:
     p_combiner_w: float
     p_overlap_w: float
     p_cap_w: float
+    p_inner_w: float
     p_drv_w: float
     eta_drain_pct: float
     eta_total_pct: float
@@ -109,6 +126,24 @@ def _check_duty(duty_rad, params):
                          f"({params.tau_rad / 2:.4g} rad), so the node never reaches the rail")
 
 
+def series_ron(switch_ohm, cascode_ohm):
+    """On resistance of one side of a cascode leg, the switch and the cascode in series."""
+    for name, value in (("switch", switch_ohm), ("cascode", cascode_ohm)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"{name} on resistance must be a finite number of at least 0 ohm, got {value!r}")
+    return switch_ohm + cascode_ohm
+
+
+def inner_power_w(c_f, dv_v, vdd, f_hz):
+    """Supply power of one inner net charged through dv_v once a period.
+
+    The supply delivers c_f dv_v at vdd while the net charges, and all of it is
+    lost when the net is dumped into the switch node, so the loss is
+    c_f dv_v vdd f and not c_f dv_v^2 f.
+    """
+    return c_f * dv_v * vdd * f_hz
+
+
 def current_a(params, duty_rad):
     """Load current amplitude, equation (13) for one half or leg."""
     loop = params.unit_load_ohm + params.ron_ohm + params.unit_rq_ohm
@@ -134,10 +169,13 @@ def evaluate(params, duty_rad):
     on_current = 0.0 if duty_rad == math.pi / 2 else current * math.cos(duty_rad)
     overlap = params.vdd / (3 * math.pi) * on_current * params.tau_rad
     cap = params.cp_f * (params.vdd - on_current * params.ron_ohm) ** 2 * params.f_hz
+    inner = (inner_power_w(params.c_inner_p_f, params.dv_inner_p_v, params.vdd, params.f_hz)
+             + inner_power_w(params.c_inner_n_f, params.dv_inner_n_v, params.vdd, params.f_hz))
 
-    # two halves or legs, (12) and (14)
+    # two halves or legs, (12) and (14), with the inner nets drawn from the switch supplies
     pout = 2 * delivered * transmitted
-    p_dc = 2 * (supply + overlap + cap)
+    p_inner = 2 * inner
+    p_dc = 2 * (supply + overlap + cap) + p_inner
     p_drv = params.c_drv_f * params.vdd ** 2 * params.f_hz
     return Result(
         duty_rad=duty_rad,
@@ -150,6 +188,7 @@ def evaluate(params, duty_rad):
         p_combiner_w=2 * delivered * (1 - transmitted),
         p_overlap_w=2 * overlap,
         p_cap_w=2 * cap,
+        p_inner_w=p_inner,
         p_drv_w=p_drv,
         eta_drain_pct=100 * pout / p_dc,
         eta_total_pct=100 * pout / (p_dc + p_drv),

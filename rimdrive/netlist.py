@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import sizing
 
-PORTS = ("INA", "INB", "OUTA", "OUTB", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS")
+PORTS = sizing.PORTS
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
@@ -15,13 +15,18 @@ def text(design):
         f"* written by rimdrive netlist from {design.path.as_posix()} ({design.run})",
         f"* chains: {design.stages} stages, taper {design.pull_up.taper:.4f} (pull-up), "
         f"{design.pull_down.taper:.4f} (pull-down)",
-        "",
-        ".subckt hbridge " + " ".join(PORTS),
     ]
+    if design.style == "cascode":
+        lines.append(f"* cascode legs, bias vbp = {design.cascode.vbp:g} V and vbn = {design.cascode.vbn:g} V "
+                     "from the bench; NMOS cascodes in isolated p-wells on NSA and NSB")
+    lines += ["", ".subckt hbridge " + " ".join(design.ports)]
     for leg in "AB":
         lines.append(f"* leg {leg}")
         for device in design.leg(leg):
             lines.append(instance(device))
+    if design.style == "cascode":
+        lines.append("* bias decoupling")
+        lines += [instance(device) for device in design.decoupling()]
     lines += [".ends hbridge", ""]
     return "\n".join(lines)
 

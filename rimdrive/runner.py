@@ -8,14 +8,17 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, measure
+from . import bench, measure, sizing
 from .bench import BenchError
 from .model import parse_value
 
 CELL = "hbridge"
-PORTS = ("INA", "INB", "OUTA", "OUTB", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS")
+PORTS = sizing.PORTS
+BIAS_PORTS = sizing.BIAS_PORTS
 SWITCH_MODELS = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
 LEGS = ("A", "B")
+BIAS_OHM = 1000.0
+DESIGN = bench.ROOT / "design" / "hbridge.toml"
 
 WAVES = ("v(ina)", "v(inb)", "v(outa)", "v(outb)", "v(vdda)", "v(vddb)", "v(vddd)", "v(vssa)", "v(vssb)", "v(vss)",
          "v(loadp)", "v(loadn)", "i(vload)", "i(vvdda)", "i(vvddb)", "i(vvddd)", "i(vvssa)", "i(vvssb)", "i(vvss)")
@@ -30,7 +33,9 @@ class Switch:
     leg: str
     model: str
     path: str             # instance path below xdut, lower case, dot separated
-    drain_on_node: bool   # drain on OUTx rather than on the supply
+    drain_away: bool      # drain on the node side of the device rather than on the leg supply
+    role: str = "switch"  # "switch" on the leg supply, "cascode" on OUTx
+    nets: tuple = ()      # drain, gate, source and bulk, pieces merged
 
     @property
     def kind(self):
@@ -38,6 +43,14 @@ class Switch:
 
     def probe(self, quantity):
         return f"@n.xdut.{self.path}.n{self.model}[{quantity}]"
+
+
+@dataclass(frozen=True)
+class Device:
+    """A kit device of the block with the bench nodes of its drain, gate, source and bulk."""
+    path: str
+    model: str
+    nodes: tuple
 
 
 def logical_lines(text):
@@ -98,69 +111,190 @@ def instances(cells, name, nets=None, prefix=""):
     return flat
 
 
-def find_switches(netlist_text):
-    """The switch devices of every leg, found by the nets on their drain and source."""
+def block_instances(netlist_text):
+    """The block's kit devices as (path, model, nets), its ports checked against the deck's."""
     cells = subcircuits(netlist_text)
     if CELL not in cells:
         raise BenchError(f"the netlist holds no .subckt {CELL}")
     ports = tuple(port.upper() for port in cells[CELL][0])
-    if ports != PORTS:
-        raise BenchError(f"{CELL} has the ports {' '.join(ports)}, the deck connects {' '.join(PORTS)}")
-
-    found = []
-    for path, model, nets in instances(cells, CELL):
+    if ports not in (PORTS, PORTS + BIAS_PORTS):
+        raise BenchError(f"{CELL} has the ports {' '.join(ports)}, the deck connects {' '.join(PORTS)} "
+                         f"and, for a cascode leg, {' '.join(BIAS_PORTS)}")
+    flat = instances(cells, CELL)
+    for path, model, nets in flat:
         if len(nets) != 4:
             raise BenchError(f"{path} ({model}) has {len(nets)} terminals, a kit MOSFET has 4")
-        kind = SWITCH_MODELS[model]
-        drain, source = base_net(nets[0]), base_net(nets[2])
-        for leg in LEGS:
-            supply = f"VDD{leg}" if kind == "pmos" else f"VSS{leg}"
-            if {drain, source} == {f"OUT{leg}", supply}:
-                found.append(Switch(leg, model, path, drain == f"OUT{leg}"))
+    return ports, flat
 
+
+def channel_ends(nets):
+    return {base_net(nets[0]), base_net(nets[2])}
+
+
+def trace_side(flat, leg, kind):
+    """The devices of one side of a leg: one single device, or a rail-side switch and its cascode.
+
+    Pieces of a net that an extraction with wire resistance splits are merged by name first.
+    """
+    supply, node = (f"VDD{leg}" if kind == "pmos" else f"VSS{leg}"), f"OUT{leg}"
+    mine = [entry for entry in flat if SWITCH_MODELS[entry[1]] == kind]
+    rail = [entry for entry in mine if supply in channel_ends(entry[2])]
+    single = [entry for entry in rail if channel_ends(entry[2]) == {supply, node}]
+    stacked = [entry for entry in rail if node not in channel_ends(entry[2])]
+    if not rail:
+        raise BenchError(f"no {kind} switch of leg {leg} (no {kind} channel on {supply} in the netlist)")
+    if single and stacked:
+        raise BenchError(f"the {kind} side of leg {leg} has single devices from {supply} to {node} beside a "
+                         f"stack, an incomplete structure")
+
+    def side(entries, role):
+        found = []
+        for path, model, nets in entries:
+            drain = base_net(nets[0])
+            away = drain != supply if role == "switch" else drain == node
+            found.append(Switch(leg, model, path, away, role, tuple(base_net(net) for net in nets)))
+        return found
+
+    # a device reaching OUTx from another net beside single devices belongs to no complete structure
+    if single:
+        loose = [path for path, _, nets in mine if node in channel_ends(nets) and channel_ends(nets) != {supply, node}]
+        if loose:
+            raise BenchError(f"{', '.join(loose)} reach {node} beside the single {kind} devices of leg {leg}")
+        return side(single, "switch")
+
+    # a stack: every rail-side switch on one inner net, every cascode from it to OUTx, nothing else on it
+    inner = set().union(*(channel_ends(nets) for _, _, nets in stacked)) - {supply}
+    if len(inner) != 1:
+        shown = ", ".join(sorted(inner)) or "nothing"
+        raise BenchError(f"the {kind} switches of leg {leg} on {supply} reach {shown}, not one inner net")
+    inner_net = inner.pop()
+    cascodes = [entry for entry in mine if channel_ends(entry[2]) == {inner_net, node}]
+    if not cascodes:
+        raise BenchError(f"the {kind} stack of leg {leg} is incomplete: {inner_net} reaches no {kind} cascode on "
+                         f"{node}")
+    members = {path for path, _, _ in stacked + cascodes}
+    strays = [path for path, _, nets in flat if path not in members and inner_net in channel_ends(nets)]
+    strays += [path for path, _, nets in mine if path not in members and node in channel_ends(nets)
+               and channel_ends(nets) != {node}]
+    if strays:
+        raise BenchError(f"the {kind} stack of leg {leg} is incomplete: {', '.join(sorted(set(strays)))} "
+                         f"also reach {inner_net} or {node}")
+    return side(stacked, "switch") + side(cascodes, "cascode")
+
+
+def find_switches(netlist_text):
+    """The switch and cascode devices of every side of both legs, found by the nets of their channels."""
+    ports, flat = block_instances(netlist_text)
+    found = []
     for leg in LEGS:
         for kind in ("pmos", "nmos"):
-            if not any(s.leg == leg and s.kind == kind for s in found):
-                raise BenchError(f"no {kind} switch of leg {leg} (drain and source on OUT{leg} and "
-                                 f"{'VDD' if kind == 'pmos' else 'VSS'}{leg}) in the netlist")
+            found += trace_side(flat, leg, kind)
+    cascodes = any(switch.role == "cascode" for switch in found)
+    if cascodes and ports == PORTS:
+        raise BenchError(f"{CELL} has cascodes, but the block has no bias pins {' and '.join(BIAS_PORTS)}")
+    if not cascodes and ports != PORTS:
+        raise BenchError(f"{CELL} has the bias pins {' and '.join(BIAS_PORTS)}, but no cascode")
     return found
 
 
-def saves_text(switches, source):
+def node_name(net):
+    """The bench node of a block net: a port by its own name, an inner net below xdut."""
+    net = base_net(net)
+    return net.lower() if net in PORTS + BIAS_PORTS else f"xdut.{net.lower()}"
+
+
+def block_devices(netlist_text):
+    """Every kit device of the block with the bench nodes of its terminals, pieces merged."""
+    _, flat = block_instances(netlist_text)
+    return [Device(path, model, tuple(node_name(net) for net in nets)) for path, model, nets in flat]
+
+
+def stress_nodes(devices):
+    """The bench nodes that the stress figures read, ports first."""
+    nodes = {node for device in devices for node in device.nodes}
+    return sorted(nodes, key=lambda node: (node.startswith("xdut."), node))
+
+
+def saves_text(switches, source, nodes=()):
     """Probe lines for the switch channel currents and the control block that sums them per leg.
 
-    PSP reports ids in its own frame, where it is never negative, and sdint is
-    -1 where the model has swapped drain and source. ids*sdint therefore runs
-    from the instance's drain to its source for the NMOS and from its source to
-    its drain for the PMOS. It is added where the drain is on OUTx and
-    subtracted where the drain is on the supply.
+    Only the rail-side devices are summed, because a cascode also carries the
+    charge of its inner net. PSP reports ids in its own frame, where it is never
+    negative, and sdint is -1 where the model has swapped drain and source.
+    ids*sdint therefore runs from the instance's drain to its source for the
+    NMOS and from its source to its drain for the PMOS. It is added where the
+    drain is away from the leg supply and subtracted where it is on it. The
+    terminal nodes of every device are written to nodes.txt.
     """
+    rail = [switch for switch in switches if switch.role == "switch"]
     lines = [f"* switch channel probes for {source}", ""]
-    for switch in switches:
+    for switch in rail:
         lines.append(f".save {switch.probe('ids')} {switch.probe('sdint')}")
+    if nodes:
+        lines += ["", "* terminal nodes of every device, for the stress figures"]
+        lines += [f".save v({node})" for node in nodes]
     lines += ["", ".control"]
     for leg in LEGS:
         for kind, tag in (("pmos", "ip"), ("nmos", "in")):
             vector = f"{tag}_{leg.lower()}"
             lines.append(f"let {vector} = 0*time")
-            for switch in (s for s in switches if s.leg == leg and s.kind == kind):
-                sign = "+" if switch.drain_on_node else "-"
+            for switch in (s for s in rail if s.leg == leg and s.kind == kind):
+                sign = "+" if switch.drain_away else "-"
                 lines.append(f"let {vector} = {vector} {sign} {switch.probe('ids')}*{switch.probe('sdint')}")
     lines.append("wrdata switches.txt " + " ".join(SWITCH_WAVES))
+    if nodes:
+        lines.append("wrdata nodes.txt " + " ".join(f"v({node})" for node in nodes))
     lines += [".endc", ""]
     return "\n".join(lines)
 
 
+def block_parts(netlist, no_switch_devices):
+    """(devices, switches) of a netlist file, both empty for a block without switch devices."""
+    if no_switch_devices:
+        return [], []
+    text = Path(netlist).read_text()
+    return block_devices(text), find_switches(text)
+
+
 def write_probes(run_dir, netlist, no_switch_devices, say):
-    """Write saves.spice into the run folder: the channel probes of the netlist's switches."""
+    """Write saves.spice into the run folder: the channel probes of the netlist's switches and the nodes of
+    every device. Returns the block's devices and switches, or empty lists for a block without devices."""
+    devices, switches = block_parts(netlist, no_switch_devices)
     if no_switch_devices:
         (run_dir / "saves.spice").write_text("* block without switch devices, no channel probes\n")
         say("no switch devices, channel shoot-through left out")
-        return
-    switches = find_switches(netlist.read_text())
-    (run_dir / "saves.spice").write_text(saves_text(switches, netlist.name))
-    counts = ", ".join(f"{leg} {sum(s.leg == leg for s in switches)}" for leg in LEGS)
-    say(f"switch instances per leg: {counts}")
+        return devices, switches
+    (run_dir / "saves.spice").write_text(saves_text(switches, netlist.name, stress_nodes(devices)))
+    counts = []
+    for leg in LEGS:
+        rail = sum(s.leg == leg and s.role == "switch" for s in switches)
+        cascodes = sum(s.leg == leg and s.role == "cascode" for s in switches)
+        counts.append(f"{leg} {rail}" + (f" + {cascodes} cascode" if cascodes else ""))
+    counts = ", ".join(counts)
+    say(f"switch instances per leg: {counts}; {len(devices)} devices")
+    return devices, switches
+
+
+def write_dut(run_dir, netlist, design, say):
+    """Write dut.spice: the block's instance and, for a cascode leg, its bias sources through 1 kohm.
+
+    Returns the bias voltages by net, empty for a single leg.
+    """
+    ports, _ = block_instances(netlist.read_text())
+    lines = ["* the block, written by the bench runner", "xdut " + " ".join(port.lower() for port in ports) + " hbridge"]
+    bias = {}
+    if ports[len(PORTS):] == BIAS_PORTS:
+        design = sizing.load(design)
+        if design.style != "cascode":
+            raise BenchError(f"the block has bias pins, but {design.path} sizes a {design.style} leg")
+        bias = {"vbp": design.cascode.vbp, "vbn": design.cascode.vbn}
+        lines += ["", f"* cascode bias from {design.path.name}, ideal sources through 1 kohm"]
+        for net, volts in bias.items():
+            lines += [f"vv{net} {net}_source 0 {volts:g}", f"r{net} {net}_source {net} {BIAS_OHM:g}"]
+        lines.append(".save v(vbp) v(vbn)")
+        say(f"cascode bias vbp {bias['vbp']:g} V, vbn {bias['vbn']:g} V through {BIAS_OHM:g} ohm")
+    (run_dir / "dut.spice").write_text("\n".join(lines) + "\n")
+    return bias
 
 
 # run folder
@@ -354,6 +488,62 @@ def leg_edge_figures(all_edges):
         for rising, name in ((True, "rise"), (False, "fall")):
             edge = measure.worst_edge([e for e in all_edges if e.leg == leg], rising=rising)
             found[f"t_{name}_{leg.lower()}_ps"] = edge.duration * 1e12
+    return found
+
+
+def read_nodes(run_dir, devices, time):
+    """The terminal node waveforms that saves.spice had written, on the bench's time points."""
+    names = [f"v({node})" for node in stress_nodes(devices)]
+    table = measure.read_table(run_dir / "nodes.txt", names)
+    if len(table["time"]) != len(time) or any(abs(a - b) > 1e-18 for a, b in zip(table["time"], time)):
+        raise BenchError("nodes.txt and the bench table do not share their time points")
+    return {name[2:-1]: table[name] for name in names}
+
+
+@dataclass
+class BlockStress:
+    """The stress and bias figures of one run; a block without devices is judged at its pins."""
+    waves: dict
+    devices: list
+    switches: list
+    bias: dict
+    nodes: dict | None = None
+
+    @classmethod
+    def read(cls, run_dir, waves, devices, switches, bias):
+        nodes = read_nodes(run_dir, devices, waves["time"]) if devices else None
+        return cls(waves, devices, switches, bias, nodes)
+
+    def figures(self, spans, say=None):
+        time = self.waves["time"]
+        if not self.devices:
+            return {"vds_peak_v": max(measure.vds_peak(time, stress_legs(self.waves), *span)[0] for span in spans)}
+        found = stress_figures(time, self.nodes, self.devices, self.switches, spans, say)
+        found.update(bias_figures(time, self.nodes, self.bias, spans))
+        return found
+
+
+def stress_figures(time, nodes, devices, switches, spans, say):
+    """vds_peak_v over every switch and cascode device and soa_peak_v over every pair of every device."""
+    members = {switch.path for switch in switches}
+    judged = [device for device in devices if device.path in members]
+    vds = measure.terminal_peak(time, nodes, [(d.path, d.nodes) for d in judged], spans, pairs=("ds",))
+    soa = measure.terminal_peak(time, nodes, [(d.path, d.nodes) for d in devices], spans)
+    if say is not None:
+        say(f"vds_peak {vds.value:.4f} V across {vds.pair} of {vds.device} at {vds.time * 1e9:.4f} ns")
+        say(f"soa_peak {soa.value:.4f} V across {soa.pair} of {soa.device} ({soa.first} to {soa.second}) at "
+            f"{soa.time * 1e9:.4f} ns")
+    return {"vds_peak_v": vds.value, "soa_peak_v": soa.value}
+
+
+def bias_figures(time, nodes, bias, spans):
+    """How far each bias net moves from its source value over the spans, in mV."""
+    found = {}
+    for net, volts in bias.items():
+        if net not in nodes:
+            raise BenchError(f"no waveform of the bias net {net}")
+        moved = [abs(value - volts) for value in nodes[net]]
+        found[f"{net}_move_mv"] = 1e3 * max(measure.peak(time, moved, *span) for span in spans)
     return found
 
 

@@ -73,7 +73,8 @@ def report_rows(best, margins, row_list, setup_):
             lines.append((row.name, limit, margin, kind, f"{value:.4g}", corner,
                           "met" if violation <= 0 else "missed"))
         else:
-            lines.append((row.name, limit, margin, kind if kind == rows.ESTIMATED else f"{kind}: {reason}", "", "", ""))
+            shown = f"{kind}: {reason}" if kind in (rows.SIGNOFF, rows.NOT_MEASURED) else kind
+            lines.append((row.name, limit, margin, shown, "", "", ""))
     widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines)
 

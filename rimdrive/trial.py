@@ -112,8 +112,11 @@ def _clear_waves(run_dir):
             path.unlink()
 
 
-def simulate(setup_, cell, run_dir):
-    """Run every bench of a trial on a cell netlist; a failed run is kept in the result, not raised."""
+def simulate(setup_, cell, run_dir, design=None):
+    """Run every bench of a trial on a cell netlist; a failed run is kept in the result, not raised.
+
+    design is the trial's sizing file, which gives a cascode leg's bias.
+    """
     result = Result()
     plan = [("periodic", corner) for corner in setup_.periodic_corners]
     plan += [("dsm", corner) for corner in setup_.dsm_corners]
@@ -121,9 +124,10 @@ def simulate(setup_, cell, run_dir):
         folder = Path(run_dir) / f"{bench_name}_{corner}"
         try:
             if bench_name == "periodic":
-                run = bench.run_periodic(corner, netlist=cell, run_dir=folder)
+                run = bench.run_periodic(corner, netlist=cell, run_dir=folder, design=design)
             else:
-                run = bench.run_dsm(corner, netlist=cell, stream=setup_.stream, run_dir=folder, parts=setup_.parts)
+                run = bench.run_dsm(corner, netlist=cell, stream=setup_.stream, run_dir=folder, parts=setup_.parts,
+                                    design=design)
         except (bench.BenchError, OSError) as error:
             result.failures.append(f"{bench_name} at {corner} in {folder}: {error}")
             continue
@@ -152,7 +156,7 @@ def evaluate(setup_, params, run_dir):
     run_dir = Path(run_dir)
     try:
         space, design, cell = write_cell(setup_, params, run_dir, f"trial in {run_dir.as_posix()}")
-        result = simulate(setup_, cell, run_dir)
+        result = simulate(setup_, cell, run_dir, design.path)
         result.add("hbridge", "estimate", {"area_um2": area.estimate_um2(design, area.load(setup_.parasitics))})
         if result.failures:
             return Outcome(0.0, (), {"failures": result.failures}, "; ".join(result.failures))

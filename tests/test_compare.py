@@ -10,11 +10,12 @@ from rimdrive import characterise, compare
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "hbridge.toml"
+CASCODE = ROOT / "design" / "hbridge_cascode.toml"
 ROWS = {row.name: row for row in compare.ROWS}
 
 BENCH = {"pout_dbm": 15.4, "eta_drain_pct": 80.9, "eta_total_pct": 64.7, "p_load_mw": 35.2, "p_vdda_mw": 21.76,
          "p_vddb_mw": 21.76, "p_vddd_mw": 10.9, "p_switch_on_mw": 5.5, "p_switch_edge_mw": 2.3,
-         "shoot_through_pct": 0.36, "t_sw_ps": 28.0, "vds_peak_v": 1.21}
+         "shoot_through_pct": 0.36, "t_sw_ps": 28.0, "vds_peak_v": 1.21, "soa_peak_v": 1.3}
 
 
 # flags
@@ -67,11 +68,15 @@ def signoff_dir(tmp_path, corners=("tt", "ss_hot"), log_extra="", netlist=ROOT /
     return top / "report.json"
 
 
-def test_spec_figures_are_those_the_runner_prints():
+def test_spec_figures_are_those_the_runner_prints(tmp_path):
     found = compare.spec_figures()
     print(found)
-    assert found["vds_peak"] == "vds_peak_v" and found["pout"] == "pout_dbm"
-    assert "soa_peak" not in found and "shoot_through_mc" not in found and "dsm_vds_peak" not in found
+    assert found["vds_peak"] == "vds_peak_v" and found["soa_peak"] == "soa_peak_v" and found["pout"] == "pout_dbm"
+    assert "shoot_through_mc" not in found and "dsm_vds_peak" not in found
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "ripple"\nfigure = "periodic.ripple_v"\nmax = 0.1\n\n'
+                      '[[spec]]\nname = "pout"\nfigure = "periodic.pout_dbm"\nmin = 12\n')
+    assert compare.spec_figures(limits) == {"pout": "pout_dbm"}
 
 
 def test_extracted_figures_by_corner(tmp_path):
@@ -116,11 +121,16 @@ def test_extracted_figures_must_agree_with_the_spec_table(tmp_path):
 
 # whole table
 
-def characterisation(tmp_path):
-    keys = {"vdd": 1.2, "ron_n_ohm": 1.5, "ron_p_ohm": 2.1, "ron_leg_ohm": 1.8, "cp_f": 0.72e-12, "tau_rad": 0.11,
-            "cgate_n_f_per_um": 1.3e-15, "cgate_p_f_per_um": 1.2e-15, "cdrain_n_f_per_um": 0.55e-15,
-            "cdrain_p_f_per_um": 0.5e-15}
-    text = f'design_sha256 = "{characterise.fingerprint(DESIGN)}"\nrun = "test"\n[corner.tt]\n'
+SINGLE = {"vdd": 1.2, "ron_n_ohm": 1.5, "ron_p_ohm": 2.1, "ron_leg_ohm": 1.8, "cp_f": 0.72e-12, "tau_rad": 0.11,
+          "cgate_n_f_per_um": 1.3e-15, "cgate_p_f_per_um": 1.2e-15, "cdrain_n_f_per_um": 0.55e-15,
+          "cdrain_p_f_per_um": 0.5e-15}
+STACKS = {"ron_cascode_n_ohm": 1.1, "ron_cascode_p_ohm": 1.4, "ron_stack_n_ohm": 1.9, "ron_stack_p_ohm": 2.5,
+          "ron_stack_direct_n_ohm": 1.88, "ron_stack_direct_p_ohm": 2.49, "c_inner_n_f": 1.0e-12,
+          "c_inner_p_f": 2.4e-12, "dv_inner_n_v": 0.88, "dv_inner_p_v": 0.89}
+
+
+def characterisation(tmp_path, design=DESIGN, keys=SINGLE, header=""):
+    text = f'design_sha256 = "{characterise.fingerprint(design)}"\nrun = "test"\n{header}[corner.tt]\n'
     text += "".join(f"{key} = {value!r}\n" for key, value in keys.items())
     text += "[corner.tt.periodic]\n" + "".join(f"{key} = {value!r}\n" for key, value in BENCH.items())
     path = tmp_path / "characterisation.toml"
@@ -142,6 +152,61 @@ def test_table_without_and_with_the_extraction(tmp_path):
     inputs, found, sources, notes = compare.run(DESIGN, path, signoff_dir(tmp_path, corners=("tt",)))
     assert sources == ["schematic", "extracted"]
     assert all(len(line.columns) == 2 for line in found)
+
+
+def test_single_leg_table_keeps_its_rows(tmp_path):
+    inputs, found, sources, notes = compare.run(DESIGN, characterisation(tmp_path), tmp_path / "none.json")
+    assert [line.row.name for line in found] == [row.name for row in compare.ROWS]
+    assert "p_inner_mw" not in compare.render(found, sources)
+    assert inputs["tt"].c_inner_p_f == 0 and inputs["tt"].c_inner_n_f == 0 and inputs["tt"].ron_ohm == 1.8
+
+
+def test_cascode_table_has_the_inner_net_row(tmp_path):
+    keys = SINGLE | {"ron_leg_ohm": 2.2, "cp_f": 1.65e-12} | STACKS
+    path = characterisation(tmp_path, CASCODE, keys, 'style = "cascode"\n')
+    inputs, found, sources, notes = compare.run(CASCODE, path, tmp_path / "none.json")
+    text = compare.render(found, sources)
+    print(text)
+    params = inputs["tt"]
+    assert params.ron_ohm == 2.2 and params.cp_f == 1.65e-12
+    assert (params.c_inner_p_f, params.dv_inner_p_v, params.c_inner_n_f, params.dv_inner_n_v) == (2.4e-12, 0.89,
+                                                                                                   1.0e-12, 0.88)
+    assert [line.row.name for line in found] == [row.name for row in compare.CASCODE_ROWS]
+
+    # 2 legs x (C_p dV_p + C_n dV_n) x Vdd x f, with no simulated side
+    inner = next(line for line in found if line.row.name == "p_inner_mw")
+    by_hand = 2 * (2.4e-12 * 0.89 + 1.0e-12 * 0.88) * 1.2 * 800e6 * 1e3
+    print(f"p_inner_mw: {inner.modelled:.4f} modelled, {by_hand:.4f} by hand")
+    assert inner.modelled == pytest.approx(by_hand, rel=1e-9)
+    assert inner.columns == ((None, False),)
+    assert any("p_inner_mw has no simulated value" in note for note in notes)
+
+
+def test_extraction_of_the_other_leg_style_is_not_shown(tmp_path):
+    assert compare.committed_style() == "single"
+    assert compare.committed_style(ROOT / "tests" / "cases" / "hbridge_cascode_split.spice") == "cascode"
+    with pytest.raises(compare.CompareError, match="can't read"):
+        compare.committed_style(tmp_path / "none.spice")
+
+    # signoff's report is of the committed single leg, so a cascode table leaves it out
+    keys = SINGLE | {"ron_leg_ohm": 2.2, "cp_f": 1.65e-12} | STACKS
+    path = characterisation(tmp_path, CASCODE, keys, 'style = "cascode"\n')
+    inputs, found, sources, notes = compare.run(CASCODE, path, signoff_dir(tmp_path, corners=("tt",)))
+    print(notes[-1])
+    assert sources == ["schematic"]
+    assert "signoff extracts the single leg of cells/hbridge.spice, not this cascode leg" in notes[-1]
+
+
+def test_cascode_table_refuses_a_file_lacking_a_key(tmp_path):
+    keys = SINGLE | {key: value for key, value in STACKS.items() if key != "dv_inner_n_v"}
+    path = characterisation(tmp_path, CASCODE, keys, 'style = "cascode"\n')
+    with pytest.raises(characterise.CharacterisationError, match="cascode leg lacks dv_inner_n_v"):
+        compare.run(CASCODE, path, tmp_path / "none.json")
+
+    # a single leg's file for the cascode sizing
+    path = characterisation(tmp_path, CASCODE, SINGLE)
+    with pytest.raises(characterise.CharacterisationError, match="figures of a single leg"):
+        compare.run(CASCODE, path, tmp_path / "none.json")
 
 
 def test_table_refuses_a_stale_characterisation(tmp_path):

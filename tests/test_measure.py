@@ -442,3 +442,72 @@ def test_channel_loss_refuses_short_or_missing_waves():
         measure.channel_loss(time, {"A": ([1e-3] * 2, [0.0] * 2)}, VDD, 0, 1e-9)
     with pytest.raises(measure.MeasureError, match="no leg"):
         measure.channel_loss(time, {}, VDD, 0, 1e-9)
+
+
+# terminal-pair stress
+
+STRESS_TIME = [0.0, 1e-12, 2e-12, 3e-12]
+STRESS_NODES = {
+    "out": [0.0, -0.3, 1.2, 0.6],
+    "gate": [1.2, 1.2, 0.0, 0.0],
+    "supply": [1.2, 1.2, 1.2, 1.2],
+    "ground": [0.0, 0.0, 0.0, 0.0],
+    "inner": [0.9, 0.1, 0.5, 0.5],
+    "bias": [0.25, 0.25, 0.25, 0.25],
+}
+
+
+@pytest.mark.parametrize("devices, expected", [
+    # gate-drain of the first device is the largest pair: 1.2 - (-0.3) = 1.5 V at 1 ps
+    ([("first", ("out", "gate", "ground", "ground")), ("second", ("inner", "bias", "out", "out"))],
+     (1.5, "first", "gd", "gate", "out", 1e-12)),
+    # listed last, the same device and pair is still the worst
+    ([("second", ("inner", "bias", "out", "out")), ("first", ("out", "gate", "ground", "ground"))],
+     (1.5, "first", "gd", "gate", "out", 1e-12)),
+    # a PMOS from the supply to a node that dips: gate-drain, drain-source and drain-bulk all read
+    # 1.2 - (-0.3) = 1.5 V, so the first pair in order, gate-drain, is named
+    ([("pmos", ("out", "supply", "supply", "supply"))], (1.5, "pmos", "gd", "supply", "out", 1e-12)),
+    # source-bulk as the last pair of the last device: 0.9 V from inner to ground at 0 ps
+    ([("small", ("bias", "bias", "bias", "bias")), ("last", ("bias", "bias", "inner", "ground"))],
+     (0.9, "last", "sb", "inner", "ground", 0.0)),
+])
+def test_terminal_peak_names_the_worst_pair_in_both_orders(devices, expected):
+    found = measure.terminal_peak(STRESS_TIME, STRESS_NODES, devices, [(0.0, 3e-12)])
+    print(found)
+    value, device, pair, first, second, at = expected
+    assert found.value == pytest.approx(value)
+    assert (found.device, found.pair, found.first, found.second, found.time) == (device, pair, first, second, at)
+
+
+def test_terminal_peak_keeps_to_the_window():
+    devices = [("first", ("out", "gate", "ground", "ground"))]
+    found = measure.terminal_peak(STRESS_TIME, STRESS_NODES, devices, [(1.5e-12, 3e-12)])
+    # past the dip gate-drain and drain-source both read 1.2 V at 2 ps, and gate-drain comes first
+    assert found.value == pytest.approx(1.2) and found.time == 2e-12 and found.pair == "gd"
+    spans = [(0.0, 0.5e-12), (2.5e-12, 3e-12)]
+    assert measure.terminal_peak(STRESS_TIME, STRESS_NODES, devices, spans).value == pytest.approx(1.2)
+
+
+def test_drain_source_alone_reads_the_switch_stress():
+    devices = [("pmos", ("out", "gate", "supply", "supply"))]
+    found = measure.terminal_peak(STRESS_TIME, STRESS_NODES, devices, [(0.0, 3e-12)], pairs=("ds",))
+    assert found.value == pytest.approx(1.5) and found.pair == "ds"
+
+
+@pytest.mark.parametrize("nodes, devices, words", [
+    ({k: v for k, v in STRESS_NODES.items() if k != "bias"}, [("cascode", ("out", "bias", "inner", "inner"))],
+     "no waveform of node bias, a terminal of cascode"),
+    (dict(STRESS_NODES, out=[0.0, 0.1]), [("first", ("out", "gate", "ground", "ground"))], "node out has 2 points"),
+    (STRESS_NODES, [("three", ("out", "gate", "ground"))], "three has 3 terminals"),
+    (STRESS_NODES, [], "no device to judge"),
+    (STRESS_NODES, [("tied", ("bias", "bias", "bias", "bias"))], "joins a node to itself"),
+])
+def test_terminal_peak_refuses_missing_or_garbled_input(nodes, devices, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.terminal_peak(STRESS_TIME, nodes, devices, [(0.0, 3e-12)])
+
+
+def test_terminal_peak_needs_a_sample_in_the_window():
+    with pytest.raises(measure.MeasureError, match="no sample inside the window"):
+        measure.terminal_peak(STRESS_TIME, STRESS_NODES, [("first", ("out", "gate", "ground", "ground"))],
+                              [(4e-12, 5e-12)])

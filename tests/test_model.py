@@ -1,13 +1,14 @@
 """Class-D loss model against hand values and numerical integrals"""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from rimdrive import model, sizing
+from rimdrive import bench, characterise, model, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -87,9 +88,10 @@ def test_published_command_prints_the_comparison():
     lines = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(lines["eta_drain_pct"]) == pytest.approx(HAND["eta_drain_pct"], rel=1e-3)
     assert float(lines["published_eta_drain_pct"]) == 42
-    for name in ("pout_dbm", "duty_rad", "i_load_a", "p_ron_w", "p_overlap_w", "p_cap_w", "p_drv_w", "eta_drain_pct",
-                 "eta_total_pct"):
+    for name in ("pout_dbm", "duty_rad", "i_load_a", "p_ron_w", "p_overlap_w", "p_cap_w", "p_inner_w", "p_drv_w",
+                 "eta_drain_pct", "eta_total_pct"):
         assert name in lines
+    assert float(lines["p_inner_w"]) == 0
 
 
 # numerical integrals of waveform (1)
@@ -208,6 +210,113 @@ def test_driver_term_through_the_command():
     assert float(lines["p_drv_w"]) == pytest.approx(hand, rel=1e-5)
 
 
+# cascode leg
+
+# single-leg figures of a bridge point, as the model gave them before the cascode leg's terms
+SINGLE_LEG_POINT = dict(vdd=1.2, cp_f=0.72e-12, tau_rad=0.036 * math.pi, ron_ohm=1.83, r_ohm=25, f_hz=800e6,
+                        rq_ohm=0.6, lc_db=0.3, c_drv_f=2.1e-12)
+SINGLE_LEG_FIGURES = {
+    "pout_w": 0.028740464213235856,
+    "p_dc_w": 0.03808673386799494,
+    "p_ron_w": 0.004527745786695165,
+    "p_overlap_w": 0.00044174000790354,
+    "p_cap_w": 0.0015821827335201087,
+    "eta_drain_pct": 75.46056407159412,
+    "eta_total_pct": 70.95371336678313,
+}
+
+
+def test_single_leg_is_unchanged_by_empty_inner_nets():
+    plain = model.evaluate(model.Parameters(**SINGLE_LEG_POINT), 0.4 * math.pi)
+    zeros = model.evaluate(model.Parameters(**SINGLE_LEG_POINT, **dict.fromkeys(model.INNER_FIELDS, 0.0)),
+                           0.4 * math.pi)
+    print(f"single leg: p_dc {plain.p_dc_w * 1e3:.6f} mW, drain efficiency {plain.eta_drain_pct:.4f}%")
+    assert plain.figures() == zeros.figures()
+    assert plain.p_inner_w == 0
+    for name, value in SINGLE_LEG_FIGURES.items():
+        assert getattr(plain, name) == pytest.approx(value, rel=1e-12), f"{name} moved"
+
+
+def test_cascode_on_resistance_is_the_series_sum():
+    assert model.series_ron(1.2, 0.63) == pytest.approx(1.83, rel=1e-12)
+    assert model.series_ron(1.2, 0) == 1.2
+    for switch, cascode in ((-0.01, 0.6), (1.2, -0.01), (1.2, math.inf), (1.2, True)):
+        with pytest.raises(model.ModelError, match="on resistance must be a finite number of at least 0 ohm"):
+            model.series_ron(switch, cascode)
+
+
+def test_inner_nets_load_the_switch_supplies():
+    inner = dict(c_inner_p_f=1e-12, dv_inner_p_v=0.85, c_inner_n_f=0.6e-12, dv_inner_n_v=0.59)
+    plain = model.evaluate(model.Parameters(**SINGLE_LEG_POINT), 0.4 * math.pi)
+    cascode = model.evaluate(model.Parameters(**SINGLE_LEG_POINT, **inner), 0.4 * math.pi)
+
+    # two legs, each with one net on either side
+    hand = 2 * (1e-12 * 0.85 + 0.6e-12 * 0.59) * 1.2 * 800e6
+    print(f"inner nets {cascode.p_inner_w * 1e3:.4f} mW against the hand value {hand * 1e3:.4f} mW; drain "
+          f"efficiency {plain.eta_drain_pct:.2f}% without, {cascode.eta_drain_pct:.2f}% with")
+    assert cascode.p_inner_w == pytest.approx(hand, rel=1e-12)
+    assert cascode.p_dc_w == pytest.approx(plain.p_dc_w + hand, rel=1e-12)
+    assert cascode.pout_w == plain.pout_w and cascode.p_drv_w == plain.p_drv_w
+    assert cascode.eta_drain_pct < plain.eta_drain_pct and cascode.eta_total_pct < plain.eta_total_pct
+    losses = (cascode.pout_w + cascode.p_ron_w + cascode.p_rq_w + cascode.p_combiner_w + cascode.p_overlap_w
+              + cascode.p_cap_w + cascode.p_inner_w)
+    assert losses == pytest.approx(cascode.p_dc_w, rel=1e-12)
+
+
+def test_inner_net_term_against_a_switched_capacitor(tmp_path):
+    # the deck holds C, the start level, the rate and the supply, and prints them with its measurements
+    print("charging 1 pF through a PMOS switch to the supply and dumping it every period")
+    bench.stage_kit(tmp_path, bench.corner("tt"))
+    shutil.copyfile(CASES / "inner_charge.sp", tmp_path / "inner_charge.sp")
+    bench.run_ngspice(tmp_path, "inner_charge.sp", env=bench.ngspice_environment())
+    found = characterise.read_values(tmp_path / "inner_charge.txt")
+    capacitance, vdd, f_hz = found["c_inner"], found["vdd"], found["f_rep"]
+    swing = vdd - found["v_start"]
+
+    # the net must reach both ends, or a short charge could pass for the right form
+    print(f"swing {found['v_bottom']:.4f} V to {found['v_top']:.4f} V, {swing:.3f} V of {vdd:g} V at "
+          f"{f_hz / 1e6:g} MHz")
+    assert found["v_top"] == pytest.approx(vdd, abs=2e-3)
+    assert found["v_bottom"] == pytest.approx(found["v_start"], abs=2e-3)
+
+    simulated = found["e_cycle"] * f_hz
+    modelled = model.inner_power_w(capacitance, swing, vdd, f_hz)
+    squared = capacitance * swing ** 2 * f_hz
+    through_evaluate = model.evaluate(model.Parameters(vdd=vdd, cp_f=0, tau_rad=0, ron_ohm=1, r_ohm=25, f_hz=f_hz,
+                                                       c_inner_p_f=capacitance, dv_inner_p_v=swing), math.pi / 2)
+    print(f"supply power {simulated * 1e3:.4f} mW simulated, C dV Vdd f {modelled * 1e3:.4f} mW "
+          f"({100 * (modelled / simulated - 1):+.2f}%), C dV^2 f {squared * 1e3:.4f} mW "
+          f"({100 * (squared / simulated - 1):+.2f}%)")
+    assert through_evaluate.p_inner_w == pytest.approx(2 * modelled, rel=1e-12)
+    assert modelled == pytest.approx(simulated, rel=0.03)
+    assert squared != pytest.approx(simulated, rel=0.03), "C dV^2 f would pass the same check"
+
+
+@pytest.mark.parametrize("name", model.INNER_FIELDS)
+def test_inner_net_fields_just_inside_and_just_past_their_bounds(name):
+    point = dict(vdd=1.2, cp_f=0.7e-12, tau_rad=0.1, ron_ohm=1.8, r_ohm=25, f_hz=800e6)
+    top = 1.2 if name.startswith("dv") else 1e-12
+    for value in (0.0, top):
+        model.Parameters(**point, **{name: value})
+    with pytest.raises(model.ModelError, match=f"{name} must not be negative"):
+        model.Parameters(**point, **{name: -1e-18})
+    with pytest.raises(model.ModelError, match=f"{name} must be a finite number"):
+        model.Parameters(**point, **{name: math.nan})
+    if name.startswith("dv"):
+        with pytest.raises(model.ModelError, match=f"{name} 1.2000001 V is larger than vdd 1.2 V"):
+            model.Parameters(**point, **{name: 1.2000001})
+
+
+def test_inner_nets_through_the_command():
+    done = run_model("--cp", "0", "--tau", "0", "--ron", "1", "--duty", "0.5pi", "--c-inner-p", "1p",
+                     "--dv-inner-p", "1.2", "--c-inner-n", "600f", "--dv-inner-n", "0.59")
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    hand = 2 * (1e-12 * 1.2 + 0.6e-12 * 0.59) * 1.2 * 800e6
+    print(f"p_inner_w {lines['p_inner_w']} against the hand value {hand:.6g}")
+    assert float(lines["p_inner_w"]) == pytest.approx(hand, rel=1e-5)
+
+
 # bad input
 
 @pytest.mark.parametrize("options, message", [
@@ -225,6 +334,21 @@ def test_driver_term_through_the_command():
     (("--cp", "0.7p", "--ron", "1", "--duty", "0.5pi"), "give --tau"),
     (("--cp", "0.7p", "--tau", "0.3pi", "--ron", "1", "--duty", "0.1pi"), "never reaches the rail"),
     (("--published", "--ron", "1"), "leave out --ron"),
+    (("--published", "--c-inner-n", "1p", "--dv-inner-n", "0.6"), "leave out --c-inner-n, --dv-inner-n"),
+    (("--cp", "0.7p", "--tau", "0.1", "--ron", "1", "--duty", "0.5pi", "--c-inner-p", "1p", "--dv-inner-p",
+      "1.21"), "dv_inner_p_v 1.21 V is larger than vdd 1.2 V"),
+    (("--cp", "0.7p", "--tau", "0.1", "--ron", "1", "--duty", "0.5pi", "--c-inner-n=-1f", "--dv-inner-n", "0.6"),
+     "c_inner_n_f must not be negative"),
+    (("--cp", "0.7p", "--tau", "0.1", "--ron", "1", "--duty", "0.5pi", "--c-inner-p", "1q", "--dv-inner-p", "0.85"),
+     "--c-inner-p '1q' is no number"),
+    (("--cp", "0.7p", "--tau", "0.1", "--ron", "1", "--duty", "0.5pi", "--c-inner-n", "1p", "--dv-inner-n", "0.6v"),
+     "--dv-inner-n '0.6v' is no number"),
+    (("--cp", "0.7p", "--tau", "0.1", "--ron", "1", "--duty", "0.5pi", "--c-inner-p", "1p"),
+     "give --c-inner-p and --dv-inner-p together"),
+    (("--cp", "0.7p", "--tau", "0.1", "--ron", "1", "--duty", "0.5pi", "--dv-inner-n", "0.6"),
+     "give --c-inner-n and --dv-inner-n together"),
+    (("--cp", "0.7p", "--tau", "0.1", "--ron", "1", "--duty", "0.5pi", "--c-inner-p", "1p", "--dv-inner-p"),
+     "--dv-inner-p"),
 ])
 def test_bad_input_fails_with_a_message(options, message):
     done = run_model(*options)

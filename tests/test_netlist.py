@@ -114,3 +114,77 @@ def test_fault_patch_is_fresh_and_applies(tmp_path):
     assert faulty.pull_up.ratios == faulty.pull_down.ratios
     clean = sizing.load(ROOT / "design/hbridge.toml")
     assert clean.pull_up.ratios != clean.pull_down.ratios
+
+
+# cascode leg
+
+def cascode_case(tmp_path, old="", new=""):
+    text = (CASES / "sizing_cascode.toml").read_text()
+    assert old in text
+    path = tmp_path / "cascode.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_cascode_connections_follow_the_architecture():
+    design = sizing.load(CASES / "sizing_cascode.toml")
+    text = netlist.text(design)
+    devices = instances(text)
+    header = re.search(r"(?m)^\.subckt hbridge (.*)$", text)[1].split()
+    assert header == list(netlist.PORTS) + ["VBP", "VBN"]
+    for leg in "AB":
+        assert devices[f"XMP{leg}_SW"][:5] == (f"PS{leg}", f"GP{leg}", f"VDD{leg}", "VDDD", "sg13_lv_pmos")
+        assert devices[f"XMN{leg}_SW"][:5] == (f"NS{leg}", f"GN{leg}", f"VSS{leg}", "VSS", "sg13_lv_nmos")
+        assert devices[f"XMP{leg}_CS"][:5] == (f"OUT{leg}", "VBP", f"PS{leg}", f"PS{leg}", "sg13_lv_pmos")
+        assert devices[f"XMN{leg}_CS"][:5] == (f"OUT{leg}", "VBN", f"NS{leg}", f"NS{leg}", "sg13_lv_nmos")
+        assert devices[f"XMP{leg}_CS"][5]["w"] == "25u" and devices[f"XMN{leg}_CS"][5]["w"] == "15u"
+    assert devices["XMP_DCP"][:5] == ("VDDD", "VBP", "VDDD", "VDDD", "sg13_lv_pmos")
+    assert devices["XMN_DCN"][:5] == ("VSS", "VBN", "VSS", "VSS", "sg13_lv_nmos")
+    assert devices["XMP_DCP"][5] == {"w": "20u", "l": "1u", "ng": "4"}
+    assert all("m" not in parameters for *_, parameters in devices.values())
+    # the chains still taper onto the rail-side switches
+    assert design.pull_up.taper == pytest.approx(24.0 / (1.0 * 5.0))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vbp = 0.25\n", "", "has no bias value vbp"),
+    ("vbn = 0.95\n", "", "has no bias value vbn"),
+    ("vbn = 0.95", "vbn = 1.081", "cascode.vbn = 1.081 V lies outside the rails at corner ss_hot (0 to 1.08 V)"),
+    ("vbp = 0.25", "vbp = 0.0", "cascode.vbp = 0 V lies outside the rails at corner tt"),
+    ("vbp = 0.25", "vbp = -0.01", "cascode.vbp = -0.01 V lies outside the rails"),
+    ("vbp = 0.25", 'vbp = "low"', "cascode.vbp must be a number of volts"),
+    ('style = "cascode"', 'style = "folded"', "leg.style is 'folded', a style rimdrive does not know"),
+    ('style = "cascode"', 'style = "single"', "a [cascode] table goes with leg.style"),
+    ("decap_l_um = 1.0\n", "", "cascode.decap_l_um must be a number"),
+])
+def test_cascode_writer_refuses(tmp_path, old, new, message):
+    path = cascode_case(tmp_path, old, new)
+    out = tmp_path / "hbridge.spice"
+    done = run_writer(path, out)
+    print(f"{new.strip() or 'without ' + old.strip()}: {done.stderr.strip()}")
+    assert done.returncode == 2
+    assert message in done.stderr
+    assert not out.exists()
+
+
+def test_bias_just_inside_the_lowest_supply_is_taken(tmp_path):
+    design = sizing.load(cascode_case(tmp_path, "vbn = 0.95", "vbn = 1.079"))
+    assert design.cascode.vbn == 1.079
+
+
+def test_cascode_without_its_table_is_refused(tmp_path):
+    text = (CASES / "sizing_cascode.toml").read_text()
+    path = tmp_path / "bare.toml"
+    path.write_text(text[:text.index("[cascode]")])
+    with pytest.raises(sizing.SizingError, match="a cascode leg needs a \\[cascode\\] table"):
+        sizing.load(path)
+
+
+def test_bias_is_checked_against_the_given_limits_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "low"\nvdd = 0.9\n')
+    with pytest.raises(sizing.SizingError, match="at corner low"):
+        sizing.load(CASES / "sizing_cascode.toml", limits)
+    limits.write_text("kind = \"analog\"\n")
+    with pytest.raises(sizing.SizingError, match="no \\[\\[corner\\]\\]"):
+        sizing.load(CASES / "sizing_cascode.toml", limits)

@@ -118,37 +118,60 @@ def test_ideal_gates_without_overlap_read_below_one_percent(tmp_path):
     assert figures["shoot_through_pct"] < 1
 
 
+def test_cascode_ideal_gates_without_overlap_read_below_one_percent(tmp_path):
+    print("running the periodic bench on ideal gates with a 20 ps gap, cascode leg")
+    run = bench.run_periodic("tt", netlist=CASES / "hbridge_ideal_gates_cascode.spice", run_dir=tmp_path / "run",
+                             design=CASES / "sizing_cascode.toml")
+    figures = run.figures
+    print(f"shoot-through {figures['shoot_through_pct']:.4f}% by channel, "
+          f"{figures['shoot_through_pin_pct']:.4f}% by pin, vds {figures['vds_peak_v']:.3f} V, "
+          f"soa {figures['soa_peak_v']:.3f} V, bias moves {figures['vbp_move_mv']:.1f} and "
+          f"{figures['vbn_move_mv']:.1f} mV, {run.seconds:.1f} s")
+    assert figures["shoot_through_pct"] < 1
+    assert figures["soa_peak_v"] >= figures["vds_peak_v"]
+
+
+def test_cascode_block_needs_its_bias_from_a_cascode_sizing(tmp_path):
+    with pytest.raises(bench.BenchError, match="sizes a single leg"):
+        bench.run_periodic("tt", netlist=CASES / "hbridge_ideal_gates_cascode.spice", run_dir=tmp_path / "run",
+                           design=ROOT / "design" / "hbridge.toml")
+
+
 # planted overlap of known current
 
-def overlap_run(run_dir, cell):
+def overlap_run(run_dir, cell, decks=("overlap.sp", "overlap_dc.sp")):
     """Run the no-load overlap deck and its operating point on a stand-in cell."""
     run_dir.mkdir()
     kit = bench.kit_root()
     (run_dir / "header.spice").write_text(bench.header_text(bench.corner("tt")))
     shutil.copyfile(cell, run_dir / "cells.spice")
     shutil.copyfile(kit / ".spiceinit", run_dir / ".spiceinit")
-    for deck in ("overlap.sp", "overlap_dc.sp"):
+    for deck in decks:
         shutil.copyfile(CASES / deck, run_dir / deck)
     switches = runner.find_switches(cell.read_text())
     (run_dir / "saves.spice").write_text(runner.saves_text(switches, cell.name))
 
     env = dict(os.environ, PDK=bench.KIT)
     env.pop("SPICE_USERINIT_DIR", None)
-    for deck in ("overlap_dc.sp", "overlap.sp"):
+    for deck in reversed(decks):
         with open(run_dir / f"{deck}.log", "w") as log:
             subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env, stdout=log, stderr=subprocess.STDOUT,
                            check=True)
 
-    known = re.search(r"i\(vvssa\) = (\S+)", (run_dir / "overlap_dc.txt").read_text())
+    known = re.search(r"i\(vvssa\) = (\S+)", (run_dir / decks[1].replace(".sp", ".txt")).read_text())
     assert known, "the operating point printed no crowbar current"
     waves = measure.read_table(run_dir / "overlap.txt", ["v(outa)", "i(vvdda)", "i(vvssa)"])
     channels = measure.read_table(run_dir / "switches.txt", ["ip_a", "in_a"])
     return float(known[1]), waves, channels
 
 
-@pytest.mark.parametrize("cell", ["hbridge_ideal_gates.spice", "hbridge_ideal_gates_split.spice"])
-def test_planted_overlap_reads_its_known_current(tmp_path, cell):
-    known, waves, channels = overlap_run(tmp_path / "run", CASES / cell)
+@pytest.mark.parametrize("cell, decks", [
+    ("hbridge_ideal_gates.spice", ("overlap.sp", "overlap_dc.sp")),
+    ("hbridge_ideal_gates_split.spice", ("overlap.sp", "overlap_dc.sp")),
+    ("hbridge_ideal_gates_cascode.spice", ("overlap_cascode.sp", "overlap_dc_cascode.sp")),
+])
+def test_planted_overlap_reads_its_known_current(tmp_path, cell, decks):
+    known, waves, channels = overlap_run(tmp_path / "run", CASES / cell, decks)
     time = waves["time"]
     start, stop = time[0], time[-1]
 

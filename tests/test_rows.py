@@ -16,11 +16,11 @@ def test_reads_every_row_of_the_specification():
     assert found["acpr"].source()[0] == rows.SIGNOFF
     assert found["area"].source()[0] == rows.ESTIMATED
     assert found["dsm_vds_peak"].source()[0] == rows.JUDGED
-    assert found["soa_peak"].source()[0] == rows.NOT_MEASURED
-    assert found["dsm_soa_peak"].source()[0] == rows.NOT_MEASURED
+    assert found["soa_peak"].source()[0] == rows.JUDGED
+    assert found["dsm_soa_peak"].source()[0] == rows.JUDGED
     assert {row.name for row in rows.judged(found.values())} == {
-        "pout", "eta_drain", "eta_total", "shoot_through", "t_switch", "vds_peak",
-        "dsm_shoot_through", "dsm_t_switch", "dsm_vds_peak"}
+        "pout", "eta_drain", "eta_total", "shoot_through", "t_switch", "vds_peak", "soa_peak",
+        "dsm_shoot_through", "dsm_t_switch", "dsm_vds_peak", "dsm_soa_peak"}
 
 
 @pytest.mark.parametrize("figure, kind", [

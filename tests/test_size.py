@@ -40,8 +40,15 @@ def test_report_names_every_row_with_its_source():
     assert "not run by this study" in lines["dsm_vds_peak"]
     assert "left to sign-off" in lines["shoot_through_mc"] and "left to sign-off" in lines["acpr"]
     assert "estimated" in lines["area"]
-    assert "not measured yet: the periodic bench does not print soa_peak_v yet" in lines["soa_peak"]
-    assert "not measured yet: the dsm bench does not print soa_peak_v yet" in lines["dsm_soa_peak"]
+    assert "judged (tt)" in lines["soa_peak"] and "not run by this study" in lines["dsm_soa_peak"]
+
+
+def test_report_names_a_row_that_no_bench_measures():
+    setup_ = trial.setup(periodic_corners=["tt"], dsm_corners=[])
+    ripple = rows.Row("ripple", "periodic.ripple_v", "V", None, 0.1, None, 0, False)
+    text = size.report_rows(None, {}, [*LIMITS, ripple], setup_)
+    print(text)
+    assert "not measured yet: the periodic bench does not print ripple_v yet" in text.splitlines()[-1]
 
 
 def test_progress_names_parameters_and_marks_missed_rows():

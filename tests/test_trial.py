@@ -11,12 +11,12 @@ MARGINS = {row.name: (0.0, "test") for row in LIMITS}
 def full_result(setup_, value=None):
     """Figures that meet every judged row at every planned corner."""
     good = {"pout_dbm": 15.0, "eta_drain_pct": 80.0, "eta_total_pct": 60.0, "shoot_through_pct": 1.0,
-            "t_sw_ps": 30.0, "vds_peak_v": 1.2}
+            "t_sw_ps": 30.0, "vds_peak_v": 1.2, "soa_peak_v": 1.3}
     result = trial.Result()
     for corner in setup_.periodic_corners:
         result.add("periodic", corner, good)
     for corner in setup_.dsm_corners:
-        result.add("dsm", corner, {"shoot_through_pct": 2.0, "t_sw_ps": 40.0, "vds_peak_v": 1.4})
+        result.add("dsm", corner, {"shoot_through_pct": 2.0, "t_sw_ps": 40.0, "vds_peak_v": 1.4, "soa_peak_v": 1.4})
     result.add("hbridge", "estimate", {"area_um2": 20000.0})
     return result
 

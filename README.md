@@ -16,9 +16,10 @@ make check    # runs everything that CI runs: views, tests and sign-off
 
 `make` creates a virtual environment in build/venv with the package, its test tools and the sizing layer's
 Optuna and PostgreSQL driver (`make venv` alone does only that). The venv is made by the `python3` found first on
-PATH, or by `make PYTHON=...`. The set-up and the whole of `.ci/run` have been run with Python 3.11.7 (the
-machine's usual `python3`) and with Debian's system Python 3.13.5 (/usr/bin/python3, first on PATH); the runs
-are named in the design review table. The tools below must be on
+PATH, or by `make PYTHON=...`. The set-up and the whole of `.ci/run` were run on clean clones of commit ad7bac8
+with Python 3.11.7 (the machine's usual `python3`, `make check` 2126 s) and with Debian's system Python 3.13.5
+first on PATH and an empty HOME (`env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT
+bash .ci/run`, `make check` 2107 s), side by side on 8 cores. Both exited 0 with SIGNOFF OPEN. The tools below must be on
 PATH, and the PDK must be under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every ngspice run,
 because the machine default is sky130A.
 
@@ -46,6 +47,7 @@ figure not yet met and every part of the design not built yet.
 | Stream bench on the schematic | `make dsm CORNER=tt` (`rimdrive stream`) | figures on stdout, run folder in build/bench/dsm/ |
 | Sign-off stream | `make stream` (`rimdrive dsm`, the command line recorded in the file) | tests/cases/dsm_signoff.stream |
 | Wire resistance, outside CI | `make -j wire` (`signoff extract` with `parasitics = "rc"`, then `rimdrive periodic` and `rimdrive stream --parts rise_b,rise_a,fall_a,fall_b` at the five corners) | build/wire/periodic_CORNER.txt and dsm_CORNER.txt, run folders beside them |
+| Both benches of a sizing file at every corner, outside sign-off | `rimdrive corners --design FILE --jobs N` (with `--samples 20` for the mismatch row) | the rows of the specification with the worst corner and its margin on stdout, run folders in build/corners/ |
 | Characterisation | `make characterise` (`rimdrive characterise`) | build/characterisation.toml, run folders in build/characterise/ |
 | Model against simulation | `make compare` (`rimdrive model --published`, `rimdrive compare`) | the published comparison and the table on stdout |
 | Sizing study | `build/venv/bin/rimdrive size --trials 16 --workers 8` (doc/sizing.md) | progress lines, the table of every row and the model table on stdout, the study in build/studies/ |
@@ -76,6 +78,15 @@ Any corner of the specification can be run on the schematic:
 ```
 make periodic CORNER=ss_hot
 build/venv/bin/rimdrive periodic --corner tt --seed 3 --design-only-figures
+```
+
+A sizing file with `[leg] style = "cascode"` gives a block with the bias pins VBP and VBN. The benches drive them
+from ideal sources through 1 kohm at the file's bias values, so give the file to the bench as well:
+
+```
+build/venv/bin/rimdrive netlist --design design/hbridge_cascode.toml --out build/cells/hbridge_cascode.spice
+build/venv/bin/rimdrive periodic --corner ff_cold --netlist build/cells/hbridge_cascode.spice --design design/hbridge_cascode.toml
+build/venv/bin/rimdrive corners --design design/hbridge_cascode.toml --jobs 8 --samples 20
 ```
 
 ## Run time

@@ -314,3 +314,133 @@ the stress is set by the third-quadrant clamp of the switch that turns off. The 
 at every corner on both netlists. The modulator segment was not run with resistance, and its shoot-through
 (12.5% at ff_cold on the capacitance-only netlist) will rise in the same way, so a sizing that brings
 dsm_shoot_through under 10% must be checked with resistance again.
+
+## Cascode leg
+
+The single leg can't hold dsm_vds_peak and dsm_shoot_through together (section Stream bench), and the new rows
+soa_peak and dsm_soa_peak hold every terminal pair of every device to 1.5 V. The cascode leg style puts a cascode
+between each switch and the switch node. Each side of a leg is then a rail-side switch, driven by its chain as
+before, and a cascode whose gate sits on a bias pin inside the rails. The node's excursion past a rail during a
+gate gap lands on the cascode's gate-drain pair, which sees the bias plus the excursion, and no longer on a drain
+held at the far rail.
+
+| Device | Drain | Gate | Source | Bulk |
+|---|---|---|---|---|
+| MPx_SW, rail-side PMOS switch | PSx | GPx | VDDx | VDDD |
+| MPx_CS, PMOS cascode, in its own n-well | OUTx | VBP | PSx | PSx |
+| MNx_CS, NMOS cascode, in an isolated p-well over nBuLay | OUTx | VBN | NSx | NSx |
+| MNx_SW, rail-side NMOS switch | NSx | GNx | VSSx | VSS |
+| MP_DCP, decoupling of VBP | VDDD | VBP | VDDD | VDDD |
+| MN_DCN, decoupling of VBN | VSS | VBN | VSS | VSS |
+
+The block gains the pins VBP and VBN after VSS. The bias is a pair of voltages that stays the same at every
+corner, as a regulated bias would. The benches drive each bias pin from an ideal source through 1 kohm, so the
+decoupling inside the block must hold the bias while the cascodes' gate-drain capacitance injects the node's
+edges into it. VBP lies near ground, so its decoupling is a PMOS whose channel sits on VDDD and is inverted by
+about 1 V. VBN lies near the supply, so its decoupling is an NMOS on VSS.
+
+### Sizing file
+
+A cascode sizing has `[leg] style = "cascode"` and a `[cascode]` table. A file without `[leg]` is a single leg.
+
+| Key | Meaning |
+|---|---|
+| `[cascode] wn_um`, `wp_um` | NMOS and PMOS cascode widths per leg |
+| `vbp`, `vbn` | PMOS and NMOS cascode gate bias, in volts |
+| `decap_wp_um`, `decap_wn_um`, `decap_l_um` | width of the PMOS decoupling of VBP and the NMOS decoupling of VBN, and their gate length |
+
+The chains still taper onto the rail-side switches. The netlist writer refuses a style it does not know, a
+cascode sizing without its `[cascode]` table or without either bias value, a `[cascode]` table in a single
+sizing, and a bias that does not lie strictly between 0 V and the vdd of every corner of the limits file (so
+below 1.08 V, the vdd of ss_hot). design/hbridge.toml stays the single leg, because it is the block that is laid
+out and signed off. The cascode cut is kept in design/hbridge_cascode.toml until its layout exists.
+
+### Hand cut
+
+The cut doubles the hand cut's switch widths, gives each switch a cascode of its own width, and triples the first
+stage, so the chains stay as fast into twice the gate load. The bias values are those that the held-out probe of
+the design review found.
+
+| Parameter | Value |
+|---|---|
+| Switches, wn / wp | 800 um / 2000 um per leg |
+| Cascodes, wn / wp | 800 um / 2000 um per leg |
+| Stage count, first stage NMOS | 3, 30 um |
+| Pull-up ratios | 5, 2, 1.5 |
+| Pull-down ratios | 1, 1.5, 2.5 |
+| vbp, vbn | 0.23 V, 0.98 V |
+| Decoupling | 1000 um of 2 um gate length on each bias net, 24.5 pF (VBP) and 24.8 pF (VBN) at tt and 800 MHz by an ac run of the two devices alone |
+
+The first-stage skew was found by running the schematic at the corners that limit each row (`rimdrive corners`
+on scratch sizing files that differ from the cut only in the ratios shown, before the commit that added the
+cascode style). ST is the stream's shoot_through_pct, t_sw the stream's worst edge and soa the stream's
+soa_peak_v.
+
+| Cut | pull_up ratios | pull_down ratios | first stage | Corners run | Result |
+|---|---|---|---|---|---|
+| first cut | 3, 2, 1.5 | 1.5, 1.5, 2.5 | 30 um | five | ST 24% to 38% at every corner, periodic shoot-through 15.2% at ff_cold and 10.5% at sf; every other row met |
+| a1, b1 | 4, 2, 1.5 | 1, 1.5, 2.5 | 30 um | five | ST 10.8% at fs and 9.2% at tt; every other row met |
+| a2 | 6, 2, 1.5 | 0.6, 1.5, 2.5 | 30 um | ff_cold, ss_hot | an ss_hot edge stalls (692 ps) |
+| a3 | 8, 2, 1.5 | 0.5, 1.5, 2.5 | 20 um | ff_cold, ss_hot | ss_hot edge stalls (661 ps), soa 1.502 V at ff_cold |
+| c1, the hand cut | 5, 2, 1.5 | 1, 1.5, 2.5 | 30 um | five | every row met |
+| c2 | 4, 2, 1.5 | 0.8, 1.5, 2.5 | 30 um | fs, tt, ss_hot, ff_cold | ST 12.5% at fs |
+| c3 | 5, 2, 1.5 | 0.8, 1.5, 2.5 | 30 um | fs, tt, ss_hot, ff_cold | an ss_hot edge stalls (698 ps) |
+| c4 | 4.5, 2, 1.5 | 0.9, 1.5, 2.5 | 30 um | fs, tt, ss_hot, ff_cold | ST 7.7% at fs and ff_cold; the periodic run at ss_hot stopped on a singular matrix |
+
+The stream's shoot-through was largest at fs, where the PMOS is slow and the NMOS fast, which points at a late
+turn-off of the rail-side PMOS. A stronger first pull-up PMOS moved it forward (b1 to c1, 10.8% to 5.0% at fs). A
+stronger first pull-down NMOS as well (ratio below 1) stalled an edge at ss_hot, where the edges are slowest (a2,
+c3).
+
+Every row of the specification at the five corners on the schematic, with the 20 mismatch samples at tt, from
+`rimdrive corners --design design/hbridge_cascode.toml --jobs 8 --samples 20` on the working tree before the
+commit that added the cascode style:
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs | Margin |
+|---|---|---|---|---|---|---|---|
+| pout | at least 12 dBm | 15.21 | 13.45 | 16.45 | 15.28 | 15.13 | 1.45 dB |
+| eta_drain | at least 45% | 69.6 | 64.5 | 71.8 | 70.1 | 69.2 | 19.5 points |
+| eta_total | at least 30% | 49.0 | 44.5 | 50.5 | 49.3 | 48.6 | 14.5 points |
+| shoot_through | at most 10% | 0.00 | 0.73 | 0.00 | 0.00 | 0.00 | 9.3 points |
+| t_switch | at most 80 ps | 19.6 | 32.3 | 18.9 | 22.1 | 21.0 | 47.7 ps |
+| vds_peak | at most 1.5 V | 0.919 | 0.846 | 1.116 | 0.949 | 0.890 | 0.384 V |
+| soa_peak | at most 1.5 V | 1.309 | 1.196 | 1.412 | 1.312 | 1.305 | 0.088 V |
+| shoot_through_mc | at most 10%, 20 samples at tt | at most 0.001 | | | | | 10.0 points |
+| dsm_shoot_through | at most 10% | 2.23 | 3.42 | 4.85 | 1.60 | 5.05 | 4.95 points |
+| dsm_t_switch | at most 80 ps | 32.0 | 60.4 | 25.7 | 33.3 | 39.4 | 19.6 ps |
+| dsm_vds_peak | at most 1.5 V | 1.317 | 1.317 | 1.319 | 1.322 | 1.318 | 0.178 V |
+| dsm_soa_peak | at most 1.5 V | 1.357 | 1.405 | 1.412 | 1.398 | 1.323 | 0.088 V |
+
+The area row is not judged here, because the area formula was calibrated on single-leg layouts, and the acpr row
+has no bench yet. The worst pair at ff_cold is not in the legs at all. It is the output of the first pull-up stage
+(PUA1, the drain of its 30 um NMOS and its 150 um PMOS), which the rising 20 ps input edge couples 0.09 V above
+the 1.32 V supply through the stage's gate-drain capacitance, 3 ps after the input's 50% point and before the
+stage pulls the net down.
+At the other corners the stream's worst pair is the gate-drain pair of the NMOS cascode on a hard fall (VBN to
+OUTB), 1.405 V at ss_hot. The periodic bench reads the same first-stage overshoot at ff_cold in the single leg
+(1.405 V, `rimdrive periodic --corner ff_cold` on cells/hbridge.spice before the same commit), where the stream's
+worst pair is the PMOS switch's drain-source pair on the hard rise of leg B (1.577 V, `rimdrive stream --corner
+ff_cold`).
+
+The cost is efficiency. Against the single hand cut on the schematic at ff_cold (86.4% drain and 70.4% total),
+the cascode cut gives 71.8% and 50.5%. The cascode adds its on resistance to each side, so the switches were
+doubled to keep the output power, and the chains that drive twice the gate width draw 25.9 mW from VDDD against
+12.1 mW.
+
+### Bias decoupling
+
+The bias nets must move by less than 100 mV from their source values during every edge of both benches. The
+benches print the largest move over the window as vbp_move_mv and vbn_move_mv. In the run above VBP moves at most
+89.7 mV (stream, ff_cold) and VBN at most 40.6 mV (stream, ss_hot). The periodic edges move them by at most
+18.6 mV. With half the decoupling (500 um on each net) VBP moved 189 mV at ff_cold and 157 mV at fs, and every
+row still held at those two corners (scratch run d1, the same way as the table of cuts), so the decoupling is
+not what limits the stress rows of this cut.
+
+### What stands open
+
+The cut meets every row on the schematic only. Its margins are thin where the probe's were (0.088 V of stress at
+ff_cold, 4.95 points of stream shoot-through at fs and 19.6 ps of stream edge at ss_hot), and the layout will
+add the wiring capacitance, the cascode wells' junctions and the resistance that cost the single leg 0.3 dB and
+up to 2.8 ps (section Wire resistance). The cascode layout, its sign-off and its resistance run, the single_leg
+fault that comes with it and the topology study that sizes both styles side by side each stand in
+signoff/pending.

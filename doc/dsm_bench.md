@@ -44,8 +44,9 @@ amplitude past it stops with an error that names it.
 
 ## Figures
 
-shoot_through_pct, t_sw_ps and vds_peak_v have the periodic bench's definitions and are taken over the measured
-bits of all five parts. The bench also prints, as supporting figures, each part's vds_peak, each pattern part's
+shoot_through_pct, t_sw_ps, vds_peak_v and soa_peak_v have the periodic bench's definitions and are taken over the
+measured bits of all five parts, as are the bias moves of a cascode leg. The bench also prints, as supporting
+figures, each part's vds_peak and soa_peak, each pattern part's
 settled peak load current, drift between its last two repeats and load power over its last repeat, and the load
 current at each leg's worst hard rise and hard fall (i_hard_rise_a_ma and so on), read halfway through the edge and
 positive where it opposes the edge. For the modulator segment it prints the output power and the drain and total

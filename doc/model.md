@@ -70,6 +70,35 @@ with each leg into R/2 and doubled, and R_Q (the resonator loss of the whole loo
 is the off-state capacitance of one switch node, both switches' drains together. Select it with
 `--topology bridge`, the default, or `--topology paper` for the published form.
 
+## Cascode leg
+
+In a cascode leg each side is a rail-side switch, driven by its chain, in series with a cascode device at the
+switch node. The net between the two devices is an inner net, PSx on the pull-up side and NSx on the pull-down side.
+The leg changes two terms of the model.
+
+The on resistance of a side is the switch's and the cascode's in series. `rimdrive.model.series_ron` returns that
+sum, and you give it to the model as R_on (`--ron`) in place of the single switch's.
+
+Every period each inner net is charged from its supply through a swing dV and then dumped into the switch node. The
+supply delivers the charge C_inner dV at Vdd, and all of that energy is lost in the dump, so one net dissipates
+C_inner dV Vdd per period. The form C_inner dV^2 gives only dV/Vdd of that, which the design review (finding T5)
+puts 30% low for PSx swinging from 0.35 V to 1.2 V at tt and 45% low for NSx at ss_hot. With both legs the term is
+
+    P_inner = 2 (C_inner,p dV_p + C_inner,n dV_n) Vdd f
+
+C_inner is the whole capacitance of the net, the drains of both devices included. The charge is drawn from the
+switch supplies (VDDA and VDDB), so P_inner is part of the drain supply power and lowers both efficiencies. It is
+reported as `p_inner_w`. The inner-net values default to 0, and the single leg's figures are then exactly those of
+the sections above.
+
+The term is checked against ngspice (`test_inner_net_term_against_a_switched_capacitor`). At tt, a 10 um
+sg13_lv_pmos charges 1 pF from 0.35 V to the 1.2 V supply and an ideal switch dumps it back to 0.35 V, at 400 MHz.
+The supply energy over five periods, after a first period that is left out, comes to a mean of 0.4151 mW against
+the model's 0.4080 mW, and C dV^2 f gives 0.2890 mW. The model must lie within 3% of the simulation and C dV^2 f
+must not. The 1.7% that the simulation draws beyond the model is the switch's own drain and channel charge, which
+grows with its width (3.5% at 20 um). The rate is 400 MHz rather than 800 MHz because the 10 um switch stops at
+1.18 V in the shorter period, and the test refuses a swing that ends more than 2 mV from either level.
+
 ## Transition time
 
 The model's tau is the whole linear ramp in radians of the carrier. A simulated 10-90% time t covers 0.8 of the
@@ -116,6 +145,8 @@ SPICE suffixes (4.7p, 800meg), and angles take radians or a multiple of pi (0.1p
 | --rq | 0 | resonator loss resistance |
 | --lc-db | 0 | combiner loss in dB |
 | --duty or --pout-dbm | | the duty ratio D in (0, pi/2], or the output power for which the model solves D |
+| --c-inner-p, --dv-inner-p | 0 | capacitance and swing of a cascode leg's pull-up inner net (PSx), given together |
+| --c-inner-n, --dv-inner-n | 0 | the same for the pull-down inner net (NSx) |
 | --topology | bridge | bridge or paper |
 | --design | | sizing file for the driver term |
 | --characterisation, --corner | | capacitances per um for the driver term |
@@ -133,12 +164,15 @@ rimdrive model --cp 0.72p --tau 0.036pi --ron 1.83 --duty 0.5pi --design design/
 | p_dc_w | W | drain supply power (14) |
 | p_ron_w, p_rq_w, p_combiner_w | W | conduction, resonator and combiner loss |
 | p_overlap_w, p_cap_w | W | (9) and (10), both halves |
+| p_inner_w | W | inner nets of both cascode legs |
 | p_drv_w | W | driver term |
 | eta_drain_pct, eta_total_pct | % | output power over the drain supply, and over the drain supply and driver |
 
 A negative resistance or capacitance, tau outside [0, pi), a duty outside (0, pi/2], a duty shorter than half the
-transition, a target power above the most the model gives, an unreadable number and a garbled sizing file each end
-the command with a message and exit status 2.
+transition, a target power above the most the model gives, an inner-net swing above the supply, an inner-net
+capacitance without its swing (or the reverse), an unreadable number and a garbled sizing file each end the command
+with a message and exit status 2. So does `--published` given with --cp, --tau, --ron, --duty, --pout-dbm,
+--design or an inner-net option.
 
 ## Checks
 
@@ -148,6 +182,8 @@ the command with a message and exit status 2.
 | (8) and (13) against numerical integrals of waveform (1), several D and tau, both topologies | `tests/test_model.py` |
 | (9) against a numerical integral of the triangle overlap | `tests/test_model.py` |
 | driver term against a hand sum for a three-stage sizing with unequal capacitances | `tests/test_model.py` |
+| inner-net term against ngspice, one capacitor charged through a PMOS switch to a partial swing (section Cascode leg) | `tests/test_model.py` |
+| single-leg figures unchanged when the inner nets are 0 | `tests/test_model.py` |
 | second simulation: the periodic bench on ideal 2 ohm switches with linear conductance edges and 0.8 pF nodes, within 3% in power and 2 points in drain efficiency | `tests/test_characterise.py` |
 
 The planted fault printed_eq8 drops the 1/pi of (8) in a copy of the project, and the model tests must fail on it.

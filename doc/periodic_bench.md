@@ -4,7 +4,7 @@ The periodic bench drives `hbridge` with complementary 800 MHz square waves and 
 
 ## Bench
 
-The load is 25 ohm between the two halves of a series resonator (L = 29.84 nH and C = 1.326 pF in total, loaded Q 6), laid out as OUTA, L/2, 2C, the load, 2C, L/2 and OUTB. Every supply pin has its own source, so its current is measured. The inputs are ideal pulses with 20 ps edges and INB is the complement of INA, with the 50% points of INA at a quarter and three quarters of each period.
+The load is 25 ohm between the two halves of a series resonator (L = 29.84 nH and C = 1.326 pF in total, loaded Q 6), laid out as OUTA, L/2, 2C, the load, 2C, L/2 and OUTB. Every supply pin has its own source, so its current is measured. The inputs are ideal pulses with 20 ps edges and INB is the complement of INA, with the 50% points of INA at a quarter and three quarters of each period. A block with cascode legs has the bias pins VBP and VBN, which the bench drives from ideal sources through 1 kohm at the values of the sizing file given by `--design` (default design/hbridge.toml). The runner writes the block's instance and these sources into dut.spice in the run folder.
 
 | Parameter | Value | Reason |
 |---|---|---|
@@ -27,13 +27,19 @@ The run continues half a period past the window, so that every command inside th
 | i_st_peak_ma, i_load_peak_ma | mA | numerator and denominator of shoot_through_pct |
 | t_sw_ps, t_rise_ps, t_fall_ps | ps | worst commanded switch-node edge, of either direction, rising and falling |
 | edge_count, stalled_edge_count | | commanded edges in the window, and those that missed their end level |
-| vds_peak_v | V | largest V(VDDx) - V(OUTx) or V(OUTx) - V(VSSx) over the window |
+| vds_peak_v | V | largest drain-source voltage magnitude of any switch or cascode device over the window |
+| soa_peak_v | V | largest voltage magnitude over the window across any of the six terminal pairs (gate-source, gate-drain, gate-bulk, drain-source, drain-bulk, source-bulk) of any device of the block; the runner names the device, the pair and the time on stderr |
+| vbp_move_mv, vbn_move_mv | mV | cascode leg only: the largest distance of each bias net from its source value over the window |
 | p_switch_on_mw, p_switch_edge_mw | mW | switch channel dissipation of both legs averaged over the window, split by the switch's drain-source voltage: at most 20% of vdd (on state, the conduction loss) or more (edges, overlap and node charging) |
 | i_vdd_switch_peak_ma, i_vss_switch_peak_ma, i_vddd_peak_ma, i_vss_peak_ma | mA | peak current drawn from VDDA or VDDB, VSSA or VSSB, VDDD and VSS over the window, for comparison with the currents that size the layout's straps |
 
 The shoot-through figure uses channel currents because the gate charge of a turning-off switch flows out of its source pin. For the 1000 um PMOS this is about 17 mA during a 50 ps edge, and it hides crowbar current in the pin version (24.2% by channel against 11.5% by pin for the first cut at tt, schematic, commit ac25e26). The pin version is printed beside it for comparison with earlier results.
 
-The runner finds the switches by their nets, so renumbered instances, one instance per finger, swapped drain and source, RC pieces of a net (OUTA__1) and nested subcircuits are all accepted. A PMOS switch has drain and source on OUTx and VDDx, and an NMOS switch on OUTx and VSSx. For each instance it saves PSP's `ids` and `sdint`. Note that `ids` is reported in the model's own frame and is never negative, and `sdint` is -1 where the model has swapped drain and source. The product is the current from drain to source for the NMOS and from source to drain for the PMOS, and it is added or subtracted according to which terminal sits on OUTx.
+The runner traces each side of each leg by the nets of the device channels, so renumbered instances, one instance per finger, swapped drain and source, pieces of a net that an extraction with wire resistance splits (OUTA__1 is OUTA) and nested subcircuits are all accepted. A side is either single devices from the leg supply (VDDx or VSSx) to OUTx, or a stack: rail-side switches from the supply to one inner net (PSx or NSx) and cascodes from that net to OUTx. A side with neither, a stack without cascodes, a stack whose switches reach more than one inner net, a single device beside a stack, another channel on the inner net, cascodes without bias pins and bias pins without cascodes all stop the runner with an error. Only the rail-side devices count for shoot-through, because a cascode's channel also carries the charge of its inner net. For each rail-side instance the runner saves PSP's `ids` and `sdint`. Note that `ids` is reported in the model's own frame and is never negative, and `sdint` is -1 where the model has swapped drain and source. The product is the current from drain to source for the NMOS and from source to drain for the PMOS, and it is added where the drain is away from the leg supply and subtracted where it sits on it.
+
+Pieces are merged by name within the subcircuit that holds them, so a piece of a port net inside a nested subcircuit is not taken for the port. The extraction that signoff makes is flat, so this does not arise there.
+
+The stress figures read the voltage of every net that a device terminal touches, with the pieces of a split net read at the piece that keeps the net's own name. A missing node waveform stops the runner.
 
 ## Edges
 
@@ -50,6 +56,7 @@ The swing definition replaced fixed levels of 10% and 90% of vdd at this commit.
 | --design-only-figures | also prints the worst rise and fall of each leg, the shoot-through of each leg and settle_drift_pct (load power of the last window period against the first) |
 | --settle-periods, --measure-periods, --max-step | override the deck's window and step, for settling and step studies |
 | --measure-only | measures an existing run folder again without simulating |
-| --no-switch-devices | runs a block without switch transistors and leaves out the channel figures, for the ideal-source test block only |
+| --no-switch-devices | runs a block without switch transistors and leaves out the channel figures and soa_peak_v, for the ideal-source test block only; vds_peak_v is then read between the supply pins and OUTx |
+| --design FILE | the sizing file whose cascode bias the bench applies (default design/hbridge.toml; read only for a block with bias pins) |
 
 A missing tool, file, data column or figure, a garbled number and a run that ends short of its stop time all end the runner with a non-zero exit and a message on stderr. The runner never prints a figure it could not measure.
