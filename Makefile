@@ -17,7 +17,7 @@ all: signoff
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test,size]'
+	$(PY) -m pip install --quiet -e '.[test,size,plot]'
 	touch $@
 
 venv: $(VENV)/.done

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from . import bench, characterise, compare, corners, model, netlist, size, sizing
+from . import bench, characterise, compare, corners, fronts, model, netlist, size, sizing
 from .arguments import metavar, one_of, whole
 
 
@@ -313,6 +313,7 @@ def main(argv=None):
     stream_command.set_defaults(run=_dsm)
 
     size.add_parser(commands)
+    fronts.add_parser(commands)
     corners.add_parser(commands)
 
     estimates = commands.add_parser("parasitics", help="estimate the layout capacitance per um and the area formula "

@@ -21,6 +21,13 @@ KINDS = {
     "nmos_plate": ("wn", "VSS{leg}"),
     "chain_net": ("wn + wp of the two stages the net joins", None),
 }
+# net kinds of the cascode leg, estimated by hand in the [estimate.*] tables until a cascode layout exists
+ESTIMATED_KINDS = {
+    "pmos_inner": ("wp of the switch and the cascode", "PS{leg}"),
+    "nmos_inner": ("wn of the switch and the cascode", "NS{leg}"),
+    "pmos_bias": ("wp of both legs' cascodes", "VBP"),
+    "nmos_bias": ("wn of both legs' cascodes", "VBN"),
+}
 QUIET = {"0", "GND", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS"}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -37,7 +44,12 @@ def nets(design):
     for leg in "AB":
         devices = design.leg(leg)
         switch = {device.kind: device.w_um for device in devices if device.name.endswith("_SW")}
-        found[f"OUT{leg}"] = ("switch_node", switch["nmos"] + switch["pmos"])
+        cascode = {device.kind: device.w_um for device in devices if device.name.endswith("_CS")}
+        on_node = cascode or switch
+        found[f"OUT{leg}"] = ("switch_node", on_node["nmos"] + on_node["pmos"])
+        if cascode:
+            found[f"PS{leg}"] = ("pmos_inner", switch["pmos"] + cascode["pmos"])
+            found[f"NS{leg}"] = ("nmos_inner", switch["nmos"] + cascode["nmos"])
         found[f"GP{leg}"] = ("pmos_gate", switch["pmos"])
         found[f"GN{leg}"] = ("nmos_gate", switch["nmos"])
         found[f"VDD{leg}"] = ("pmos_plate", switch["pmos"])
@@ -49,6 +61,9 @@ def nets(design):
                 net = f"{tag}{leg}{stage}"
                 width = sum(device.w_um for device in devices if net in (device.drain, device.gate))
                 found[net] = ("chain_net", width)
+    if design.style == "cascode":
+        found["VBP"] = ("pmos_bias", 2 * design.cascode.wp_um)
+        found["VBN"] = ("nmos_bias", 2 * design.cascode.wn_um)
     return found
 
 
@@ -141,6 +156,8 @@ def estimate(extracted_netlist, design):
 
     result = {}
     for net, (kind, width) in nets(design).items():
+        if kind in ESTIMATED_KINDS:
+            continue
         if net not in totals:
             raise ParasiticsError(f"{extracted_netlist}: no capacitance on net {net}")
         entry = result.setdefault(kind, {"per": KINDS[kind][0], "nets": {}, "width_um": 0.0, "switching_ff": 0.0})
@@ -192,14 +209,16 @@ def rewrite_tables(path, prefix, body):
                 continue
             kept.append((name, header, lines))
     text = [
-        "# Layout estimates of the hbridge sizing study, generated; do not edit.",
+        "# Layout estimates of the hbridge sizing study; the [capacitance.*] and [area] tables are generated, "
+        "do not edit them.",
         f"# [capacitance.*]: {COMMAND}",
         "# [area]: make parasitics (rimdrive parasitics --area), a fit on the layouts of tests/cases/area/ drawn by "
         "layout/hbridge.py",
+        "# [estimate.*]: estimated by hand with the reason given in each table, kept as written by both commands",
     ]
     tables = [(name, "\n".join(header + lines)) for name, header, lines in kept]
     tables.append((prefix, body.strip("\n")))
-    tables.sort(key=lambda item: not item[0].startswith("capacitance"))
+    tables.sort(key=lambda item: (not item[0].startswith("capacitance"), item[0].startswith("estimate")))
     for _, table in tables:
         text += ["", table]
     path.write_text("\n".join(text) + "\n")
@@ -246,5 +265,21 @@ def load(path=PARASITICS):
         run = entry.get("run")
         if not isinstance(run, str) or not run.strip():
             raise ParasiticsError(f"{path}: capacitance.{kind} has no run")
+        found[kind] = {**entry, "ff_per_um": float(value)}
+
+    # the cascode kinds, which a single leg does not need
+    estimates = data.get("estimate", {})
+    if not isinstance(estimates, dict):
+        raise ParasiticsError(f"{path}: [estimate] must hold one table a net kind")
+    for kind, entry in estimates.items():
+        if kind not in ESTIMATED_KINDS:
+            raise ParasiticsError(f"{path}: [estimate.{kind}] is no net kind of the cascode leg "
+                                  f"({', '.join(ESTIMATED_KINDS)})")
+        value = entry.get("ff_per_um") if isinstance(entry, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ParasiticsError(f"{path}: estimate.{kind}.ff_per_um must be a number of at least 0, got {value!r}")
+        reason = entry.get("reason")
+        if not isinstance(reason, str) or not reason.strip():
+            raise ParasiticsError(f"{path}: estimate.{kind} has no reason")
         found[kind] = {**entry, "ff_per_um": float(value)}
     return found

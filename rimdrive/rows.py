@@ -47,12 +47,14 @@ class Row:
     def sense(self):
         return "max" if self.high is not None else "min"
 
-    def source(self):
-        """How a study treats the row, with the reason."""
+    def source(self, style="single"):
+        """How a study of a leg style treats the row, with the reason."""
         if self.samples:
             return SIGNOFF, f"{self.samples} mismatch samples, run on the best sizing by sign-off"
         if self.stretch:
             return SIGNOFF, "stretch row of its own bench"
+        if self.figure == AREA_FIGURE and style != "single":
+            return SIGNOFF, f"the area formula was calibrated on single-leg layouts, and no {style} layout exists yet"
         if self.figure == AREA_FIGURE:
             return ESTIMATED, "area formula calibrated on the last layout"
         printed = bench.PRINTED.get(self.bench)
@@ -114,5 +116,5 @@ def read(limits=bench.LIMITS):
     return found
 
 
-def judged(rows):
-    return [row for row in rows if row.source()[0] == JUDGED]
+def judged(rows, style="single"):
+    return [row for row in rows if row.source(style)[0] == JUDGED]

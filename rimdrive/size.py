@@ -14,6 +14,11 @@ PARAMETER_LABELS = {
     "switch.wp_um": "wp",
     "chains.stages": "stages",
     "chains.first_wn_um": "first_wn",
+    "cascode.wn_ratio": "cn",
+    "cascode.wp_ratio": "cp",
+    "cascode.vbp": "vbp",
+    "cascode.vbn": "vbn",
+    "cascode.decap_um": "decap",
 }
 
 
@@ -62,7 +67,7 @@ def report_rows(best, margins, row_list, setup_):
     header = ("row", "limit", "margin", "source", "worst", "corner", "with margin")
     lines = [header]
     for row in row_list:
-        kind, reason = row.source()
+        kind, reason = row.source(setup_.style)
         limit = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g} {row.unit}".strip()
         margin = f"{margins[row.name][0]:g}" if row.name in margins else ""
         if kind == rows.JUDGED:
@@ -109,6 +114,17 @@ def write_best(best, space_, path, plan):
     return run
 
 
+def design_for(style, design):
+    """The sizing file a study starts from: the one given, or the hand cut of the style asked for."""
+    if design:
+        return design
+    if style is None:
+        return spaces.DESIGN
+    if style not in spaces.HAND_CUTS:
+        raise SizeError(f"--style {style} is no leg style rimdrive knows ({', '.join(spaces.HAND_CUTS)})")
+    return spaces.HAND_CUTS[style]
+
+
 def model_table(sizing_path, corners, jobs, folder):
     """rimdrive compare's table for a sizing file, characterised at the study's periodic corners."""
     out = Path(folder) / "characterisation.toml"
@@ -121,7 +137,10 @@ def model_table(sizing_path, corners, jobs, folder):
 def run(args):
     from . import study, trial
 
+    args.design = str(design_for(args.style, args.design))
     space_ = spaces.load(args.space, args.design)
+    if args.style and space_.style != args.style:
+        raise SizeError(f"--style {args.style} was asked for, but {args.design} sizes a {space_.style} leg")
     setup_ = trial.setup(args.space, args.design, None, args.parasitics, args.corner, args.stream_corner,
                          keep_waves=args.keep_waves)
     row_list = rows.read(setup_.limits)
@@ -133,7 +152,8 @@ def run(args):
     plan = study.Plan(name=args.study, budget=args.trials, seed=args.seed, workers=args.workers,
                       storage=args.storage, root=Path(args.root) if args.root else study.ROOT,
                       sampler=args.sampler)
-    print(f"rimdrive size: study {plan.name}, {plan.sampler} sampler, seed {plan.seed}, {plan.workers} workers, "
+    print(f"rimdrive size: study {plan.name} of the {space_.style} leg from {args.design}, {plan.sampler} sampler, "
+          f"seed {plan.seed}, {plan.workers} workers, "
           f"{plan.budget} trials, "
           f"storage {study.public_url(plan.url)}", file=sys.stderr)
     print(f"rimdrive size: periodic bench at {', '.join(setup_.periodic_corners)}; stream bench's "
@@ -195,7 +215,9 @@ def add_parser(commands):
                          help="TPE with the rows as constraints, or Optuna's random sampler (default tpe)")
     command.add_argument("--no-baseline", action="store_true", help="do not queue the hand cut as the first trial")
     command.add_argument("--space", default=str(spaces.SPACE), help="search space (default design/space.toml)")
-    command.add_argument("--design", default=str(spaces.DESIGN), help="sizing file of the hand cut")
+    command.add_argument("--design", help="sizing file of the hand cut, whose leg style the study sizes "
+                                          "(default the hand cut of --style, or design/hbridge.toml)")
+    command.add_argument("--style", help="leg style to size, single or cascode (default the style of --design)")
     command.add_argument("--parasitics", default=None, help="parasitic estimates (default design/parasitics.toml)")
     command.add_argument("--corner", action="append", help="periodic corner (repeat; default every corner)")
     command.add_argument("--stream-corner", action="append",

@@ -11,14 +11,23 @@ from . import rows as limit_rows, sizing
 ROOT = Path(__file__).resolve().parents[1]
 SPACE = ROOT / "design" / "space.toml"
 DESIGN = ROOT / "design" / "hbridge.toml"
+# hand cut of each leg style, the sizing file a study of that style starts from
+HAND_CUTS = {"single": DESIGN, "cascode": ROOT / "design" / "hbridge_cascode.toml"}
 LIMITS = ROOT / "signoff" / "hbridge.limits.toml"
 
 CHAINS = ("pull_up", "pull_down")
 FLOATS = ("switch.wn_um", "switch.wp_um", "chains.first_wn_um")
 STAGES = "chains.stages"
 
+# parameters of the cascode style, and the keys of the sizing file that each one sets
+CASCODE = ("cascode.wn_ratio", "cascode.wp_ratio", "cascode.vbp", "cascode.vbn", "cascode.decap_um")
+CASCODE_KEYS = {"cascode.wn_ratio": ("cascode.wn_um",), "cascode.wp_ratio": ("cascode.wp_um",),
+                "cascode.vbp": ("cascode.vbp",), "cascode.vbn": ("cascode.vbn",),
+                "cascode.decap_um": ("cascode.decap_wp_um", "cascode.decap_wn_um")}
+BIAS = ("cascode.vbp", "cascode.vbn")
+
 # tables that sizing_text writes from the parameters; every other table is copied from the base file
-SAMPLED_TABLES = ("switch", "chains", "chains.pull_up", "chains.pull_down")
+SAMPLED_TABLES = ("switch", "chains", "chains.pull_up", "chains.pull_down", "cascode")
 
 
 class SpaceError(ValueError):
@@ -97,15 +106,16 @@ def _number(table, key, where):
 
 
 def _in_sizing(data, name):
-    """True when the sizing file holds the key that parameter name sets."""
-    parts = name.split(".")
-    if re.fullmatch(r"ratio\d+", parts[-1]):
-        parts[-1] = "ratios"
-    table = data
-    for part in parts:
-        if not isinstance(table, dict) or part not in table:
-            return False
-        table = table[part]
+    """True when the sizing file holds the keys that parameter name sets."""
+    for key in CASCODE_KEYS.get(name, (name,)):
+        parts = key.split(".")
+        if re.fullmatch(r"ratio\d+", parts[-1]):
+            parts[-1] = "ratios"
+        table = data
+        for part in parts:
+            if not isinstance(table, dict) or part not in table:
+                return False
+            table = table[part]
     return True
 
 
@@ -185,6 +195,10 @@ class Space:
     base_text: str
 
     @property
+    def style(self):
+        return self.base.style
+
+    @property
     def margins(self):
         return {row.name: (row.margin, row.reason) for row in self.rows}
 
@@ -202,8 +216,9 @@ class Space:
         return self.row(name).target
 
     def names(self):
-        return [*FLOATS[:2], STAGES, FLOATS[2],
-                *(ratio_name(chain, stage) for chain in CHAINS for stage in range(1, self.most_stages + 1))]
+        found = [*FLOATS[:2], STAGES, FLOATS[2],
+                 *(ratio_name(chain, stage) for chain in CHAINS for stage in range(1, self.most_stages + 1))]
+        return found + (list(CASCODE) if self.style == "cascode" else [])
 
     def distributions(self):
         import optuna
@@ -225,6 +240,15 @@ class Space:
         for chain in (base.pull_up, base.pull_down):
             for stage in range(1, self.most_stages + 1):
                 params[ratio_name(chain.name, stage)] = chain.ratios[min(stage, base.stages) - 1]
+        if self.style == "cascode":
+            cascode = base.cascode
+            if cascode.decap_wp_um != cascode.decap_wn_um:
+                raise SpaceError(f"{self.sizing_path}: the study samples one decoupling width for both bias nets, "
+                                 f"but the file gives {cascode.decap_wp_um:g} um and {cascode.decap_wn_um:g} um")
+            params.update({"cascode.wn_ratio": round(cascode.wn_um / base.wn_um, 9),
+                           "cascode.wp_ratio": round(cascode.wp_um / base.wp_um, 9),
+                           "cascode.vbp": cascode.vbp, "cascode.vbn": cascode.vbn,
+                           "cascode.decap_um": cascode.decap_wp_um})
         if base.stages not in self.stage_choices:
             raise SpaceError(f"{self.sizing_path}: {base.stages} stages is not among the choices "
                              f"{list(self.stage_choices)} of {self.path}")
@@ -237,6 +261,10 @@ class Space:
 
     def values(self, params):
         """(wn, wp, stages, first_wn, pull-up ratios, pull-down ratios) of a parameter set, checked."""
+        return self._checked(params)[0]
+
+    def _checked(self, params):
+        """The values tuple and every snapped parameter of a parameter set."""
         missing = [name for name in self.names() if name not in params]
         extra = [name for name in params if name not in self.ranges and name != STAGES]
         if missing or extra:
@@ -252,17 +280,25 @@ class Space:
                                  f"or off the step {entry.step:g}")
             snapped[name] = entry.snap(value)
         ratios = [tuple(snapped[ratio_name(chain, stage)] for stage in range(1, stages + 1)) for chain in CHAINS]
-        return (snapped["switch.wn_um"], snapped["switch.wp_um"], stages, snapped["chains.first_wn_um"], *ratios)
+        return (snapped["switch.wn_um"], snapped["switch.wp_um"], stages, snapped["chains.first_wn_um"],
+                *ratios), snapped
 
     def sizing_text(self, params, run):
         """A complete sizing file for params: the base file's other tables copied, the sampled ones written."""
-        wn, wp, stages, first_wn, up, down = self.values(params)
+        (wn, wp, stages, first_wn, up, down), snapped = self._checked(params)
         written = {
             "switch": [f"wn_um = {wn!r}", f"wp_um = {wp!r}"],
             "chains": [f"stages = {stages}", f"first_wn_um = {first_wn!r}"],
             "chains.pull_up": [f"ratios = [{', '.join(repr(ratio) for ratio in up)}]"],
             "chains.pull_down": [f"ratios = [{', '.join(repr(ratio) for ratio in down)}]"],
         }
+        if self.style == "cascode":
+            decap = snapped["cascode.decap_um"]
+            written["cascode"] = [f"wn_um = {round(snapped['cascode.wn_ratio'] * wn, 2)!r}",
+                                  f"wp_um = {round(snapped['cascode.wp_ratio'] * wp, 2)!r}",
+                                  f"vbp = {snapped['cascode.vbp']!r}", f"vbn = {snapped['cascode.vbn']!r}",
+                                  f"decap_wp_um = {decap!r}", f"decap_wn_um = {decap!r}",
+                                  f"decap_l_um = {self.base.cascode.decap_l_um!r}"]
         lines = ["# H-bridge class-D stage sizing",
                  f"# Written by rimdrive size from {_shown(self.path)}, with the other tables of "
                  f"{_shown(self.sizing_path)}.",
@@ -314,6 +350,39 @@ def stream_corners(space_path=SPACE):
     return tuple(corners)
 
 
+def _style_parameters(data, shared, style, where):
+    """The parameter tables of one leg style: the shared ones, with the style's own replacing or adding."""
+    styles = data.get("style", {})
+    if not isinstance(styles, dict):
+        raise SpaceError(f"{where}: [style] must hold one table a leg style")
+    unknown = [name for name in styles if name not in sizing.STYLES]
+    if unknown:
+        raise SpaceError(f"{where}: [style.{unknown[0]}] names a style rimdrive does not know "
+                         f"(it knows {', '.join(sizing.STYLES)})")
+    shared_cascode = [name for name in shared if name in CASCODE or name.startswith("cascode.")]
+    if shared_cascode:
+        raise SpaceError(f"{where}: parameter {shared_cascode[0]} belongs under [style.cascode.parameter]")
+    own = styles.get(style, {}).get("parameter", {}) if isinstance(styles.get(style), dict) else {}
+    if not isinstance(own, dict):
+        raise SpaceError(f"{where}: [style.{style}.parameter] must hold parameter tables")
+    return {**shared, **own}
+
+
+def _check_bias(ranges, limits_path, where):
+    """Refuse a bias range that reaches a rail at some corner of the limits file."""
+    try:
+        supplies = sizing.corner_supplies(limits_path)
+    except sizing.SizingError as error:
+        raise SpaceError(str(error)) from None
+    for name in BIAS:
+        entry = ranges[name]
+        for corner, vdd in supplies:
+            if not entry.high < vdd:
+                raise SpaceError(f"{where}: the range of {name}, {entry.low:g} V to {entry.high:g} V, reaches "
+                                 f"the supply of corner {corner} ({vdd:g} V), and a bias must lie inside the rails "
+                                 "at every corner")
+
+
 def load(space_path=SPACE, sizing_path=DESIGN, limits_path=LIMITS):
     """Read and check a search space against its base sizing file and the limits file."""
     space_path, sizing_path, limits_path = Path(space_path), Path(sizing_path), Path(limits_path)
@@ -327,6 +396,7 @@ def load(space_path=SPACE, sizing_path=DESIGN, limits_path=LIMITS):
     parameters = data.get("parameter")
     if not isinstance(parameters, dict) or not parameters:
         raise SpaceError(f"{space_path}: no [parameter] tables")
+    parameters = _style_parameters(data, parameters, base.style, space_path)
     for name in parameters:
         if not _in_sizing(sizing_data, name):
             raise SpaceError(f"{space_path}: parameter {name} sets a key that {sizing_path} lacks")
@@ -335,6 +405,7 @@ def load(space_path=SPACE, sizing_path=DESIGN, limits_path=LIMITS):
     choices = _stage_choices(parameters[STAGES], space_path)
 
     expected = [*FLOATS, *(ratio_name(chain, stage) for chain in CHAINS for stage in range(1, max(choices) + 1))]
+    expected += list(CASCODE) if base.style == "cascode" else []
     missing = [name for name in expected if name not in parameters]
     if missing:
         raise SpaceError(f"{space_path}: no range for {', '.join(missing)}")
@@ -347,7 +418,9 @@ def load(space_path=SPACE, sizing_path=DESIGN, limits_path=LIMITS):
         ranges[name] = _range(name, parameters[name], space_path)
         if ranges[name].low <= 0:
             raise SpaceError(f"{space_path}: parameter {name} has low {ranges[name].low:g}, "
-                             "and a width or ratio must be above 0")
+                             "and a width, ratio or bias must be above 0")
+    if base.style == "cascode":
+        _check_bias(ranges, limits_path, space_path)
 
     rows, skipped = _rows(limits_path, data.get("margin"), space_path)
     return Space(space_path, sizing_path, limits_path, ranges, choices, rows, skipped, base,

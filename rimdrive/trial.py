@@ -31,10 +31,11 @@ class Setup:
     parts: tuple = PATTERN_PARTS
     stream: str = str(ROOT / "tests" / "cases" / "dsm_signoff.stream")
     keep_waves: bool = False
+    style: str = "single"
 
     def judges(self, row):
         """True for a row that a trial of this setup judges or estimates."""
-        kind, _ = row.source()
+        kind, _ = row.source(self.style)
         if kind == rows.ESTIMATED:
             return True
         return kind == rows.JUDGED and bool(self.corners(row))
@@ -59,9 +60,13 @@ def setup(space=None, sizing_path=None, limits=None, parasitics_path=None, perio
         raise TrialError(f"no corner {', '.join(unknown)} in {limits} (it has {', '.join(known)})")
     if not periodic_corners:
         raise TrialError("a trial needs at least one periodic corner")
+    try:
+        style = sizing.load(sizing_path or spaces.DESIGN, limits).style
+    except sizing.SizingError as error:
+        raise TrialError(f"base sizing: {error}") from None
     return Setup(str(space or spaces.SPACE), str(sizing_path or spaces.DESIGN), limits,
                  str(parasitics_path or parasitics.PARASITICS), periodic_corners, dsm_corners,
-                 keep_waves=keep_waves)
+                 keep_waves=keep_waves, style=style)
 
 
 @dataclass
@@ -81,7 +86,7 @@ def judge(setup_, result, margins, limits_rows):
     for row in limits_rows:
         if not setup_.judges(row):
             continue
-        kind, _ = row.source()
+        kind, _ = row.source(setup_.style)
         if row.name not in margins:
             raise TrialError(f"row {row.name} has no margin in {setup_.space}")
         margin = margins[row.name][0]
@@ -157,7 +162,8 @@ def evaluate(setup_, params, run_dir):
     try:
         space, design, cell = write_cell(setup_, params, run_dir, f"trial in {run_dir.as_posix()}")
         result = simulate(setup_, cell, run_dir, design.path)
-        result.add("hbridge", "estimate", {"area_um2": area.estimate_um2(design, area.load(setup_.parasitics))})
+        if design.style == "single":
+            result.add("hbridge", "estimate", {"area_um2": area.estimate_um2(design, area.load(setup_.parasitics))})
         if result.failures:
             return Outcome(0.0, (), {"failures": result.failures}, "; ".join(result.failures))
         objective, constraints, worst = judge(setup_, result, space.margins, rows.read(setup_.limits))

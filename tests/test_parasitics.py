@@ -117,7 +117,7 @@ def test_file_round_trips_and_keeps_the_area_table(tmp_path):
     assert loaded["switch_node"]["ff_per_um"] == pytest.approx(0.675)
     assert loaded["chain_net"]["run"] == "test extraction"
     assert area.load(path)["height"] == [4.0, 5.0, 6.0, 7.0]
-    assert path.read_text().startswith("# Layout estimates of the hbridge sizing study, generated")
+    assert path.read_text().startswith("# Layout estimates of the hbridge sizing study; the [capacitance.*]")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -169,3 +169,71 @@ def test_estimate_of_the_real_extraction_matches_a_second_sum():
     committed = parasitics.load()
     for kind, entry in found.items():
         assert committed[kind]["ff_per_um"] == pytest.approx(entry["ff_per_um"], rel=0.01), kind
+
+
+# cascode estimates
+
+ESTIMATES = """
+[estimate.pmos_inner]
+ff_per_um = 0.575
+per = "wp of the switch and the cascode"
+reason = "test"
+
+[estimate.nmos_inner]
+ff_per_um = 0.86
+per = "wn of the switch and the cascode"
+reason = "test"
+
+[estimate.pmos_bias]
+ff_per_um = 0.454
+per = "wp"
+reason = "test"
+
+[estimate.nmos_bias]
+ff_per_um = 0.403
+per = "wn"
+reason = "test"
+"""
+
+
+def with_estimates(tmp_path, text=ESTIMATES):
+    path = tmp_path / "parasitics.toml"
+    path.write_text(text)
+    parasitics.write(path, parasitics.estimate(EXTRACTED, sizing.load(THREE_STAGE)), "test extraction")
+    return path
+
+
+def test_estimate_tables_survive_a_rewrite_and_load(tmp_path):
+    path = with_estimates(tmp_path)
+    loaded = parasitics.load(path)
+    print(sorted(loaded))
+    assert loaded["nmos_inner"]["ff_per_um"] == 0.86 and loaded["switch_node"]["run"] == "test extraction"
+
+
+def test_cascode_nets_get_their_estimates(tmp_path):
+    design = sizing.load(ROOT / "tests" / "cases" / "sizing_cascode.toml")
+    found = parasitics.capacitances(design, parasitics.load(with_estimates(tmp_path)))
+    print(found)
+    # switch 24 um and cascode 25 um on PSx, switch 12 um and cascode 15 um on NSx, cascodes on the node
+    assert found["PSA"] == pytest.approx(0.575 * 49) and found["NSB"] == pytest.approx(0.86 * 27)
+    assert found["OUTA"] == pytest.approx(parasitics.load(with_estimates(tmp_path))["switch_node"]["ff_per_um"] * 40)
+    assert found["VBP"] == pytest.approx(0.454 * 50) and found["VBN"] == pytest.approx(0.403 * 30)
+
+
+def test_cascode_without_estimates_is_refused(tmp_path):
+    design = sizing.load(ROOT / "tests" / "cases" / "sizing_cascode.toml")
+    with pytest.raises(parasitics.ParasiticsError, match="no pmos_inner entry, which net PSA needs"):
+        parasitics.capacitances(design, parasitics.load(with_estimates(tmp_path, "")))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[estimate.pmos_bias]", "[estimate.pmos_gate_bias]", "estimate.pmos_gate_bias] is no net kind"),
+    ('ff_per_um = 0.86', 'ff_per_um = -0.1', "estimate.nmos_inner.ff_per_um must be a number of at least 0"),
+    ('ff_per_um = 0.86\nper = "wn of the switch and the cascode"\nreason = "test"',
+     'ff_per_um = 0.86\nper = "wn of the switch and the cascode"', "estimate.nmos_inner has no reason"),
+])
+def test_bad_estimate_tables_are_refused(tmp_path, old, new, message):
+    assert old in ESTIMATES
+    path = with_estimates(tmp_path, ESTIMATES.replace(old, new))
+    with pytest.raises(parasitics.ParasiticsError, match=re.escape(message)):
+        parasitics.load(path)

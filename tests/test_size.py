@@ -64,3 +64,20 @@ def test_summary_text_with_and_without_a_feasible_trial():
                                         "value after (25: 61.234, 50: -), feasible share 25.0%")
     found = {"finished": 4, "first_feasible": None, "best_after": {25: None}, "feasible_share": 0.0}
     assert "none feasible" in size.summary_text(found)
+
+
+def test_a_study_starts_from_the_hand_cut_of_its_style():
+    assert size.design_for(None, None) == spaces.DESIGN
+    assert size.design_for("cascode", None) == spaces.HAND_CUTS["cascode"]
+    assert size.design_for("cascode", "mine.toml") == "mine.toml"
+    with pytest.raises(size.SizeError, match="--style folded is no leg style"):
+        size.design_for("folded", None)
+
+
+def test_style_other_than_the_sizing_file_is_refused(tmp_path, capsys):
+    from rimdrive import cli
+    code = cli.main(["size", "--study", "mismatch", "--trials", "1", "--style", "cascode", "--design",
+                     str(spaces.DESIGN), "--root", str(tmp_path), "--no-compare"])
+    message = capsys.readouterr().err
+    print(message)
+    assert code == 2 and "--style cascode was asked for, but" in message and "sizes a single leg" in message

@@ -208,3 +208,71 @@ def test_bad_stream_corners_are_refused(tmp_path, replacement, message):
     path = edited(tmp_path, r"^stream_corners = .*$", replacement)
     with pytest.raises(space.SpaceError, match=re.escape(message)):
         space.stream_corners(path)
+
+
+# cascode style
+
+CASCODE = ROOT / "design" / "hbridge_cascode.toml"
+
+
+def test_cascode_hand_cut_round_trips(tmp_path):
+    loaded = space.load(SPACE, CASCODE)
+    params = loaded.baseline()
+    print({name: value for name, value in params.items() if name.startswith("cascode")})
+    assert loaded.style == "cascode" and loaded.names()[-5:] == list(space.CASCODE)
+    trial = sizing.load(write_sizing(tmp_path, loaded, params))
+    hand = sizing.load(CASCODE)
+    assert trial.cascode == hand.cascode and trial.devices() == hand.devices()
+    assert subcircuit(netlist.text(trial)) == subcircuit(netlist.text(hand))
+
+
+def test_cascode_widths_follow_their_ratios(tmp_path):
+    loaded = space.load(SPACE, CASCODE)
+    params = dict(loaded.baseline(), **{"switch.wn_um": 650.0, "cascode.wn_ratio": 1.3, "cascode.wp_ratio": 0.7,
+                                        "cascode.vbn": 1.07, "cascode.decap_um": 1750.0})
+    trial = sizing.load(write_sizing(tmp_path, loaded, params))
+    assert (trial.wn_um, trial.cascode.wn_um, trial.cascode.wp_um) == (650.0, 845.0, 1400.0)
+    assert trial.cascode.vbn == 1.07 and trial.cascode.decap_wp_um == trial.cascode.decap_wn_um == 1750.0
+
+
+def test_single_style_has_no_cascode_parameters():
+    loaded = space.load(SPACE, DESIGN)
+    assert loaded.style == "single" and not any(name.startswith("cascode") for name in loaded.names())
+    assert loaded.ranges["switch.wn_um"].high == 600.0
+    assert space.load(SPACE, CASCODE).ranges["switch.wn_um"].high == 1200.0
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'^\[style.cascode.parameter."cascode.vbn"\]\nlow = 0.8\nhigh = 1.07\nstep = 0.01\n', "",
+     "no range for cascode.vbn"),
+    (r'^\[style.cascode.parameter."cascode.vbp"\]\nlow = 0.1\nhigh = 0.4\nstep = 0.01\n', "",
+     "no range for cascode.vbp"),
+    (r'^\[style.cascode.parameter."cascode.vbn"\]\nlow = 0.8\nhigh = 1.07',
+     '[style.cascode.parameter."cascode.vbn"]\nlow = 0.8\nhigh = 1.08',
+     "the range of cascode.vbn, 0.8 V to 1.08 V, reaches the supply of corner ss_hot"),
+    (r'^\[style.cascode.parameter."cascode.vbp"\]\nlow = 0.1',
+     '[style.cascode.parameter."cascode.vbp"]\nlow = 0.0', "parameter cascode.vbp has low 0"),
+    (r'^\[style.cascode.parameter."cascode.vbp"\]', '[parameter."cascode.vbp"]',
+     "parameter cascode.vbp belongs under [style.cascode.parameter]"),
+    (r'^\[style.cascode.parameter."cascode.decap_um"\]', '[style.folded.parameter."cascode.decap_um"]',
+     "[style.folded] names a style rimdrive does not know"),
+])
+def test_cascode_space_refusals(tmp_path, pattern, replacement, message):
+    path = edited(tmp_path, pattern, replacement)
+    print(f"refusal: {message}")
+    with pytest.raises(space.SpaceError, match=re.escape(message)):
+        space.load(path, CASCODE)
+
+
+def test_bias_range_just_inside_the_lowest_supply_is_taken(tmp_path):
+    path = edited(tmp_path, r'^\[style.cascode.parameter."cascode.vbn"\]\nlow = 0.8\nhigh = 1.07\nstep = 0.01',
+                  '[style.cascode.parameter."cascode.vbn"]\nlow = 0.8\nhigh = 1.079\nstep = 0.001')
+    assert space.load(path, CASCODE).ranges["cascode.vbn"].high == 1.079
+
+
+def test_cascode_with_two_decoupling_widths_is_refused(tmp_path):
+    text = CASCODE.read_text().replace("decap_wn_um = 1000.0", "decap_wn_um = 750.0")
+    design = tmp_path / "cascode.toml"
+    design.write_text(text)
+    with pytest.raises(space.SpaceError, match="one decoupling width for both bias nets"):
+        space.load(SPACE, design).baseline()

@@ -14,8 +14,8 @@ make          # builds the netlist and the layout, then runs sign-off
 make check    # runs everything that CI runs: views, tests and sign-off
 ```
 
-`make` creates a virtual environment in build/venv with the package, its test tools and the sizing layer's
-Optuna and PostgreSQL driver (`make venv` alone does only that). The venv is made by the `python3` found first on
+`make` creates a virtual environment in build/venv with the package, its test tools, the sizing layer's
+Optuna and PostgreSQL driver and matplotlib for the plots of `rimdrive fronts` (`make venv` alone does only that). The venv is made by the `python3` found first on
 PATH, or by `make PYTHON=...`. The set-up and the whole of `.ci/run` were run on clean clones of commit ad7bac8
 with Python 3.11.7 (the machine's usual `python3`, `make check` 2126 s) and with Debian's system Python 3.13.5
 first on PATH and an empty HOME (`env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT
@@ -52,6 +52,7 @@ figure not yet met and every part of the design not built yet.
 | Model against simulation | `make compare` (`rimdrive model --published`, `rimdrive compare`) | the published comparison and the table on stdout |
 | Sizing study | `build/venv/bin/rimdrive size --trials 16 --workers 8` (doc/sizing.md) | progress lines, the table of every row and the model table on stdout, the study in build/studies/ |
 | Short sizing study, as CI runs it | `make size-short` | the same, for 4 trials at ff_cold |
+| Fronts of two rows over studies | `build/venv/bin/rimdrive fronts --study NAME --x ROW --y ROW --png FILE` | the non-dominated trials of each study as a table on stdout, and a plot |
 | Parasitic and area estimates for studies | `make parasitics` (`rimdrive parasitics --area`) | design/parasitics.toml |
 | Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
 | Planted fault patches | `make faults` (or `make update`, which also refreshes cells/) | tests/faults/*.patch, made from design/hbridge.toml |

@@ -29,6 +29,7 @@ build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
 | `--worker I` | resume the worker of index I (see below) |
 | `--sampler tpe` or `random` | TPE with the rows as constraints (default), or Optuna's random sampler, for comparing the two on one space |
 | `--no-baseline` | do not queue the hand cut as the first trial |
+| `--style single` or `cascode` | the leg style to size; without `--design` the study starts from that style's hand cut (design/hbridge.toml or design/hbridge_cascode.toml), and with it the file must be of that style |
 
 The hand cut in design/hbridge.toml is the study's first trial unless you give `--no-baseline`, so a study
 reports it as its baseline.
@@ -39,13 +40,40 @@ A trial runs one ngspice process at a time, on one thread. With the default corn
 the schematic, about 5 x 10 s of periodic runs and 4 x 40 s of stream runs on this machine, so 8 workers finish a
 batch of 8 trials in about 3.5 minutes.
 
+## Leg styles
+
+A study sizes one leg style, the style of the sizing file it starts from. The `[parameter.*]` tables of
+design/space.toml hold the ranges of both styles, and a `[style.cascode.parameter.*]` table replaces a shared
+range or adds a parameter for the cascode style alone. The cascode style samples its switch widths over wider
+ranges, each cascode as a ratio of its switch's width (`cascode.wn_ratio`, `cascode.wp_ratio`), both bias
+voltages (`cascode.vbp`, `cascode.vbn`) and one decoupling width for both bias nets (`cascode.decap_um`). The
+loader refuses a cascode space without a range for a cascode parameter, a cascode parameter among the shared
+tables, a style it does not know, and a bias range that reaches a rail at some corner of the specification.
+
+A cascode trial's netlist gets the estimated capacitance of its inner nets and bias nets from the `[estimate.*]`
+tables of design/parasitics.toml. These are estimated by hand, each with its reason, until a cascode layout can
+be extracted. Its area row is left to sign-off, because the area formula was calibrated on single-leg layouts.
+
+## Fronts
+
+`rimdrive fronts` reads one or more studies from their storage and prints, for each, the trials that no other
+trial of that study beats on two quantities at once, with whether each is feasible. A quantity is a row of the
+specification (its worst corner in the trial) or a bench figure at one corner, such as `dsm.t_sw_ps@ss_hot`. A max
+row is minimised and a min row maximised. Trials without one of the two quantities, or that failed, are left
+out and counted in the summary line. With `--png` it draws every usable trial of each study faintly and its front
+as a line, with the limits dashed:
+
+```
+build/venv/bin/rimdrive fronts --study single96 --study cascode96 --x dsm_shoot_through --y dsm_soa_peak --png doc/fronts_shoot_through.png
+```
+
 ## What a trial judges
 
 | Row | Source in a study | How |
 |---|---|---|
-| pout, eta_drain, eta_total, shoot_through, t_switch, vds_peak | judged | periodic bench at every study corner |
-| dsm_shoot_through, dsm_t_switch, dsm_vds_peak | judged | stream bench's pattern parts rise_b, rise_a, fall_a and fall_b at the stream corners |
-| area | estimated | formula of the [area] table of design/parasitics.toml, from the sizing file |
+| pout, eta_drain, eta_total, shoot_through, t_switch, vds_peak, soa_peak | judged | periodic bench at every study corner |
+| dsm_shoot_through, dsm_t_switch, dsm_vds_peak, dsm_soa_peak | judged | stream bench's pattern parts rise_b, rise_a, fall_a and fall_b at the stream corners |
+| area | estimated (single style), left to sign-off (cascode style) | formula of the [area] table of design/parasitics.toml, from the sizing file |
 | shoot_through_mc | left to sign-off | 20 mismatch samples, run on the sized block by sign-off |
 | acpr | left to sign-off | stretch row of its own bench |
 
