@@ -249,10 +249,12 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        extraction splits the inner nets.
      - medium
      - The tracer merges the pieces of a net by name before it follows the channels, and the stress figures read a
-       split net at its named piece. The per-um capacitance of the inner nets and the resistance runs wait for the
-       cascode layout.
-     - ``tests/test_switch_probes.py`` (split inner nets); pending ``rimdrive:study:topology`` and
-       ``rimdrive:layout:cascode``
+       split net at its named piece. The per-um capacitance of the inner nets is estimated by hand in
+       design/parasitics.toml, with its reason, and with it every cascode trial of the topology study stalls a
+       stream rise at ss_hot. The extraction and the resistance runs wait for the cascode layout.
+     - ``tests/test_switch_probes.py`` (split inner nets), ``tests/test_parasitics.py`` (cascode estimates), the
+       topology study (sizing guide); pending ``rimdrive:layout:cascode`` and
+       ``rimdrive:design:cascode-ss-hot-edge``
    * - T5
      - The inner-net loss term used C dV^2, 30% low for PSx at tt.
      - medium

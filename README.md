@@ -19,7 +19,8 @@ Optuna and PostgreSQL driver and matplotlib for the plots of `rimdrive fronts` (
 PATH, or by `make PYTHON=...`. The set-up and the whole of `.ci/run` were run on clean clones of commit ad7bac8
 with Python 3.11.7 (the machine's usual `python3`, `make check` 2126 s) and with Debian's system Python 3.13.5
 first on PATH and an empty HOME (`env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT
-bash .ci/run`, `make check` 2107 s), side by side on 8 cores. Both exited 0 with SIGNOFF OPEN. The tools below must be on
+bash .ci/run`, `make check` 2107 s), side by side on 8 cores. Both exited 0 with SIGNOFF OPEN. The same pair of runs on commit 8f2493d took
+2031 s and 2011 s for `make check` and exited 0 with SIGNOFF OPEN as well. The tools below must be on
 PATH, and the PDK must be under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every ngspice run,
 because the machine default is sky130A.
 

@@ -372,9 +372,8 @@ the design review found.
 | Decoupling | 1000 um of 2 um gate length on each bias net, 24.5 pF (VBP) and 24.8 pF (VBN) at tt and 800 MHz by an ac run of the two devices alone |
 
 The first-stage skew was found by running the schematic at the corners that limit each row (`rimdrive corners`
-on scratch sizing files that differ from the cut only in the ratios shown, before the commit that added the
-cascode style). ST is the stream's shoot_through_pct, t_sw the stream's worst edge and soa the stream's
-soa_peak_v.
+on scratch sizing files that differ from the cut only in the ratios shown, before commit 8f2493d). ST is the
+stream's shoot_through_pct.
 
 | Cut | pull_up ratios | pull_down ratios | first stage | Corners run | Result |
 |---|---|---|---|---|---|
@@ -393,8 +392,8 @@ stronger first pull-down NMOS as well (ratio below 1) stalled an edge at ss_hot,
 c3).
 
 Every row of the specification at the five corners on the schematic, with the 20 mismatch samples at tt, from
-`rimdrive corners --design design/hbridge_cascode.toml --jobs 8 --samples 20` on the working tree before the
-commit that added the cascode style:
+`rimdrive corners --design design/hbridge_cascode.toml --jobs 8 --samples 20` on the working tree before
+commit 8f2493d:
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs | Margin |
 |---|---|---|---|---|---|---|---|
@@ -436,11 +435,47 @@ benches print the largest move over the window as vbp_move_mv and vbn_move_mv. I
 row still held at those two corners (scratch run d1, the same way as the table of cuts), so the decoupling is
 not what limits the stress rows of this cut.
 
+### Choice of style
+
+The block will be laid out in the cascode style. The topology study (sizing guide, section Topology study) sized
+both styles with the same rows, corners, margins and 96 trials each, and neither met every row. Its results are
+the third recorded attempt at the stream's stress rows of the single leg, after the hand mend (section Stream
+bench) and the first 96-trial study. In all three, no single-leg sizing held dsm_vds_peak and dsm_soa_peak
+together with dsm_shoot_through: the nearest single trial of the topology study reads 1.664 V at 4.9% shoot-through,
+and the single front crosses 1.5 V only beyond 14%. The stress sits on the third-quadrant clamp of the switch
+that turns off, so no gate gap removes it. In the cascode style every trial that ran held the periodic stress
+rows, and 20 of 26 held the stream's with margin, as the hand cut does on the bare schematic at every corner.
+
+The cascode's open row is the ss_hot edge. With the study's estimated layout capacitance every cascode trial
+stalls a rise at ss_hot, because the rise starts too late to reach 80% of vdd one bit after its command. Three
+scratch cuts of the hand cut were run at ss_hot and ff_cold on the trial netlist with that capacitance (written
+by rimdrive.parasitics as a study writes it), both benches, with the code of commit efcd061:
+
+| Cut | Change to the hand cut | Periodic edge at ss_hot | Stream edge at ss_hot | Stream soa at ff_cold |
+|---|---|---|---|---|
+| hand cut | none | 372.6 ps (stall) | 937.5 ps (stall) | 1.396 V |
+| p1 | first stage 40 um | 58.6 ps | 681 ps (stall) | 1.399 V |
+| p2 | vbp 0.15 V | 49.3 ps | 664 ps (stall) | 1.397 V |
+| p3 | first stage 40 um, vbp 0.15 V, vbn 1.05 V | 55.0 ps | 651 ps (stall) | 1.399 V |
+
+A faster chain or a stronger PMOS cascode brings the periodic edge back, but the stream's hard rises still start
+more than a bit late: one bit after the command of its stalled rise in each pattern part, the node of p3 stands
+at 0.25 V to 0.29 V. This points at the first pull-up stage's skew, which holds the stream's shoot-through at fs on
+the bare schematic, as too long at ss_hot. This row depends on the inner nets' capacitance, which is an estimate until a cascode layout is
+extracted (design review, finding T4), so the extraction of the cascode layout decides the gate gap at ss_hot.
+The single leg's stress rows depend on the clamp, which no layout changes. design/hbridge_cascode.toml keeps the
+hand cut, because it is the nearest trial of the cascode study (trial 0), and its modulator segment and mismatch
+at tt were run above.
+
+The rows of the single style stay unmet at the end of three attempts, but they are not out of reach for the block,
+because the cascode style meets them on the bare schematic. No out_of_reach record is written for them, and they
+stay pending until the cascode layout is signed off.
+
 ### What stands open
 
 The cut meets every row on the schematic only. Its margins are thin where the probe's were (0.088 V of stress at
 ff_cold, 4.95 points of stream shoot-through at fs and 19.6 ps of stream edge at ss_hot), and the layout will
 add the wiring capacitance, the cascode wells' junctions and the resistance that cost the single leg 0.3 dB and
-up to 2.8 ps (section Wire resistance). The cascode layout, its sign-off and its resistance run, the single_leg
-fault that comes with it and the topology study that sizes both styles side by side each stand in
-signoff/pending.
+up to 2.8 ps (section Wire resistance), and with the study's estimated capacitance the ss_hot rises stall (section
+Choice of style). The cascode layout, its sign-off and its resistance run, the single_leg fault that comes with
+it, and the ss_hot edge each stand in signoff/pending.

@@ -166,6 +166,100 @@ agrees with the hand mend of the design note (section Stream bench): meeting dsm
 shoot-through with this circuit, so 96 trials found no feasible sizing, and the sized block, the three recorded
 attempts and the comparison with a random search are still to come.
 
+## Topology study
+
+Both leg styles were sized with the same rows, corners, margins and budget: the periodic bench at the five
+corners and the stream's four pattern parts at ss_hot, ff_cold, sf and fs, on the schematic with the estimated
+layout capacitance, TPE with seed 1, K = 8 (the cores of this machine) and 96 trials each, both starting from
+their hand cut. They ran one after the other on the code of commit efcd061, the cascode study beside one other
+ngspice run and the single study beside twelve scratch runs of the design note.
+
+| Study | Command line | Run time | Finished | Failed | Feasible | Nearest trial |
+|---|---|---|---|---|---|---|
+| single96 | `rimdrive size --study single96 --style single --trials 96 --workers 8 --seed 1` | 30 min 39 s | 96 | 35 | none | 68 |
+| cascode96 | `rimdrive size --study cascode96 --style cascode --trials 96 --workers 8 --seed 1` | 39 min 8 s | 96 | 70 | none | 0, the hand cut |
+
+Neither study found a feasible sizing, so both summary lines read "none feasible, best feasible value after (25:
+-, 50: -, 100: -), feasible share 0.0%". Every failure of single96 is an ngspice run that stopped on "timestep too
+small", mostly on a switch node. Of the 70 failures of cascode96, 69 are stream runs whose pattern part did not
+settle to 1% between its last two repeats, at ss_hot or fs, and one is a singular matrix. The unsettled trials have
+little bias decoupling (340 um on average, against 1040 um in the trials that ran) and a high VBP (0.375 V against
+0.29 V), so the bias nets drift through the stream while the cascodes' gate-drain charge pumps them. A study of
+this space needs a larger lower bound on `cascode.decap_um`.
+
+The nearest trial of each study, worst corner of every row the study judges (the limits with margin are those of
+the report table):
+
+| Row | single96, trial 68 | cascode96, trial 0 |
+|---|---|---|
+| pout | 13.63 dBm at ss_hot | 13.33 dBm at ss_hot |
+| eta_drain | 74.3% at ss_hot | 57.0% at ss_hot |
+| eta_total | 55.2% at ss_hot | 37.6% at ss_hot |
+| shoot_through | 1.11% at ss_hot | 1.88% at ss_hot |
+| t_switch | 51.6 ps at ss_hot | 372.6 ps at ss_hot, missed (stall) |
+| vds_peak | 1.412 V at ff_cold | 1.079 V at ff_cold |
+| soa_peak | 1.412 V at ff_cold | 1.396 V at ff_cold |
+| dsm_shoot_through | 4.89% at fs | 2.93% at ss_hot |
+| dsm_t_switch | 66.2 ps at ss_hot | 937.5 ps at ss_hot, missed (stall) |
+| dsm_vds_peak | 1.664 V at ff_cold, missed | 1.278 V at ff_cold |
+| dsm_soa_peak | 1.664 V at ff_cold, missed | 1.396 V at ff_cold |
+| area | 23,770 um2, estimated | left to sign-off |
+
+Trial 68 has switches of 600 um and 700 um, a first stage of 34 um and ratios 1.5, 1, 3.75 and 2, 3.5, 3. Of the
+61 single trials that ran, one met dsm_vds_peak and dsm_soa_peak, and it missed both shoot-through rows and both
+edge rows. Of the 26 cascode trials that ran, every one met vds_peak and soa_peak, 23 met dsm_vds_peak and 20
+dsm_soa_peak, but none met t_switch or dsm_t_switch.
+
+### Fronts
+
+The fronts were drawn by `rimdrive fronts` from the two studies' storage:
+
+```
+build/venv/bin/rimdrive fronts --study single96 --study cascode96 --x dsm_shoot_through --y dsm_soa_peak --png doc/fronts_shoot_through.png
+build/venv/bin/rimdrive fronts --study single96 --study cascode96 --x dsm.t_sw_ps@ss_hot --y dsm_soa_peak --png doc/fronts_edge.png
+```
+
+![dsm_soa_peak against dsm_shoot_through](fronts_shoot_through.png)
+
+| Study | Trial | dsm_shoot_through % | dsm_soa_peak V |
+|---|---|---|---|
+| single96 | 39 | 0.004 | 1.913 |
+| single96 | 58 | 0.19 | 1.836 |
+| single96 | 81 | 3.45 | 1.752 |
+| single96 | 68 | 4.89 | 1.664 |
+| single96 | 0 (hand cut) | 7.32 | 1.615 |
+| single96 | 30 | 8.94 | 1.545 |
+| single96 | 87 | 13.8 | 1.517 |
+| single96 | 69 | 18.0 | 1.481 |
+| single96 | 45 | 38.7 | 1.471 |
+| single96 | 2 | 126 | 1.403 |
+| cascode96 | 13 | 0.002 | 1.403 |
+| cascode96 | 85 | 0.026 | 1.372 |
+| cascode96 | 36 | 9.96 | 1.368 |
+
+The single front has 17 trials, of which the table keeps all seven below 1.7 V and three above it.
+It crosses 1.5 V only beyond 14% stream shoot-through, as the hand mend and the first 96-trial study found. The
+cascode front lies at 1.37 V to 1.40 V, and 20 of the 26 cascode trials that ran lie below 1.45 V, the stress
+bound with margin.
+
+![dsm_soa_peak against the stream's worst edge at ss_hot](fronts_edge.png)
+
+| Study | Trial | stream edge at ss_hot, ps | dsm_soa_peak V |
+|---|---|---|---|
+| single96 | 69 | 46.4 | 1.481 |
+| single96 | 45 | 50.4 | 1.471 |
+| single96 | 2 | 670 (stall) | 1.403 |
+| cascode96 | 14 | 697 (stall) | 1.381 |
+| cascode96 | 36 | 1022 (stall) | 1.368 |
+
+The rows pull apart in different places. In the single leg the stress row pulls against shoot-through, and no
+gate gap gives both. In the cascode leg the stress rows hold everywhere, and the binding row is the ss_hot edge:
+every cascode trial that ran stalls a rise of the stream at ss_hot. With the estimated capacitance of the inner
+nets (2.3 pF on PSx and 1.4 pF on NSx for the hand cut, design/parasitics.toml, [estimate.*]) and of the gates,
+the hand cut's rising node crosses 50% 277 ps after its input at ss_hot, against 203 ps on the bare schematic, so
+one bit after the command it has not reached 80% of vdd. The design note (section Cascode leg) gives the choice of
+style that follows from this study.
+
 ## A short study
 
 CI runs `make size-short`, a study of four trials in two batches of two, with both benches at ff_cold on the
