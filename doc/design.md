@@ -358,8 +358,7 @@ out and signed off. The cascode cut is kept in design/hbridge_cascode.toml until
 ### Hand cut
 
 The cut doubles the hand cut's switch widths, gives each switch a cascode of its own width, and triples the first
-stage, so the chains stay as fast into twice the gate load. The bias values are those that the held-out probe of
-the design review found.
+stage for the twice larger gate load. The bias values are those that a probe of the design review found.
 
 | Parameter | Value |
 |---|---|
