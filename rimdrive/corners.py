@@ -63,13 +63,11 @@ def row_lines(table, limits=bench.LIMITS):
     header = ("row", "limit", *_corners(table), "worst", "margin", "")
     lines = [header]
     for row in limit_rows.read(limits):
-        if row.bench not in ("periodic", "dsm") or row.stretch:
+        if row.bench not in limit_rows.TRIAL_BENCHES or row.stretch or (row.samples and not table.samples):
             continue
         if row.samples:
             values = {f"seed {seed}": figures[row.key] for seed, figures in table.samples.items()
                       if row.key in figures}
-            if not table.samples:
-                continue
         else:
             values = {corner: figures[row.key] for corner, figures in table.figures.get(row.bench, {}).items()
                       if row.key in figures and (not row.corners or corner in row.corners)}
@@ -84,7 +82,7 @@ def row_lines(table, limits=bench.LIMITS):
             lines.append((row.name, limit, *shown, "-", "-", "no figure"))
             continue
         corner, worst = row.worst(values)
-        margin = row.limit - worst if row.sense == "max" else worst - row.limit
+        margin = row.inside(worst)
         lines.append((row.name, limit, *shown, corner, f"{margin:+.4g}", "met" if margin >= 0 else "MISSED"))
     widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
     return ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]

@@ -148,9 +148,10 @@ def figures(waves, channels, parts, vdd, bit_time, lead, resonator, design_only=
 
     # supporting figures of each part
     for timing, span in zip(timings, spans):
-        for name, value in stress.figures([span]).items():
-            if name.endswith("_peak_v"):
-                found[f"{name[:-2]}_{timing.name}_v"] = value
+        per_part = stress.figures([span])
+        for name in ("vds_peak", "soa_peak"):
+            if f"{name}_v" in per_part:
+                found[f"{name}_{timing.name}_v"] = per_part[f"{name}_v"]
         if timing.name in settled:
             found[f"i_load_peak_{timing.name}_ma"] = settled[timing.name][0] * 1e3
             found[f"settle_{timing.name}_pct"] = settled[timing.name][1]

@@ -45,9 +45,9 @@ def nets(design):
         devices = design.leg(leg)
         switch = {device.kind: device.w_um for device in devices if device.name.endswith("_SW")}
         cascode = {device.kind: device.w_um for device in devices if device.name.endswith("_CS")}
-        on_node = cascode or switch
+        on_node = cascode if design.style == "cascode" else switch
         found[f"OUT{leg}"] = ("switch_node", on_node["nmos"] + on_node["pmos"])
-        if cascode:
+        if design.style == "cascode":
             found[f"PS{leg}"] = ("pmos_inner", switch["pmos"] + cascode["pmos"])
             found[f"NS{leg}"] = ("nmos_inner", switch["nmos"] + cascode["nmos"])
         found[f"GP{leg}"] = ("pmos_gate", switch["pmos"])

@@ -71,14 +71,17 @@ class Row:
         """The limit moved inward by the margin."""
         return self.high - margin if self.sense == "max" else self.low + margin
 
-    def violation(self, value, margin=0.0):
-        """How far a value lies outside the bound, over the limit's size; zero or below is met."""
+    def inside(self, value, margin=0.0):
+        """How far a value lies inside the bound, in the row's unit; below zero is missed."""
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise RowError(f"row {self.name}: figure {self.figure} is not a finite number ({value!r})")
-        scale = abs(self.limit) or 1.0
         if self.sense == "max":
-            return (value - self.bound(margin)) / scale
-        return (self.bound(margin) - value) / scale
+            return self.bound(margin) - value
+        return value - self.bound(margin)
+
+    def violation(self, value, margin=0.0):
+        """How far a value lies outside the bound, over the limit's size; zero or below is met."""
+        return -self.inside(value, margin) / (abs(self.limit) or 1.0)
 
     def worst(self, values):
         """(corner, value) of the worst corner: the largest of a max row, the smallest of a min row."""

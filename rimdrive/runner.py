@@ -184,7 +184,10 @@ def trace_side(flat, leg, kind):
 
 def find_switches(netlist_text):
     """The switch and cascode devices of every side of both legs, found by the nets of their channels."""
-    ports, flat = block_instances(netlist_text)
+    return _traced(*block_instances(netlist_text))
+
+
+def _traced(ports, flat):
     found = []
     for leg in LEGS:
         for kind in ("pmos", "nmos"):
@@ -205,7 +208,10 @@ def node_name(net):
 
 def block_devices(netlist_text):
     """Every kit device of the block with the bench nodes of its terminals, pieces merged."""
-    _, flat = block_instances(netlist_text)
+    return _devices(block_instances(netlist_text)[1])
+
+
+def _devices(flat):
     return [Device(path, model, tuple(node_name(net) for net in nets)) for path, model, nets in flat]
 
 
@@ -252,8 +258,8 @@ def block_parts(netlist, no_switch_devices):
     """(devices, switches) of a netlist file, both empty for a block without switch devices."""
     if no_switch_devices:
         return [], []
-    text = Path(netlist).read_text()
-    return block_devices(text), find_switches(text)
+    ports, flat = block_instances(Path(netlist).read_text())
+    return _devices(flat), _traced(ports, flat)
 
 
 def write_probes(run_dir, netlist, no_switch_devices, say):
@@ -385,10 +391,16 @@ def read_waves(run_dir, table, vdd, stop_time, with_switches):
 
     channels = None
     if with_switches:
-        channels = measure.read_table(run_dir / "switches.txt", SWITCH_WAVES)
-        if len(channels["time"]) != len(time) or any(abs(a - b) > 1e-18 for a, b in zip(channels["time"], time)):
-            raise BenchError(f"switches.txt and {table} do not share their time points")
+        channels = read_beside(run_dir / "switches.txt", SWITCH_WAVES, time, table)
     return waves, channels
+
+
+def read_beside(path, columns, time, table):
+    """A table that the deck wrote beside the bench table, checked to share its time points."""
+    found = measure.read_table(path, columns)
+    if len(found["time"]) != len(time) or any(abs(a - b) > 1e-18 for a, b in zip(found["time"], time)):
+        raise BenchError(f"{Path(path).name} and {table} do not share their time points")
+    return found
 
 
 # figures
@@ -494,9 +506,7 @@ def leg_edge_figures(all_edges):
 def read_nodes(run_dir, devices, time):
     """The terminal node waveforms that saves.spice had written, on the bench's time points."""
     names = [f"v({node})" for node in stress_nodes(devices)]
-    table = measure.read_table(run_dir / "nodes.txt", names)
-    if len(table["time"]) != len(time) or any(abs(a - b) > 1e-18 for a, b in zip(table["time"], time)):
-        raise BenchError("nodes.txt and the bench table do not share their time points")
+    table = read_beside(run_dir / "nodes.txt", names, time, "the bench table")
     return {name[2:-1]: table[name] for name in names}
 
 

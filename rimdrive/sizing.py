@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import bench
+
 # finger grid of the kit's PCells, and the models' smallest finger
 GRID_UM = 0.01
 FINGER_MIN_UM = 0.15
@@ -12,7 +14,6 @@ FINGER_MIN_UM = 0.15
 STYLES = ("single", "cascode")
 PORTS = ("INA", "INB", "OUTA", "OUTB", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS")
 BIAS_PORTS = ("VBP", "VBN")
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "hbridge.limits.toml"
 
 
 class SizingError(ValueError):
@@ -212,12 +213,13 @@ def _cascode(data, path, limits):
     widths = {key: _number(table, key, "cascode") for key in ("wn_um", "wp_um", "decap_wp_um", "decap_wn_um")}
     decap_l = _number(table, "decap_l_um", "cascode")
     bias = {}
+    supplies = corner_supplies(limits)
     for key in ("vbp", "vbn"):
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SizingError(f"cascode.{key} must be a number of volts, got {value!r}")
         bias[key] = float(value)
-        for name, vdd in corner_supplies(limits):
+        for name, vdd in supplies:
             if not 0 < value < vdd:
                 raise SizingError(f"cascode.{key} = {value:g} V lies outside the rails at corner {name} "
                                   f"(0 to {vdd:g} V), and the bias must lie inside them at every corner")
@@ -225,7 +227,7 @@ def _cascode(data, path, limits):
                    widths["decap_wn_um"], decap_l)
 
 
-def load(path, limits=LIMITS):
+def load(path, limits=bench.LIMITS):
     """Read and check a sizing file. Raises SizingError with the reason.
 
     A cascode bias is checked against the supply of every corner of the limits file.

@@ -359,7 +359,7 @@ def _style_parameters(data, shared, style, where):
     if unknown:
         raise SpaceError(f"{where}: [style.{unknown[0]}] names a style rimdrive does not know "
                          f"(it knows {', '.join(sizing.STYLES)})")
-    shared_cascode = [name for name in shared if name in CASCODE or name.startswith("cascode.")]
+    shared_cascode = [name for name in shared if name.startswith("cascode.")]
     if shared_cascode:
         raise SpaceError(f"{where}: parameter {shared_cascode[0]} belongs under [style.cascode.parameter]")
     own = styles.get(style, {}).get("parameter", {}) if isinstance(styles.get(style), dict) else {}
