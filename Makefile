@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views faults update periodic dsm stream characterise compare wire parasitics size-short test signoff check clean
+.PHONY: all venv netlist gds views cascode-views cascode-signoff faults update periodic dsm stream characterise compare wire parasitics size-short test signoff check clean
 
 all: signoff
 
@@ -26,7 +26,7 @@ venv: $(VENV)/.done
 build/cells/hbridge.spice: design/hbridge.toml rimdrive/sizing.py rimdrive/netlist.py
 	$(PYTHON) -m rimdrive.cli netlist --design design/hbridge.toml --out $@
 
-build/gds/hbridge.gds: design/hbridge.toml layout/hbridge.py
+build/gds/hbridge.gds: design/hbridge.toml layout/hbridge.py layout/straps.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge.toml -rd out=$@ -r layout/hbridge.py
 
@@ -34,13 +34,30 @@ netlist: build/cells/hbridge.spice
 gds: build/gds/hbridge.gds
 views: netlist gds
 
+# build the cascode leg's views from design/hbridge_cascode.toml; its sign-off runs outside CI (design note,
+# section Cascode layout)
+CASCODE := build/cascode
+
+$(CASCODE)/hbridge.spice: design/hbridge_cascode.toml rimdrive/sizing.py rimdrive/netlist.py
+	$(PYTHON) -m rimdrive.cli netlist --design design/hbridge_cascode.toml --out $@
+
+$(CASCODE)/hbridge.gds: design/hbridge_cascode.toml layout/hbridge.py layout/straps.py
+	mkdir -p $(CASCODE)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge_cascode.toml -rd out=$@ -r layout/hbridge.py
+
+cascode-views: $(CASCODE)/hbridge.spice $(CASCODE)/hbridge.gds
+
+cascode-signoff: cascode-views
+	signoff run signoff/hbridge_cascode.toml -j $(JOBS)
+
 # regenerate the planted fault patches after a new sizing
 faults:
 	$(PYTHON) tests/faults/make_patches.py
 
 # refresh the committed netlist and the fault patches after a new sizing
-update: netlist faults
+update: netlist $(CASCODE)/hbridge.spice faults
 	cp build/cells/hbridge.spice cells/hbridge.spice
+	cp $(CASCODE)/hbridge.spice cells/hbridge_cascode.spice
 
 # run the periodic bench on the schematic, for design work
 periodic: netlist
@@ -69,23 +86,29 @@ compare: build/characterisation.toml
 
 # extract the layout with wire resistance and run the periodic bench and the stream bench's pattern parts at
 # every corner, outside CI (design note, section Wire resistance); run it with make -j wire
+# for the cascode leg: make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode
 WIRE := build/wire
+WIRE_BLOCK := signed-off
+WIRE_CONFIG := $(if $(filter cascode,$(WIRE_BLOCK)),signoff/hbridge_cascode.toml,signoff/hbridge.toml)
+WIRE_DESIGN := $(if $(filter cascode,$(WIRE_BLOCK)),design/hbridge_cascode.toml,design/hbridge.toml)
+WIRE_GDS := $(if $(filter cascode,$(WIRE_BLOCK)),$(CASCODE)/hbridge.gds,build/gds/hbridge.gds)
 CORNERS := tt ss_hot ff_cold sf fs
 PATTERN_PARTS := rise_b,rise_a,fall_a,fall_b
 
-$(WIRE)/extracted/hbridge.spice: build/gds/hbridge.gds signoff/hbridge.toml
+$(WIRE)/extracted/hbridge.spice: $(WIRE_GDS) $(WIRE_CONFIG)
 	mkdir -p $(WIRE)
-	sed '/^\[library\]/a parasitics = "rc"' signoff/hbridge.toml > $(WIRE)/hbridge.toml
+	sed '/^\[library\]/a parasitics = "rc"' $(WIRE_CONFIG) > $(WIRE)/hbridge.toml
 	signoff extract $(WIRE)/hbridge.toml --out $(WIRE)/log --to $(WIRE)/extracted
 
 $(WIRE)/periodic_%.txt: $(WIRE)/extracted/hbridge.spice
 	rm -rf $(WIRE)/periodic_$*
-	$(PYTHON) -m rimdrive.cli periodic --corner $* --netlist $< --run-dir $(WIRE)/periodic_$* > $@.part
+	$(PYTHON) -m rimdrive.cli periodic --corner $* --netlist $< --design $(WIRE_DESIGN) --run-dir $(WIRE)/periodic_$* > $@.part
 	mv $@.part $@
 
 $(WIRE)/dsm_%.txt: $(WIRE)/extracted/hbridge.spice tests/cases/dsm_signoff.stream
 	rm -rf $(WIRE)/dsm_$*
-	$(PYTHON) -m rimdrive.cli stream --corner $* --netlist $< --parts $(PATTERN_PARTS) --run-dir $(WIRE)/dsm_$* > $@.part
+	$(PYTHON) -m rimdrive.cli stream --corner $* --netlist $< --design $(WIRE_DESIGN) --parts $(PATTERN_PARTS) \
+		--run-dir $(WIRE)/dsm_$* > $@.part
 	mv $@.part $@
 
 wire: $(foreach corner,$(CORNERS),$(WIRE)/periodic_$(corner).txt $(WIRE)/dsm_$(corner).txt)

@@ -149,10 +149,15 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        divides by sheet conductance. Metal1 takes about 21% of a Metal1 to Metal4 stack of equal widths, which
        puts it near 1.5 mA/um at the strap end of the PMOS tap strip at its 20 mA design current, against 1 mA/um.
      - low
-     - Still open. A check by conductance share would lower every stack's capacity by about a third and needs
-       wider straps, and the NMOS switch stripes (fixed by the PCell's finger pitch) would need a new stripe
-       arrangement. The design currents are peaks of currents that average to zero or are far lower on average.
-     - none yet
+     - Every stack is now judged by each layer's share of its current, at the target sheet resistances, and the
+       current table names the limiting layer. The driver strips, input bars and tap strips came out wider, and
+       the block grew from 21,695 um2 to 29,190 um2. Over the NMOS switch stripes, which the PCell's finger pitch
+       fixes, Metal2 to Metal4 are widened from 0.2 um to 0.28 um, where all four layers reach their limits together.
+       The switch node's extracted capacitance rose from 749 fF to 828 fF. Sign-off of commit f0a5973 still meets
+       every periodic row, and the open stream rows read 13.7% shoot-through at ff_cold and 1.630 V at sf.
+     - ``tests/test_straps.py`` (a stack just under and just past Metal1's share, Metal1 or Metal2 limiting),
+       ``tests/test_layout.py`` (NMOS stripes just under and just past 86.4 mA), design note, section Peak
+       currents and straps
    * - R15
      - The model's driver term counts each chain gate and drain once at its charge-equivalent capacitance, so its
        total efficiency lies 3.4 to 4.1 points above the schematic and 7.1 to 7.6 points above the extraction, which

@@ -8,6 +8,26 @@ import tomllib
 
 import pya
 
+
+def fail(message):
+    # KLayout ends a script that calls sys.exit with a text with exit code 0 and drops the text, so print it first
+    print(f"hbridge: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# Load the strap limits from beside this script. KLayout puts no script folder on sys.path, but it sets __file__.
+here = globals().get("__file__")
+if not here:
+    fail("cannot tell which folder the generator was run from, so its straps.py cannot be found")
+folder = os.path.dirname(os.path.abspath(here))
+sys.path.insert(0, folder)
+try:
+    from straps import CUT_LIMITS, WIRE_LIMITS, stack_capacity, stack_ma, stack_ma_each, stack_width, wire_ma
+except ModuleNotFoundError as error:
+    if error.name != "straps":
+        raise
+    fail(f"no straps.py in {folder}, which holds the strap current limits")
+
 started = time.time()
 design_path = globals().get("design", "design/hbridge.toml")
 out_path = globals().get("out", "build/gds/hbridge.gds")
@@ -18,11 +38,10 @@ NEEDED = {"switch": ("wn_um", "wp_um"), "chains": ("first_wn_um",), "chains.pull
           "layout": ("nmos_ma_per_um", "pmos_ma_per_um", "vdd_switch_ma", "vss_switch_ma", "nmos_switch_device_ma",
                      "pmos_switch_device_ma", "well_ma", "substrate_ma")}
 
+# keys a cascode leg adds
+CASCODE_NEEDED = {"cascode": ("wn_um", "wp_um", "decap_wp_um", "decap_wn_um", "decap_l_um"),
+                  "layout": ("cascode_well_ma", "isolated_well_ma", "vbp_ma", "vbn_ma", "decap_p_ma", "decap_n_ma")}
 
-def fail(message):
-    # KLayout ends a script that calls sys.exit with a text with exit code 0 and drops the text, so print it first
-    print(f"hbridge: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def read_sizing(path):
@@ -47,20 +66,22 @@ def read_sizing(path):
 
 sizing = read_sizing(design_path)
 currents = sizing["layout"]
+style = sizing.get("leg", {}).get("style", "single")
+if style not in ("single", "cascode"):
+    fail(f"{design_path} names the leg style {style!r}, which the generator does not draw")
+if style == "cascode":
+    for table_name, keys in CASCODE_NEEDED.items():
+        missing = [key for key in keys if key not in sizing.get(table_name, {})]
+        if missing:
+            fail(f"{design_path} lacks {', '.join(missing)} in [{table_name}], which a cascode leg needs")
 
 # GDS layers of SG13G2
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
           "TopMetal1": (126, 0)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-
-# Maximum current densities, SG13G2 Process Specification, section 2.15 (11 years at 105 C):
-# mA per um of width, and the fixed limit of a line no wider than the given width (um)
-WIRE_LIMITS = {"Metal1": (1.0, 0.36, 0.36), "Metal2": (2.0, 0.3, 0.6), "Metal3": (2.0, 0.3, 0.6),
-               "Metal4": (2.0, 0.3, 0.6), "Metal5": (2.0, 0.3, 0.6), "TopMetal1": (15.0, 0.0, 0.0)}
-CUT_LIMITS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 
 # cut size, space, space in large arrays and the row count above which it applies, in nm
 CUT_RULES = {"Cont": (160, 180, 200, 4), "Via1": (190, 220, 290, 3), "Via2": (190, 220, 290, 3),
@@ -91,6 +112,32 @@ M1_WIDE = 10000
 M1_WIDE_SPACE = 600
 M1_SPACE = 220
 
+# Metal2 to Metal5 space (Mn.b)
+METAL_SPACE = 210
+
+# Metal wider than 30 um in both directions needs slits (Slt.c). Wide plates and buses are drawn as bands
+# under 28 um, split by rows of 20 um slots between 8 um bridges.
+SLOT_FREE = 28000
+SLOT_LENGTH = 20000
+SLOT_BRIDGE = 8000
+SLOT_GAP = 1000
+
+# Cascode style
+# n-wells of different nets keep 1.8 um (NW.b1), but the nBuLay that each ntap1 draws 0.24 um past its Activ,
+# 0.07 um inside its well, must keep 3.2 um from the other's (NBL.c)
+NW_APART = 3200 - 2 * 70
+ISO_INNER = 1000        # isolated p-well: Activ and poly inside the ring to its inner edge (nmosi.c)
+ISO_RING = 1620         # n-well ring width, room for a 1 um ntap1 (NBL.a) with its well (NW.e)
+ISO_OUTER = 1000        # ring and nBuLay to the switch's substrate tap and to unrelated Activ (NBL.e, NBL.f)
+BIAS_APART = 250        # gate bar metal to the bias bus edge and to finger ends
+
+
+def slot_rows(y0, y1):
+    """Centres of the slot rows that keep every band of a box under SLOT_FREE."""
+    height = y1 - y0
+    count = math.ceil(height / SLOT_FREE)
+    return [ceil_grid(y0 + height * index // count) for index in range(1, count)]
+
 
 def nm(value):
     return GRID * round(value * 1000 / GRID)
@@ -98,20 +145,6 @@ def nm(value):
 
 def ceil_grid(value_nm, step=GRID):
     return step * math.ceil(value_nm / step - 1e-9)
-
-
-def wire_ma(layer, width_nm):
-    density, narrow, fixed = WIRE_LIMITS[layer]
-    width = width_nm / 1000
-    return density * width if width > narrow else fixed
-
-
-def stack_ma(width_nm, layers):
-    return sum(wire_ma(layer, width_nm) for layer in layers)
-
-
-def stack_ma_each(widths, layers):
-    return sum(wire_ma(layer, widths[layer]) for layer in layers)
 
 
 def cut_inset(cut):
@@ -123,7 +156,18 @@ def metal1_space(width):
 
 
 def layer_names(layers):
-    return f"{layers[0]} to {layers[-1]}" if len(layers) > 2 else ", ".join(layers)
+    order = METALS if layers[0] in METALS else CUTS
+    first = order.index(layers[0]) if layers[0] in order else None
+    running = first is not None and list(layers) == order[first:first + len(layers)]
+    return f"{layers[0]} to {layers[-1]}" if running and len(layers) > 2 else ", ".join(layers)
+
+
+def stripe_widths(upper):
+    return {"Metal1": 210, "Metal2": upper, "Metal3": upper, "Metal4": upper}
+
+
+def limited_by(layers):
+    return f"{layer_names(layers)} limit{'' if len(layers) > 1 else 's'}"
 
 
 def array(cut, x0, y0, x1, y1):
@@ -157,12 +201,16 @@ def fingers(width):
 
 
 class Device:
-    def __init__(self, name, kind, width, ma_per_um=None):
+    def __init__(self, name, kind, width, ma_per_um=None, length=None):
         self.name, self.kind = name, kind
         self.count, self.finger_um = fingers(width)
         self.width_um = round(self.finger_um * self.count, 4)
         self.finger = nm(self.finger_um)
         self.current = self.width_um * ma_per_um if ma_per_um else 0.0
+        self.length_um = length or length_um
+
+    def cell(self):
+        return pcell(self.kind, w=f"{self.width_um:g}u", l=f"{self.length_um:g}u", ng=f"{self.count}")
 
 
 def chain_widths(ratios, load):
@@ -175,6 +223,15 @@ def chain_widths(ratios, load):
 
 switch_n = Device("MN_SW", "nmos", sizing["switch"]["wn_um"])
 switch_p = Device("MP_SW", "pmos", sizing["switch"]["wp_um"])
+
+# Draw the cascodes like the switches, and half of each bias decoupling device in each leg, because leg B
+# is a mirror of leg A
+cascodes, decaps = {}, {}
+if style == "cascode":
+    table = sizing["cascode"]
+    cascodes = {"pmos": Device("MP_CS", "pmos", table["wp_um"]), "nmos": Device("MN_CS", "nmos", table["wn_um"])}
+    for kind, key, name in (("pmos", "decap_wp_um", "MP_DCP"), ("nmos", "decap_wn_um", "MN_DCN")):
+        decaps[kind] = Device(name, kind, table[key] / 2, length=table["decap_l_um"])
 chains = {}
 for name, tag, load in (("pull_up", "PU", sizing["switch"]["wp_um"]), ("pull_down", "PD", sizing["switch"]["wn_um"])):
     chains[name] = [(Device(f"MN_{tag}{stage}", "nmos", wn, currents["nmos_ma_per_um"]),
@@ -299,6 +356,28 @@ class Sheet:
     def place(self, cell, x, y):
         self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
 
+    def slotted(self, layers, x0, y0, x1, y1, cuts=(), rows=None):
+        """Layers over a box that may be wider than the slit rule allows, split into bands by rows of slots
+        with bridges; cut arrays fill each band. Returns the bands' total height and the bands."""
+        gap = TM1_SPACE if "TopMetal1" in layers else SLOT_GAP
+        if rows is None:
+            rows = slot_rows(y0, y1) if x1 - x0 > SLOT_FREE else []
+        rows = [row for row in rows if y0 + gap < row < y1 - gap]
+        edges = [y0] + [edge for row in rows for edge in (row - gap // 2, row + gap // 2)] + [y1]
+        bands = list(zip(edges[0::2], edges[1::2]))
+        bridges = list(range(x0, x1 - SLOT_BRIDGE, SLOT_LENGTH + SLOT_BRIDGE)) + [x1 - SLOT_BRIDGE]
+        for layer in layers:
+            for low, high in bands:
+                self.box(layer, x0, low, x1, high)
+            for row in rows:
+                for left in bridges:
+                    self.box(layer, left, row - gap // 2, left + SLOT_BRIDGE, row + gap // 2)
+        for cut in cuts:
+            inset = cut_inset(cut)
+            for low, high in bands:
+                self.cuts(cut, x0 + inset, low + inset, x1 - inset, high - inset)
+        return sum(high - low for low, high in bands), bands
+
 
 # Floorplan in x, leg A with its outer edge at 0 and the VSS spine beyond its inner edge
 switch_span = {device: 300 + SWITCH_PITCH * device.count for device in (switch_p, switch_n)}
@@ -314,11 +393,24 @@ def column_widths(chain):
 
 
 switch_x = strap_width + TM1_SPACE + 500
-leg_width = switch_x + switch_span[switch_p] + 500 + TM1_SPACE
+cascode_span = {kind: 300 + SWITCH_PITCH * device.count for kind, device in cascodes.items()}
+leg_width = switch_x + max(switch_span[switch_p], cascode_span.get("pmos", 0)) + 500 + TM1_SPACE
+if style == "cascode":
+    ring = ISO_INNER + ISO_RING
+    decap_width = max(device.cell().bbox().width() for device in decaps.values())
+    leg_width = max(leg_width, decap_width + 2000,
+                    switch_x + 2 * ring + max(switch_span[switch_n], cascode_span["nmos"]) + 500 + TM1_SPACE)
 for chain in chains.values():
     p_width, n_width = column_widths(chain)
     leg_width = max(leg_width, strap_width + 1000 + p_width + 2 * BOUNDARY + n_width + 500)
 leg_width = ceil_grid(leg_width, 50)
+
+# Left edges of the switch rows, NMOS rows flush with the leg's inner edge, clear of the isolation ring
+nmos_right = leg_width - TM1_SPACE - 500
+if style == "cascode":
+    nmos_right = min(nmos_right, leg_width - 500 - ISO_INNER - ISO_RING)
+switch_left = {"pmos": switch_x, "nmos": nmos_right - switch_span[switch_n]}
+cascode_x = {"pmos": switch_x, "nmos": nmos_right - cascode_span.get("nmos", 0)}
 spine_width = strap_width
 plate_x = (strap_width + TM1_SPACE, leg_width - TM1_SPACE)
 input_route = (300, 800)
@@ -329,7 +421,89 @@ tie_currents = {"pmos": currents["well_ma"], "nmos": currents["substrate_ma"]}
 tie_widths = {kind: tap_width(tie_currents[kind], tie_stacks[kind][1] - tie_stacks[kind][0])
               for kind in ("pmos", "nmos")}
 tie_reach = {kind: max(STRIP_SPACE + width, TIE_CLEAR + TAP_HEIGHT + 310) for kind, width in tie_widths.items()}
-gap = ceil_grid(max(800, tie_reach["pmos"] + tie_reach["nmos"] + HALF_SPACE), 2 * GRID)
+# The gap also gives the output plate between the two switches the height its current needs
+splits = sum(ceil_grid(device.finger // 2) for device in (switch_p, switch_n))
+gap = ceil_grid(max(800, tie_reach["pmos"] + tie_reach["nmos"] + HALF_SPACE,
+                    tm1_width(max(currents["vdd_switch_ma"], currents["vss_switch_ma"])) - splits + 1640), 2 * GRID)
+reach = {"pmos": gap // 2, "nmos": gap // 2}
+
+# Cascode rows below each switch, in its half's frame (y = 0 at the switch's edge that faces the centre
+# line): the inner-net tap next to the switch's tap, the cascode, its gate bar, the bias bus, the
+# decoupling's gate bar, the decoupling and its tap strip, then the centre line
+
+
+def bar_rows(bar_length, current):
+    """Contact rows a gate bar needs for its current."""
+    rows = 1
+    while len(array("Cont", 0, 0, bar_length - 140, rows * 340 - 180)) * CUT_LIMITS["Cont"] < current:
+        rows += 1
+    return rows
+
+
+def bar_depth(rows):
+    """Extent of a gate bar's poly past the finger ends."""
+    return 300 + rows * 340 - 180 + 70
+
+
+def bias_height(current):
+    """Least height of a Metal1 to Metal4 bias bus that carries the current along it."""
+    height = 1000
+    while stack_ma(height, METALS[:4]) < current:
+        height += 50
+    return height
+
+
+def plan_cascode(kind):
+    """Rows of one half's cascode stack, y of each edge in the switch's frame (all negative)."""
+    cascode, decap = cascodes[kind], decaps[kind]
+    bias_ma = currents["vbp_ma" if kind == "pmos" else "vbn_ma"]
+    decap_ma = currents["decap_p_ma" if kind == "pmos" else "decap_n_ma"]
+    tie = tie_widths[kind]
+    plan = {"bias_ma": bias_ma, "decap_ma": decap_ma}
+    switch_tap_bottom = -(TIE_CLEAR + TAP_HEIGHT)
+    strip_bottom = -(STRIP_SPACE + tie)
+    inner_tap = TIE_CLEAR + TAP_HEIGHT
+    if kind == "pmos":
+        # the cascode's own n-well keeps NW.b1 from the switch's, and its tap stack keeps the wide-metal
+        # space from the switch's tap strip
+        top = -max(-switch_tap_bottom + 310 + NW_APART + 310 + inner_tap, -strip_bottom + M1_WIDE_SPACE + inner_tap)
+    else:
+        top = -max(-switch_tap_bottom + ISO_OUTER + ISO_RING + ISO_INNER + inner_tap,
+                   -strip_bottom + M1_WIDE_SPACE + inner_tap)
+    plan["cascode_top"] = top = -ceil_grid(-top)
+    plan["cascode_bottom"] = bottom = top - cascode.finger
+    plan["inner_tap"] = (top + TIE_CLEAR, top + TIE_CLEAR + TAP_HEIGHT)
+    plan["cascode_rows"] = bar_rows(SWITCH_PITCH * cascode.count, bias_ma)
+    cascode_bar = bottom - bar_depth(plan["cascode_rows"])
+    plan["cascode_bar"] = cascode_bar
+    if kind == "nmos":
+        plan["ring"] = (cascode_bar - ISO_INNER - ISO_RING, top + inner_tap + ISO_INNER + ISO_RING)
+        bus_top = plan["ring"][0] - BIAS_APART
+    else:
+        bus_top = cascode_bar - BIAS_APART
+    plan["bus"] = (bus_top - bias_height(bias_ma), bus_top)
+    decap_cell = decap.cell()
+    poly = decap_cell.bbox_per_layer(layer_index["GatPoly"])
+    plan["decap_rows"] = bar_rows(poly.width(), decap_ma)
+    depth = bar_depth(plan["decap_rows"])
+    # the decoupling's gate bar metal reaches into the bus from below
+    decap_top = plan["bus"][0] + BIAS_APART - depth
+    if kind == "nmos":
+        decap_top = min(decap_top, plan["ring"][0] - ISO_OUTER - 310)
+    plan["decap_top"] = decap_top = -ceil_grid(-decap_top)
+    plan["decap_bottom"] = decap_bottom = decap_top - decap.finger
+    plan["decap_tie"] = tap_width(decap_ma, tie_stacks[kind][1] - tie_stacks[kind][0])
+    plan["decap_strip"] = (decap_bottom - STRIP_SPACE - plan["decap_tie"], decap_bottom - STRIP_SPACE)
+    plan["decap_tap"] = (decap_bottom - TIE_CLEAR - TAP_HEIGHT, decap_bottom - TIE_CLEAR)
+    lowest = min(plan["decap_strip"][0], plan["decap_tap"][0] - 310)
+    plan["reach"] = ceil_grid(-lowest + HALF_SPACE // 2 + 500, 2 * GRID)
+    return plan
+
+
+cascode_plans = {}
+if style == "cascode":
+    cascode_plans = {kind: plan_cascode(kind) for kind in ("pmos", "nmos")}
+    reach = {kind: plan["reach"] for kind, plan in cascode_plans.items()}
 
 
 def driver_strips(device, boundary):
@@ -368,6 +542,197 @@ def runs(device):
     return list(zip(edges[:-1], [edge - 1 for edge in edges[1:]]))
 
 
+def draw_stripes(sheet, device, x0, y0, device_ma):
+    """Metal1 to Metal4 over every stripe of a switch-like row, Via4 in the stripe's own half; even stripes
+    land in the upper half. Returns the stripe current, the widths, the full-length layer count and the
+    fewest Via4 of any stripe."""
+    top = device.finger
+    split = ceil_grid(top // 2)
+    stripe = device_ma / device.count * 2
+    full = 1
+    while full < 4 and stack_ma_each(stripe_widths(200), METALS[:full]) < stripe / 2:
+        full += 1
+
+    # Widen Metal2 to Metal4 when all four layers at 0.2 um are not enough. Their limit stays fixed up to
+    # 0.3 um, but their larger share unloads the narrow Metal1, so the capacity peaks at 0.28 um and falls past it.
+    # With no width enough, the strongest is drawn and reported over.
+    options = [stripe_widths(upper) for upper in range(200, SWITCH_PITCH - METAL_SPACE + 1, 2 * GRID)]
+    enough = [widths for widths in options if stack_ma_each(widths, METALS[:full]) >= stripe / 2]
+    widths = enough[0] if enough else max(options, key=lambda widths: stack_ma_each(widths, METALS[:full]))
+    fewest_via4 = None
+    for index in range(device.count + 1):
+        centre = x0 + 150 + SWITCH_PITCH * index
+        band = (split + 300, top) if index % 2 == 0 else (0, split - 300)
+        for level, layer in enumerate(METALS[:4]):
+            span_y = (0, top) if level < full else band
+            sheet.box(layer, centre - widths[layer] // 2, y0 + span_y[0], centre + widths[layer] // 2, y0 + span_y[1])
+            if level:
+                sheet.cuts(CUTS[level - 1], centre - 95, y0 + span_y[0] + 50, centre + 95, y0 + span_y[1] - 50)
+        count = sheet.cuts("Via4", centre - 95, y0 + band[0] + 50, centre + 95, y0 + band[1] - 50)
+        fewest_via4 = count if fewest_via4 is None else min(fewest_via4, count)
+    return stripe, widths, full, fewest_via4
+
+
+def gate_bar(sheet, cell, x0, edge, direction, rows):
+    """Poly, contacts and Metal1 over the finger ends at edge, growing in direction (+1 or -1); returns the
+    contact count and the Metal1's far edge."""
+    poly = cell.bbox_per_layer(layer_index["GatPoly"])
+    x_left, x_right = x0 + poly.left, x0 + poly.right
+    near, far = edge + direction * 300, edge + direction * (300 + rows * 340 - 180)
+    sheet.box("GatPoly", x_left, edge + direction * 150, x_right, far + direction * 70)
+    contacts = sheet.cuts("Cont", x_left + 70, min(near, far), x_right - 70, max(near, far))
+    metal_far = far + direction * 50
+    sheet.box("Metal1", x_left, edge + direction * 250, x_right, metal_far)
+    return contacts, metal_far
+
+
+def tap_strip(sheet, kind, x_range, strip_y, tie_ma, what):
+    """A Metal1 to Metal4 strip over a tap row, taken up to TopMetal1 under the VDDD strap or the VSS spine."""
+    stack_x = tie_stacks[kind]
+    via_clear = CUT_RULES["Via1"][2] + 50
+    if kind == "pmos":
+        strip_x, vias_x = (stack_x[0], x_range[1]), (stack_x[1] + via_clear, x_range[1])
+    else:
+        strip_x, vias_x = (x_range[0], stack_x[1]), (x_range[0], stack_x[0] - via_clear)
+    for layer in METALS[:4]:
+        sheet.box(layer, strip_x[0], strip_y[0], strip_x[1], strip_y[1])
+    for cut in CUTS[:3]:
+        sheet.cuts(cut, vias_x[0] + 50, strip_y[0] + 50, vias_x[1] - 50, strip_y[1] - 50)
+    tie_cuts = sheet.stack(stack_x[0], strip_y[0], stack_x[1], strip_y[1], "Metal1", "Metal5")
+    tie_cuts["TopVia1"] = sheet.cuts("TopVia1", stack_x[0] + TV1_IN_M5, strip_y[0] + TV1_IN_M5,
+                                     stack_x[1] - TV1_IN_M5, strip_y[1] - TV1_IN_M5)
+    net = "VDDD" if kind == "pmos" else "VSS"
+    weakest = min(CUTS, key=lambda cut: tie_cuts[cut] * CUT_LIMITS[cut])
+    width = strip_y[1] - strip_y[0]
+    strip_ma, strip_limits = stack_capacity(dict.fromkeys(METALS[:4], width), METALS[:4])
+    check(f"{what} tap strip ({layer_names(METALS[:4])})", tie_ma, strip_ma,
+          f"{width / 1000:.2f} um, tied at the {net} end, {limited_by(strip_limits)}")
+    check(f"{what} tap cuts to {net} ({layer_names(CUTS)})", tie_ma, tie_cuts[weakest] * CUT_LIMITS[weakest],
+          f"{tie_cuts[weakest]} {weakest} cuts")
+
+
+def draw_cascode(sheet, kind, x0, reach_down):
+    """The cascode stack of one half below its switch: inner-net tap, well or isolated p-well, cascode,
+    gate bar, bias bus, decoupling and its tap strip, the output plate and the inner net's labels."""
+    plan = cascode_plans[kind]
+    cascode, decap = cascodes[kind], decaps[kind]
+    span = 300 + SWITCH_PITCH * cascode.count
+    top, bottom = plan["cascode_top"], plan["cascode_bottom"]
+    split = ceil_grid(cascode.finger // 2)
+    inner = "PSX" if kind == "pmos" else "NSX"
+    device_ma = currents[f"{kind}_switch_device_ma"]
+
+    # Place the cascode; its even stripes go to the inner net, its odd ones to the output
+    cascode_cell = cascode.cell()
+    sheet.place(cascode_cell, x0, bottom)
+    stripe, widths, full, fewest_via4 = draw_stripes(sheet, cascode, x0, bottom, device_ma)
+    stripe_ma, stripe_limits = stack_capacity(widths, METALS[:full])
+    check(f"{cascode.name} stripe half ({layer_names(METALS[:full])})", stripe / 2, stripe_ma,
+          f"{cascode.count + 1} stripes, {widths['Metal2'] / 1000:.2f} um, {limited_by(stripe_limits)}")
+    stripe_contacts = contacts_per_column(cascode_cell, cascode.count + 1)
+    check(f"{cascode.name} contacts per stripe", stripe, stripe_contacts * CUT_LIMITS["Cont"],
+          f"{stripe_contacts} cuts")
+    check(f"{cascode.name} Via4 per stripe", stripe, fewest_via4 * CUT_LIMITS["Via4"], f"{fewest_via4} cuts")
+
+    # Join the output halves on Metal5 and TopMetal1, which runs to the centre line
+    sheet.box("Metal5", x0, bottom, x0 + span, bottom + split - 300)
+    output_tv1 = sheet.cuts("TopVia1", x0 + 100, bottom + 100, x0 + span - 100, bottom + split - 820 - TV1_IN_TM1)
+    check(f"{cascode.name} TopVia1 to the output", device_ma, output_tv1 * CUT_LIMITS["TopVia1"],
+          f"{output_tv1} cuts")
+
+    # Tie the cascode's well to its inner net from a tap next to the switch, stacked up to the inner Metal5
+    well_ma = currents["cascode_well_ma" if kind == "pmos" else "isolated_well_ma"]
+    inner_tap = pcell("ntap1" if kind == "pmos" else "ptap1", w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")
+    sheet.place(inner_tap, x0, plan["inner_tap"][0])
+    tap_metal = metal1_of(inner_tap)
+    stack_y = (plan["inner_tap"][0] + tap_metal.bottom, plan["inner_tap"][0] + tap_metal.top)
+    inner_cuts = sheet.stack(x0 + tap_metal.left, stack_y[0], x0 + tap_metal.right, stack_y[1], "Metal1", "Metal5")
+    sheet.box("Metal5", x0, stack_y[0], x0 + span, top)
+    weakest = min(inner_cuts, key=lambda cut: inner_cuts[cut] * CUT_LIMITS[cut])
+    tap_contacts = inner_tap.shapes(layer_index["Cont"]).size()
+    check(f"{cascode.name} tap contacts", well_ma, tap_contacts * CUT_LIMITS["Cont"], f"{tap_contacts} cuts")
+    check(f"{cascode.name} tap cuts to {inner}", well_ma, inner_cuts[weakest] * CUT_LIMITS[weakest],
+          f"{inner_cuts[weakest]} {weakest} cuts")
+
+    # Draw the cascode's own n-well, or its isolated p-well: an n-well ring on VDDD over nBuLay
+    if kind == "pmos":
+        sheet.box("NWell", x0 - 310, bottom - 310, x0 + span + 310, plan["inner_tap"][1] + 310)
+    else:
+        ring_low, ring_high = plan["ring"]
+        ring_x = (x0 - ISO_INNER - ISO_RING, x0 + span + ISO_INNER + ISO_RING)
+        for box in ((ring_x[0], ring_low, ring_x[1], ring_low + ISO_RING),
+                    (ring_x[0], ring_high - ISO_RING, ring_x[1], ring_high),
+                    (ring_x[0], ring_low, ring_x[0] + ISO_RING, ring_high),
+                    (ring_x[1] - ISO_RING, ring_low, ring_x[1], ring_high)):
+            sheet.box("NWell", *box)
+        sheet.box("nBuLay", ring_x[0], ring_low, ring_x[1], ring_high)
+        ring_tap = pcell("ntap1", w=f"{(ISO_RING - 620) / 1000:g}u",
+                         l=f"{(ring_high - ring_low - 620) / 1000:g}u")
+        sheet.place(ring_tap, ring_x[0] + 310, ring_low + 310)
+        ring_metal = metal1_of(ring_tap)
+        # take the ring to the VDDD strap on Metal1 and Metal2 at the cascode's height
+        link_y = (bottom + 1000, top - 1000)
+        stack_x = tie_stacks["pmos"]
+        for layer in ("Metal1", "Metal2"):
+            sheet.box(layer, stack_x[0], link_y[0], ring_x[0] + 310 + ring_metal.right, link_y[1])
+        sheet.cuts("Via1", ring_x[0] + 310 + ring_metal.left + 50, link_y[0] + 50,
+                   ring_x[0] + 310 + ring_metal.right - 50, link_y[1] - 50)
+        ring_cuts = sheet.stack(stack_x[0], link_y[0], stack_x[1], link_y[1], "Metal1", "Metal5")
+        ring_cuts["TopVia1"] = sheet.cuts("TopVia1", stack_x[0] + TV1_IN_M5, link_y[0] + TV1_IN_M5,
+                                          stack_x[1] - TV1_IN_M5, link_y[1] - TV1_IN_M5)
+        check("isolation ring link to VDDD (Metal1, Metal2)", currents["isolated_well_ma"],
+              stack_ma(link_y[1] - link_y[0], ["Metal1", "Metal2"]), f"{(link_y[1] - link_y[0]) / 1000:.2f} um")
+
+    # Draw the cascode's gate bar and the bias bus it shares with the decoupling
+    contacts, _ = gate_bar(sheet, cascode_cell, x0, bottom, -1, plan["cascode_rows"])
+    bias = "VBP" if kind == "pmos" else "VBN"
+    check(f"{cascode.name} gate contacts ({bias})", plan["bias_ma"], contacts * CUT_LIMITS["Cont"],
+          f"{contacts} cuts")
+    decap_cell = decap.cell()
+    decap_span = decap_cell.bbox().width()
+    decap_x = leg_width - 500 - decap_span if kind == "nmos" else min(leg_width - 500 - decap_span, x0)
+    bus = plan["bus"]
+    bus_x = (min(decap_x, x0), leg_width + spine_width // 2)
+    sheet.box("Metal1", x0, bus[0], x0 + span, plan["cascode_bar"] + 70)
+    # The bus meets leg B's mirror at the block's centre, so its cut arrays stop short of it
+    for layer in METALS[:4]:
+        sheet.box(layer, bus_x[0], bus[0], bus_x[1], bus[1])
+    for cut in CUTS[:3]:
+        sheet.cuts(cut, bus_x[0] + 50, bus[0] + 50, bus_x[1] - 400, bus[1] - 50)
+    check(f"{bias} bus ({layer_names(METALS[:4])})", plan["bias_ma"], stack_ma(bus[1] - bus[0], METALS[:4]),
+          f"{(bus[1] - bus[0]) / 1000:.2f} um")
+
+    # Place the decoupling with its gate bar in the bus and its stripes run down to its tap strip
+    decap_top, decap_bottom = plan["decap_top"], plan["decap_bottom"]
+    sheet.place(decap_cell, decap_x, decap_bottom)
+    contacts, _ = gate_bar(sheet, decap_cell, decap_x, decap_top, 1, plan["decap_rows"])
+    check(f"{decap.name} gate contacts ({bias})", plan["decap_ma"], contacts * CUT_LIMITS["Cont"],
+          f"{contacts} cuts")
+    strip_y = plan["decap_strip"]
+    stripes = [box for box in (shape.bbox() for shape in decap_cell.shapes(layer_index["Metal1"]).each())
+               if box.height() >= decap.finger]
+    per_stripe = plan["decap_ma"] / decap.count
+    widths = {"Metal1": 210, "Metal2": 200, "Metal3": 200, "Metal4": 200}
+    for box in stripes:
+        centre = decap_x + box.center().x
+        for level, layer in enumerate(METALS[:4]):
+            width = max(widths[layer], box.width()) if level == 0 else widths[layer]
+            sheet.box(layer, centre - width // 2, strip_y[1], centre + width // 2, decap_top)
+            if level:
+                sheet.cuts(CUTS[level - 1], centre - 95, decap_bottom + 50, centre + 95, decap_top - 50)
+    check(f"{decap.name} stripes ({layer_names(METALS[:4])})", per_stripe, stack_ma_each(widths, METALS[:4]),
+          f"{len(stripes)} stripes")
+    decap_tap = pcell("ntap1" if kind == "pmos" else "ptap1", w=f"{decap_span / 1000:g}u",
+                      l=f"{TAP_HEIGHT / 1000:g}u")
+    sheet.place(decap_tap, decap_x, plan["decap_tap"][0])
+    tap_strip(sheet, kind, (decap_x, decap_x + decap_span), strip_y, plan["decap_ma"], decap.name)
+    if kind == "pmos":
+        sheet.box("NWell", decap_x - 310, plan["decap_tap"][0] - 310, decap_x + decap_span + 310, decap_top + 310)
+
+    return {"output": (-reach_down, bottom + split - 820), "inner_m5": bottom + split + 300,
+            "inner_tm1": bottom + split + 820, "bus": bus, "bias": bias}
+
+
 def build_half(name, switch, tap, chain, gap):
     """One switch with its gate bus and driver chain, the switch's gate up; y = 0 at the switch's outer edge."""
     sheet = Sheet(name)
@@ -376,51 +741,52 @@ def build_half(name, switch, tap, chain, gap):
     gate_ma = max(device.current for device in chain[-1])
     switch_ma = currents["vdd_switch_ma" if switch.kind == "pmos" else "vss_switch_ma"]
     device_ma = currents[f"{switch.kind}_switch_device_ma"]
-    gate_bus = ceil_grid(nm(gate_ma / sum(WIRE_LIMITS[layer][0] for layer in gate_layers)), 50)
-    x0 = switch_x if switch is switch_p else leg_width - TM1_SPACE - 500 - switch_span[switch]
+    gate_bus = stack_width(gate_ma, gate_layers, 50)
+    gate_bus += SLOT_GAP * len(slot_rows(0, gate_bus + SLOT_GAP))
+    x0 = switch_left[switch.kind]
     span = switch_span[switch]
     top = switch.finger
     split = ceil_grid(top // 2)
     facts = {}
 
     # Place the switch
-    sheet.place(pcell(switch.kind, w=f"{switch.width_um:g}u", l=f"{length_um:g}u", ng=f"{switch.count}"), x0, 0)
+    sheet.place(switch.cell(), x0, 0)
 
     # Stack metals over every stripe. A stripe carries at most half its current, because each half of the
     # finger feeds its own Metal5 band. Only the layers needed for that run the full finger, the rest land
     # the Via4 in the stripe's own half, which keeps the source to drain coupling low. Stripes at the narrow
     # width have the same fixed limit as wider ones.
-    stripe = device_ma / switch.count * 2
-    widths = {"Metal1": 210, "Metal2": 200, "Metal3": 200, "Metal4": 200}
-    full = 1
-    while full < 4 and stack_ma_each(widths, METALS[:full]) < stripe / 2:
-        full += 1
-    fewest_via4 = None
-    for index in range(switch.count + 1):
-        centre = x0 + 150 + SWITCH_PITCH * index
-        band = (split + 300, top) if index % 2 == 0 else (0, split - 300)
-        for level, layer in enumerate(METALS[:4]):
-            span_y = (0, top) if level < full else band
-            sheet.box(layer, centre - widths[layer] // 2, span_y[0], centre + widths[layer] // 2, span_y[1])
-            if level:
-                sheet.cuts(CUTS[level - 1], centre - 95, span_y[0] + 50, centre + 95, span_y[1] - 50)
-        count = sheet.cuts("Via4", centre - 95, band[0] + 50, centre + 95, band[1] - 50)
-        fewest_via4 = count if fewest_via4 is None else min(fewest_via4, count)
+    stripe, widths, full, fewest_via4 = draw_stripes(sheet, switch, x0, 0, device_ma)
 
-    # Join the supply half and the output half on Metal5, then TopMetal1
+    # Join the supply half and the lower half on Metal5, then TopMetal1; below a cascode the lower half is the
+    # inner net, which runs down to the cascode's upper half
     sheet.box("Metal5", x0, split + 300, x0 + span, top)
-    sheet.box("Metal5", x0, -gap // 2, x0 + span, split - 300)
     supply_tv1 = sheet.cuts("TopVia1", x0 + 100, split + 820 + TV1_IN_TM1, x0 + span - 100, top - 100)
-    output_tv1 = sheet.cuts("TopVia1", x0 + 100, 100, x0 + span - 100, split - 820 - TV1_IN_TM1)
-    sheet.box("TopMetal1", plate_x[0], -gap // 2, plate_x[1], split - 820)
-    check(f"{switch.name} stripe half ({layer_names(METALS[:full])})", stripe / 2,
-          stack_ma_each(widths, METALS[:full]), f"{switch.count + 1} stripes")
-    stripe_contacts = contacts_per_column(pcell(switch.kind, w=f"{switch.width_um:g}u", l=f"{length_um:g}u",
-                                                ng=f"{switch.count}"), switch.count + 1)
+    if style == "cascode":
+        stack = draw_cascode(sheet, switch.kind, cascode_x[switch.kind], reach[switch.kind])
+        inner_x = (min(x0, cascode_x[switch.kind]), max(x0 + span, cascode_x[switch.kind] + cascode_span[switch.kind]))
+        sheet.box("Metal5", inner_x[0], stack["inner_m5"], inner_x[1], 0)
+        sheet.box("Metal5", x0, 0, x0 + span, split - 300)
+        tv1_x = (max(x0, cascode_x[switch.kind]) + 100,
+                 min(x0 + span, cascode_x[switch.kind] + cascode_span[switch.kind]) - 100)
+        lower_tv1 = sheet.cuts("TopVia1", tv1_x[0], stack["inner_tm1"] + TV1_IN_TM1, tv1_x[1],
+                               split - 820 - TV1_IN_TM1)
+        sheet.box("TopMetal1", plate_x[0], stack["inner_tm1"], plate_x[1], split - 820)
+        lower = "inner net"
+        facts["stack"] = stack
+    else:
+        sheet.box("Metal5", x0, -reach[switch.kind], x0 + span, split - 300)
+        lower_tv1 = sheet.cuts("TopVia1", x0 + 100, 100, x0 + span - 100, split - 820 - TV1_IN_TM1)
+        sheet.box("TopMetal1", plate_x[0], -reach[switch.kind], plate_x[1], split - 820)
+        lower = "output"
+    stripe_ma, stripe_limits = stack_capacity(widths, METALS[:full])
+    check(f"{switch.name} stripe half ({layer_names(METALS[:full])})", stripe / 2, stripe_ma,
+          f"{switch.count + 1} stripes, {widths['Metal2'] / 1000:.2f} um, {limited_by(stripe_limits)}")
+    stripe_contacts = contacts_per_column(switch.cell(), switch.count + 1)
     check(f"{switch.name} contacts per stripe", stripe, stripe_contacts * CUT_LIMITS["Cont"], f"{stripe_contacts} cuts")
     check(f"{switch.name} Via4 per stripe", stripe, fewest_via4 * CUT_LIMITS["Via4"], f"{fewest_via4} cuts")
-    check(f"{switch.name} TopVia1, supply and output", switch_ma,
-          min(supply_tv1, output_tv1) * CUT_LIMITS["TopVia1"], f"{supply_tv1} and {output_tv1} cuts")
+    check(f"{switch.name} TopVia1, supply and {lower}", switch_ma,
+          min(supply_tv1, lower_tv1) * CUT_LIMITS["TopVia1"], f"{supply_tv1} and {lower_tv1} cuts")
 
     # Draw the gate bar: poly over the finger ends, contacts, Metal1
     bar_x = (x0 + 340, x0 + 470 + SWITCH_PITCH * (switch.count - 1))
@@ -452,36 +818,15 @@ def build_half(name, switch, tap, chain, gap):
     tap_cell = pcell(tap, w=f"{span / 1000:g}u", l=f"{TAP_HEIGHT / 1000:g}u")
     tap_box = metal1_of(tap_cell)
     sheet.place(tap_cell, x0, -TIE_CLEAR - TAP_HEIGHT)
-    strip_y = (-STRIP_SPACE - tie_width, -STRIP_SPACE)
-    stack_x = tie_stacks[switch.kind]
-    via_clear = CUT_RULES["Via1"][2] + 50
     if switch.kind == "pmos":
         sheet.box("NWell", x0 - 310, -TIE_CLEAR - TAP_HEIGHT - 310, x0 + span + 310, top + 310)
-        strip_x = (stack_x[0], x0 + tap_box.right)
-        vias_x = (stack_x[1] + via_clear, strip_x[1])
-    else:
-        strip_x = (x0 + tap_box.left, stack_x[1])
-        vias_x = (strip_x[0], stack_x[0] - via_clear)
-    for layer in METALS[:4]:
-        sheet.box(layer, strip_x[0], strip_y[0], strip_x[1], strip_y[1])
-    for cut in CUTS[:3]:
-        sheet.cuts(cut, vias_x[0] + 50, strip_y[0] + 50, vias_x[1] - 50, strip_y[1] - 50)
-
-    # Take the strip up to TopMetal1 under the strap
-    tie_cuts = sheet.stack(stack_x[0], strip_y[0], stack_x[1], strip_y[1], "Metal1", "Metal5")
-    tie_cuts["TopVia1"] = sheet.cuts("TopVia1", stack_x[0] + TV1_IN_M5, strip_y[0] + TV1_IN_M5,
-                                     stack_x[1] - TV1_IN_M5, strip_y[1] - TV1_IN_M5)
 
     # Check the strip at the strap end, where it is tied. With a single tie the whole current can reach that
     # end, and every cut level of the stack is held to the whole current too.
-    tie_net = "VDDD" if switch.kind == "pmos" else "VSS"
     tap_contacts = tap_cell.shapes(layer_index["Cont"]).size()
-    weakest = min(CUTS, key=lambda cut: tie_cuts[cut] * CUT_LIMITS[cut])
     check(f"{switch.name} tap contacts", tie_ma, tap_contacts * CUT_LIMITS["Cont"], f"{tap_contacts} cuts")
-    check(f"{switch.name} tap strip ({layer_names(METALS[:4])})", tie_ma, stack_ma(tie_width, METALS[:4]),
-          f"{tie_width / 1000:.2f} um, tied at the {tie_net} end")
-    check(f"{switch.name} tap cuts to {tie_net} ({layer_names(CUTS)})", tie_ma,
-          tie_cuts[weakest] * CUT_LIMITS[weakest], f"{tie_cuts[weakest]} {weakest} cuts")
+    tap_strip(sheet, switch.kind, (x0 + tap_box.left, x0 + tap_box.right), (-STRIP_SPACE - tie_width, -STRIP_SPACE),
+              tie_ma, switch.name)
 
     # Plan the driver stages outward from the gate bus, last stage first; each stage's input bar sits
     # over its gates
@@ -514,6 +859,9 @@ def build_half(name, switch, tap, chain, gap):
                      "layers": layers, "band": band, "first": first, "piece": piece,
                      "drains_to": bus_top if position == 0 else plan[-1]["ceiling"] + 250 + plan[-1]["band"]})
         base = max(ceiling + 250 + band + 240, piece[1] + TM1_SPACE + overhang)
+    # Let each stage's TopMetal1 run on over the bar above it, up to the next stage's piece
+    for lower_slot, upper_slot in zip(plan, plan[1:]):
+        lower_slot["piece"] = (lower_slot["piece"][0], upper_slot["piece"][0] - TM1_SPACE)
     vss_top = plan[-1]["piece"][1]
     supply_columns = {"pmos": (strap_width - 10, boundary - 820), "nmos": (boundary + 820, leg_width + 10)}
 
@@ -550,17 +898,21 @@ def build_half(name, switch, tap, chain, gap):
                     low, high = slot["drains_to"] - 100, base + device.finger
                 for layer in METALS[:5]:
                     sheet.box(layer, x_left, low, x_right, high)
-                limits = [stack_ma(x_right - x_left, METALS[:5]), fingers_fed * column_contacts * CUT_LIMITS["Cont"]]
+                limits = [stack_capacity(dict.fromkeys(METALS[:5], x_right - x_left), METALS[:5]),
+                          (fingers_fed * column_contacts * CUT_LIMITS["Cont"], ("Cont",))]
                 for cut in CUTS[:4]:
-                    limits.append(sheet.cuts(cut, x_left + 50, base + 50, x_right - 50, high - 50) * CUT_LIMITS[cut])
+                    found = sheet.cuts(cut, x_left + 50, base + 50, x_right - 50, high - 50)
+                    limits.append((found * CUT_LIMITS[cut], (cut,)))
                 if supply:
-                    limits.append(sheet.cuts("TopVia1", max(x_left + TV1_IN_M5, column[0] + TV1_IN_TM1),
-                                             base + TV1_IN_M5, min(x_right - TV1_IN_M5, column[1] - TV1_IN_TM1),
-                                             high - TV1_IN_M5) * CUT_LIMITS["TopVia1"])
-                ratio = (min(limits) / (fingers_fed * per_finger), fingers_fed * per_finger, min(limits))
+                    found = sheet.cuts("TopVia1", max(x_left + TV1_IN_M5, column[0] + TV1_IN_TM1), base + TV1_IN_M5,
+                                       min(x_right - TV1_IN_M5, column[1] - TV1_IN_TM1), high - TV1_IN_M5)
+                    limits.append((found * CUT_LIMITS["TopVia1"], ("TopVia1",)))
+                strip_ma, weakest = min(limits, key=lambda limit: limit[0])
+                load = fingers_fed * per_finger
+                ratio = (strip_ma / load, load, strip_ma, weakest)
                 worst = ratio if worst is None else min(worst, ratio)
             check(f"{device.name} strip ({device.count} x {device.finger_um:g} um)", worst[1], worst[2],
-                  f"{device.strip / 1000:.2f} um, Metal1 to Metal5 and cuts")
+                  f"{device.strip / 1000:.2f} um, Metal1 to Metal5 and cuts, {limited_by(worst[3])}")
 
             # Tie the driver's well or substrate next to its supply strip
             length = max(TAP_HEIGHT, device.finger - 1000)
@@ -595,9 +947,10 @@ def build_half(name, switch, tap, chain, gap):
                       max(poly_x[1], driver_strips(upper_n, boundary)[1][-1][1]))
             sheet.stack(band_x[0], ceiling + 250, band_x[1], band_top, "Metal1", "Metal5")
             net = f"{'PU' if switch.kind == 'pmos' else 'PD'}X{len(stages) - position - 1}"
-        check(f"{net} bar ({layer_names(slot['layers'])})", slot["feed"],
-              min(stack_ma(slot["band"], slot["layers"]), contacts * CUT_LIMITS["Cont"]),
-              f"{slot['band'] / 1000:.2f} um, {contacts} contacts")
+        capacity, weakest = min(stack_capacity(dict.fromkeys(slot["layers"], slot["band"]), slot["layers"]),
+                                (contacts * CUT_LIMITS["Cont"], ("Cont",)), key=lambda limit: limit[0])
+        check(f"{net} bar ({layer_names(slot['layers'])})", slot["feed"], capacity,
+              f"{slot['band'] / 1000:.2f} um, {contacts} contacts, {limited_by(weakest)}")
     check(f"{worst_piece[0]} supply (TopMetal1)", worst_piece[1], worst_piece[2], f"{worst_piece[3] / 1000:.2f} um")
 
     # Draw the gate bus from the switch's gate bar to the last stage's drains
@@ -605,16 +958,16 @@ def build_half(name, switch, tap, chain, gap):
     last_strips = [strip for device in stages[0] for strip in driver_strips(device, boundary)[1]]
     driver_x = (min(strip[0] for strip in last_strips), max(strip[1] for strip in last_strips))
     bus_x = (min(x0, driver_x[0]), max(x0 + span, driver_x[1]))
-    for layer in gate_layers:
-        sheet.box(layer, bus_x[0], bus_bottom, bus_x[1], bus_top)
-    for cut in ("Via2", "Via3", "Via4"):
-        sheet.cuts(cut, bus_x[0] + 50, bus_bottom + 50, bus_x[1] - 50, bus_top - 50)
+    # The collector's slot rows line up with the bus's, so that every Via1 keeps its Metal2 enclosure
+    bus_rows = slot_rows(bus_bottom, bus_top) if bus_x[1] - bus_x[0] > SLOT_FREE else []
+    bus_height, _ = sheet.slotted(gate_layers, bus_x[0], bus_bottom, bus_x[1], bus_top, ("Via2", "Via3", "Via4"),
+                                  bus_rows)
     collector_space = metal1_space(min(driver_x[1] - driver_x[0], bus_top - bar_top))
     collector = (bar_top + collector_space, bus_top)
-    sheet.box("Metal1", driver_x[0], collector[0], driver_x[1], collector[1])
-    sheet.cuts("Via1", driver_x[0] + 50, collector[0] + 50, driver_x[1] - 50, collector[1] - 50)
-    check(f"{leg}X gate bus ({layer_names(gate_layers)})", gate_ma,
-          stack_ma(bus_top - bus_bottom, gate_layers), f"{(bus_top - bus_bottom) / 1000:.2f} um")
+    sheet.slotted(["Metal1"], driver_x[0], collector[0], driver_x[1], collector[1], ("Via1",), bus_rows)
+    bus_ma, bus_limits = stack_capacity(dict.fromkeys(gate_layers, bus_height), gate_layers)
+    check(f"{leg}X gate bus ({layer_names(gate_layers)})", gate_ma, bus_ma,
+          f"{bus_height / 1000:.2f} um in bands, {limited_by(bus_limits)}")
     check(f"{leg}X gate Via1", gate_ma, gate_via1 * CUT_LIMITS["Via1"], f"{gate_via1} cuts")
 
     # Cover the wells of the drivers' PMOS column
@@ -622,11 +975,11 @@ def build_half(name, switch, tap, chain, gap):
 
     # Cover the switch's supply half with TopMetal1
     plate = (split + 820, plan[0]["piece"][0] - TM1_SPACE)
-    sheet.box("TopMetal1", plate_x[0], plate[0], plate_x[1], plate[1])
+    plate_height, plate_bands = sheet.slotted(["TopMetal1"], plate_x[0], plate[0], plate_x[1], plate[1])
     check(f"{'VDD' if switch.kind == 'pmos' else 'VSS'}X plate (TopMetal1)", switch_ma,
-          wire_ma("TopMetal1", plate[1] - plate[0]), f"{(plate[1] - plate[0]) / 1000:.2f} um")
+          wire_ma("TopMetal1", plate_height), f"{plate_height / 1000:.2f} um in bands")
 
-    facts.update(vss_top=vss_top, split=split, plate=plate)
+    facts.update(vss_top=vss_top, split=split, plate=plate_bands[0])
     print(f"placed the {side} half: switch {switch.count} x {switch.finger_um:g} um, {len(stages)} driver stages",
           file=sys.stderr)
     return sheet, facts
@@ -637,13 +990,22 @@ upper, upper_facts = build_half("hbridge_pull_up", switch_p, "ntap1", chains["pu
 lower, lower_facts = build_half("hbridge_pull_down", switch_n, "ptap1", chains["pull_down"], gap)
 
 leg = Sheet("hbridge_leg")
-leg.cell.insert(pya.CellInstArray(upper.cell.cell_index(), pya.Trans(pya.Trans.R0, 0, gap // 2)))
-leg.cell.insert(pya.CellInstArray(lower.cell.cell_index(), pya.Trans(pya.Trans.M0, 0, -gap // 2)))
-rail_y = gap // 2 + upper_facts["vss_top"] + TM1_SPACE
-bottom_y = -gap // 2 - lower_facts["vss_top"]
+up, down = reach["pmos"], reach["nmos"]
+leg.cell.insert(pya.CellInstArray(upper.cell.cell_index(), pya.Trans(pya.Trans.R0, 0, up)))
+leg.cell.insert(pya.CellInstArray(lower.cell.cell_index(), pya.Trans(pya.Trans.M0, 0, -down)))
+rail_y = up + upper_facts["vss_top"] + TM1_SPACE
+bottom_y = -down - lower_facts["vss_top"]
 leg.box("TopMetal1", 0, bottom_y, strap_width, rail_y + 10)
-input_low = -gap // 2 - lower_facts["input"][1]
-input_high = gap // 2 + upper_facts["input"][1]
+if style == "cascode":
+    output_y = (-down - lower_facts["stack"]["output"][1], up + upper_facts["stack"]["output"][1])
+    output_height, output_bands = leg.slotted(["TopMetal1"], plate_x[0], output_y[0], plate_x[1], output_y[1])
+    # label the output on its middle band
+    output_y = output_bands[len(output_bands) // 2]
+else:
+    output_y = (-down - lower_facts["split"] + 820, up + upper_facts["split"] - 820)
+    output_height = output_y[1] - output_y[0]
+input_low = -down - lower_facts["input"][1]
+input_high = up + upper_facts["input"][1]
 leg.box("Metal2", input_route[0], input_low, input_route[1], input_high)
 
 # Mirror leg B about the centre line, and join the supplies
@@ -655,11 +1017,10 @@ top.box("TopMetal1", 0, rail_y, block_width, rail_y + strap_width)
 top.box("TopMetal1", leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_SPACE)
 
 # Label the ports
-upper_plate = [gap // 2 + value for value in upper_facts["plate"]]
-lower_plate = [-gap // 2 - value for value in lower_facts["plate"]]
-output_y = (-gap // 2 - lower_facts["split"] + 820, gap // 2 + upper_facts["split"] - 820)
-check("OUTX plate (TopMetal1)", currents["output_ma"], wire_ma("TopMetal1", output_y[1] - output_y[0]),
-      f"{(output_y[1] - output_y[0]) / 1000:.2f} um")
+upper_plate = [up + value for value in upper_facts["plate"]]
+lower_plate = [-down - value for value in lower_facts["plate"]]
+check("OUTX plate (TopMetal1)", currents["output_ma"], wire_ma("TopMetal1", output_height),
+      f"{output_height / 1000:.2f} um in bands")
 labels = [("VDDD", "TopMetal1", (0, rail_y, block_width, rail_y + strap_width)),
           ("VSS", "TopMetal1", (leg_width, bottom_y, leg_width + spine_width, rail_y - TM1_SPACE))]
 for letter, mirror in (("A", False), ("B", True)):
@@ -669,11 +1030,24 @@ for letter, mirror in (("A", False), ("B", True)):
                (f"VSS{letter}", "TopMetal1", flip(plate_x[0], lower_plate[1], plate_x[1], lower_plate[0])),
                (f"OUT{letter}", "TopMetal1", flip(plate_x[0], output_y[0], plate_x[1], output_y[1])),
                (f"IN{letter}", "Metal2", flip(input_route[0], input_low, input_route[1], input_high))]
+# Label the bias pins on their buses over the spine, and name the inner nets on their plates
+inner_labels = []
+if style == "cascode":
+    for facts, bias, sign, offset in ((upper_facts, "VBP", 1, up), (lower_facts, "VBN", -1, down)):
+        bus = sorted(sign * (offset + value) for value in facts["stack"]["bus"])
+        labels.append((bias, "Metal2", (leg_width, bus[0], block_width - leg_width, bus[1])))
+        plate = sorted(sign * (offset + value) for value in (facts["stack"]["inner_tm1"], facts["split"] - 820))
+        for letter, mirror in (("A", False), ("B", True)):
+            x = block_width - (plate_x[0] + plate_x[1]) // 2 if mirror else (plate_x[0] + plate_x[1]) // 2
+            inner_labels.append((f"{'PS' if bias == 'VBP' else 'NS'}{letter}", x, (plate[0] + plate[1]) // 2))
 for text, layer, (x0, y0, x1, y1) in labels:
     number = LAYERS[layer][0]
     top.cell.shapes(layout.layer(number, 2)).insert(pya.Box(x0, y0, x1, y1))
     top.cell.shapes(layout.layer(number, 25)).insert(pya.Text(text, pya.Trans((x0 + x1) // 2 // GRID * GRID,
                                                                                (y0 + y1) // 2 // GRID * GRID)))
+for text, x, y in inner_labels:
+    top.cell.shapes(layout.layer(LAYERS["TopMetal1"][0], 25)).insert(
+        pya.Text(text, pya.Trans(x // GRID * GRID, y // GRID * GRID)))
 
 # Write the GDS and the current table
 os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)

@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "hbridge.toml"
 
 
-def generate(design, out):
+def generate(design, out, script="layout/hbridge.py"):
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    return subprocess.run(["klayout", "-zz", "-rd", f"design={design}", "-rd", f"out={out}", "-r", "layout/hbridge.py"],
+    return subprocess.run(["klayout", "-zz", "-rd", f"design={design}", "-rd", f"out={out}", "-r", str(script)],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 
 
@@ -38,13 +38,27 @@ def test_design_draws_within_every_limit(tmp_path):
 
 @pytest.mark.parametrize("milliamps, passes", [(86.3, True), (86.5, False)])
 def test_nmos_stripes_just_under_and_just_past_their_limit(tmp_path, milliamps, passes):
-    # 40 stripes of Metal1 to Metal4 carry 40 x 2.16 mA = 86.4 mA
+    # Metal2 to Metal4 widen to 0.28 um over the 0.21 um Metal1, where Metal1 takes 1/6 of a stripe and each
+    # upper layer 5/18, so every layer is at its limit at 0.36 x 6 = 0.6 x 18 / 5 = 2.16 mA, the most any
+    # width gives, and 40 stripes carry 40 x 2.16 mA = 86.4 mA
     out = tmp_path / "hbridge.gds"
     done = generate(with_nmos_current(tmp_path, milliamps), out)
     print(f"{milliamps} mA: {stripe_row(done.stderr)}")
     assert (done.returncode == 0) == passes, done.stderr
     assert out.exists() == passes
     assert ("OVER" in stripe_row(done.stderr)) != passes
+
+
+def test_generator_without_its_strap_limits_fails(tmp_path):
+    # copy the generator alone, so that no straps.py lies beside it
+    alone = tmp_path / "hbridge.py"
+    alone.write_text((ROOT / "layout" / "hbridge.py").read_text())
+    out = tmp_path / "hbridge.gds"
+    done = generate(DESIGN, out, alone)
+    print(f"generator alone: exit {done.returncode}, {done.stderr.strip()}")
+    assert done.returncode == 1
+    assert f"hbridge: no straps.py in {tmp_path}, which holds the strap current limits" in done.stderr
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -81,3 +95,37 @@ def test_tap_strip_reach_just_inside_and_just_past_latch_up(tmp_path, finger_um,
     if not passes:
         assert done.returncode == 1 and "18.01 um from the far finger ends" in found[0]
         assert not (tmp_path / "hbridge.gds").exists()
+
+
+# cascode leg
+
+CASCODE = ROOT / "design" / "hbridge_cascode.toml"
+
+
+def test_cascode_draws_within_every_limit(tmp_path):
+    print("drawing design/hbridge_cascode.toml")
+    done = generate(CASCODE, tmp_path / "hbridge.gds")
+    assert done.returncode == 0, done.stderr
+    assert "OVER" not in done.stderr
+    for row in ("MP_CS stripe half", "MN_CS tap cuts to NSX", "VBP bus", "VBN bus", "MP_DCP stripes",
+                "isolation ring link to VDDD", "MP_SW TopVia1, supply and inner net"):
+        assert re.search(rf"(?m)^{re.escape(row)}", done.stderr), row
+    assert (tmp_path / "hbridge.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('style = "cascode"', 'style = "folded"', "names the leg style 'folded', which the generator does not draw"),
+    ("vbp_ma = 125\n", "", "lacks vbp_ma in [layout], which a cascode leg needs"),
+    ("decap_wn_um = 1000.0\n", "", "lacks decap_wn_um in [cascode], which a cascode leg needs"),
+])
+def test_bad_cascode_sizing_fails(tmp_path, old, new, message):
+    text = CASCODE.read_text()
+    assert old in text
+    path = tmp_path / "hbridge.toml"
+    path.write_text(text.replace(old, new, 1))
+    out = tmp_path / "hbridge.gds"
+    done = generate(path, out)
+    print(f"{old.strip()} -> {new.strip() or 'nothing'}: exit {done.returncode}")
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert not out.exists()

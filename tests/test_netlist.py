@@ -1,5 +1,6 @@
 """Netlist writer tests."""
 
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -116,6 +117,60 @@ def test_fault_patch_is_fresh_and_applies(tmp_path):
     assert clean.pull_up.ratios != clean.pull_down.ratios
 
 
+def make_patches(*options):
+    return subprocess.run([sys.executable, "tests/faults/make_patches.py", *options], cwd=ROOT, capture_output=True,
+                          text=True)
+
+
+def test_single_leg_patch_turns_the_cascode_sizing_single(tmp_path):
+    print("making the single_leg patch from design/hbridge_cascode.toml")
+    done = make_patches("--cascode", "design/hbridge_cascode.toml", "--only", "single_leg", "--out",
+                        str(tmp_path / "patches"))
+    assert done.returncode == 0, done.stderr
+    assert [path.name for path in (tmp_path / "patches").iterdir()] == ["single_leg.patch"]
+    patch = (tmp_path / "patches" / "single_leg.patch").read_text()
+    assert patch.lower().startswith("deliberate test bug")
+
+    # apply it to a copy and read the result
+    shutil.copytree(ROOT / "design", tmp_path / "copy" / "design")
+    shutil.copytree(ROOT / "signoff", tmp_path / "copy" / "signoff")
+    subprocess.run(["patch", "-p1", "-s"], input=patch, cwd=tmp_path / "copy", text=True, check=True)
+    ports = re.search(r'(?m)^ports = "(.*)"$', (tmp_path / "copy" / "signoff" / "hbridge_cascode.toml").read_text())[1]
+    assert ports.split() == list(netlist.PORTS)
+    faulty = sizing.load(tmp_path / "copy" / "design" / "hbridge_cascode.toml")
+    clean = sizing.load(ROOT / "design" / "hbridge_cascode.toml")
+    assert (clean.style, faulty.style, faulty.cascode) == ("cascode", "single", None)
+    assert (faulty.wn_um, faulty.wp_um) == (clean.wn_um, clean.wp_um)
+    assert (faulty.pull_up, faulty.pull_down) == (clean.pull_up, clean.pull_down)
+    assert "[cascode]" not in (tmp_path / "copy" / "design" / "hbridge_cascode.toml").read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('[leg]\nstyle = "cascode"\n', "", "the sizing file has no [leg] table"),
+    ('style = "cascode"', 'style = "single"', "the sizing file's leg style is already single"),
+    ('[leg]\nstyle = "cascode"', '[leg\nstyle = "cascode"', "not a readable TOML file"),
+])
+def test_single_leg_patch_is_refused_for_a_file_it_cannot_change(tmp_path, old, new, message):
+    text = (ROOT / "design" / "hbridge_cascode.toml").read_text()
+    assert old in text
+    design = tmp_path / "hbridge.toml"
+    design.write_text(text.replace(old, new, 1))
+    done = make_patches("--cascode", str(design), "--only", "single_leg", "--out", str(tmp_path / "patches"))
+    print(done.stderr)
+    assert done.returncode == 1
+    assert f"make_patches: single_leg: {design}: {message}" in done.stderr
+    assert not (tmp_path / "patches").exists()
+
+
+def test_patch_generator_refuses_a_missing_file_or_an_unknown_fault(tmp_path):
+    done = make_patches("--cascode", str(tmp_path / "none.toml"), "--only", "single_leg", "--out", str(tmp_path))
+    print(done.stderr)
+    assert done.returncode == 1 and f"make_patches: single_leg: can't read {tmp_path / 'none.toml'}" in done.stderr
+    done = make_patches("--only", "double_leg", "--out", str(tmp_path))
+    print(done.stderr)
+    assert done.returncode == 2 and "make_patches: no planted fault double_leg" in done.stderr
+
+
 # cascode leg
 
 def cascode_case(tmp_path, old="", new=""):
@@ -188,3 +243,14 @@ def test_bias_is_checked_against_the_given_limits_file(tmp_path):
     limits.write_text("kind = \"analog\"\n")
     with pytest.raises(sizing.SizingError, match="no \\[\\[corner\\]\\]"):
         sizing.load(CASES / "sizing_cascode.toml", limits)
+
+
+def test_single_leg_patch_needs_the_bias_ports_in_the_configuration(tmp_path):
+    config = tmp_path / "hbridge_cascode.toml"
+    config.write_text((ROOT / "signoff" / "hbridge_cascode.toml").read_text().replace(" VBP VBN", ""))
+    spec = importlib.util.spec_from_file_location("make_patches", ROOT / "tests" / "faults" / "make_patches.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    print(f"making single_leg against {config}, whose ports lack VBP and VBN")
+    with pytest.raises(module.PatchError, match="found 0 port lists that end in VBP VBN, expected 1"):
+        module.patch("single_leg", "design/hbridge.toml", "design/hbridge_cascode.toml", config)

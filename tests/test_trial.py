@@ -114,3 +114,57 @@ def test_trial_runs_the_hand_cut_and_its_netlist_reads_back(tmp_path):
     assert cell.startswith(netlist.text(design).split(".ends")[0])
     assert "CPAR_OUTA OUTA 0" in cell
     assert netlist.text(design).split("\n", 2)[2] == netlist.text(sizing.load(spaces.DESIGN)).split("\n", 2)[2]
+
+
+# study parameters of each leg style, away from the hand cuts
+STUDY_POINTS = {
+    "single": {"switch.wn_um": 460.0, "switch.wp_um": 850.0, "chains.stages": 5, "chains.first_wn_um": 14.0,
+               "chains.pull_up.ratio1": 3.5, "chains.pull_up.ratio2": 1.5, "chains.pull_up.ratio3": 2.25,
+               "chains.pull_up.ratio4": 1.0, "chains.pull_up.ratio5": 1.75,
+               "chains.pull_down.ratio1": 0.75, "chains.pull_down.ratio2": 2.5, "chains.pull_down.ratio3": 1.25,
+               "chains.pull_down.ratio4": 3.0, "chains.pull_down.ratio5": 2.0},
+    "cascode": {"switch.wn_um": 950.0, "switch.wp_um": 2300.0, "chains.stages": 3, "chains.first_wn_um": 33.0,
+                "chains.pull_up.ratio1": 4.5, "chains.pull_up.ratio2": 2.5, "chains.pull_up.ratio3": 1.25,
+                "chains.pull_up.ratio4": 3.0, "chains.pull_up.ratio5": 0.75,
+                "chains.pull_down.ratio1": 1.25, "chains.pull_down.ratio2": 1.0, "chains.pull_down.ratio3": 2.75,
+                "chains.pull_down.ratio4": 0.5, "chains.pull_down.ratio5": 4.0,
+                "cascode.wn_ratio": 1.3, "cascode.wp_ratio": 0.8, "cascode.vbp": 0.27, "cascode.vbn": 1.01,
+                "cascode.decap_um": 1250.0},
+}
+
+
+def without_source(text):
+    """The netlist lines, less the header line that names the sizing file and its run."""
+    kept = [line for line in text.splitlines() if not line.startswith("* written by rimdrive netlist from")]
+    assert len(kept) == len(text.splitlines()) - 1
+    return kept
+
+
+@pytest.mark.parametrize("style", ["single", "cascode"])
+def test_best_sizing_file_reads_back_to_the_trial_netlist(tmp_path, style):
+    import optuna
+
+    from rimdrive import parasitics, size, study
+
+    setup_ = trial.setup(sizing_path=spaces.HAND_CUTS[style], periodic_corners=["tt"], dsm_corners=[])
+    space = spaces.load(setup_.space, setup_.sizing, setup_.limits)
+    params = STUDY_POINTS[style]
+    assert space.style == style and sorted(params) == sorted(space.names())
+
+    # write the trial's cell, then the best sizing of the same parameters
+    print(f"writing the {style} trial cell and its best sizing file in {tmp_path}")
+    _, _, cell = trial.write_cell(setup_, params, tmp_path / "trial", f"trial in {tmp_path / 'trial'}")
+    best = optuna.trial.create_trial(params=params, distributions=space.distributions(), value=60.0)
+    best.number = 3
+    run = size.write_best(best, space, tmp_path / "best.toml", study.Plan(name="roundtrip", budget=4, seed=7))
+    assert run == "study roundtrip, trial 3, seed 7"
+
+    # read the best sizing back through the netlist writer
+    design = netlist.write(tmp_path / "best.toml", tmp_path / "best.spice")
+    assert design.style == style and design.run == run
+    read_back = parasitics.netlist_with_parasitics((tmp_path / "best.spice").read_text(), design,
+                                                   parasitics.load(setup_.parasitics))
+    trial_cell = cell.read_text()
+    print(f"comparing {len(trial_cell.splitlines())} lines of {cell.name} with the read-back netlist")
+    assert without_source(read_back) == without_source(trial_cell)
+    assert f"({run})" in read_back and f"(trial in {tmp_path / 'trial'})" in trial_cell

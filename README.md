@@ -64,6 +64,9 @@ After you change design/hbridge.toml, run `make update`, which rewrites cells/hb
 and commit them with the sizing, because sign-off compares the committed netlist with the one it rebuilds. The sizing file's format and the
 rules of the netlist writer are described in doc/design.md.
 
+The single_leg patch is made from the cascode sizing, design/hbridge_cascode.toml, and planted by the cascode's
+own sign-off configuration (design note, section Cascode layout).
+
 `make check` runs the comparison after sign-off, so its table has a column for the extracted netlist as well
 as for the schematic. The loss model and its command are described in doc/model.md, and the characterisation
 in doc/characterisation.md. To evaluate the model at a point of your own:
@@ -142,7 +145,7 @@ extraction, and the resistance is checked outside CI (design note, section Wire 
 | rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures and runner parts, standalone bench runs, loss model, characterisation, comparison, stream generator and stream files, and the sizing layer (search space, parasitic and area estimates, trial evaluation, study engine) |
 | design/ | sizing files, the search space of sizing studies (space.toml) and their parasitic and area estimates (parasitics.toml) |
 | cells/ | committed schematic netlists |
-| layout/ | the KLayout layout generator |
+| layout/ | the KLayout layout generator and its strap current limits |
 | benches/ | ngspice decks and their runners |
 | signoff/ | sign-off configuration, the copied specification, the pending list |
 | tests/ | pytest; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted fault patches |

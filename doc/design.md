@@ -173,6 +173,21 @@ design currents are checked against the bench's peak supply currents at ff_cold,
 | PMOS switch well tie (VDDD) | 20 mA | 15 mA | schematic at ff_cold, switch bulk on its own 0 V source, commit e312ca9 |
 | NMOS switch substrate tie (VSS) | 10 mA | 6.8 mA | same |
 
+A stack of metals joined by vias is judged by each layer's share of its current. The layers share it by sheet
+conductance, which is the width over the sheet resistance, at the target values of the SG13G2 Process
+Specification, section 2.13 (110 mohm per square for Metal1, 88 mohm for Metal2 to Metal5). A layer reaches its
+own limit at a stack current of that limit over its share, and the stack carries the least of these. The table
+names the layer that limits each row. In an even stack this is Metal1, so a Metal1 to Metal4 strap carries
+4.75 mA per um and not the 7 mA per um of its four limits added. Note that the shares move with the process. A
+lot with Metal1 at its lowest sheet resistance and the upper metals at their highest puts 29% of a Metal1 to
+Metal4 stack on Metal1, against 21% at the target values.
+
+The switch stripes are fixed by the PCell's finger pitch of 0.51 um, so their Metal1 stays at 0.21 um. Where all
+four layers at 0.2 um do not carry a stripe, Metal2 to Metal4 are widened in 10 nm steps, up to the 0.3 um that
+the pitch leaves. Their limit is fixed at 0.6 mA up to 0.3 um, but their larger share unloads Metal1. At 0.28 um
+every layer reaches its limit together at 2.16 mA, the most a stripe can carry, and the NMOS switch's stripes are
+drawn at that width.
+
 The well and substrate ties carry the C dV/dt current of the switches' drain junctions at every node edge. It
 averages to zero over a period but peaks at 15 mA in the PMOS switch's n-well, so the tap strips are sized like
 the other straps.
