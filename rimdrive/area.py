@@ -1,5 +1,7 @@
 """Block area estimate from the sizing file."""
 
+import functools
+import importlib.util
 import math
 import os
 import re
@@ -12,9 +14,16 @@ from . import parasitics, sizing
 ROOT = Path(__file__).resolve().parents[1]
 CALIBRATION = parasitics.PARASITICS
 GENERATOR = ROOT / "layout" / "hbridge.py"
+STRAPS = ROOT / "layout" / "straps.py"
 VARIANTS = ROOT / "tests" / "cases" / "area"
 WIDTH_TERMS = ("leg_um", "strap_um")
 HEIGHT_TERMS = ("rows_um", "stages", "drive_ma")
+CASCODE_HEIGHT_TERMS = (*HEIGHT_TERMS, "stack_um")
+
+# terms of each leg style, and the variants of tests/cases/area/ each is fitted on
+TERMS = {"single": (WIDTH_TERMS, HEIGHT_TERMS), "cascode": (WIDTH_TERMS, CASCODE_HEIGHT_TERMS)}
+FIT_PATTERNS = {"single": "fit_*.toml", "cascode": "cascode_fit_*.toml"}
+CASCODE_CURRENTS = ("well_ma", "substrate_ma", "vbp_ma", "vbn_ma", "decap_p_ma", "decap_n_ma")
 
 # Rules of the layout generator, in um and mA
 SWITCH_PITCH = 0.51
@@ -28,6 +37,28 @@ TIE_SLOT = 0.81 + 2 * 0.75 + 1.0
 SUPPLY_MIN = 0.8
 TOP_METAL_MA_PER_UM = 15.0
 
+# Rules of the layout generator's cascode leg, in um and mA. Its driver strips take the current share rule of
+# layout/straps.py, while the single leg keeps STRIP_MA_PER_UM, the rule its fit was checked with.
+DRIVER_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+LOWER_METALS = DRIVER_METALS[:4]
+ISOLATION = 1.0 + 1.62
+ISOLATION_OUTER = 1.0
+WELL_ENCLOSURE = 0.31
+WELLS_APART = 3.2 - 2 * 0.07
+DECAP_CLEAR = 2.0
+PCELL_END = 0.3
+PCELL_SPACE = 0.38
+TIE_HEIGHT = 0.75 + 1.0
+CASCODE_TOP = {"pmos": 2 * TIE_HEIGHT + 2 * WELL_ENCLOSURE + WELLS_APART,
+               "nmos": 2 * TIE_HEIGHT + ISOLATION_OUTER + ISOLATION}
+WIDE_SPACE = 0.6
+STRIP_SPACE = 0.3
+STRIP_START = TIE_HEIGHT - STRIP_SPACE
+BIAS_START = 1.0
+BIAS_STEP = 0.05
+STACK_END = 0.3 + 0.5
+CONTACT_MA = 0.3
+
 
 class AreaError(ValueError):
     """An area calibration or layout that can't be used."""
@@ -35,11 +66,11 @@ class AreaError(ValueError):
 
 # terms
 
-def _span(width_um, ma_per_um, finger_max_um):
+def _span(width_um, ma_per_um, finger_max_um, strip_ma_per_um=STRIP_MA_PER_UM):
     """Row width of a driver drawn one finger per PCell, with strips sized for its current."""
     count, _ = sizing.fingers(width_um, finger_max_um)
     share = width_um * ma_per_um / count * (2 if count > 1 else 1)
-    strip = max(STRIP_MIN, math.ceil(share / STRIP_MA_PER_UM * 100 - 1e-9) / 100)
+    strip = max(STRIP_MIN, math.ceil(share / strip_ma_per_um * 100 - 1e-9) / 100)
     pitch = strip + GATE_SPACE
     run = max(2, int(TIE_REACH // pitch) + 1)
     run -= run % 2
@@ -52,21 +83,123 @@ def terms(design, nmos_ma_per_um, pmos_ma_per_um):
 
     The block is two legs and a spine side by side, so its width follows the wider of a leg's switch column
     and driver columns, plus the supply straps. Its height stacks the driver rows of both halves, each with an
-    input bar sized for the current of the stage before it.
+    input bar sized for the current of the stage before it. A cascode leg reads its bias and tie currents from
+    the [layout] table of its sizing file and adds its own columns and stacks (cascode_terms).
     """
     chains = (design.pull_up.widths, design.pull_down.widths)
     switch_fingers, _ = sizing.fingers(design.wp_um, design.finger_max_um)
-    driver_columns = max(max(_span(wp, pmos_ma_per_um, design.finger_max_um) for _, wp in chain)
-                         + max(_span(wn, nmos_ma_per_um, design.finger_max_um) for wn, _ in chain)
-                         for chain in chains)
+    driver_columns = _driver_columns(design, nmos_ma_per_um, pmos_ma_per_um, STRIP_MA_PER_UM)
     leg = max(SWITCH_COLUMN + SWITCH_PITCH * switch_fingers, CHAIN_COLUMN + driver_columns)
     supply = max(sum(chain[-1][0] for chain in chains) * nmos_ma_per_um,
                  sum(chain[-1][1] for chain in chains) * pmos_ma_per_um)
     rows = sum(max(sizing.fingers(wn, design.finger_max_um)[1], sizing.fingers(wp, design.finger_max_um)[1],
                    SUPPLY_MIN) for chain in chains for wn, wp in chain)
     drive = sum(max(wn * nmos_ma_per_um, wp * pmos_ma_per_um) for chain in chains for wn, wp in chain)
-    return {"leg_um": leg, "strap_um": supply / TOP_METAL_MA_PER_UM, "rows_um": rows, "stages": design.stages,
-            "drive_ma": drive}
+    found = {"leg_um": leg, "strap_um": supply / TOP_METAL_MA_PER_UM, "rows_um": rows, "stages": design.stages,
+             "drive_ma": drive}
+    if design.style == "cascode":
+        found.update(cascode_terms(design, nmos_ma_per_um, pmos_ma_per_um, found["strap_um"],
+                                   cascode_currents(design.path)))
+    return found
+
+
+def _driver_columns(design, nmos_ma_per_um, pmos_ma_per_um, strip_ma_per_um):
+    """Width of the wider chain's PMOS and NMOS driver columns."""
+    return max(max(_span(wp, pmos_ma_per_um, design.finger_max_um, strip_ma_per_um) for _, wp in chain)
+               + max(_span(wn, nmos_ma_per_um, design.finger_max_um, strip_ma_per_um) for wn, _ in chain)
+               for chain in (design.pull_up.widths, design.pull_down.widths))
+
+
+@functools.cache
+def _straps():
+    """The generator's own strap current rules."""
+    spec = importlib.util.spec_from_file_location("rimdrive_layout_straps", STRAPS)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except FileNotFoundError:
+        raise AreaError(f"no {STRAPS}, which holds the layout generator's strap current limits") from None
+    return module
+
+
+def _lower_stack(current, start_um, step_um):
+    """Least width of a Metal1 to Metal4 stack, from start_um in steps, that carries the current."""
+    width, step = round(start_um * 1000), round(step_um * 1000)
+    while _straps().stack_ma(width, LOWER_METALS) < current:
+        width += step
+    return width / 1000
+
+
+def _bar_depth(length_um, current):
+    """Poly depth past the finger ends of a gate bar with the contact rows its current needs."""
+    span = round(length_um * 1000) - 140
+    rows = 1
+    while True:
+        columns = (span + 180) // 340 if span >= 160 else 0
+        if columns > 4 and rows > 4:
+            columns = (span + 200) // 360
+        if not columns:
+            raise AreaError(f"a gate bar of {length_um:g} um holds no contact")
+        if columns * rows * CONTACT_MA >= current:
+            return 0.3 + rows * 0.34 - 0.18 + 0.07
+        rows += 1
+
+
+def _decap_cell(kind, width_um, length_um, finger_max_um):
+    """(PCell width, poly width, finger) of the half of a bias decoupling that each leg draws."""
+    count, finger = sizing.fingers(width_um / 2, finger_max_um)
+    poly = count * (length_um + PCELL_SPACE) - PCELL_SPACE
+    cell = PCELL_END + count * (length_um + PCELL_SPACE) + (2 * WELL_ENCLOSURE if kind == "pmos" else 0.0)
+    return cell, poly, finger
+
+
+def _stack(kind, cascode_um, decap, finger_max_um, tie_ma, bias_ma, decap_ma):
+    """Height of one half's cascode stack from the switch's tap to the centre line."""
+    count, finger = sizing.fingers(cascode_um, finger_max_um)
+    _, decap_poly, decap_finger = decap
+    top = max(CASCODE_TOP[kind], STRIP_SPACE + _lower_stack(tie_ma, STRIP_START, 0.01) + WIDE_SPACE + TIE_HEIGHT)
+    bar = _bar_depth(SWITCH_PITCH * count, bias_ma)
+    ring = ISOLATION if kind == "nmos" else 0.0
+    bus = _lower_stack(bias_ma, BIAS_START, BIAS_STEP)
+    decap_bar = _bar_depth(decap_poly, decap_ma)
+    tap = max(STRIP_SPACE + _lower_stack(decap_ma, STRIP_START, 0.01), TIE_HEIGHT + WELL_ENCLOSURE)
+    return top + finger + bar + ring + bus + decap_bar + decap_finger + tap + STACK_END
+
+
+def cascode_terms(design, nmos_ma_per_um, pmos_ma_per_um, strap_um, currents):
+    """The cascode leg's column and the height of both halves' cascode stacks.
+
+    Its leg column is the widest of the PMOS switch and cascode, the NMOS switch and cascode inside the
+    isolation ring, the decoupling row and the driver columns.
+    """
+    cascode, finger_max = design.cascode, design.finger_max_um
+    p_count = max(sizing.fingers(width, finger_max)[0] for width in (design.wp_um, cascode.wp_um))
+    n_count = max(sizing.fingers(width, finger_max)[0] for width in (design.wn_um, cascode.wn_um))
+    decaps = {"pmos": _decap_cell("pmos", cascode.decap_wp_um, cascode.decap_l_um, finger_max),
+              "nmos": _decap_cell("nmos", cascode.decap_wn_um, cascode.decap_l_um, finger_max)}
+    decap_row = DECAP_CLEAR + max(decap[0] for decap in decaps.values()) - strap_um
+    drivers = CHAIN_COLUMN + _driver_columns(design, nmos_ma_per_um, pmos_ma_per_um,
+                                             _straps().stack_ma(1000, DRIVER_METALS))
+    leg = max(drivers, SWITCH_COLUMN + SWITCH_PITCH * p_count, SWITCH_COLUMN + 2 * ISOLATION + SWITCH_PITCH * n_count,
+              decap_row)
+    stack = (_stack("pmos", cascode.wp_um, decaps["pmos"], finger_max, currents["well_ma"], currents["vbp_ma"],
+                    currents["decap_p_ma"])
+             + _stack("nmos", cascode.wn_um, decaps["nmos"], finger_max, currents["substrate_ma"],
+                      currents["vbn_ma"], currents["decap_n_ma"]))
+    return {"leg_um": leg, "stack_um": stack}
+
+
+def cascode_currents(path):
+    """The design currents of a cascode sizing's [layout] table that size its cascode stack."""
+    table = sizing.read_toml(path, "sizing file", AreaError).get("layout")
+    found = {}
+    for key in CASCODE_CURRENTS:
+        value = table.get(key) if isinstance(table, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise AreaError(f"{path}: layout.{key} must be a positive number of mA for the cascode's area terms, "
+                            f"got {value!r}")
+        found[key] = float(value)
+    return found
 
 
 def _line(coefficients, found):
@@ -74,9 +207,14 @@ def _line(coefficients, found):
 
 
 def width_height(design, calibration):
+    style = calibration["style"]
+    if design.style != style:
+        raise AreaError(f"{design.path} sizes a {design.style} leg, and the {style} leg's area formula is not "
+                        f"fitted on its layouts")
+    width_names, height_names = TERMS[style]
     found = terms(design, calibration["nmos_ma_per_um"], calibration["pmos_ma_per_um"])
-    width = _line(calibration["width"], [found[name] for name in WIDTH_TERMS])
-    height = _line(calibration["height"], [found[name] for name in HEIGHT_TERMS])
+    width = _line(calibration["width"], [found[name] for name in width_names])
+    height = _line(calibration["height"], [found[name] for name in height_names])
     return width, height
 
 
@@ -157,8 +295,18 @@ def least_squares(matrix, values):
 
 
 def fit(sizing_paths, work_dir):
-    """Least-squares width and height lines over the layouts of the given sizings."""
+    """Least-squares width and height lines over the layouts of the given sizings, all of one leg style."""
     paths = [Path(path) for path in sizing_paths]
+    if not paths:
+        raise AreaError("no sizings to fit the area formula on")
+    try:
+        designs = [sizing.load(path) for path in paths]
+    except sizing.SizingError as error:
+        raise AreaError(f"a sizing of the area fit can't be read: {error}") from None
+    styles = sorted({design.style for design in designs})
+    if len(styles) != 1:
+        raise AreaError(f"the fitted sizings must share one leg style, but they hold {' and '.join(styles)}")
+    style = styles[0]
     currents = {_layout_currents(path) for path in paths}
     if len(currents) != 1:
         raise AreaError("the fitted sizings must share the driver currents of their [layout] tables")
@@ -167,22 +315,23 @@ def fit(sizing_paths, work_dir):
     work_dir.mkdir(parents=True, exist_ok=True)
 
     found = []
-    for path in paths:
+    for path, design in zip(paths, designs):
         width, height = draw(path, work_dir / f"{path.stem}.gds")
-        print(f"drew {path.name}: {width:.2f} x {height:.2f} um")
-        found.append((path, terms(sizing.load(path), nmos_ma, pmos_ma), width, height))
+        print(f"drew {path.name} ({style} leg): {width:.2f} x {height:.2f} um")
+        found.append((path, terms(design, nmos_ma, pmos_ma), width, height))
 
-    calibration = {"nmos_ma_per_um": nmos_ma, "pmos_ma_per_um": pmos_ma}
-    for key, names, index in (("width", WIDTH_TERMS, 2), ("height", HEIGHT_TERMS, 3)):
+    calibration = {"style": style, "nmos_ma_per_um": nmos_ma, "pmos_ma_per_um": pmos_ma}
+    width_names, height_names = TERMS[style]
+    for key, names, index in (("width", width_names, 2), ("height", height_names, 3)):
         if len(found) <= len(names) + 1:
-            raise AreaError(f"{len(found)} layouts can't fit the {len(names) + 1} {key} coefficients with a residual")
+            raise AreaError(f"{len(found)} {style} layouts can't fit the {len(names) + 1} {key} coefficients "
+                            "with a residual")
         matrix = [[1.0] + [entry[1][name] for name in names] for entry in found]
         measured = [entry[index] for entry in found]
         calibration[key] = least_squares(matrix, measured)
     calibration["fitted"] = []
-    for path, _, width, height in found:
-        estimated = estimate_um2(sizing.load(path), calibration)
-        calibration["fitted"].append((_shown(path), width * height, estimated))
+    for (path, _, width, height), design in zip(found, designs):
+        calibration["fitted"].append((_shown(path), width * height, estimate_um2(design, calibration)))
     return calibration
 
 
@@ -191,21 +340,17 @@ def _shown(path):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
 
 
-def write(path, calibration, run):
-    """Write the [area] table of path, keeping its capacitance tables."""
+def _table_lines(style, calibration, run):
     def number(value):
         return repr(round(value, 6))
 
+    width_names, height_names = TERMS[style]
     lines = [
-        "# Bounding box of the layout as width x height, each a least-squares line over terms that follow the",
-        "# generator's floorplan (rimdrive.area.terms): width over the wider leg column and the supply strap,",
-        "# height over the driver rows, the stage count and the drive current. fitted lists each sizing's drawn",
-        "# and estimated area in um2.",
-        "[area]",
+        "[area]" if style == "single" else f"[area.{style}]",
         f"width = [{', '.join(number(value) for value in calibration['width'])}]",
-        f"width_terms = [{', '.join(repr(name) for name in WIDTH_TERMS)}]".replace("'", '"'),
+        f"width_terms = [{', '.join(repr(term) for term in width_names)}]".replace("'", '"'),
         f"height = [{', '.join(number(value) for value in calibration['height'])}]",
-        f"height_terms = [{', '.join(repr(name) for name in HEIGHT_TERMS)}]".replace("'", '"'),
+        f"height_terms = [{', '.join(repr(term) for term in height_names)}]".replace("'", '"'),
         f"nmos_ma_per_um = {number(calibration['nmos_ma_per_um'])}",
         f"pmos_ma_per_um = {number(calibration['pmos_ma_per_um'])}",
         f"run = \"{run}\"",
@@ -214,46 +359,85 @@ def write(path, calibration, run):
     for shown, drawn, estimated in calibration["fitted"]:
         lines.append(f"    {{sizing = \"{shown}\", drawn_um2 = {drawn:.0f}, estimated_um2 = {estimated:.0f}}},")
     lines.append("]")
+    return lines
+
+
+def write(path, calibrations, run):
+    """Write the [area] and [area.cascode] tables of path from the fit of each leg style, keeping its
+    capacitance tables."""
+    missing = [style for style in TERMS if style not in calibrations]
+    if missing:
+        raise AreaError(f"the area tables of every leg style are written together, and the {', '.join(missing)} "
+                        "leg has no fit")
+    lines = [
+        "# Bounding box of the layout as width x height, each a least-squares line over terms that follow the",
+        "# generator's floorplan (rimdrive.area.terms): width over the wider leg column and the supply strap,",
+        "# height over the driver rows, the stage count and the drive current. fitted lists each sizing's drawn",
+        "# and estimated area in um2.",
+        *_table_lines("single", calibrations["single"], run),
+        "",
+        "# The cascode leg's own fit, on cascode layouts only. Its leg column is the widest of the switch and",
+        "# cascode columns, the NMOS column in its isolation ring, the decoupling row and the drivers, and",
+        "# stack_um adds both halves' cascode stacks, from the bias and tie currents of the sizing's [layout].",
+        "# The hand cut of design/hbridge_cascode.toml is kept out of the fit, to check it.",
+        *_table_lines("cascode", calibrations["cascode"], run),
+    ]
     parasitics.rewrite_tables(path, "area", "\n".join(lines))
 
 
-def load(path=CALIBRATION):
-    """The [area] calibration of a parasitics file."""
+def load(path=CALIBRATION, style="single"):
+    """The area calibration of one leg style from a parasitics file: [area], or [area.cascode]."""
     path = Path(path)
+    if style not in TERMS:
+        raise AreaError(f"no area terms for the leg style {style!r} (rimdrive knows {', '.join(TERMS)})")
     data = sizing.read_toml(path, "calibration file", AreaError)
     table = data.get("area")
-    if not isinstance(table, dict):
+    # a file whose [area] was lost still holds an area table if [area.cascode] remains
+    if not isinstance(table, dict) or (style == "single" and not set(table) - set(TERMS)):
         raise AreaError(f"{path}: no [area] table")
-    calibration = {}
-    for key, count in (("width", len(WIDTH_TERMS) + 1), ("height", len(HEIGHT_TERMS) + 1)):
+    where = "area"
+    if style != "single":
+        where = f"area.{style}"
+        table = table.get(style)
+        if not isinstance(table, dict):
+            raise AreaError(f"{path}: no [{where}] table, so the area of a {style} sizing can't be estimated "
+                            "(no other leg style's formula stands in for it)")
+    calibration = {"style": style}
+    width_names, height_names = TERMS[style]
+    for key, count in (("width", len(width_names) + 1), ("height", len(height_names) + 1)):
         values = table.get(key)
         if (not isinstance(values, list) or len(values) != count
                 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
                            for value in values)):
-            raise AreaError(f"{path}: area.{key} must be a list of {count} numbers, got {values!r}")
+            raise AreaError(f"{path}: {where}.{key} must be a list of {count} numbers, got {values!r}")
         calibration[key] = [float(value) for value in values]
-    for key, names in (("width_terms", WIDTH_TERMS), ("height_terms", HEIGHT_TERMS)):
+    for key, names in (("width_terms", width_names), ("height_terms", height_names)):
         if table.get(key) != list(names):
-            raise AreaError(f"{path}: area.{key} must be {list(names)}, got {table.get(key)!r}")
+            raise AreaError(f"{path}: {where}.{key} must be {list(names)}, got {table.get(key)!r}")
     for key in ("nmos_ma_per_um", "pmos_ma_per_um"):
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise AreaError(f"{path}: area.{key} must be a positive number, got {value!r}")
+            raise AreaError(f"{path}: {where}.{key} must be a positive number, got {value!r}")
         calibration[key] = float(value)
     if not isinstance(table.get("run"), str) or not table["run"].strip():
-        raise AreaError(f"{path}: area has no run")
+        raise AreaError(f"{path}: {where} has no run")
     calibration["run"] = table["run"]
     calibration["fitted"] = table.get("fitted", [])
     return calibration
 
 
-def fit_set():
-    """The hand sizing and the variants of tests/cases/area/ that the formula is fitted on."""
-    return [ROOT / "design" / "hbridge.toml", *sorted(VARIANTS.glob("fit_*.toml"))]
+def fit_set(style="single"):
+    """The sizings a leg style's formula is fitted on: for the single leg the hand sizing and its variants of
+    tests/cases/area/, for the cascode its variants alone, which keeps design/hbridge_cascode.toml out to check
+    the fit."""
+    if style not in FIT_PATTERNS:
+        raise AreaError(f"no area fit set for the leg style {style!r} (rimdrive knows {', '.join(FIT_PATTERNS)})")
+    variants = sorted(VARIANTS.glob(FIT_PATTERNS[style]))
+    return [ROOT / "design" / "hbridge.toml", *variants] if style == "single" else variants
 
 
 def refit(out=CALIBRATION, work_dir=ROOT / "build" / "area", run="rimdrive.area.refit"):
-    """Draw the fit set again, fit the formula and write the [area] table of out."""
-    calibration = fit(fit_set(), work_dir)
-    write(out, calibration, run)
-    return calibration
+    """Draw the fit set of every leg style again, fit each formula and write the area tables of out."""
+    calibrations = {style: fit(fit_set(style), Path(work_dir) / style) for style in TERMS}
+    write(out, calibrations, run)
+    return calibrations

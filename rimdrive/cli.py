@@ -112,9 +112,10 @@ def _parasitics(args):
             for kind, entry in found.items():
                 print(f"{kind:<12} {entry['ff_per_um']:.4f} fF per um of {entry['per']}")
         if args.area or args.area_only:
-            calibration = area.refit(args.out, run=args.run_name)
-            for shown, drawn, estimated in calibration["fitted"]:
-                print(f"area of {shown}: {drawn:.0f} um2 drawn, {estimated:.0f} um2 by the formula")
+            calibrations = area.refit(args.out, run=args.run_name)
+            for style, calibration in calibrations.items():
+                for shown, drawn, estimated in calibration["fitted"]:
+                    print(f"area of {shown}: {drawn:.0f} um2 drawn, {estimated:.0f} um2 by the {style} formula")
     except (parasitics.ParasiticsError, area.AreaError) as error:
         raise size.SizeError(str(error)) from None
     print(f"rimdrive parasitics: wrote {args.out} ({args.run_name})", file=sys.stderr)
@@ -324,8 +325,9 @@ def main(argv=None):
     estimates.add_argument("--out", default="design/parasitics.toml")
     estimates.add_argument("--run", dest="run_name", required=True,
                            help="the run that made the extraction, kept with each value")
-    estimates.add_argument("--area", action="store_true", help="also draw the fit set and fit the area formula")
-    estimates.add_argument("--area-only", action="store_true", help="fit the area formula only")
+    estimates.add_argument("--area", action="store_true",
+                           help="also draw the fit sets and fit the area formula of each leg style")
+    estimates.add_argument("--area-only", action="store_true", help="fit the area formulas only")
     estimates.set_defaults(run=_parasitics)
 
     raw = list(sys.argv[2:] if argv is None else argv[1:])

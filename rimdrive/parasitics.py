@@ -212,8 +212,8 @@ def rewrite_tables(path, prefix, body):
         "# Layout estimates of the hbridge sizing study; the [capacitance.*] and [area] tables are generated, "
         "do not edit them.",
         f"# [capacitance.*]: {COMMAND}",
-        "# [area]: make parasitics (rimdrive parasitics --area), a fit on the layouts of tests/cases/area/ drawn by "
-        "layout/hbridge.py",
+        "# [area] and [area.cascode]: make parasitics (rimdrive parasitics --area), a fit for each leg style on the "
+        "layouts of tests/cases/area/ drawn by layout/hbridge.py",
         "# [estimate.*]: estimated by hand with the reason given in each table, kept as written by both commands",
     ]
     tables = [(name, "\n".join(header + lines)) for name, header, lines in kept]

@@ -162,8 +162,8 @@ def evaluate(setup_, params, run_dir):
     try:
         space, design, cell = write_cell(setup_, params, run_dir, f"trial in {run_dir.as_posix()}")
         result = simulate(setup_, cell, run_dir, design.path)
-        if design.style == "single":
-            result.add("hbridge", "estimate", {"area_um2": area.estimate_um2(design, area.load(setup_.parasitics))})
+        calibration = area.load(setup_.parasitics, design.style)
+        result.add("hbridge", "estimate", {"area_um2": area.estimate_um2(design, calibration)})
         if result.failures:
             return Outcome(0.0, (), {"failures": result.failures}, "; ".join(result.failures))
         objective, constraints, worst = judge(setup_, result, space.margins, rows.read(setup_.limits))

@@ -10,12 +10,14 @@ from rimdrive import area, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 VARIANTS = ROOT / "tests" / "cases" / "area"
+CASCODE = ROOT / "design" / "hbridge_cascode.toml"
 
 
 def drawn_against_estimate(design_path, tmp_path):
     assert shutil.which("klayout"), "klayout is not on PATH"
     width, height = area.draw(design_path, tmp_path / "hbridge.gds")
-    estimated = area.estimate_um2(sizing.load(design_path), area.load())
+    design = sizing.load(design_path)
+    estimated = area.estimate_um2(design, area.load(style=design.style))
     error = estimated / (width * height) - 1
     print(f"{design_path.name}: drawn {width:.2f} x {height:.2f} = {width * height:.0f} um2, "
           f"estimated {estimated:.0f} um2, {100 * error:+.2f}%")
@@ -33,11 +35,23 @@ def test_variant_outside_the_fit_against_its_layout(tmp_path):
     assert abs(drawn_against_estimate(VARIANTS / "apart.toml", tmp_path)) < 0.10
 
 
-def test_calibration_lists_the_fit_set():
-    fitted = [entry["sizing"] for entry in area.load()["fitted"]]
-    shown = [path.relative_to(ROOT).as_posix() for path in area.fit_set()]
+def test_cascode_hand_cut_outside_the_fit_against_its_layout(tmp_path):
+    fitted = [entry["sizing"] for entry in area.load(style="cascode")["fitted"]]
+    print(f"cascode fit set: {', '.join(fitted)}")
+    assert "design/hbridge_cascode.toml" not in fitted
+    assert CASCODE not in area.fit_set("cascode")
+    assert abs(drawn_against_estimate(CASCODE, tmp_path)) < 0.10
+
+
+@pytest.mark.parametrize("style, least", [("single", 7), ("cascode", 6)])
+def test_calibration_lists_the_fit_set(style, least):
+    calibration = area.load(style=style)
+    fitted = [entry["sizing"] for entry in calibration["fitted"]]
+    shown = [path.relative_to(ROOT).as_posix() for path in area.fit_set(style)]
+    print(f"{style}: {len(fitted)} fitted layouts, run {calibration['run']}")
     assert fitted == shown
-    assert len(fitted) >= 7
+    assert len(fitted) >= least
+    assert all(sizing.load(ROOT / entry).style == style for entry in fitted)
 
 
 def test_wider_switch_and_more_stages_give_more_area():
@@ -64,6 +78,126 @@ def test_bad_calibration_fails(tmp_path, old, new, message):
     print(f"refusal: {message}")
     with pytest.raises(area.AreaError, match=message):
         area.load(path)
+
+
+def cascode_table(tmp_path, old, new):
+    """A copy of the calibration with one replacement inside its [area.cascode] table."""
+    text = area.CALIBRATION.read_text()
+    head, tail = text.split("\n[area.cascode]\n")
+    assert old in tail
+    path = tmp_path / "parasitics.toml"
+    path.write_text(head + "\n[area.cascode]\n" + tail.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("height = [", "height = [1.0, ", "area.cascode.height must be a list of 5 numbers"),
+    ("width = [", 'width = ["1", ', "area.cascode.width must be a list of 3 numbers"),
+    ('"drive_ma", "stack_um"]', '"stack_um", "drive_ma"]', "area.cascode.height_terms must be"),
+    ("nmos_ma_per_um = 0.78", "nmos_ma_per_um = -0.78", "area.cascode.nmos_ma_per_um must be a positive number"),
+    ("run = ", "runs = ", "area.cascode has no run"),
+])
+def test_garbled_cascode_calibration_fails(tmp_path, old, new, message):
+    path = cascode_table(tmp_path, old, new)
+    print(f"refusal: {message}")
+    with pytest.raises(area.AreaError, match=message):
+        area.load(path, "cascode")
+    assert area.load(path)["style"] == "single"
+
+
+def test_cascode_calibration_that_is_no_table_fails(tmp_path):
+    text = area.CALIBRATION.read_text()
+    path = tmp_path / "parasitics.toml"
+    path.write_text(text.replace("\n[area.cascode]\n", "\n[area.cascode\n", 1))
+    with pytest.raises(area.AreaError, match="not a readable TOML file"):
+        area.load(path, "cascode")
+
+
+def test_cascode_sizing_without_cascode_coefficients_fails(tmp_path):
+    head, tail = area.CALIBRATION.read_text().split("\n[area.cascode]\n")
+    kept = tail[tail.index("\n[", 1):] if "\n[" in tail else ""
+    path = tmp_path / "parasitics.toml"
+    path.write_text(head + kept)
+    assert area.load(path)["width"]
+    with pytest.raises(area.AreaError, match=r"no \[area.cascode\] table, so the area of a cascode sizing can't be "
+                                             "estimated"):
+        area.load(path, "cascode")
+
+
+@pytest.mark.parametrize("case, style", [(CASCODE, "single"), (ROOT / "design" / "hbridge.toml", "cascode")])
+def test_a_formula_is_never_used_for_the_other_style(case, style):
+    design = sizing.load(case)
+    with pytest.raises(area.AreaError, match=f"sizes a {design.style} leg, and the {style} leg's area formula is "
+                                             "not fitted on its layouts"):
+        area.estimate_um2(design, area.load(style=style))
+
+
+def test_unknown_style_has_no_formula():
+    with pytest.raises(area.AreaError, match="no area terms for the leg style 'folded'"):
+        area.load(style="folded")
+    with pytest.raises(area.AreaError, match="no area fit set for the leg style 'folded'"):
+        area.fit_set("folded")
+
+
+def cascode_variant(tmp_path, old, new, source=CASCODE):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(old, new, 1))
+    return sizing.load(path)
+
+
+@pytest.mark.parametrize("old, new", [("vbp_ma = 125\n", ""), ("vbn_ma = 80", 'vbn_ma = "80"'),
+                                      ("decap_n_ma = 60", "decap_n_ma = 0")])
+def test_cascode_sizing_without_its_bias_currents_fails(tmp_path, old, new):
+    design = cascode_variant(tmp_path, old, new)
+    key = old.split(" =")[0]
+    with pytest.raises(area.AreaError, match=f"layout.{key} must be a positive number of mA for the cascode's "
+                                             "area terms"):
+        area.terms(design, 0.78, 0.36)
+
+
+def test_cascode_stack_matches_the_generator_plan():
+    found = area.terms(sizing.load(CASCODE), 0.78, 0.36)
+    # reach of plan_cascode in layout/hbridge.py for the hand cut, 62.77 um (PMOS) and 62.07 um (NMOS)
+    print(f"hand cut: stack {found['stack_um']:.2f} um, leg {found['leg_um']:.2f} um")
+    assert found["stack_um"] == pytest.approx(62.77 + 62.07, abs=1e-6)
+    assert found["leg_um"] + found["strap_um"] == pytest.approx(234.2, abs=0.1)
+
+
+@pytest.mark.parametrize("milliamps, bus_um", [(125.16, 26.35), (125.17, 26.40)])
+def test_bias_bus_steps_just_past_its_current(tmp_path, milliamps, bus_um):
+    design = cascode_variant(tmp_path, "vbp_ma = 125", f"vbp_ma = {milliamps}")
+    found = area.terms(design, 0.78, 0.36)["stack_um"]
+    hand = area.terms(sizing.load(CASCODE), 0.78, 0.36)["stack_um"]
+    print(f"vbp_ma {milliamps}: stack {found:.2f} um against {hand:.2f} um")
+    assert found - hand == pytest.approx(bus_um - 26.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, wider", [("design/hbridge_cascode.toml", "drivers"),
+                                         ("tests/cases/area/cascode_fit_decap.toml", "decoupling")])
+def test_cascode_leg_follows_the_widest_column(case, wider):
+    design = sizing.load(ROOT / case)
+    found = area.terms(design, 0.78, 0.36)
+    decap_count = sizing.fingers(design.cascode.decap_wp_um / 2, design.finger_max_um)[0]
+    decap_row = 2.0 + 0.3 + decap_count * 2.38 + 0.62 - found["strap_um"]
+    print(f"{case}: leg {found['leg_um']:.2f} um, decoupling row {decap_row:.2f} um")
+    if wider == "decoupling":
+        assert found["leg_um"] == pytest.approx(decap_row)
+    else:
+        assert found["leg_um"] > decap_row + 5
+
+
+def test_fit_refuses_mixed_styles_and_an_empty_set(tmp_path):
+    with pytest.raises(area.AreaError, match="the fitted sizings must share one leg style"):
+        area.fit([ROOT / "design" / "hbridge.toml", CASCODE], tmp_path)
+    with pytest.raises(area.AreaError, match="no sizings to fit the area formula on"):
+        area.fit([], tmp_path)
+
+
+def test_area_tables_are_written_for_every_style_together(tmp_path):
+    with pytest.raises(area.AreaError, match="the cascode leg has no fit"):
+        area.write(tmp_path / "parasitics.toml", {"single": area.load()}, "test fit")
 
 
 def test_missing_calibration_fails(tmp_path):

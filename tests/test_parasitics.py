@@ -109,7 +109,8 @@ def test_file_round_trips_and_keeps_the_area_table(tmp_path):
     path = tmp_path / "parasitics.toml"
     calibration = {"width": [1.0, 2.0, 3.0], "height": [4.0, 5.0, 6.0, 7.0], "nmos_ma_per_um": 0.78,
                    "pmos_ma_per_um": 0.36, "fitted": [("design/hbridge.toml", 21695.0, 21500.0)]}
-    area.write(path, calibration, "test fit")
+    cascode = dict(calibration, height=[4.0, 5.0, 6.0, 7.0, 8.0], fitted=[])
+    area.write(path, {"single": calibration, "cascode": cascode}, "test fit")
     found = parasitics.estimate(EXTRACTED, sizing.load(THREE_STAGE))
     parasitics.write(path, found, "test extraction")
     print(path.read_text())
@@ -117,6 +118,7 @@ def test_file_round_trips_and_keeps_the_area_table(tmp_path):
     assert loaded["switch_node"]["ff_per_um"] == pytest.approx(0.675)
     assert loaded["chain_net"]["run"] == "test extraction"
     assert area.load(path)["height"] == [4.0, 5.0, 6.0, 7.0]
+    assert area.load(path, "cascode")["height"] == [4.0, 5.0, 6.0, 7.0, 8.0]
     assert path.read_text().startswith("# Layout estimates of the hbridge sizing study; the [capacitance.*]")
 
 

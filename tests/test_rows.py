@@ -15,6 +15,7 @@ def test_reads_every_row_of_the_specification():
     assert found["shoot_through_mc"].source()[0] == rows.SIGNOFF
     assert found["acpr"].source()[0] == rows.SIGNOFF
     assert found["area"].source()[0] == rows.ESTIMATED
+    assert found["area"].source("cascode") == (rows.ESTIMATED, "area formula fitted on the cascode leg's own layouts")
     assert found["dsm_vds_peak"].source()[0] == rows.JUDGED
     assert found["soa_peak"].source()[0] == rows.JUDGED
     assert found["dsm_soa_peak"].source()[0] == rows.JUDGED

@@ -43,6 +43,16 @@ def test_report_names_every_row_with_its_source():
     assert "judged (tt)" in lines["soa_peak"] and "not run by this study" in lines["dsm_soa_peak"]
 
 
+def test_cascode_report_estimates_the_area():
+    setup_ = trial.setup(sizing_path=spaces.HAND_CUTS["cascode"], periodic_corners=["tt"], dsm_corners=[])
+    worst = {"area": ["estimate", 165000.0, 127000.0]}
+    text = size.report_rows(frozen(3, [127000.0], worst=worst), spaces.load(sizing_path=setup_.sizing).margins,
+                            LIMITS, setup_)
+    print(text)
+    line = next(line for line in text.splitlines() if line.startswith("area "))
+    assert "estimated" in line and "missed" in line
+
+
 def test_report_names_a_row_that_no_bench_measures():
     setup_ = trial.setup(periodic_corners=["tt"], dsm_corners=[])
     ripple = rows.Row("ripple", "periodic.ripple_v", "V", None, 0.1, None, 0, False)

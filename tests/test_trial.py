@@ -116,6 +116,44 @@ def test_trial_runs_the_hand_cut_and_its_netlist_reads_back(tmp_path):
     assert netlist.text(design).split("\n", 2)[2] == netlist.text(sizing.load(spaces.DESIGN)).split("\n", 2)[2]
 
 
+@pytest.mark.parametrize("style, met", [("single", True), ("cascode", False)])
+def test_a_trial_judges_the_area_of_its_own_style(tmp_path, monkeypatch, style, met):
+    from rimdrive import area
+
+    def benches_only(setup_, cell, run_dir, design=None):
+        result = full_result(setup_)
+        del result.figures["hbridge.area_um2"]
+        return result
+
+    monkeypatch.setattr(trial, "simulate", benches_only)
+    setup_ = trial.setup(sizing_path=spaces.HAND_CUTS[style], periodic_corners=["tt"], dsm_corners=[])
+    space = spaces.load(setup_.space, setup_.sizing, setup_.limits)
+    outcome = trial.evaluate(setup_, space.baseline(), tmp_path / "trial")
+    assert outcome.failure is None
+    corner, value, violation = outcome.figures["worst"]["area"]
+    expected = area.estimate_um2(sizing.load(tmp_path / "trial" / "hbridge.toml"), area.load(style=style))
+    bound = 40000 - space.margins["area"][0]
+    print(f"{style} trial: area {value:.0f} um2 against {bound:.0f} um2 with the margin")
+    assert (corner, value) == ("estimate", pytest.approx(expected))
+    assert violation == pytest.approx((value - bound) / 40000)
+    assert (violation <= 0) == met
+
+
+def test_a_cascode_trial_without_cascode_coefficients_fails(tmp_path, monkeypatch):
+    from rimdrive import area
+
+    monkeypatch.setattr(trial, "simulate", lambda setup_, cell, run_dir, design=None: full_result(setup_))
+    head, tail = area.CALIBRATION.read_text().split("\n[area.cascode]\n")
+    calibration = tmp_path / "parasitics.toml"
+    calibration.write_text(head + tail[tail.index("\n[", 1):])
+    setup_ = trial.setup(sizing_path=spaces.HAND_CUTS["cascode"], parasitics_path=calibration,
+                         periodic_corners=["tt"], dsm_corners=[])
+    space = spaces.load(setup_.space, setup_.sizing, setup_.limits)
+    outcome = trial.evaluate(setup_, space.baseline(), tmp_path / "trial")
+    print(outcome.failure)
+    assert "no [area.cascode] table, so the area of a cascode sizing can't be estimated" in outcome.failure
+
+
 # study parameters of each leg style, away from the hand cuts
 STUDY_POINTS = {
     "single": {"switch.wn_um": 460.0, "switch.wp_um": 850.0, "chains.stages": 5, "chains.first_wn_um": 14.0,

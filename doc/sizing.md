@@ -52,7 +52,9 @@ tables, a style it does not know, and a bias range that reaches a rail at some c
 
 A cascode trial's netlist gets the estimated capacitance of its inner nets and bias nets from the `[estimate.*]`
 tables of design/parasitics.toml. These are estimated by hand, each with its reason, until a cascode layout can
-be extracted. Its area row is left to sign-off, because the area formula was calibrated on single-leg layouts.
+be extracted. Its area row is estimated by the cascode's own formula, the `[area.cascode]` table of
+design/parasitics.toml, which is fitted on cascode layouts only. A calibration file without that table fails
+every cascode trial with the reason, because the single leg's formula is never used for a cascode sizing.
 
 ## Fronts
 
@@ -73,7 +75,7 @@ build/venv/bin/rimdrive fronts --study single96 --study cascode96 --x dsm_shoot_
 |---|---|---|
 | pout, eta_drain, eta_total, shoot_through, t_switch, vds_peak, soa_peak | judged | periodic bench at every study corner |
 | dsm_shoot_through, dsm_t_switch, dsm_vds_peak, dsm_soa_peak | judged | stream bench's pattern parts rise_b, rise_a, fall_a and fall_b at the stream corners |
-| area | estimated (single style), left to sign-off (cascode style) | formula of the [area] table of design/parasitics.toml, from the sizing file |
+| area | estimated | formula of the [area] table (single style) or the [area.cascode] table (cascode style) of design/parasitics.toml, from the sizing file |
 | shoot_through_mc | left to sign-off | 20 mismatch samples, run on the sized block by sign-off |
 | acpr | left to sign-off | stretch row of its own bench |
 
@@ -203,7 +205,7 @@ the report table):
 | dsm_t_switch | 66.2 ps at ss_hot | 937.5 ps at ss_hot, missed (stall) |
 | dsm_vds_peak | 1.664 V at ff_cold, missed | 1.278 V at ff_cold |
 | dsm_soa_peak | 1.664 V at ff_cold, missed | 1.396 V at ff_cold |
-| area | 23,770 um2, estimated | left to sign-off |
+| area | 23,770 um2, estimated | not estimated by that study, 165,606 um2 drawn, missed |
 
 Trial 68 has switches of 600 um and 700 um, a first stage of 34 um and ratios 1.5, 1, 3.75 and 2, 3.5, 3. Of the
 61 single trials that ran, one met dsm_vds_peak and dsm_soa_peak, and it missed both shoot-through rows and both
