@@ -859,9 +859,11 @@ def build_half(name, switch, tap, chain, gap):
                      "layers": layers, "band": band, "first": first, "piece": piece,
                      "drains_to": bus_top if position == 0 else plan[-1]["ceiling"] + 250 + plan[-1]["band"]})
         base = max(ceiling + 250 + band + 240, piece[1] + TM1_SPACE + overhang)
-    # Let each stage's TopMetal1 run on over the bar above it, up to the next stage's piece
-    for lower_slot, upper_slot in zip(plan, plan[1:]):
-        lower_slot["piece"] = (lower_slot["piece"][0], upper_slot["piece"][0] - TM1_SPACE)
+    # Let a stage's TopMetal1 run on over the bar above it, up to the next stage's piece, only where its own
+    # height can't carry the stage's current, because over the bar it adds capacitance to the chain net
+    for (lower_slot, upper_slot), stage in zip(zip(plan, plan[1:]), stages):
+        if wire_ma("TopMetal1", lower_slot["piece"][1] - lower_slot["piece"][0]) < max(d.current for d in stage):
+            lower_slot["piece"] = (lower_slot["piece"][0], upper_slot["piece"][0] - TM1_SPACE)
     vss_top = plan[-1]["piece"][1]
     supply_columns = {"pmos": (strap_width - 10, boundary - 820), "nmos": (boundary + 820, leg_width + 10)}
 
