@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views cascode-views cascode-signoff faults update periodic dsm stream characterise compare wire parasitics size-short test signoff check clean
+.PHONY: all venv netlist gds views cascode-views cascode-signoff faults update periodic dsm stream characterise compare wire parasitics cascode-parasitics size-short test signoff check clean
 
 all: signoff
 
@@ -118,6 +118,16 @@ wire: $(foreach corner,$(CORNERS),$(WIRE)/periodic_$(corner).txt $(WIRE)/dsm_$(c
 parasitics: venv views
 	signoff run signoff/hbridge.toml --only pex
 	$(PY) -m rimdrive.cli parasitics --area --run "signoff run --only pex of design/hbridge.toml at commit $$(git rev-parse --short HEAD)"
+
+# refresh the cascode leg's capacitance per um from its own layout, keeping every other table of
+# design/parasitics.toml
+CASCODE_PEX := $(CASCODE)/pex
+
+cascode-parasitics: venv cascode-views
+	rm -rf $(CASCODE_PEX)
+	signoff extract signoff/hbridge_cascode.toml --out $(CASCODE_PEX)/log --to $(CASCODE_PEX)/extracted
+	$(PY) -m rimdrive.cli parasitics --design design/hbridge_cascode.toml --extracted $(CASCODE_PEX)/extracted/hbridge.spice \
+		--run "signoff extract of signoff/hbridge_cascode.toml at commit $$(git rev-parse --short HEAD)"
 
 # a short sizing study on the schematic: two batches of two trials at ff_cold, with its report
 size-short: venv

@@ -107,10 +107,13 @@ def _parasitics(args):
 
     try:
         if not args.area_only:
-            found = parasitics.estimate(args.extracted, sizing.load(args.design))
-            parasitics.write(args.out, found, args.run_name)
+            design = sizing.load(args.design)
+            found = parasitics.estimate(args.extracted, design)
+            parasitics.write(args.out, found, args.run_name, design.style)
             for kind, entry in found.items():
-                print(f"{kind:<12} {entry['ff_per_um']:.4f} fF per um of {entry['per']}")
+                junction = parasitics.JUNCTIONS.get(kind) if design.style == "cascode" else None
+                added = f", and {junction[0]:g} fF of junction per um of {junction[1]}" if junction else ""
+                print(f"{kind:<12} {entry['ff_per_um']:.4f} fF per um of {entry['per']}{added}")
         if args.area or args.area_only:
             calibrations = area.refit(args.out, run=args.run_name)
             for style, calibration in calibrations.items():

@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PARASITICS = ROOT / "design" / "parasitics.toml"
 EXTRACTED = ROOT / "build" / "signoff" / "hbridge" / "netlists" / "hbridge.spice"
 COMMAND = "make parasitics (signoff run signoff/hbridge.toml --only pex, then rimdrive parasitics)"
+CASCODE_COMMAND = ("make cascode-parasitics (signoff extract signoff/hbridge_cascode.toml, then rimdrive parasitics "
+                   "--design design/hbridge_cascode.toml)")
+STYLES = ("single", "cascode")
 
 # net kinds: (description of the width, net name of a leg)
 KINDS = {
@@ -21,12 +24,25 @@ KINDS = {
     "nmos_plate": ("wn", "VSS{leg}"),
     "chain_net": ("wn + wp of the two stages the net joins", None),
 }
-# net kinds of the cascode leg, estimated by hand in the [estimate.*] tables until a cascode layout exists
-ESTIMATED_KINDS = {
+# net kinds the cascode leg adds
+CASCODE_KINDS = {
     "pmos_inner": ("wp of the switch and the cascode", "PS{leg}"),
     "nmos_inner": ("wn of the switch and the cascode", "NS{leg}"),
     "pmos_bias": ("wp of both legs' cascodes", "VBP"),
     "nmos_bias": ("wn of both legs' cascodes", "VBN"),
+}
+# Magic models neither the isolated p-well's junction to nBuLay nor the PMOS cascode's n-well to the substrate,
+# so the inner nets take that junction by hand, per um of their cascode's width.
+JUNCTIONS = {
+    "pmos_inner": (0.08, "wp of the cascode",
+                   "the PMOS cascode's n-well on PSx to the substrate, 0.07 fF/um2 and 0.47 fF/um of edge at 0 V for "
+                   "about 0.8 um2 and 0.15 um of edge per um of cascode width (10 um fingers at 0.51 um pitch with "
+                   "the well's enclosure), at 1 V of reverse bias, with the junction models of the kit's isolbox "
+                   "device. The extraction has no such junction."),
+    "nmos_inner": (0.65, "wn of the cascode",
+                   "the NMOS cascode's isolated p-well on NSx to nBuLay on VDDD, 0.97 fF/um2 and 0.44 fF/um of edge "
+                   "at 0 V for about 0.8 um2 and 0.15 um of edge per um of cascode width, at 0.8 V of reverse bias, "
+                   "with the junction models of the kit's isolbox device. The extraction has no such junction."),
 }
 QUIET = {"0", "GND", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS"}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -67,6 +83,18 @@ def nets(design):
     return found
 
 
+def junction_widths(design):
+    """{net: um} of the cascode on each inner net, which its well junction scales with."""
+    if design.style != "cascode":
+        return {}
+    found = {}
+    for leg in "AB":
+        cascode = {device.kind: device.w_um for device in design.leg(leg) if device.name.endswith("_CS")}
+        found[f"PS{leg}"] = cascode["pmos"]
+        found[f"NS{leg}"] = cascode["nmos"]
+    return found
+
+
 # extracted netlist
 
 def _value(word):
@@ -99,8 +127,8 @@ def read_extraction(path):
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise ParasiticsError(f"{path}: no such extracted netlist (make views && signoff run "
-                              "signoff/hbridge.toml --only pex writes it)") from None
+        raise ParasiticsError(f"{path}: no such extracted netlist (make parasitics writes the single leg's, "
+                              "make cascode-parasitics the cascode's)") from None
     except OSError as error:
         raise ParasiticsError(f"{path}: can't read the extracted netlist ({error.strerror})") from None
 
@@ -155,12 +183,11 @@ def estimate(extracted_netlist, design):
                                       f"{design.path} gives {expected:g} um, so the extraction is of another sizing")
 
     result = {}
+    kinds = {**KINDS, **CASCODE_KINDS}
     for net, (kind, width) in nets(design).items():
-        if kind in ESTIMATED_KINDS:
-            continue
         if net not in totals:
             raise ParasiticsError(f"{extracted_netlist}: no capacitance on net {net}")
-        entry = result.setdefault(kind, {"per": KINDS[kind][0], "nets": {}, "width_um": 0.0, "switching_ff": 0.0})
+        entry = result.setdefault(kind, {"per": kinds[kind][0], "nets": {}, "width_um": 0.0, "switching_ff": 0.0})
         entry["nets"][net] = totals[net] * 1e15
         entry["width_um"] += width
         entry["switching_ff"] += switching.get(net, 0.0) * 1e15
@@ -172,10 +199,12 @@ def estimate(extracted_netlist, design):
 def capacitances(design, coefficients):
     """{net: fF} of the lumped capacitors of a sizing."""
     found = {}
+    cascode_width = junction_widths(design)
     for net, (kind, width) in nets(design).items():
         if kind not in coefficients:
             raise ParasiticsError(f"the estimate has no {kind} entry, which net {net} needs")
-        found[net] = coefficients[kind]["ff_per_um"] * width
+        entry = coefficients[kind]
+        found[net] = entry["ff_per_um"] * width + entry.get("junction_ff_per_um", 0.0) * cascode_width.get(net, 0.0)
     return found
 
 
@@ -199,87 +228,139 @@ def _toml(value):
     return repr(round(value, 6))
 
 
-def rewrite_tables(path, prefix, body):
-    """Replace the tables named prefix or prefix.* in a generated TOML file, keeping every other table."""
+def _order(name):
+    if name.startswith("capacitance.cascode"):
+        return 1
+    if name.startswith("capacitance"):
+        return 0
+    return 3 if name.startswith("estimate") else 2
+
+
+def rewrite_tables(path, prefix, body, keep=()):
+    """Replace the tables named prefix or prefix.* in a generated TOML file, keeping every other table and those
+    under a prefix of keep."""
     path = Path(path)
     kept = []
     if path.exists():
         for name, header, lines in sections(path.read_text()):
-            if name is None or name == prefix or name.startswith(prefix + "."):
+            ours = name == prefix or (name or "").startswith(prefix + ".")
+            if name is None or (ours and not any(name == other or name.startswith(other + ".") for other in keep)):
                 continue
             kept.append((name, header, lines))
     text = [
         "# Layout estimates of the hbridge sizing study; the [capacitance.*] and [area] tables are generated, "
         "do not edit them.",
-        f"# [capacitance.*]: {COMMAND}",
+        f"# [capacitance.*] of the single leg: {COMMAND}",
+        f"# [capacitance.cascode.*]: {CASCODE_COMMAND}",
         "# [area] and [area.cascode]: make parasitics (rimdrive parasitics --area), a fit for each leg style on the "
         "layouts of tests/cases/area/ drawn by layout/hbridge.py",
-        "# [estimate.*]: estimated by hand with the reason given in each table, kept as written by both commands",
+        "# [estimate.*]: estimated by hand with the reason given in each table before the cascode layout existed, "
+        "kept as written by every command",
     ]
     tables = [(name, "\n".join(header + lines)) for name, header, lines in kept]
     tables.append((prefix, body.strip("\n")))
-    tables.sort(key=lambda item: (not item[0].startswith("capacitance"), item[0].startswith("estimate")))
+    tables.sort(key=lambda item: _order(item[0]))
     for _, table in tables:
         text += ["", table]
     path.write_text("\n".join(text) + "\n")
 
 
-def write(path, result, run):
-    """Write the [capacitance.*] tables of path, keeping its [area] table."""
-    lines = [
-        "# Every extracted capacitor is counted once on each of its two nets, and the whole sum of a net is",
-        "# lumped to ground (CPAR_net net 0) in a trial netlist. That is exact for coupling to a supply, which",
-        "# the benches hold with ideal sources. switching_ff is the part that couples two switching nets (the",
-        "# switch node to its gates, chain nets to their neighbours), where the lumped capacitor understates",
-        "# the Miller charge of an edge. The inputs are driven by ideal sources and are not estimated.",
-    ]
-    for kind in KINDS:
+def write(path, result, run, style="single"):
+    """Write the capacitance tables of one leg style in path, keeping every other table."""
+    if style not in STYLES:
+        raise ParasiticsError(f"no capacitance tables for the leg style {style!r} (rimdrive knows {', '.join(STYLES)})")
+    if style == "single":
+        prefix, kinds = "capacitance", KINDS
+        lines = [
+            "# Every extracted capacitor is counted once on each of its two nets, and the whole sum of a net is",
+            "# lumped to ground (CPAR_net net 0) in a trial netlist. That is exact for coupling to a supply, which",
+            "# the benches hold with ideal sources. switching_ff is the part that couples two switching nets (the",
+            "# switch node to its gates, chain nets to their neighbours), where the lumped capacitor understates",
+            "# the Miller charge of an edge. The inputs are driven by ideal sources and are not estimated.",
+        ]
+    else:
+        prefix, kinds = "capacitance.cascode", {**KINDS, **CASCODE_KINDS}
+        lines = [
+            "# The cascode leg's own values, summed as the single leg's from the extraction of its layout. The",
+            "# extraction has no well junctions, so an inner net's junction_ff_per_um is added by hand per um of",
+            "# its cascode's width (junction_per), on top of the extracted wiring in ff_per_um.",
+        ]
+    for kind in kinds:
         entry = result[kind]
         nets_text = ", ".join(f"{net} = {_toml(value)}" for net, value in entry["nets"].items())
-        lines += ["", f"[capacitance.{kind}]",
+        # Keep the comment block right above the first header, so that a rewrite keeps it with that table
+        lines += ([] if lines[-1].startswith("#") else [""]) + [f"[{prefix}.{kind}]",
                   f"ff_per_um = {_toml(entry['ff_per_um'])}",
                   f"per = {_toml(entry['per'])}",
                   f"width_um = {_toml(entry['width_um'])}",
                   f"extracted_ff = {{{nets_text}}}",
                   f"switching_ff = {_toml(entry['switching_ff'])}",
                   f"run = {_toml(run)}"]
-    rewrite_tables(path, "capacitance", "\n".join(lines))
+        if style == "cascode" and kind in JUNCTIONS:
+            junction, per, reason = JUNCTIONS[kind]
+            lines += [f"junction_ff_per_um = {_toml(junction)}",
+                      f"junction_per = {_toml(per)}",
+                      f"junction_reason = {_toml(reason)}"]
+    rewrite_tables(path, prefix, "\n".join(lines), keep=() if style == "cascode" else ("capacitance.cascode",))
 
 
-def load(path=PARASITICS):
-    """The capacitance estimate of a parasitics file, by kind."""
+def _number(path, where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ParasiticsError(f"{path}: {where} must be a number of at least 0, got {value!r}")
+    return float(value)
+
+
+def load(path=PARASITICS, style="single"):
+    """The capacitance estimate of one leg style from a parasitics file, by kind."""
     path = Path(path)
+    if style not in STYLES:
+        raise ParasiticsError(f"no capacitance tables for the leg style {style!r} (rimdrive knows {', '.join(STYLES)})")
     data = sizing.read_toml(path, "parasitics file", ParasiticsError)
     tables = data.get("capacitance")
     if not isinstance(tables, dict):
         raise ParasiticsError(f"{path}: no [capacitance.*] tables")
+    prefix, kinds = "capacitance", KINDS
+    if style == "cascode":
+        prefix, kinds, tables = "capacitance.cascode", {**KINDS, **CASCODE_KINDS}, tables.get("cascode")
+        if not isinstance(tables, dict):
+            raise ParasiticsError(f"{path}: no [capacitance.cascode.*] tables, so the capacitance of a cascode "
+                                  f"sizing can't be estimated (no other leg style's values stand in for it; "
+                                  f"{CASCODE_COMMAND} writes them)")
     found = {}
-    for kind in KINDS:
+    for kind in kinds:
         entry = tables.get(kind)
         if not isinstance(entry, dict):
-            raise ParasiticsError(f"{path}: no [capacitance.{kind}] table")
-        value = entry.get("ff_per_um")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise ParasiticsError(f"{path}: capacitance.{kind}.ff_per_um must be a number of at least 0, "
-                                  f"got {value!r}")
+            raise ParasiticsError(f"{path}: no [{prefix}.{kind}] table")
+        value = _number(path, f"{prefix}.{kind}.ff_per_um", entry.get("ff_per_um"))
         run = entry.get("run")
         if not isinstance(run, str) or not run.strip():
-            raise ParasiticsError(f"{path}: capacitance.{kind} has no run")
-        found[kind] = {**entry, "ff_per_um": float(value)}
+            raise ParasiticsError(f"{path}: {prefix}.{kind} has no run")
+        found[kind] = {**entry, "ff_per_um": value}
 
-    # the cascode kinds, which a single leg does not need
+        # Take the hand junction apart from the extracted wiring, which has none
+        if style == "cascode" and kind in JUNCTIONS:
+            junction = _number(path, f"{prefix}.{kind}.junction_ff_per_um", entry.get("junction_ff_per_um"))
+            if entry.get("junction_per") != JUNCTIONS[kind][1]:
+                raise ParasiticsError(f"{path}: {prefix}.{kind}.junction_per must be {JUNCTIONS[kind][1]!r}, got "
+                                      f"{entry.get('junction_per')!r}")
+            reason = entry.get("junction_reason")
+            if not isinstance(reason, str) or not reason.strip():
+                raise ParasiticsError(f"{path}: {prefix}.{kind} has no junction_reason")
+            found[kind]["junction_ff_per_um"] = junction
+    if style == "cascode":
+        return found
+
+    # the cascode kinds of the hand estimates, which a single leg does not need
     estimates = data.get("estimate", {})
     if not isinstance(estimates, dict):
         raise ParasiticsError(f"{path}: [estimate] must hold one table a net kind")
     for kind, entry in estimates.items():
-        if kind not in ESTIMATED_KINDS:
+        if kind not in CASCODE_KINDS:
             raise ParasiticsError(f"{path}: [estimate.{kind}] is no net kind of the cascode leg "
-                                  f"({', '.join(ESTIMATED_KINDS)})")
-        value = entry.get("ff_per_um") if isinstance(entry, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise ParasiticsError(f"{path}: estimate.{kind}.ff_per_um must be a number of at least 0, got {value!r}")
+                                  f"({', '.join(CASCODE_KINDS)})")
+        value = _number(path, f"estimate.{kind}.ff_per_um", entry.get("ff_per_um") if isinstance(entry, dict) else None)
         reason = entry.get("reason")
         if not isinstance(reason, str) or not reason.strip():
             raise ParasiticsError(f"{path}: estimate.{kind} has no reason")
-        found[kind] = {**entry, "ff_per_um": float(value)}
+        found[kind] = {**entry, "ff_per_um": value}
     return found

@@ -152,7 +152,7 @@ def write_cell(setup_, params, run_dir, run):
     design = sizing.load(sizing_file)
     cell = run_dir / "hbridge.spice"
     cell.write_text(parasitics.netlist_with_parasitics(netlist.text(design), design,
-                                                       parasitics.load(setup_.parasitics)))
+                                                       parasitics.load(setup_.parasitics, design.style)))
     return space, design, cell
 
 

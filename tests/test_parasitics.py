@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from rimdrive import area, netlist, parasitics, sizing
+from rimdrive.space import sections
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -239,3 +240,152 @@ def test_bad_estimate_tables_are_refused(tmp_path, old, new, message):
     path = with_estimates(tmp_path, ESTIMATES.replace(old, new))
     with pytest.raises(parasitics.ParasiticsError, match=re.escape(message)):
         parasitics.load(path)
+
+
+# the cascode leg's own tables
+
+CASCODE = ROOT / "tests" / "cases" / "sizing_cascode.toml"
+
+
+def cascode_result(scale=1.0):
+    """A hand-made estimate of every cascode net kind, each kind its own value."""
+    kinds = {**parasitics.KINDS, **parasitics.CASCODE_KINDS}
+    result = {}
+    for index, (kind, (per, _)) in enumerate(kinds.items()):
+        value = scale * (0.3 + 0.05 * index)
+        result[kind] = {"per": per, "nets": {f"{kind.upper()}A": 10 * value}, "width_um": 10.0,
+                        "switching_ff": 0.0, "ff_per_um": value}
+    return result
+
+
+def both_styles(tmp_path, order):
+    path = tmp_path / "parasitics.toml"
+    for style in order:
+        if style == "single":
+            parasitics.write(path, parasitics.estimate(EXTRACTED, sizing.load(THREE_STAGE)), "single extraction")
+        else:
+            parasitics.write(path, cascode_result(), "cascode extraction", "cascode")
+    return path
+
+
+@pytest.mark.parametrize("order", [("single", "cascode"), ("cascode", "single")])
+def test_each_style_loads_its_own_tables(tmp_path, order):
+    path = both_styles(tmp_path, order)
+    print(f"written {' then '.join(order)}")
+    for style in (*order, *reversed(order)):
+        loaded = parasitics.load(path, style)
+        print(f"{style}: switch_node {loaded['switch_node']['ff_per_um']:g} fF/um ({loaded['switch_node']['run']})")
+        if style == "single":
+            assert loaded["switch_node"]["ff_per_um"] == pytest.approx(0.675)
+            assert loaded["chain_net"]["run"] == "single extraction"
+            assert "nmos_inner" not in loaded
+        else:
+            assert loaded["switch_node"]["ff_per_um"] == pytest.approx(0.3)
+            assert loaded["chain_net"]["ff_per_um"] == pytest.approx(0.55)
+            assert loaded["nmos_bias"]["ff_per_um"] == pytest.approx(0.75)
+            assert loaded["chain_net"]["run"] == "cascode extraction"
+
+
+def test_cascode_tables_leave_the_other_tables_alone(tmp_path):
+    path = with_estimates(tmp_path)
+    calibration = {"width": [1.0, 2.0, 3.0], "height": [4.0, 5.0, 6.0, 7.0], "nmos_ma_per_um": 0.78,
+                   "pmos_ma_per_um": 0.36, "fitted": []}
+    area.write(path, {"single": calibration, "cascode": dict(calibration, height=[4.0, 5.0, 6.0, 7.0, 8.0])},
+               "test fit")
+    before = path.read_text()
+    parasitics.write(path, cascode_result(), "first cascode extraction", "cascode")
+    parasitics.write(path, cascode_result(2.0), "second cascode extraction", "cascode")
+    after = path.read_text()
+    print(after)
+
+    # every table but the cascode's reads as before, and the cascode's once each
+    others = [section for section in sections(after) if not (section[0] or "").startswith("capacitance.cascode")]
+    assert others == sections(before)
+    assert after.count("[capacitance.cascode.switch_node]") == 1
+    assert parasitics.load(path, "cascode")["switch_node"]["ff_per_um"] == pytest.approx(0.6)
+    assert parasitics.load(path)["nmos_inner"]["ff_per_um"] == 0.86
+    assert area.load(path, "cascode")["height"] == [4.0, 5.0, 6.0, 7.0, 8.0]
+
+
+def test_junction_is_added_once(tmp_path):
+    path = tmp_path / "parasitics.toml"
+    for run in ("first", "second"):
+        parasitics.write(path, cascode_result(), run, "cascode")
+    loaded = parasitics.load(path, "cascode")
+    design = sizing.load(CASCODE)
+    found = parasitics.capacitances(design, loaded)
+    print({net: round(value, 3) for net, value in found.items() if net[:2] in ("PS", "NS", "VB")})
+
+    # the file keeps the extracted wiring apart from the hand junction
+    pmos_wiring, nmos_wiring = cascode_result()["pmos_inner"]["ff_per_um"], cascode_result()["nmos_inner"]["ff_per_um"]
+    assert loaded["nmos_inner"]["ff_per_um"] == pytest.approx(nmos_wiring)
+    assert loaded["nmos_inner"]["junction_ff_per_um"] == 0.65 and loaded["pmos_inner"]["junction_ff_per_um"] == 0.08
+    assert "junction_ff_per_um" not in loaded["nmos_bias"]
+
+    # switch 24 um and cascode 25 um on PSx, switch 12 um and cascode 15 um on NSx
+    assert found["PSA"] == pytest.approx(pmos_wiring * 49 + 0.08 * 25)
+    assert found["NSB"] == pytest.approx(nmos_wiring * 27 + 0.65 * 15)
+    assert found["VBN"] == pytest.approx(loaded["nmos_bias"]["ff_per_um"] * 30)
+    text = parasitics.netlist_with_parasitics(netlist.text(design), design, loaded)
+    assert text.count("CPAR_NSB ") == 1 and f"CPAR_NSB NSB 0 {found['NSB']:.4g}f" in text
+
+
+def test_cascode_style_without_its_tables_fails(tmp_path):
+    path = with_estimates(tmp_path)
+    with pytest.raises(parasitics.ParasiticsError,
+                       match=re.escape("no [capacitance.cascode.*] tables, so the capacitance of a cascode sizing "
+                                       "can't be estimated")):
+        parasitics.load(path, "cascode")
+
+
+def test_unknown_style_fails(tmp_path):
+    path = both_styles(tmp_path, ("single", "cascode"))
+    for call in (lambda: parasitics.load(path, "stacked"),
+                 lambda: parasitics.write(path, cascode_result(), "run", "stacked")):
+        with pytest.raises(parasitics.ParasiticsError, match="no capacitance tables for the leg style 'stacked'"):
+            call()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[capacitance.cascode.nmos_bias]", "[capacitance.cascode.nmos_biases]",
+     r"no [capacitance.cascode.nmos_bias] table"),
+    ("junction_ff_per_um = 0.65", 'junction_ff_per_um = "0.65"',
+     "capacitance.cascode.nmos_inner.junction_ff_per_um must be a number of at least 0"),
+    ("junction_ff_per_um = 0.65", "", "capacitance.cascode.nmos_inner.junction_ff_per_um must be a number"),
+    ('junction_per = "wp of the cascode"', 'junction_per = "wp of the switch and the cascode"',
+     "capacitance.cascode.pmos_inner.junction_per must be 'wp of the cascode'"),
+    ("junction_reason = ", "reason = ", "capacitance.cascode.pmos_inner has no junction_reason"),
+    ('run = "cascode extraction"', 'run = " "', "capacitance.cascode.switch_node has no run"),
+])
+def test_bad_cascode_tables_fail(tmp_path, old, new, message):
+    path = both_styles(tmp_path, ("single", "cascode"))
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    print(f"refusal: {message}")
+    with pytest.raises(parasitics.ParasiticsError, match=re.escape(message)):
+        parasitics.load(path, "cascode")
+    assert parasitics.load(path)["switch_node"]["ff_per_um"] == pytest.approx(0.675)
+
+
+def test_cascode_estimate_of_the_real_extraction_matches_the_committed_tables():
+    # Build the cascode's extraction, because extraction output stays out of the tree
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    work = ROOT / "build" / "test_cascode_pex"
+    commands = (["make", "cascode-views"],
+                ["signoff", "extract", "signoff/hbridge_cascode.toml", "--out", str(work / "log"),
+                 "--to", str(work / "extracted")])
+    for command in commands:
+        print("running", " ".join(command))
+        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    design = sizing.load(ROOT / "design" / "hbridge_cascode.toml")
+    found = parasitics.estimate(work / "extracted" / "hbridge.spice", design)
+
+    # The committed cascode tables must come from the cascode layout as it stands
+    committed = parasitics.load(style="cascode")
+    assert sorted(found) == sorted({**parasitics.KINDS, **parasitics.CASCODE_KINDS})
+    for kind, entry in found.items():
+        print(f"{kind}: {entry['ff_per_um']:.4f} fF/um extracted, {committed[kind]['ff_per_um']:.4f} committed")
+        assert committed[kind]["ff_per_um"] == pytest.approx(entry["ff_per_um"], rel=0.01), kind
+    assert found["nmos_inner"]["nets"]["NSA"] > 0 and found["pmos_bias"]["nets"]["VBP"] > 0

@@ -154,6 +154,40 @@ def test_a_cascode_trial_without_cascode_coefficients_fails(tmp_path, monkeypatc
     assert "no [area.cascode] table, so the area of a cascode sizing can't be estimated" in outcome.failure
 
 
+def test_a_cascode_trial_takes_the_cascode_capacitance(tmp_path):
+    from rimdrive import parasitics
+
+    setup_ = trial.setup(sizing_path=spaces.HAND_CUTS["cascode"], periodic_corners=["tt"], dsm_corners=[])
+    space = spaces.load(setup_.space, setup_.sizing, setup_.limits)
+    _, design, cell = trial.write_cell(setup_, space.baseline(), tmp_path / "trial", "trial")
+    lines = cell.read_text().splitlines()
+    print("\n".join(line for line in lines if line.startswith("CPAR")))
+
+    # the cascode's own tables, never the single leg's nor the hand estimates
+    expected = parasitics.capacitances(design, parasitics.load(setup_.parasitics, "cascode"))
+    for net in ("OUTA", "PSA", "NSB", "GPA", "VBN"):
+        assert f"CPAR_{net} {net} 0 {expected[net]:.4g}f" in lines
+    single = parasitics.capacitances(design, parasitics.load(setup_.parasitics))
+    assert expected["OUTA"] != pytest.approx(single["OUTA"], rel=0.01)
+
+
+def test_a_cascode_trial_without_cascode_capacitance_fails(tmp_path, monkeypatch):
+    from rimdrive import parasitics
+
+    monkeypatch.setattr(trial, "simulate", lambda setup_, cell, run_dir, design=None: full_result(setup_))
+    text = parasitics.PARASITICS.read_text()
+    kept = [block for block in text.split("\n\n") if "[capacitance.cascode." not in block]
+    calibration = tmp_path / "parasitics.toml"
+    calibration.write_text("\n\n".join(kept))
+    setup_ = trial.setup(sizing_path=spaces.HAND_CUTS["cascode"], parasitics_path=calibration,
+                         periodic_corners=["tt"], dsm_corners=[])
+    space = spaces.load(setup_.space, setup_.sizing, setup_.limits)
+    outcome = trial.evaluate(setup_, space.baseline(), tmp_path / "trial")
+    print(outcome.failure)
+    assert "no [capacitance.cascode.*] tables, so the capacitance of a cascode sizing can't be estimated" \
+        in outcome.failure
+
+
 # study parameters of each leg style, away from the hand cuts
 STUDY_POINTS = {
     "single": {"switch.wn_um": 460.0, "switch.wp_um": 850.0, "chains.stages": 5, "chains.first_wn_um": 14.0,
@@ -201,7 +235,7 @@ def test_best_sizing_file_reads_back_to_the_trial_netlist(tmp_path, style):
     design = netlist.write(tmp_path / "best.toml", tmp_path / "best.spice")
     assert design.style == style and design.run == run
     read_back = parasitics.netlist_with_parasitics((tmp_path / "best.spice").read_text(), design,
-                                                   parasitics.load(setup_.parasitics))
+                                                   parasitics.load(setup_.parasitics, style))
     trial_cell = cell.read_text()
     print(f"comparing {len(trial_cell.splitlines())} lines of {cell.name} with the read-back netlist")
     assert without_source(read_back) == without_source(trial_cell)
