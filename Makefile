@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views cascode-views cascode-signoff faults update periodic dsm stream characterise compare wire parasitics cascode-parasitics size-short test signoff check clean
+.PHONY: all venv netlist gds views cascode-views cascode-planted cascode-signoff faults update periodic dsm stream characterise compare wire parasitics cascode-parasitics size-short test signoff check clean
 
 all: signoff
 
@@ -46,6 +46,11 @@ $(CASCODE)/hbridge.gds: design/hbridge_cascode.toml layout/hbridge.py layout/str
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge_cascode.toml -rd out=$@ -r layout/hbridge.py
 
 cascode-views: $(CASCODE)/hbridge.spice $(CASCODE)/hbridge.gds
+
+# build a planted fault's cascode views; the fault's copy of the project takes the schematic it builds as its
+# committed one, as make update would, because signoff extracts against the committed schematic's ports
+cascode-planted: cascode-views
+	cp $(CASCODE)/hbridge.spice cells/hbridge_cascode.spice
 
 cascode-signoff: cascode-views
 	signoff run signoff/hbridge_cascode.toml -j $(JOBS)

@@ -4,7 +4,8 @@ Design review
 Each row is a failing case found against the plan, its severity, the fix or the reason for none, and the test or
 run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
-from a run of ``.ci/run`` on a fresh machine's system Python, and rows T1 to T5 from the review of the cascode leg.
+from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
+and rows L1 to L4 from drawing and extracting the cascode layout.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -231,8 +232,9 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - The rows soa_peak and dsm_soa_peak hold all six terminal pairs of every device to 1.5 V. Both benches print
        soa_peak_v with its device and pair. In the cascode style the NMOS cascode's bulk is its inner net (an
        isolated p-well in the layout), and the writer refuses a bias outside the rails at any corner. The cascode
-       hand cut reads at most 1.412 V on the schematic (design note, section Cascode leg). The single leg that is
-       signed off misses dsm_soa_peak, which stays pending until the cascode layout exists.
+       hand cut reads at most 1.412 V on the schematic and 1.376 V on the extraction of its layout, on both
+       benches (design note, section Cascode layout). The single leg that is signed off misses dsm_soa_peak,
+       which stays pending while the cascode layout misses the area row.
      - ``tests/test_measure.py`` (terminal pairs, worst first and last, missing node), ``tests/test_netlist.py``
        (bias refusals, cascode bulks), signoff spec rows soa_peak and dsm_soa_peak, ``rimdrive corners`` run of the
        hand cut; pending ``hbridge:spec:dsm_soa_peak`` and ``rimdrive:layout:cascode``
@@ -240,29 +242,67 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - The single_leg fault would crash a tracer that accepts only complete stacks, and a crash is no catch.
      - high
      - The tracer accepts a complete single device or a complete stack on each side and stops only on an incomplete
-       structure. The single_leg fault itself comes with the cascode layout.
-     - ``tests/test_switch_probes.py`` (single leg, stacks, broken stacks, split nets); pending
-       ``rimdrive:fault:single_leg``
+       structure. The single_leg fault is a [[fault]] of the cascode's own sign-off configuration, whose patch makes
+       the leg single and takes VBP and VBN off the ports, and its build takes the built schematic as the copy's
+       committed one, so that the faulty block still extracts and simulates. In a patched copy the stream bench
+       read dsm_vds_peak 1.509 V to 1.610 V at the five corners, against 1.183 V to 1.221 V for the cascode. It
+       gates nothing in CI while the signed-off block is the single leg.
+     - ``tests/test_switch_probes.py`` (single leg, stacks, broken stacks, split nets), ``tests/test_netlist.py``
+       (the patch applies and gives a single leg without bias ports); pending ``rimdrive:fault:single_leg``
    * - T3
      - An NMOS pair with shared diffusion gives one inner net per finger, so LVS against one inner net fails.
      - high
-     - The switch and its cascode sit in different wells and share no diffusion, and each inner net is strapped in
-       metal and labelled. Not built yet.
-     - pending ``rimdrive:layout:cascode`` (LVS in signoff and the KLayout LVS once drawn)
+     - The switch and its cascode sit in different wells and share no diffusion. The switch's lower stripes and the
+       cascode's upper stripes land on one Metal5 plane under a TopMetal1 plate, labelled PSA, PSB, NSA or NSB.
+       The cascode layout matches its schematic in signoff's LVS. The kit's KLayout LVS was not run on it.
+     - signoff run of ``signoff/hbridge_cascode.toml`` on the layout of commit 744eaac (lvs, 2 of 2 items),
+       ``tests/test_well_cell.py`` (the isolated p-well extracts as NS); pending ``rimdrive:check:klayout-lvs``
    * - T4
      - The ss_hot edge passes on the capacitance-only extraction but may not with wire resistance, and a resistance
        extraction splits the inner nets.
      - medium
      - The tracer merges the pieces of a net by name before it follows the channels, and the stress figures read a
-       split net at its named piece. The per-um capacitance of the inner nets is estimated by hand in
-       design/parasitics.toml, with its reason, and with it every cascode trial of the topology study stalls a
-       stream rise at ss_hot. The extraction and the resistance runs wait for the cascode layout.
+       split net at its named piece. The cascode layout's capacitance-only extraction stalls every periodic rise
+       at ss_hot (363.9 ps), as the study's estimate of the inner nets foretold, and its resistance extraction
+       (16,620 resistors) runs through the same tracer. No cut of ten tried brings the stream's ss_hot edges
+       under 80 ps.
      - ``tests/test_switch_probes.py`` (split inner nets), ``tests/test_parasitics.py`` (cascode estimates), the
-       topology study (sizing guide); pending ``rimdrive:layout:cascode`` and
-       ``rimdrive:design:cascode-ss-hot-edge``
+       topology study (sizing guide), the cascode's sign-off and resistance runs (design note, section Cascode
+       layout); pending ``rimdrive:design:cascode-ss-hot-edge``
    * - T5
      - The inner-net loss term used C dV^2, 30% low for PSx at tt.
      - medium
      - The model adds C_inner dV Vdd f for each inner net to the switch supply power.
      - ``tests/test_model.py`` (the term against ngspice, one capacitor charged from 0.35 V to 1.2 V through a
        switch: 1.7% apart, and the C dV^2 form 30% low)
+   * - L1
+     - The cascode layout of design/hbridge_cascode.toml is 165,606 um2 against the 40,000 um2 of the area row,
+       which the single leg meets at 29,190 um2, so signing it off would turn a met row into a miss.
+     - high
+     - None yet. The block that is signed off stays the single leg. The leg width follows the pull-up chain's
+       driver columns, and the bias buses and decoupling add 62 um of height to each half. The topology study had
+       no cascode area estimate, and the sizing layer now has one (0.13% from the drawn hand cut).
+     - signoff run of ``signoff/hbridge_cascode.toml`` (area row), ``tests/test_area.py`` (cascode estimate within
+       10%); pending ``rimdrive:layout:cascode``
+   * - L2
+     - The cascodes' gate currents reach 122 mA (PMOS) and 73 mA (NMOS) per leg at ff_cold, most of it returned by
+       the other leg's cascode through the bias bus, so a bias strap sized for the decoupling's 28 mA and 54 mA
+       alone would be over its limit.
+     - medium
+     - The bias buses are Metal1 to Metal4 straps sized for the cascode gate current by the stack-share rule, and
+       the design currents are kept in the [layout] table with the run that measured them.
+     - ``tests/test_layout.py`` (the cascode draws within every limit, its current table names the bias buses)
+   * - L3
+     - Magic's SG13G2 extraction models no junction of the isolated p-well to nBuLay and none of the PMOS cascode's
+       n-well to the substrate, so the cascode's extracted benches leave out about 0.65 fF per um of NMOS cascode
+       width on NSx.
+     - medium
+     - None in the tool. The sizing layer's inner-net estimates keep the junction terms by hand.
+     - pending ``rimdrive:extraction:well-junctions``
+   * - L4
+     - Metal wider than 30 um in both directions needs slits (Slt.c), which the cascode's plates and the pull-up
+       gate bus reach.
+     - medium
+     - Wide plates and buses are drawn as bands under 28 um, split by rows of slots between bridges, and their
+       current checks count the bands only.
+     - the cascode's DRC in its sign-off run

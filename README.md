@@ -55,7 +55,10 @@ figure not yet met and every part of the design not built yet.
 | Short sizing study, as CI runs it | `make size-short` | the same, for 4 trials at ff_cold |
 | Fronts of two rows over studies | `build/venv/bin/rimdrive fronts --study NAME --x ROW --y ROW --png FILE` | the non-dominated trials of each study as a table on stdout, and a plot |
 | Parasitic and area estimates for studies | `make parasitics` (`rimdrive parasitics --area`) | design/parasitics.toml |
+| Capacitance estimates of the cascode leg, outside CI | `make cascode-parasitics` (`signoff extract signoff/hbridge_cascode.toml`, then `rimdrive parasitics --design design/hbridge_cascode.toml`) | the `[capacitance.cascode.*]` tables of design/parasitics.toml |
 | Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
+| Cascode leg's views and sign-off, outside CI | `make cascode-signoff` (`rimdrive netlist` and `layout/hbridge.py` on design/hbridge_cascode.toml, then `signoff run signoff/hbridge_cascode.toml`) | build/cascode/, build/signoff/hbridge_cascode/ |
+| Cascode leg's wire resistance, outside CI | `make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` | build/wire_cascode/ |
 | Planted fault patches | `make faults` (or `make update`, which also refreshes cells/) | tests/faults/*.patch, made from design/hbridge.toml |
 | Tests | `make test` | pytest |
 | Everything CI runs | `make check` | views, tests, sign-off and the comparison |
@@ -138,6 +141,22 @@ extraction, each set run five corners side by side with about eight other runs o
 `rimdrive stream --parts`, with the code of commit 78bebc0). Sign-off therefore uses the capacitance-only
 extraction, and the resistance is checked outside CI (design note, section Wire resistance).
 
+The cascode leg of design/hbridge_cascode.toml extracts to 1,730 devices (one per finger) against the single
+leg's 446, and to 16,620 resistors with `parasitics = "rc"`. Its runs were timed on the layout of commit 744eaac,
+each beside eight to fourteen other runs on 8 cores:
+
+| Run | Netlist | Time | How it was measured |
+|---|---|---|---|
+| periodic bench, each of 23 runs | extracted | 276 s to 316 s | `signoff run signoff/hbridge_cascode.toml -j 6`, corners and mismatch samples |
+| stream bench, each corner | extracted | 1676 s and 1762 s for two corners; the other three ran past signoff's 30 minutes | same run |
+| periodic bench at tt and ss_hot | extracted with resistance | 698 s and 853 s | `make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` |
+| stream pattern parts at tt | extracted with resistance | 3006 s | same |
+
+One `signoff run` of the cascode would simulate its extraction about 40 times, the single_leg fault's stream runs
+included. On 8 cores that is about 45 minutes of simulation, and on 2 cores about 2.5 hours, so the cascode can't
+be signed off in CI as it is drawn today, even if its rows were met (signoff/pending, row rimdrive:runtime:cascode).
+signoff/hbridge_cascode.toml sets `patience = 3`, which triples signoff's time-outs, for runs outside CI.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -145,7 +164,7 @@ extraction, and the resistance is checked outside CI (design note, section Wire 
 | rimdrive/ | the Python package: sizing file reader, netlist writer, bench figures and runner parts, standalone bench runs, loss model, characterisation, comparison, stream generator and stream files, and the sizing layer (search space, parasitic and area estimates, trial evaluation, study engine) |
 | design/ | sizing files, the search space of sizing studies (space.toml) and their parasitic and area estimates (parasitics.toml) |
 | cells/ | committed schematic netlists |
-| layout/ | the KLayout layout generator and its strap current limits |
+| layout/ | the KLayout layout generator, its strap current limits and the cascode well test cell |
 | benches/ | ngspice decks and their runners |
 | signoff/ | sign-off configuration, the copied specification, the pending list |
 | tests/ | pytest; cases/ for inputs the project writes, fixtures/ for files from elsewhere, faults/ for planted fault patches |

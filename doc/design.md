@@ -132,28 +132,29 @@ VSS only, and every n-well is tied to VDDD by ntaps. The switch straps are sized
 ## Results after extraction
 
 The table gives every periodic row of the specification at the five corners on the capacitance-only extraction,
-from the signoff run in CI of commit 9f052a0. Every row is met. The 20 mismatch samples at tt read 0.34% to 0.47%
-shoot-through against the 10% limit, and the planted equal_driver_ratio fault reads 38% to 94% at the five corners.
+from `signoff sim signoff/hbridge.toml periodic --samples 0` on the layout of commit 744eaac, whose straps are
+judged by each layer's share of their current (section Peak currents and straps). Every row is met.
 
 | Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| pout_dbm | at least 12 | 15.46 | 13.89 | 16.63 | 15.52 | 15.41 |
-| eta_drain_pct | at least 45 | 80.9 | 76.4 | 83.5 | 81.4 | 80.4 |
-| eta_total_pct | at least 30 | 64.7 | 60.3 | 67.0 | 65.2 | 64.2 |
-| shoot_through_pct | at most 10 | 0.36 | 1.71 | 0.21 | 0.37 | 0.34 |
-| t_sw_ps | at most 80 | 28.0 | 64.9 | 17.9 | 26.5 | 29.7 |
-| vds_peak_v | at most 1.5 | 1.21 | 1.05 | 1.36 | 1.21 | 1.20 |
-| area_um2 | at most 40000 | 21695 | | | | |
+| pout_dbm | at least 12 | 15.46 | 13.88 | 16.63 | 15.52 | 15.41 |
+| eta_drain_pct | at least 45 | 80.6 | 76.2 | 83.2 | 81.1 | 80.1 |
+| eta_total_pct | at least 30 | 64.0 | 59.6 | 66.2 | 64.5 | 63.5 |
+| shoot_through_pct | at most 10 | 0.49 | 2.47 | 0.78 | 0.46 | 0.74 |
+| t_sw_ps | at most 80 | 24.3 | 42.1 | 16.5 | 23.4 | 25.4 |
+| vds_peak_v | at most 1.5 | 1.203 | 1.046 | 1.366 | 1.206 | 1.197 |
+| soa_peak_v | at most 1.5 | 1.257 | 1.139 | 1.370 | 1.258 | 1.255 |
+| area_um2 | at most 40000 | 29190 | | | | |
 
 The hand calculation predicted 15.5 dBm, 83% drain efficiency and 69% total efficiency at tt. The extracted block
-gives 15.46 dBm, 80.9% and 64.7%. The driver power is the second check of the hand calculation: the schematic
+gives 15.46 dBm, 80.6% and 64.0%. The driver power is the second check of the hand calculation: the schematic
 takes 9.4 mW from VDDD at tt (`rimdrive periodic --corner tt` at commit 440f15c) against the hand value of 8.8 mW,
-and the extraction's 3.6 pF of wiring capacitance brings it to 10.9 mW.
+and the extraction's wiring capacitance brings it to 11.3 mW.
 
-The worst edge is the rise at ss_hot (64 ps against the 80 ps limit), where the PMOS is weakest. The worst stress is
-at ff_cold (1.36 V against 1.5 V), where the gate-drain coupling of the fast last stages pushes the node past the
+The worst edge is at ss_hot (42.1 ps against the 80 ps limit), where the PMOS is weakest. The worst stress is at
+ff_cold (1.37 V against 1.5 V), where the gate-drain coupling of the fast last stages pushes the node past the
 rail. The periodic edges fall near the zero of the load current, so these rows say little about switching against
-load current, which the stream bench will judge (rows dsm_t_switch and dsm_vds_peak, still open).
+load current, which the stream bench judges (rows dsm_t_switch, dsm_vds_peak and dsm_soa_peak).
 
 ## Peak currents and straps
 
@@ -292,43 +293,43 @@ layer's to resolve, together with the switch widths, which were not changed here
 
 Sign-off simulates the capacitance-only extraction, because a run with wire resistance takes about twice as long
 (README, section Run time). The resistance of the straps and stripes is checked outside CI with `make -j wire`,
-which extracts the layout with `parasitics = "rc"` by `signoff extract` (4,474 resistors) and runs the periodic
+which extracts the layout with `parasitics = "rc"` by `signoff extract` (4,532 resistors) and runs the periodic
 bench and the stream bench's four pattern parts (`--parts rise_b,rise_a,fall_a,fall_b`) on that netlist at the
-five corners. The tables below come from that run on the layout of commit 78bebc0, unchanged since commit
-9f052a0. The figures in parentheses are the same benches on the capacitance-only extraction of the same layout
-(`signoff sim signoff/hbridge.toml periodic --samples 0`, and `rimdrive stream --parts` with the four pattern
-parts on signoff's extracted netlist), run the same day.
+five corners. The tables below come from that run on the layout of commit d2013dd, whose straps are judged by each
+layer's share of their current. The figures in parentheses are the same benches on the capacitance-only
+extraction of the same layout (`signoff sim signoff/hbridge.toml periodic --samples 0`, and `rimdrive stream
+--parts` with the four pattern parts on signoff's extracted netlist), run the same day.
 
 Periodic bench:
 
 | Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| pout_dbm | at least 12 | 15.18 (15.47) | 13.62 (13.89) | 16.35 (16.63) | 15.24 (15.52) | 15.13 (15.41) |
-| eta_drain_pct | at least 45 | 78.2 (80.9) | 74.0 (76.4) | 80.6 (83.5) | 78.7 (81.4) | 77.7 (80.4) |
-| eta_total_pct | at least 30 | 62.2 (64.7) | 58.1 (60.3) | 64.3 (67.0) | 62.6 (65.2) | 61.8 (64.2) |
-| shoot_through_pct | at most 10 | 0.64 (0.40) | 1.86 (1.52) | 0.51 (0.19) | 0.38 (0.28) | 0.68 (0.40) |
-| t_sw_ps | at most 80 | 24.6 (23.6) | 42.4 (41.3) | 17.0 (15.9) | 23.7 (22.6) | 25.8 (24.6) |
-| vds_peak_v | at most 1.5 | 1.206 (1.209) | 1.040 (1.045) | 1.362 (1.363) | 1.211 (1.213) | 1.200 (1.204) |
+| pout_dbm | at least 12 | 15.16 (15.46) | 13.59 (13.88) | 16.33 (16.63) | 15.22 (15.52) | 15.11 (15.41) |
+| eta_drain_pct | at least 45 | 77.8 (80.6) | 73.6 (76.2) | 80.1 (83.2) | 78.3 (81.1) | 77.3 (80.1) |
+| eta_total_pct | at least 30 | 61.4 (64.0) | 57.3 (59.6) | 63.5 (66.2) | 61.9 (64.5) | 61.0 (63.5) |
+| shoot_through_pct | at most 10 | 0.58 (0.49) | 2.40 (2.47) | 1.13 (0.78) | 0.63 (0.46) | 1.05 (0.74) |
+| t_sw_ps | at most 80 | 25.5 (24.3) | 43.5 (42.1) | 17.7 (16.5) | 24.6 (23.4) | 26.6 (25.4) |
+| vds_peak_v | at most 1.5 | 1.201 (1.203) | 1.038 (1.046) | 1.362 (1.366) | 1.205 (1.206) | 1.195 (1.197) |
+| soa_peak_v | at most 1.5 | 1.257 (1.257) | 1.139 (1.139) | 1.371 (1.370) | 1.259 (1.258) | 1.255 (1.255) |
 
 Stream bench, the four pattern parts:
 
 | Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| shoot_through_pct | at most 10 | 5.55 (4.68) | 2.63 (2.30) | 9.11 (6.38) | 6.45 (5.43) | 4.10 (3.63) |
-| t_sw_ps | at most 80 | 29.6 (28.9) | 63.4 (62.5) | 20.6 (17.8) | 33.4 (32.7) | 32.7 (32.2) |
-| vds_peak_v | at most 1.5 | 1.562 (1.563) | 1.516 (1.520) | 1.597 (1.596) | 1.596 (1.600) | 1.535 (1.536) |
-| vds_peak of rise_b | | 1.562 (1.563) | 1.516 (1.520) | 1.597 (1.596) | 1.596 (1.600) | 1.535 (1.536) |
-| vds_peak of fall_a | | 1.538 (1.540) | 1.490 (1.494) | 1.579 (1.577) | 1.573 (1.577) | 1.512 (1.516) |
-| load current at the hard rise of leg B, mA | | 35.5 (36.8) | 28.5 (29.5) | 40.9 (42.5) | 35.5 (36.7) | 35.5 (36.7) |
-| load current at the hard fall of leg A, mA | | 31.3 (32.4) | 24.7 (25.7) | 36.3 (37.7) | 31.3 (32.4) | 31.3 (32.4) |
+| shoot_through_pct | at most 10 | 6.34 (5.38) | 3.74 (3.28) | 10.76 (8.76) | 8.18 (7.14) | 5.71 (4.73) |
+| t_sw_ps | at most 80 | 34.2 (33.5) | 664.5 (70.3), four edges stall | 21.4 (18.5) | 38.5 (37.8) | 32.9 (32.0) |
+| vds_peak_v | at most 1.5 | 1.591 (1.593) | 1.541 (1.545) | 1.627 (1.622) | 1.626 (1.630) | 1.564 (1.564) |
+| soa_peak_v | at most 1.5 | 1.591 (1.593) | 1.541 (1.545) | 1.627 (1.622) | 1.626 (1.630) | 1.564 (1.564) |
 
-Every periodic row is still met. The wire resistance costs about 0.3 dB of output power, 2.2 to 2.9 points
-of efficiency and about 1 ps on the worst edge. On the pattern parts it adds shoot-through (9.1% against 6.4% at
-ff_cold, close to the 10% limit) and up to 2.8 ps of edge time, and it leaves dsm_vds_peak where it was, because
-the stress is set by the third-quadrant clamp of the switch that turns off. The pattern parts settled within 0.2%
-at every corner on both netlists. The modulator segment was not run with resistance, and its shoot-through
-(12.5% at ff_cold on the capacitance-only netlist) will rise in the same way, so a sizing that brings
-dsm_shoot_through under 10% must be checked with resistance again.
+Every periodic row is still met. The wire resistance costs about 0.3 dB of output power, 2.3 to 3.1 points of
+efficiency and about 1 ps on the worst edge. On the pattern parts it adds up to 2 points of shoot-through (10.76%
+at ff_cold, past the 10% limit) and, at ss_hot, it stalls four of the hard edges, whose node misses the bit by a
+little with resistance. On the capacitance-only extraction the same edges take 70.3 ps, 8 ps more than before the
+straps were judged by share, because the wider straps added capacitance (the switch node rose from 749 fF to 828
+fF). The resistance leaves dsm_vds_peak where it was, because the stress is set by the third-quadrant clamp of the
+switch that turns off. The pattern parts settled within 0.2% at every corner on both netlists. The modulator
+segment was not run with resistance. Both misses with resistance stand in signoff/pending
+(rimdrive:wire:stream-edge-ss-hot).
 
 ## Cascode leg
 
@@ -367,8 +368,9 @@ A cascode sizing has `[leg] style = "cascode"` and a `[cascode]` table. A file w
 The chains still taper onto the rail-side switches. The netlist writer refuses a style it does not know, a
 cascode sizing without its `[cascode]` table or without either bias value, a `[cascode]` table in a single
 sizing, and a bias that does not lie strictly between 0 V and the vdd of every corner of the limits file (so
-below 1.08 V, the vdd of ss_hot). design/hbridge.toml stays the single leg, because it is the block that is laid
-out and signed off. The cascode cut is kept in design/hbridge_cascode.toml until its layout exists.
+below 1.08 V, the vdd of ss_hot). design/hbridge.toml stays the single leg, because it is the block that is signed
+off. The cascode cut is kept in design/hbridge_cascode.toml, which is laid out and judged by its own sign-off
+configuration outside CI (section Cascode layout).
 
 ### Hand cut
 
@@ -424,8 +426,9 @@ commit 8f2493d:
 | dsm_vds_peak | at most 1.5 V | 1.317 | 1.317 | 1.319 | 1.322 | 1.318 | 0.178 V |
 | dsm_soa_peak | at most 1.5 V | 1.357 | 1.405 | 1.412 | 1.398 | 1.323 | 0.088 V |
 
-The area row is not judged here, because the area formula was calibrated on single-leg layouts, and the acpr row
-has no bench yet. The worst pair at ff_cold is not in the legs at all. It is the output of the first pull-up stage
+The area row is not part of a schematic run. The cut's layout draws 492.10 x 336.53 um (165,606 um2), about four
+times the 40,000 um2 limit, and the cascode's area formula gives 165,391 um2. The acpr row has no bench yet. The
+worst pair at ff_cold is not in the legs at all. It is the output of the first pull-up stage
 (PUA1, the drain of its 30 um NMOS and its 150 um PMOS), which the rising 20 ps input edge couples 0.09 V above
 the 1.32 V supply through the stage's gate-drain capacitance, 3 ps after the input's 50% point and before the
 stage pulls the net down.
@@ -487,9 +490,162 @@ stay pending until the cascode layout is signed off.
 
 ### What stands open
 
-The cut meets every row on the schematic only. Its margins are thin where the probe's were (0.088 V of stress at
-ff_cold, 4.95 points of stream shoot-through at fs and 19.6 ps of stream edge at ss_hot), and the layout will
-add the wiring capacitance, the cascode wells' junctions and the resistance that cost the single leg 0.3 dB and
-up to 2.8 ps (section Wire resistance), and with the study's estimated capacitance the ss_hot rises stall (section
-Choice of style). The cascode layout, its sign-off and its resistance run, the single_leg fault that comes with
-it, and the ss_hot edge each stand in signoff/pending.
+The cut meets every row on the schematic only. Its layout (section Cascode layout) misses the area row by a factor
+of four and stalls its rises at ss_hot, so the single leg stays the signed-off block. The cascode's sign-off in CI,
+the single_leg fault that comes with it, the ss_hot edge and the junctions that the extraction leaves out each
+stand in signoff/pending.
+
+## Cascode layout
+
+layout/hbridge.py draws the cascode style from design/hbridge_cascode.toml with the same floorplan as the single
+leg, and adds each side's cascode stack between its switch and the centre line. From the switch toward the centre
+line each half holds the switch's own tap strip, the cascode's inner-net tap, the cascode, its gate bar, the bias
+bus, the decoupling's gate bar, half of the bias decoupling and its tap strip. The pull-up half holds the PMOS
+cascode and the VBP decoupling, the pull-down half the NMOS cascode and the VBN decoupling. Leg B is the mirror of
+leg A, so each leg carries half of each decoupling device, and the two legs' bias buses meet over the VSS spine,
+where VBP and VBN are labelled on Metal2.
+
+The switch and its cascode sit in different wells and share no diffusion. The switch's lower stripes and the
+cascode's upper stripes land on one Metal5 plane with a TopMetal1 plate over it, which is the inner net (PSA,
+PSB, NSA and NSB are labelled on it), and the cascode's lower stripes land on the output plate, which runs over
+the bias buses and the decoupling to the other half. The inner-net tap ties the cascode's well to that plane
+through a via stack. The wells follow the SG13G2 layout rules as the kit's DRC deck states them:
+
+| Structure | Drawn | Rule |
+|---|---|---|
+| PMOS cascode n-well (PSx) to the switch's n-well (VDDD) | 3.06 um of p-well | NW.b1 (section 5.1), 1.8 um, but the nBuLay that each ntap1 draws 0.24 um past its Activ must keep NBL.c (section 5.3), 3.2 um |
+| isolation ring of the NMOS cascode | n-well 1.62 um wide on VDDD, with an ntap1 1 um wide on its left side | NBL.a (section 5.3), NW.e (section 5.1) |
+| nBuLay | one box to the ring's outer edge, so it lies under the whole ring | nmosi.d, 0.62 um of ring over nBuLay |
+| isolated p-well Activ and gate bar to the ring | 1.0 um | nmosi.c, 0.39 um; nmosi.b, nBuLay 1.24 um past the p-well Activ |
+| ring and nBuLay to the switch's substrate tap and to the decoupling's Activ | at least 1.0 um | NBL.e, 1.0 um to N+ Activ, and NBL.f, 0.5 um to P+ Activ (section 5.3) |
+| every finger to its tie | under 18 um | LU.a and LU.b (section 7.2), 20 um |
+
+The nmosi rules come from the kit's extra rule deck, which gives no section number. The cascode well test cell
+(layout/well_cell.py) holds the four wells of the leg on one small cell. Its extraction gives the isolated NMOS
+the bulk NS and the own-well PMOS the bulk PS, and tests/test_well_cell.py checks that in every test run. Magic's
+extraction models no junction of the isolated p-well to nBuLay and none of the cascode's n-well to the substrate,
+so the extracted netlist leaves out those junction capacitances. The sizing layer's estimates of the inner nets
+include them (design/parasitics.toml, tables estimate.pmos_inner and estimate.nmos_inner).
+
+### Design currents
+
+The cascode's [layout] table was taken from the schematic periodic bench at ff_cold with 0 V sources in the
+bulk, gate and decoupling connections of leg A (`rimdrive periodic --corner ff_cold` on design/hbridge_cascode.toml,
+with the probes added in a copy of its run folder, at commit 95abc5d).
+
+| Current | Design | Peak on the schematic |
+|---|---|---|
+| VDDA and VSSA, through the plates | 330 mA, 190 mA | 298 mA, 173 mA |
+| rail-side PMOS and NMOS channels, and the cascodes | 290 mA, 170 mA | 261 mA, 163 mA |
+| rail-side PMOS n-well (VDDD), NMOS substrate (VSS) | 20 mA, 12 mA | 17.6 mA, 9.6 mA |
+| PMOS cascode n-well (PSx), NMOS isolated p-well (NSx) | 32 mA, 16 mA | 28.7 mA, 14.0 mA |
+| PMOS and NMOS cascode gates (VBP, VBN), per leg | 125 mA, 80 mA | 122 mA, 73 mA |
+| VBP and VBN decoupling gates | 32 mA, 60 mA | 28.3 mA, 53.5 mA |
+
+The VDDA peak is almost five times the load current, because the rail-side PMOS charges PSx at every turn-on.
+The cascode gate currents are large because the node's edges couple through the cascodes' gate-drain
+capacitance. Leg A's injection is mostly returned by leg B's cascode, which switches the other way, so the bias
+bus between the legs carries it and the decoupling sees far less. The bias buses are therefore Metal1 to Metal4
+straps sized for the cascode gate current by the stack-share rule, 26 um tall for VBP and 17 um for VBN. The NMOS
+stripes' design current stays at 170 mA, 4% over the schematic's peak, because 80 stripes of the 0.51 um finger
+pitch carry at most 2.16 mA each. On the extraction the periodic bench at ff_cold reads 254.7 mA on VDDA and
+157.4 mA on VSSA, inside the plates' design currents, and 232.4 mA on VDDD against the 355 mA of the VDDD strap. The
+channel, well, gate and decoupling currents were not probed on the extraction, so those straps rest on the
+schematic's peaks.
+
+### Results after extraction
+
+signoff/hbridge_cascode.toml judges the cascode's layout as signoff/hbridge.toml judges the single leg's, with the
+benches given design/hbridge_cascode.toml for the bias. Its run on the layout of commit 744eaac (`make
+cascode-signoff`, outside CI) passed DRC, LVS, extraction and the rebuilt netlist, and failed the area row and the
+periodic edge at ss_hot. It judged 8 of its 14 rows met. The table gives the periodic rows on the capacitance-only
+extraction from `signoff sim signoff/hbridge_cascode.toml periodic --samples 0` on the same layout, which repeated
+the sign-off run's figures.
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout_dbm | at least 12 | 15.18 | 13.36 | 16.44 | 15.25 | 15.10 |
+| eta_drain_pct | at least 45 | 67.4 | 62.6 | 69.4 | 67.9 | 67.0 |
+| eta_total_pct | at least 30 | 43.3 | 38.5 | 45.3 | 43.7 | 42.9 |
+| shoot_through_pct | at most 10 | 0.14 | 2.87 | 0.001 | 0.08 | 0.21 |
+| t_sw_ps | at most 80 | 31.8 | 363.9 (stall) | 27.8 | 33.3 | 36.0 |
+| vds_peak_v | at most 1.5 | 0.794 | 0.752 | 0.996 | 0.829 | 0.786 |
+| soa_peak_v | at most 1.5 | 1.265 | 1.148 | 1.376 | 1.266 | 1.263 |
+| vbp_move_mv, vbn_move_mv | | 7.7, 14.6 | 15.2, 15.7 | 7.8, 17.6 | 18.0, 18.5 | 7.8, 11.3 |
+| area_um2 | at most 40000 | 165606 | | | | |
+
+The stream rows come from `signoff sim signoff/hbridge_cascode.toml dsm` on the same layout, because in the
+sign-off run three of the five stream runs went past signoff's 30 minutes and gave no value. The configuration now
+sets `patience = 3` for that reason.
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| shoot_through_pct | at most 10 | 5.75 | 4.03 | 2.36 | 5.74 | 4.44 |
+| t_sw_ps | at most 80 | 51.6 | 937.5 (28 edges stall) | 37.8 | 49.9 | 63.6 |
+| vds_peak_v | at most 1.5 | 1.183 | 1.199 | 1.221 | 1.183 | 1.191 |
+| soa_peak_v | at most 1.5 | 1.293 | 1.341 | 1.376 | 1.322 | 1.270 |
+| vbp_move_mv, vbn_move_mv | | 64.3, 40.3 | 57.9, 40.6 | 71.7, 39.9 | 65.8, 40.6 | 62.6, 40.2 |
+
+The single_leg fault turns this block into a single leg of the rail-side widths. In a copy of the project with
+its patch applied, `signoff sim signoff/hbridge_cascode.toml dsm` read dsm_vds_peak 1.509 V to 1.610 V, missed at
+all five corners, against 1.183 V to 1.221 V above, so the fault fails the row by value. The faults check itself
+was not run again after its build was mended to commit the copy's built schematic.
+
+The cascode holds every terminal pair inside 1.5 V on both benches, 0.12 V inside at ff_cold, which the single
+leg can't (1.630 V on the stream at sf). The bias nets move by at most 71.7 mV on the stream, inside the 100 mV of
+the design note's bias figure (section Bias decoupling). But it misses two rows. At ss_hot every rise
+stalls: OUTA stays near 0.09 V for about 250 ps after INA rises, because the pull-up chain's skewed first stage
+(P/N 5) and the extracted wiring of the chain and of the 2000 um switch's gate bus delay the PMOS switch's turn-on
+past the bit. The study's estimated capacitance gave the same stall (sizing guide, section Topology study). And
+the drawing is four times the area row, because the chains that the cascode's wider switches need, drawn one
+finger per PCell with strips for their saturation current, make the leg 234 um wide, and the bias buses and the
+decoupling add 62 um to each half.
+
+### Cuts tried against the ss_hot edge
+
+Ten cuts of the hand cut were run on the same extraction with its parallel fingers joined into one device each,
+a form that ran about ten times faster and matched the per-finger netlist within 0.2% on the periodic rows of the
+last cut (44.34 ps against 44.31 ps at ss_hot). The merging was a scratch tool of that exploration and is not part
+of rimdrive. The periodic bench ran at ss_hot, ff_cold and tt, the stream's pattern parts at ss_hot, ff_cold, sf
+and fs.
+
+| Cut | Change | Periodic t_sw at ss_hot, ps | Stream t_sw at ss_hot, ps | Worst stream shoot-through | Area, um2 |
+|---|---|---|---|---|---|
+| 0 | none | 363.9 (stall) | 937.5 (stall) | 4.34% | 165,606 |
+| 2 | pull-up first ratio 3 | 56.9 | 659 (stall) | 12.5% at ss_hot | 139,708 |
+| 4 | first stage 40 um | 50.8 | 937.5 (stall) | 6.56% | 194,159 |
+| 6 | first stage 40 um, vbp 0.13 V | 46.7 | 671 (stall) | 6.59% | 194,159 |
+| 8 | first stage 40 um, vbp 0.05 V, vbn 1.03 V | 45.4 | 673 (stall) | 6.68% | 194,159 |
+| 10 | vbp 0.05 V | 44.3 | 654 (stall) | 4.44% | 165,606 |
+
+The other four cuts did no better. A pull-up first ratio of 4 was refused by the layout generator, whose TopMetal1
+rounding puts the VDDD strap 0.02 mA under its current (signoff/pending, rimdrive:layout:strap-rounding). A first
+stage of 36 um and a vbp of 0.18 V still stalled. A vbp of 0 V was refused, because a bias must lie inside the
+rails. All levers together gave 53% periodic and 81% stream shoot-through. A lower VBP or a faster first stage
+brings the periodic rise back, but the stream's edges that leave level 0 against the load current still reach their
+threshold 343 ps to 366 ps after their command, against the 312.5 ps of a bit. The node first dips to about -0.4 V
+in the gap after the NMOS turns off. The remedy must come from the chains' timing at ss_hot, which the next cascode
+sizing study has to search with the extracted capacitance of design/parasitics.toml.
+
+### Wire resistance
+
+`make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` extracted the cascode layout of commit 744eaac with
+resistance (16,620 resistors) and ran the periodic bench at the five corners and the stream's pattern parts at tt
+and ss_hot. The stream's pattern parts at ff_cold, sf and fs were stopped unfinished to free the machine, so they
+were not run. The figures in parentheses are the capacitance-only ones of the tables above.
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout_dbm | at least 12 | 14.80 (15.18) | 12.97 (13.36) | 16.06 (16.44) | 14.86 (15.25) | 14.72 (15.10) |
+| eta_drain_pct | at least 45 | 64.2 (67.4) | 59.5 (62.6) | 65.9 (69.4) | 64.5 (67.9) | 63.7 (67.0) |
+| eta_total_pct | at least 30 | 40.7 (43.3) | 36.2 (38.5) | 42.5 (45.3) | 41.1 (43.7) | 40.4 (42.9) |
+| shoot_through_pct | at most 10 | 1.20 (0.14) | 6.58 (2.87) | 0.27 (0.00) | 0.47 (0.08) | 2.31 (0.21) |
+| t_sw_ps | at most 80 | 35.9 (31.8) | 354.4 (363.9) | 34.2 (27.8) | 38.6 (33.3) | 39.9 (36.0) |
+| vds_peak_v | at most 1.5 | 0.776 (0.794) | 0.758 (0.752) | 0.962 (0.996) | 0.810 (0.829) | 0.789 (0.786) |
+| soa_peak_v | at most 1.5 | 1.259 (1.265) | 1.142 (1.148) | 1.370 (1.376) | 1.259 (1.266) | 1.257 (1.262) |
+| stream pattern parts, shoot_through_pct | at most 10 | 11.41 | 9.34 | not run | not run | not run |
+| stream pattern parts, t_sw_ps | at most 80 | 57.5 | 937.5 (stall) | not run | not run | not run |
+| stream pattern parts, soa_peak_v | at most 1.5 | 1.353 | 1.371 | not run | not run | not run |
+
+Resistance costs the cascode about 0.4 dB and 2.3 to 3.5 points of efficiency, and it adds shoot-through, on the
+pattern parts past the 10% limit at tt (11.41%). The stress rows keep their margin.

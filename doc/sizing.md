@@ -50,9 +50,16 @@ voltages (`cascode.vbp`, `cascode.vbn`) and one decoupling width for both bias n
 loader refuses a cascode space without a range for a cascode parameter, a cascode parameter among the shared
 tables, a style it does not know, and a bias range that reaches a rail at some corner of the specification.
 
-A cascode trial's netlist gets the estimated capacitance of its inner nets and bias nets from the `[estimate.*]`
-tables of design/parasitics.toml. These are estimated by hand, each with its reason, until a cascode layout can
-be extracted. Its area row is estimated by the cascode's own formula, the `[area.cascode]` table of
+A cascode trial's netlist takes the capacitance of every net from the cascode's own tables,
+`[capacitance.cascode.*]` of design/parasitics.toml, which `make cascode-parasitics` writes from the extraction of
+the cascode layout. A calibration file without them fails every cascode trial with the reason, because the single
+leg's values are never used for a cascode sizing. Magic models no junction of the isolated p-well to nBuLay and
+none of the PMOS cascode's n-well to the substrate. Each inner net (PSx, NSx) therefore adds a hand junction term
+per um of its cascode's width (`junction_ff_per_um`, with its reason in `junction_reason`) to the extracted
+wiring. The bias nets take their extracted value. The `[estimate.*]` tables hold the hand estimates that cascode
+studies used before the cascode layout existed.
+
+A cascode trial's area row is estimated by the cascode's own formula, the `[area.cascode]` table of
 design/parasitics.toml, which is fitted on cascode layouts only. A calibration file without that table fails
 every cascode trial with the reason, because the single leg's formula is never used for a cascode sizing.
 
@@ -83,10 +90,11 @@ The modulator segment of the sign-off stream, the mismatch samples and the extra
 is met in a study when its worst corner lies inside the limit moved inward by the row's margin. The margins and
 their reasons are kept with the search space in design/space.toml, and the end-of-study table prints each one.
 
-Layout capacitance is estimated per um of device width on the switch nodes, the switch gates, the supply plates
-and the chain nets, from the last capacitance-only extraction (design/parasitics.toml, written by
-`rimdrive parasitics`). A trial netlist adds one capacitor to ground on each of those nets. The committed
-cells/hbridge.spice never holds them.
+Layout capacitance is estimated per um of device width on the switch nodes, the switch gates, the supply plates and
+the chain nets, from the last capacitance-only extraction of the layout of the trial's leg style
+(design/parasitics.toml, written by `rimdrive parasitics`). A cascode trial adds its inner nets and bias nets. A
+trial netlist adds one capacitor to ground on each of those nets. The committed cells/hbridge.spice never holds
+them.
 
 A run that fails (an ngspice error, a missing or garbled figure, a runner that exits with an error) makes its
 trial infeasible. The trial is printed with the failure, the bench, the corner and the run folder, and it never
@@ -261,6 +269,60 @@ nets (2.3 pF on PSx and 1.4 pF on NSx for the hand cut, design/parasitics.toml, 
 the hand cut's rising node crosses 50% 277 ps after its input at ss_hot, against 203 ps on the bare schematic, so
 one bit after the command it has not reached 80% of vdd. The design note (section Cascode leg) gives the choice of
 style that follows from this study.
+
+## Estimates against the cascode extraction
+
+The cascode study sized its trials with layout capacitance that no cascode layout had measured: the switch
+nodes, gates, plates and chain nets took the single leg's values per um, and the inner and bias nets hand
+estimates. The table compares those with the same sums over the capacitance-only extraction of the cascode
+layout (`make cascode-parasitics` at commit 36b1959, the values a cascode trial now uses). The study's values are
+those of design/parasitics.toml at commit efcd061, the code the study ran.
+
+| Net kind | Per um of | Cascode study | Cascode extraction | Extraction over study |
+|---|---|---|---|---|
+| switch_node | wn + wp of the cascodes | 0.535 | 0.814 | 1.52 |
+| pmos_inner | wp of switch and cascode | 0.575, of which 0.04 is junction | 0.657 of wiring, and the same junction by hand | 1.21 |
+| nmos_inner | wn of switch and cascode | 0.86, of which 0.325 is junction | 0.845 of wiring, and the same junction by hand | 1.36 |
+| pmos_gate | wp of the switch | 0.454 | 0.787 | 1.74 |
+| nmos_gate | wn of the switch | 0.403 | 0.606 | 1.50 |
+| pmos_plate | wp of the switch | 0.523 | 0.821 | 1.57 |
+| nmos_plate | wn of the switch | 0.690 | 0.952 | 1.38 |
+| chain_net | width on the net | 0.393 | 0.600 | 1.53 |
+| pmos_bias | wp of both cascodes | 0.454 | 0.341 | 0.75 |
+| nmos_bias | wn of both cascodes | 0.403 | 0.506 | 1.26 |
+
+The values are fF per um, and the inner nets' ratio counts the junction on both sides. The hand junction terms are
+kept per um of the cascode's own width in the new tables (0.08 fF for the PMOS cascode, 0.65 fF for the NMOS
+cascode), where the study's estimates spread them over the inner net's whole width. Every extracted wiring value
+but VBP's lies 23% to 74% above what the study used (the inner nets' wiring part was 0.535 in the study). The
+cascode layout has longer plates, wider gate buses and wider straps per um of device, because its switches are
+twice the single leg's and its straps are judged by each layer's share of the current.
+
+Row by row, the study's trial 0, which is the hand cut, stands against the capacitance-only extraction of its
+layout (`signoff sim signoff/hbridge_cascode.toml periodic --samples 0` and `signoff sim
+signoff/hbridge_cascode.toml dsm` on the layout of commit 744eaac). The study ran the stream's four pattern parts
+at four corners, the extraction the whole sign-off stream at five.
+
+| Row | Study, trial 0, estimated capacitance | Extraction |
+|---|---|---|
+| pout | 13.33 dBm at ss_hot | 13.36 dBm at ss_hot |
+| eta_drain | 57.0% at ss_hot | 62.6% at ss_hot |
+| eta_total | 37.6% at ss_hot | 38.5% at ss_hot |
+| shoot_through | 1.88% at ss_hot | 2.87% at ss_hot |
+| t_switch | 372.6 ps at ss_hot, stall | 363.9 ps at ss_hot, stall |
+| vds_peak | 1.079 V at ff_cold | 0.996 V at ff_cold |
+| soa_peak | 1.396 V at ff_cold | 1.376 V at ff_cold |
+| dsm_shoot_through | 2.93% at ss_hot | 5.75% at tt, 4.03% at ss_hot |
+| dsm_t_switch | 937.5 ps at ss_hot, stall | 937.5 ps at ss_hot, stall |
+| dsm_vds_peak | 1.278 V at ff_cold | 1.221 V at ff_cold |
+| dsm_soa_peak | 1.396 V at ff_cold | 1.376 V at ff_cold |
+| area | not estimated | 165,606 um2 drawn, 165,391 um2 by the new cascode formula |
+
+The estimate found both stalls and put pout, total efficiency and the stress rows within 0.1 dB, 1 point and
+0.08 V of the extraction. Drain efficiency came out 5.6 points lower in the study, because its inner-net estimates
+carry the junctions that the extraction leaves out, so on this row the extraction is the optimistic one. The
+stream's shoot-through is higher on the extraction (4.03% against 2.93% at ss_hot, the study's worst corner), and
+the study did not run tt, where the extraction's worst value lies.
 
 ## A short study
 
