@@ -29,6 +29,14 @@ BIAS = ("cascode.vbp", "cascode.vbn")
 # tables that sizing_text writes from the parameters; every other table is copied from the base file
 SAMPLED_TABLES = ("switch", "chains", "chains.pull_up", "chains.pull_down", "cascode")
 
+# A cascode trial's [layout] design currents, scaled from the base file's by the widths that each one flows
+# through, so that the layout generator and the area formula see currents of the trial's own size. The plate
+# and channel currents of a side charge both its switch and its cascode, so they follow their sum.
+LAYOUT_SCALED = {"vdd_switch_ma": "p_side", "pmos_switch_device_ma": "p_side", "well_ma": "wp",
+                 "vss_switch_ma": "n_side", "nmos_switch_device_ma": "n_side", "substrate_ma": "wn",
+                 "cascode_well_ma": "cascode_wp", "vbp_ma": "cascode_wp", "decap_p_ma": "decap_wp",
+                 "isolated_well_ma": "cascode_wn", "vbn_ma": "cascode_wn", "decap_n_ma": "decap_wn"}
+
 
 class SpaceError(ValueError):
     """A search space that can't be sampled."""
@@ -294,11 +302,14 @@ class Space:
         }
         if self.style == "cascode":
             decap = snapped["cascode.decap_um"]
-            written["cascode"] = [f"wn_um = {round(snapped['cascode.wn_ratio'] * wn, 2)!r}",
-                                  f"wp_um = {round(snapped['cascode.wp_ratio'] * wp, 2)!r}",
+            cascode_wn = round(snapped["cascode.wn_ratio"] * wn, 2)
+            cascode_wp = round(snapped["cascode.wp_ratio"] * wp, 2)
+            written["cascode"] = [f"wn_um = {cascode_wn!r}", f"wp_um = {cascode_wp!r}",
                                   f"vbp = {snapped['cascode.vbp']!r}", f"vbn = {snapped['cascode.vbn']!r}",
                                   f"decap_wp_um = {decap!r}", f"decap_wn_um = {decap!r}",
                                   f"decap_l_um = {self.base.cascode.decap_l_um!r}"]
+            widths = {"wn": wn, "wp": wp, "cascode_wn": cascode_wn, "cascode_wp": cascode_wp, "decap_wn": decap,
+                      "decap_wp": decap}
         lines = ["# H-bridge class-D stage sizing",
                  f"# Written by rimdrive size from {_shown(self.path)}, with the other tables of "
                  f"{_shown(self.sizing_path)}.",
@@ -308,8 +319,44 @@ class Space:
                 continue
             lines.append("")
             lines += header
-            lines += written[name] if name in SAMPLED_TABLES else body
+            if name in SAMPLED_TABLES:
+                lines += written[name]
+            elif name == "layout" and self.style == "cascode":
+                lines += self._scaled_layout(body, widths)
+            else:
+                lines += body
         return "\n".join(lines).rstrip() + "\n"
+
+    def _scaled_layout(self, body, widths):
+        """The base file's [layout] lines with the cascode's design currents scaled to the trial's widths."""
+        base, cascode = self.base, self.base.cascode
+        ours = dict(widths)
+        theirs = {"wn": base.wn_um, "wp": base.wp_um, "cascode_wn": cascode.wn_um, "cascode_wp": cascode.wp_um,
+                  "decap_wn": cascode.decap_wn_um, "decap_wp": cascode.decap_wp_um}
+        for found in (ours, theirs):
+            found["p_side"] = found["wp"] + found["cascode_wp"]
+            found["n_side"] = found["wn"] + found["cascode_wn"]
+        lines, seen = [f"# design currents scaled by rimdrive size from {_shown(self.sizing_path)} by the widths "
+                       f"each one flows through; a sizing's own peak currents replace them before sign-off"], set()
+        for line in body:
+            match = re.match(r"([a-z_]+)\s*=\s*(\S+)\s*$", line)
+            if match and match[1] in LAYOUT_SCALED:
+                width = LAYOUT_SCALED[match[1]]
+                try:
+                    value = float(match[2])
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value) or value <= 0:
+                    raise SpaceError(f"{self.sizing_path}: layout.{match[1]} = {match[2]} is not a positive number "
+                                     f"of mA")
+                line = f"{match[1]} = {math.ceil(value * ours[width] / theirs[width] - 1e-9)}"
+                seen.add(match[1])
+            lines.append(line)
+        missing = sorted(set(LAYOUT_SCALED) - seen)
+        if missing:
+            raise SpaceError(f"{self.sizing_path}: the [layout] table lacks {', '.join(missing)}, which a cascode "
+                             f"trial scales to its widths")
+        return lines
 
 
 def _shown(path):
