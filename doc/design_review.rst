@@ -5,7 +5,8 @@ Each row is a failing case found against the plan, its severity, the fix or the 
 run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
-and rows L1 to L4 from drawing and extracting the cascode layout.
+rows L1 to L4 from drawing and extracting the cascode layout, and rows L5 and L6 from drawing sizings of the
+cascode space.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -306,3 +307,21 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - Wide plates and buses are drawn as bands under 28 um, split by rows of slots between bridges, and their
        current checks count the bands only.
      - the cascode's DRC in its sign-off run
+   * - L5
+     - A cascode trial kept the hand cut's design currents whatever its widths, so a wide trial was drawn with
+       straps too narrow for its current, a narrow one was refused for straps it did not need, and its area
+       estimate read the hand cut's bias buses.
+     - high
+     - A cascode trial scales each design current by the widths it flows through. A switch and its cascode of
+       unequal width still go over the narrower one's stripes, which the study does not know.
+     - ``tests/test_space.py`` (scaled currents by hand, a single trial unchanged, a missing or garbled current);
+       pending ``rimdrive:study:cascode-layout-currents``
+   * - L6
+     - No cascode sizing of the space fits the area row with the generator's floorplan: with 1000 um of bias
+       decoupling the lowest widths and a 2 um first stage draw 51,979 um2, and that sizing misses the output
+       power, both shoot-through rows and every edge.
+     - high
+     - None yet: the chains and the decoupling need a denser floorplan. The bias decoupling's floor is 1000 um,
+       because the study cascode_area96 lost most trials under it to a bias that did not settle.
+     - the drawings and the study cascode_area96 in the sizing guide, section Cascode area; pending
+       ``rimdrive:layout:cascode``

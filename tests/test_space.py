@@ -287,16 +287,16 @@ def test_cascode_trial_scales_its_design_currents(tmp_path):
     loaded = space.load(SPACE, CASCODE)
     hand = layout_table(CASCODE)
     assert layout_table(write_sizing(tmp_path, loaded, loaded.baseline())) == hand
-    # switches 500 um and 1500 um, cascodes at 1.6 and 0.6 of them, decoupling 750 um: every factor differs
+    # switches 500 um and 1500 um, cascodes at 1.6 and 0.6 of them, decoupling 1250 um: every factor differs
     params = dict(loaded.baseline(), **{"switch.wn_um": 500.0, "switch.wp_um": 1500.0, "cascode.wn_ratio": 1.6,
-                                        "cascode.wp_ratio": 0.6, "cascode.decap_um": 750.0})
+                                        "cascode.wp_ratio": 0.6, "cascode.decap_um": 1250.0})
     scaled = layout_table(write_sizing(tmp_path, loaded, params))
     p_side, n_side = (1500 + 900) / 4000, (500 + 800) / 1600
     by_hand = {"vdd_switch_ma": 330 * p_side, "pmos_switch_device_ma": 290 * p_side, "well_ma": 20 * 1500 / 2000,
                "vss_switch_ma": 190 * n_side, "nmos_switch_device_ma": 170 * n_side,
                "substrate_ma": 12 * 500 / 800, "cascode_well_ma": 32 * 900 / 2000, "vbp_ma": 125 * 900 / 2000,
-               "isolated_well_ma": 16 * 800 / 800, "vbn_ma": 80 * 800 / 800, "decap_p_ma": 32 * 0.75,
-               "decap_n_ma": 60 * 0.75}
+               "isolated_well_ma": 16 * 800 / 800, "vbn_ma": 80 * 800 / 800, "decap_p_ma": 32 * 1.25,
+               "decap_n_ma": 60 * 1.25}
     assert {key: scaled[key] for key in by_hand} == {key: math.ceil(value - 1e-9) for key, value in by_hand.items()}
     assert scaled["vdd_switch_ma"] == 198 and scaled["vss_switch_ma"] == 155
     assert scaled["nmos_ma_per_um"] == hand["nmos_ma_per_um"] and scaled["pmos_ma_per_um"] == hand["pmos_ma_per_um"]

@@ -495,6 +495,15 @@ of four and stalls its rises at ss_hot, so the single leg stays the signed-off b
 the single_leg fault that comes with it, the ss_hot edge and the junctions that the extraction leaves out each
 stand in signoff/pending.
 
+No other cascode sizing of the study's space does better with the layout generator as it is (sizing guide,
+section Cascode area). With the 1000 um of bias decoupling that keeps the bias settled, the smallest cascode it
+draws is 51,979 um2, at the space's lowest widths and a 2 um first stage, and that sizing misses the output power,
+both shoot-through rows and every edge. A 96-trial study with the cascode's extracted capacitance and area formula
+(cascode_area96) found no feasible sizing: every trial that ran stalled an edge, mostly at ss_hot, and none drew
+under 113,600 um2 by the formula. The cascode's area floor is the generator's drawing of the chains and of the
+decoupling, not its switches and cascodes, whose 1,120 fingers of 10 um at the 0.51 um pitch cover about
+5,700 um2 of the hand cut's 165,606 um2, so a denser floorplan of both is the next step.
+
 ## Cascode layout
 
 layout/hbridge.py draws the cascode style from design/hbridge_cascode.toml with the same floorplan as the single

@@ -63,6 +63,13 @@ A cascode trial's area row is estimated by the cascode's own formula, the `[area
 design/parasitics.toml, which is fitted on cascode layouts only. A calibration file without that table fails
 every cascode trial with the reason, because the single leg's formula is never used for a cascode sizing.
 
+A cascode trial's sizing file scales the `[layout]` design currents of its start file by the widths that each one
+flows through: the plate and channel currents of a side by the sum of that side's switch and cascode widths, the
+well ties and bias buses by their own device's width, and the decoupling's ties by the decoupling width. The area
+formula reads the cascode's bias and tie currents from that table, so its estimate follows the trial's size. These
+currents are estimates; a sizing's own peak currents replace them before its layout is signed off. A single-leg
+trial keeps its start file's currents, the ones its space was checked with.
+
 ## Fronts
 
 `rimdrive fronts` reads one or more studies from their storage and prints, for each, the trials that no other
@@ -195,7 +202,7 @@ small", mostly on a switch node. Of the 70 failures of cascode96, 69 are stream 
 settle to 1% between its last two repeats, at ss_hot or fs, and one is a singular matrix. The unsettled trials have
 little bias decoupling (340 um on average, against 1040 um in the trials that ran) and a high VBP (0.375 V against
 0.29 V), so the bias nets drift through the stream while the cascodes' gate-drain charge pumps them. A study of
-this space needs a larger lower bound on `cascode.decap_um`.
+this space needs a larger lower bound on `cascode.decap_um` (now 1000 um, section Cascode area).
 
 The nearest trial of each study, worst corner of every row the study judges (the limits with margin are those of
 the report table):
@@ -323,6 +330,96 @@ The estimate found both stalls and put pout, total efficiency and the stress row
 carry the junctions that the extraction leaves out, so on this row the extraction is the optimistic one. The
 stream's shoot-through is higher on the extraction (4.03% against 2.93% at ss_hot, the study's worst corner), and
 the study did not run tt, where the extraction's worst value lies.
+
+## Cascode area
+
+The cascode layout misses the area row fourfold (165,606 um2 against 40,000 um2, design note, section Cascode
+layout). To see whether any cascode sizing of the space can meet it with the layout generator as it is, 19
+sizings written by `space.sizing_text` were drawn by layout/hbridge.py on the code of commit f5790a8: the hand
+cut, 7 near the space's low corner and 11 random points of the space (Python's random with seed 7, three-stage
+chains). Each trial's [layout] design currents are scaled from the hand cut's by the widths that each flows
+through: the plate and channel currents of a side by the sum of its switch and cascode widths, the well ties,
+bias buses and decoupling ties by their own device's width. Before that commit a trial kept the hand cut's
+currents whatever its widths, so a narrow trial was refused for straps it did not need and a wide one was drawn
+with straps too narrow for its current.
+
+| Sizing | wn, wp | Cascode ratios | First stage | Chain ratios | Decoupling | Drawn | Formula | Straps over their limit |
+|---|---|---|---|---|---|---|---|---|
+| hand cut | 800, 2000 um | 1, 1 | 30 um | hand cut's | 1000 um | 165,606 um2 | 165,391 um2 | none |
+| low, ratio 1 | 500, 1200 um | 1, 1 | 30 um | hand cut's | 750 um | 103,058 um2 | 103,674 um2 | none |
+| low, first stage 10 um | 500, 1200 um | 1, 1 | 10 um | hand cut's | 750 um | 61,592 um2 | 63,321 um2 | none |
+| low, first stage 10 um, small chain | 500, 1200 um | 1, 1 | 10 um | lowest | 250 um | 49,656 um2 | 51,360 um2 | none |
+| low corner, ratio 1 | 500, 1200 um | 1, 1 | 2 um | lowest | 250 um | 30,089 um2 | 28,416 um2 | none |
+| low corner | 500, 1200 um | 0.5, 0.5 | 2 um | lowest | 250 um | 27,537 um2 | 26,522 um2 | both cascodes' stripes |
+| 11 random points | 500 to 1100, 1200 to 3000 um | 0.6 to 2.0 | 6 to 39 um | random | 500 to 2000 um | 84,574 to 270,858 um2 | 2% over to 12% under the drawing | every one |
+
+The hand cut's chain ratios are 5, 2, 1.5 (pull-up) and 1, 1.5, 2.5 (pull-down); the lowest are the ranges' low
+ends, 1, 0.5, 0.75 and 0.5, 0.5, 0.75. The bias values are the hand cut's throughout. A decoupling of 250 um lies
+below the range's new floor of 500 um.
+
+Three things follow. First, the chains set the cascode's area: at the space's lowest widths the first stage and the chain
+ratios move the drawing from 30,089 um2 (2 um, lowest ratios) through 61,592 um2 (10 um, the hand cut's ratios) to
+103,058 um2 (30 um), because the generator
+draws each driver finger in its own PCell with strips for its saturation current, and the leg's width follows the
+widest driver column. The hand cut's 30 um first stage was chosen for the ss_hot edge, so the area row and the
+ss_hot edge pull against each other through the first stage. Second, area-feasible cascode sizings exist in the
+space only with small chains, which is where the edge rows are hardest; whether one meets both is the question
+of the cascode area study below. Third, a switch and its cascode carry the same current, so the narrower of the
+two sets the stripes that carry it: with the hand cut's NMOS stripes at 2.12 mA of a 2.16 mA limit, every cascode
+ratio other than 1 put a stripe over its limit, and the random points also went over on the output plate with a
+wide PMOS side and on the isolation ring's link to VDDD, which the generator draws 8 um wide whatever its
+current. Such a trial is valid for the benches, but the generator refuses it until it is redrawn.
+
+The cascode formula stays within 6% of the drawings that the generator accepts (the first five rows). On the
+refused random points it reads from 2% over to 12% under the drawing, and most under where the output plate is
+over its limit, a case outside the sizings it was fitted on.
+
+### The cascode study with the extracted capacitance
+
+The cascode's area row and its ss_hot edge were then searched together, with the cascode's extracted capacitance
+tables and area formula and the scaled design currents: `rimdrive size --study cascode_area96 --style cascode
+--trials 96 --workers 8 --seed 1` on the code of commit f5790a8, in which the decoupling's floor was 500 um. It
+ran alone on 8 cores in 19 min 42 s, because most trials failed early.
+
+| Outcome | Trials |
+|---|---|
+| finished | 96, none feasible, so its summary reads best feasible value after (25: -, 50: -, 100: -), feasible share 0.0% |
+| failed: a stream part did not settle to 1% between its last two repeats, at ss_hot | 58 |
+| failed: singular matrix, or a time step too small | 6, 4 |
+| ran | 28, all infeasible |
+| met t_switch, or dsm_t_switch | 0, 0: every trial that ran stalls an edge (its worst periodic edge lasts 331 ps or more), the worst periodic edge at ss_hot in 22 and the worst stream edge at ss_hot in 25 |
+| met pout, eta_total, dsm_shoot_through | 15, 3, 17 |
+| met soa_peak, dsm_soa_peak | 28, 24 |
+| least estimated area of a trial that ran | 113,600 um2 (trial 11, first stage 17 um) |
+
+The unsettled trials had little decoupling and a high VBP, as in the topology study: 36 of the 39 trials at
+500 um and 21 of the 39 at 750 um failed that way, against 1 of the 7 at 1000 um, and their VBP averaged 0.37 V
+against 0.28 V in the trials that ran. The floor of `cascode.decap_um` is therefore now 1000 um. TPE kept half its
+trials at the first stage's upper end (median 35 um), where every trial still stalled at ss_hot, and it never
+sampled the small chains that the area row needs. The nearest trial is again the hand cut (trial 0).
+
+Two sizings at the space's low end, each with 1000 um of decoupling, were drawn and run as one-trial studies
+(`rimdrive size --study NAME --design FILE --trials 1 --workers 1 --seed 1 --no-compare`, same code):
+
+| Sizing | Drawn | Result of the trial |
+|---|---|---|
+| lowA: the low corner (wn 500 um, wp 1200 um, cascode ratios 1, first stage 2 um, chain ratios 1, 0.5, 1 and 0.5, 0.5, 1) | 51,979 um2, no strap over | pout 10.92 dBm at ss_hot, shoot-through 21.7% at sf, every edge stalls (625 ps at tt), stream shoot-through 34.4% at ff_cold, dsm_soa_peak 1.483 V at sf |
+| lowB: the same widths with the hand cut's chain (first stage 10 um, ratios 5, 2, 1.5 and 1, 1.5, 2.5) | 63,826 um2, no strap over | failed: singular matrix at ff_cold |
+
+(The third chain ratios of lowA are 1, not the ranges' 0.75, because a three-stage start point repeats its last
+ratio into the fourth and fifth, whose step of 0.5 does not hold 0.75.)
+
+So with the layout generator as it is, no cascode sizing of the space that keeps its bias settled draws under
+about 52,000 um2, and the sizing that comes nearest misses the output power, both shoot-through rows and every
+edge. The cascode's area row is out of reach of sizing alone: its floor is the generator's drawing of the chains,
+one PCell per finger with strips for their saturation current, and of the 1000 um of bias decoupling, which adds
+about 22,000 um2 for 3,000 um2 of gate (30,089 um2 with 250 um, 52,509 um2 with 1000 um, same low corner). Every
+one of the 28 trials that ran stalls an edge, mostly at ss_hot, with first stages from 3 um to 39 um. Together with the topology
+study, in which all 26 cascode trials that ran stalled on the estimated capacitance, and the ten cuts on the
+cascode's own extraction (design note, section Cascode layout), this is the third recorded attempt at the cascode's
+ss_hot edge, and none met it. No out_of_reach record follows, because the stall depends on the capacitance
+of this floorplan's wiring (the schematic hand cut met the edge at ss_hot with 32.3 ps), so a denser floorplan
+is the next step for both rows.
 
 ## A short study
 
