@@ -5,7 +5,7 @@ Each row is a failing case found against the plan, its severity, the fix or the 
 run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
-rows L1 to L4 from drawing and extracting the cascode layout, and rows L5 and L6 from drawing sizings of the
+rows L1 to L4 from drawing and extracting the cascode layout, and rows L5 to L7 from drawing sizings of the
 cascode space.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
@@ -325,3 +325,12 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        because the study cascode_area96 lost most trials under it to a bias that did not settle.
      - the drawings and the study cascode_area96 in the sizing guide, section Cascode area; pending
        ``rimdrive:layout:cascode``
+   * - L7
+     - The generator rounded a TopMetal1 strap's width to 5 nm before rounding it up, so it refused a sizing a few
+       microamps over a limit, and a driver finger under 0.94 um, which holds no TopVia1, kept it widening the
+       strip without end.
+     - low
+     - The strap rounds up from the exact width, and a finger under 0.94 um is refused at once with its device's
+       name.
+     - ``tests/test_layout.py`` (a supply strap just past a 5 nm step, a finger just long enough and just too
+       short)

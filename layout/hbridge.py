@@ -251,7 +251,8 @@ def check(what, current, capacity, detail):
 
 
 def tm1_width(current):
-    return ceil_grid(nm(current / WIRE_LIMITS["TopMetal1"][0]), 50)
+    # round up from the exact width, so that a width that falls just past a 5 nm step still carries the current
+    return ceil_grid(current / WIRE_LIMITS["TopMetal1"][0] * 1000, 50)
 
 
 strap_width = tm1_width(currents["supply_ma"])
@@ -292,6 +293,11 @@ for chain in chains.values():
     for stage in chain:
         for device in stage:
             share = device.current / device.count * (2 if device.count > 1 else 1)
+            # the strip's TopVia1 column sits 520 nm inside the finger's ends, so a shorter finger holds none at
+            # any strip width
+            if device.finger < 520 + CUT_RULES["TopVia1"][0]:
+                fail(f"{device.name}: a driver finger of {device.finger / 1000:.3f} um is too short for the TopVia1 "
+                     f"of its strip, which needs {(520 + CUT_RULES['TopVia1'][0]) / 1000:.2f} um")
             device.strip = strip_width(device.finger, share)
             device.pitch = device.strip + 350
 

@@ -129,3 +129,45 @@ def test_bad_cascode_sizing_fails(tmp_path, old, new, message):
     assert done.returncode == 1
     assert message in done.stderr
     assert not out.exists()
+
+
+def with_lines(tmp_path, replacements):
+    text = DESIGN.read_text()
+    for pattern, line in replacements:
+        text, made = re.subn(pattern, line, text, flags=re.M)
+        assert made, pattern
+    path = tmp_path / "hbridge.toml"
+    path.write_text(text)
+    return path
+
+
+def test_supply_strap_just_past_a_5_nm_step_is_drawn_wider(tmp_path):
+    # design/hbridge.toml's last driver stages draw 147.73 mA of NMOS saturation current at 0.78 mA/um (189.4 um);
+    # at 0.7763 mA/um they draw about 147.03 mA, which needs 9.802 um of TopMetal1 at 15 mA/um. Rounded to 5 nm
+    # first, that was 9.80 um, 0.03 mA short; rounded up from the exact width it is 9.85 um.
+    per_um = round(0.78 * 147.03 / 147.73, 6)
+    done = generate(with_lines(tmp_path, [(r"^nmos_ma_per_um = .*$", f"nmos_ma_per_um = {per_um}")]),
+                    tmp_path / "hbridge.gds")
+    row = re.search(r"(?m)^VDDD, VSS strap \(TopMetal1\) .*$", done.stderr)[0]
+    print(row)
+    current, capacity, width = re.search(r"\)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+) um", row).groups()
+    assert 147.0 < float(current) < 147.05
+    assert width == "9.85" and float(capacity) >= float(current)
+    assert done.returncode == 0 and "OVER" not in done.stderr
+
+
+@pytest.mark.parametrize("first_um, passes", [(0.95, True), (0.93, False)])
+def test_driver_finger_just_long_enough_and_just_too_short(tmp_path, first_um, passes):
+    # a one-finger first stage sets the finger; its strip's TopVia1 needs 0.52 + 0.42 = 0.94 um of finger, and
+    # before that check a shorter finger kept the generator widening the strip without end
+    path = with_lines(tmp_path, [(r"^first_wn_um = .*$", f"first_wn_um = {first_um}")])
+    done = generate(path, tmp_path / "hbridge.gds")
+    print(f"{first_um} um: exit {done.returncode}, {done.stderr.strip().splitlines()[-1]}")
+    message = f"a driver finger of {first_um:.3f} um is too short for the TopVia1 of its strip, which needs 0.94 um"
+    assert (message in done.stderr) != passes
+    if not passes:
+        assert done.returncode == 1 and "MN_PU1:" in done.stderr
+    else:
+        # past the finger check the generator sizes the strip and finishes; this finger's one contact row is
+        # then over its limit, which the strap table reports
+        assert "MN_PU1 strip (1 x 0.95 um)" in done.stderr

@@ -502,7 +502,11 @@ both shoot-through rows and every edge. A 96-trial study with the cascode's extr
 (cascode_area96) found no feasible sizing: every trial that ran stalled an edge, mostly at ss_hot, and none drew
 under 113,600 um2 by the formula. The cascode's area floor is the generator's drawing of the chains and of the
 decoupling, not its switches and cascodes, whose 1,120 fingers of 10 um at the 0.51 um pitch cover about
-5,700 um2 of the hand cut's 165,606 um2, so a denser floorplan of both is the next step.
+5,700 um2 of the hand cut's 165,606 um2, so a denser floorplan of both is the next step. Whether it can close
+the gap is not known: the chains' strips carry their saturation current by the rules of section 2.15 of the
+SG13G2 Process Specification, and the chains that the ss_hot edge needs are the large ones (the 16 trials of the
+study with first stages of 28 um to 39 um that ran lay between 119,200 um2 and 643,000 um2 by the formula, and
+still stalled).
 
 ## Cascode layout
 
@@ -628,13 +632,33 @@ and fs.
 | 10 | vbp 0.05 V | 44.3 | 654 (stall) | 4.44% | 165,606 |
 
 The other four cuts did no better. A pull-up first ratio of 4 was refused by the layout generator, whose TopMetal1
-rounding puts the VDDD strap 0.02 mA under its current (signoff/pending, rimdrive:layout:strap-rounding). A first
+rounding then put the VDDD strap 0.02 mA under its current; the generator now rounds that strap up from the exact
+width, and the cut was not run again. A first
 stage of 36 um and a vbp of 0.18 V still stalled. A vbp of 0 V was refused, because a bias must lie inside the
 rails. All levers together gave 53% periodic and 81% stream shoot-through. A lower VBP or a faster first stage
 brings the periodic rise back, but the stream's edges that leave level 0 against the load current still reach their
 threshold 343 ps to 366 ps after their command, against the 312.5 ps of a bit. The node first dips to about -0.4 V
 in the gap after the NMOS turns off. The remedy must come from the chains' timing at ss_hot, which the next cascode
 sizing study has to search with the extracted capacitance of design/parasitics.toml.
+
+That study (cascode_area96, sizing guide, section Cascode area) found no trial that holds the edge. Where the time
+goes shows on its trial 0, the hand cut with the capacitance per um of the cascode's extraction, run with its
+chain nets saved (`rimdrive periodic --corner ss_hot --netlist` on the trial's netlist, with the saves added in a
+copy of its run folder, code of commit 5e522b1). Times are from INA's 50% crossing on a rise at ss_hot:
+
+| Net | Crosses half supply | Stage delay |
+|---|---|---|
+| PUA1, first pull-up stage (30 um NMOS into 402 um of gate and 349 fF) | 80 ps, falling | 80 ps |
+| PUA2, second pull-up stage | 174 ps, rising | 94 ps |
+| GPA, PMOS switch gate | 238 ps, falling | 64 ps |
+| GNA, NMOS switch gate, through the pull-down chain | 194 ps, falling | |
+| OUTA | 314 ps at half supply, 352 ps at 80% | |
+
+One bit after the command OUTA stands at 0.54 V, more than 20% of vdd from the rail, so the edge counts as stalled,
+although the node then goes from half supply to 80% in 38 ps. The gate gap is 44 ps; most of the loss is the
+chains' latency, about 200 ps or more in both chains at ss_hot, of which the skewed first pull-up stage, whose
+30 um NMOS drives the second stage's gates and the net's wiring, takes the largest share. Cut 2 above, with less
+skew in that stage, brought the periodic rise back but raised the stream's shoot-through to 12.5%.
 
 ### Wire resistance
 
