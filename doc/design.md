@@ -499,8 +499,8 @@ No other cascode sizing of the study's space does better with the layout generat
 section Cascode area). With the 1000 um of bias decoupling that keeps the bias settled, the smallest cascode it
 draws is 51,979 um2, at the space's lowest widths and a 2 um first stage, and that sizing misses the output power,
 both shoot-through rows and every edge. A 96-trial study with the cascode's extracted capacitance and area formula
-(cascode_area96) found no feasible sizing: every trial that ran stalled an edge, mostly at ss_hot, and none drew
-under 113,600 um2 by the formula. The cascode's area floor is the generator's drawing of the chains and of the
+(cascode_area96) found no feasible sizing: every trial that ran stalled an edge, mostly at ss_hot, and none of
+them came under 113,600 um2 by the formula. The cascode's area floor is the generator's drawing of the chains and of the
 decoupling, not its switches and cascodes, whose 1,120 fingers of 10 um at the 0.51 um pitch cover about
 5,700 um2 of the hand cut's 165,606 um2, so a denser floorplan of both is the next step. Whether it can close
 the gap is not known: the chains' strips carry their saturation current by the rules of section 2.15 of the
@@ -644,7 +644,7 @@ sizing study has to search with the extracted capacitance of design/parasitics.t
 That study (cascode_area96, sizing guide, section Cascode area) found no trial that holds the edge. Where the time
 goes shows on its trial 0, the hand cut with the capacitance per um of the cascode's extraction, run with its
 chain nets saved (`rimdrive periodic --corner ss_hot --netlist` on the trial's netlist, with the saves added in a
-copy of its run folder, code of commit 5e522b1). Times are from INA's 50% crossing on a rise at ss_hot:
+copy of its run folder, code of commit f5790a8). Times are from INA's 50% crossing on a rise at ss_hot:
 
 | Net | Crosses half supply | Stage delay |
 |---|---|---|

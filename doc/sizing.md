@@ -347,6 +347,8 @@ with straps too narrow for its current.
 |---|---|---|---|---|---|---|---|---|
 | hand cut | 800, 2000 um | 1, 1 | 30 um | hand cut's | 1000 um | 165,606 um2 | 165,391 um2 | none |
 | low, ratio 1 | 500, 1200 um | 1, 1 | 30 um | hand cut's | 750 um | 103,058 um2 | 103,674 um2 | none |
+| low, ratio 0.8 | 500, 1200 um | 0.8, 0.8 | 30 um | hand cut's | 750 um | 100,745 um2 | 101,928 um2 | the NMOS cascode's stripes |
+| low, ratio 0.5 | 500, 1200 um | 0.5, 0.5 | 30 um | hand cut's | 750 um | 97,651 um2 | 99,351 um2 | both cascodes' stripes |
 | low, first stage 10 um | 500, 1200 um | 1, 1 | 10 um | hand cut's | 750 um | 61,592 um2 | 63,321 um2 | none |
 | low, first stage 10 um, small chain | 500, 1200 um | 1, 1 | 10 um | lowest | 250 um | 49,656 um2 | 51,360 um2 | none |
 | low corner, ratio 1 | 500, 1200 um | 1, 1 | 2 um | lowest | 250 um | 30,089 um2 | 28,416 um2 | none |
@@ -357,20 +359,21 @@ The hand cut's chain ratios are 5, 2, 1.5 (pull-up) and 1, 1.5, 2.5 (pull-down);
 ends, 1, 0.5, 0.75 and 0.5, 0.5, 0.75. The bias values are the hand cut's throughout. A decoupling of 250 um lies
 below the range's new floor of 500 um.
 
-Three things follow. First, the chains set the cascode's area: at the space's lowest widths the first stage and the chain
-ratios move the drawing from 30,089 um2 (2 um, lowest ratios) through 61,592 um2 (10 um, the hand cut's ratios) to
-103,058 um2 (30 um), because the generator
-draws each driver finger in its own PCell with strips for its saturation current, and the leg's width follows the
-widest driver column. The hand cut's 30 um first stage was chosen for the ss_hot edge, so the area row and the
+Three things follow. First, the chains set the cascode's area. At the space's lowest widths a first stage of
+30 um instead of 10 um adds 41,466 um2 (103,058 um2 against 61,592 um2, same ratios and decoupling), and one of
+10 um instead of 2 um adds 19,567 um2 (49,656 um2 against 30,089 um2), because the generator draws each driver
+finger in its own PCell with strips for its saturation current, and the leg's width follows the widest driver
+column. The hand cut's 30 um first stage was chosen for the ss_hot edge, so the area row and the
 ss_hot edge pull against each other through the first stage. Second, area-feasible cascode sizings exist in the
 space only with small chains, which is where the edge rows are hardest; whether one meets both is the question
 of the cascode area study below. Third, a switch and its cascode carry the same current, so the narrower of the
-two sets the stripes that carry it: with the hand cut's NMOS stripes at 2.12 mA of a 2.16 mA limit, every cascode
-ratio other than 1 put a stripe over its limit, and the random points also went over on the output plate with a
-wide PMOS side and on the isolation ring's link to VDDD, which the generator draws 8 um wide whatever its
+two sets the stripes that carry it: with the hand cut's NMOS stripes at 2.12 mA of a 2.16 mA limit, every NMOS
+cascode ratio other than 1 put an NMOS stripe over its limit, while the PMOS stripes, at 1.45 mA of 1.65 mA,
+went over at ratios of 0.5 and 2.0 but not at 0.8 or 1.9. The random points also went over on the output plate
+with a wide PMOS side and on the isolation ring's link to VDDD, which the generator draws 8 um wide whatever its
 current. Such a trial is valid for the benches, but the generator refuses it until it is redrawn.
 
-The cascode formula stays within 6% of the drawings that the generator accepts (the first five rows). On the
+The cascode formula stays within 6% of the drawings that the generator accepts (the rows with no strap over). On the
 refused random points it reads from 2% over to 12% under the drawing, and most under where the output plate is
 over its limit, a case outside the sizings it was fitted on.
 
@@ -411,13 +414,13 @@ ratio into the fourth and fifth, whose step of 0.5 does not hold 0.75.)
 
 So with the layout generator as it is, no cascode sizing of the space that keeps its bias settled draws under
 about 52,000 um2, and the sizing that comes nearest misses the output power, both shoot-through rows and every
-edge. The cascode's area row is out of reach of sizing alone: its floor is the generator's drawing of the chains,
-one PCell per finger with strips for their saturation current, and of the 1000 um of bias decoupling, which adds
-about 22,000 um2 for 3,000 um2 of gate (30,089 um2 with 250 um, 52,509 um2 with 1000 um, same low corner). Every
-one of the 28 trials that ran stalls an edge, mostly at ss_hot, with first stages from 3 um to 39 um. Together with the topology
-study, in which all 26 cascode trials that ran stalled on the estimated capacitance, and the ten cuts on the
-cascode's own extraction (design note, section Cascode layout), this is the third recorded attempt at the cascode's
-ss_hot edge, and none met it. No out_of_reach record follows, because the stall depends on the capacitance
+edge. No sizing of this space alone meets the cascode's area row: its floor is the generator's drawing of the
+chains, one PCell per finger with strips for their saturation current, and of the 1000 um of bias decoupling,
+which adds about 22,000 um2 for 3,000 um2 of gate (30,089 um2 with 250 um and 52,509 um2 with 1000 um at the low
+corner with third chain ratios of 0.75). Every one of the 28 trials that ran stalls an edge, mostly at ss_hot,
+with first stages from 3 um to 39 um. Together with the topology study, in which none of the 26 cascode trials
+that ran met an edge row on the estimated capacitance, and the ten cuts on the cascode's own extraction (design
+note, section Cascode layout), this is the third recorded attempt at the cascode's ss_hot edge, and none met it. No out_of_reach record follows, because the stall depends on the capacitance
 of this floorplan's wiring (the schematic hand cut met the edge at ss_hot with 32.3 ps), so a denser floorplan
 is the next step for both rows.
 
