@@ -660,6 +660,50 @@ chains' latency, about 200 ps or more in both chains at ss_hot, of which the ske
 30 um NMOS drives the second stage's gates and the net's wiring, takes the largest share. Cut 2 above, with less
 skew in that stage, brought the periodic rise back but raised the stream's shoot-through to 12.5%.
 
+Fifteen more cuts of the hand cut were run the same way as the study's trials, each as a one-trial study
+(`rimdrive size --study NAME --design FILE --trials 1 --workers 1 --seed 1 --no-compare`, code of commit f5790a8):
+the cascode's extracted capacitance per um, the periodic bench at the five corners and the stream's pattern parts
+at ss_hot, ff_cold, sf and fs. First stages above 40 um and a VBP under 0.1 V lie outside design/space.toml, so
+those cuts ran with a copy of it whose first-stage range reaches 120 um and whose VBP range starts at 0.01 V. A
+figure marked missed misses the row with the study's margin; ST is shoot-through, worst corner ss_hot but where
+named.
+
+| Cut | Change to the hand cut | Periodic t_sw at ss_hot, ps | Stream t_sw at ss_hot, ps | Periodic ST, stream ST | eta_total at ss_hot | Area by the formula, um2 |
+|---|---|---|---|---|---|---|
+| v1 | pull-down ratios 1, 2.5, 1.5 | 423.8 (stall) | 1290 (stall) | 0.13%, 0.23% | 35.6% | 168,100 |
+| v2 | pull-up ratios 3, 2, 2.5 | 379.4 (stall) | 937.5 (stall) | 9.22%, 18.5% (missed) | 35.4% | 126,100 |
+| v4 | v1 and v2, first stage 40 um | 425.4 (stall) | 1290 (stall) | 0.83%, 1.40% at fs | 35.3% | 146,500 |
+| v5 | pull-up 2.5, 2, 2.5, pull-down 1, 2.5, 1.5, first stage 40 um | 424.1 (stall) | 1288 (stall) | 2.48%, 4.72% | 35.4% | 137,300 |
+| v6 | pull-up 3, 2, 2.5, pull-down 0.75, 2.5, 1.5, first stage 40 um | 430.4 (stall) | 1287 (stall) | 0.05%, 0.08% | 35.5% | 144,900 |
+| v7 | pull-up 2.5, 2, 2.5, pull-down 0.75, 2.5, 1.5, first stage 40 um | 429.4 (stall) | 1278 (stall) | 0.20%, 0.31% | 35.6% | 135,800 |
+| v8 | pull-up 2, 2, 2.5, pull-down 1, 2.5, 1.5, first stage 40 um | 423.4 (stall) | 1286 (stall) | 6.37%, 12.6% (missed) | 35.4% | 129,400 |
+| v9 | v8 with a first stage of 80 um | 96.8 | 665.2 (stall) | 4.55%, 10.4% (missed) | 33.1% (missed) | 184,100 |
+| v10 | v5 with a first stage of 80 um | 97.4 | 662.7 (stall) | 1.85%, 3.42% | 32.9% (missed) | 196,000 |
+| v11 | v4 with a first stage of 120 um | 92.7 | 678.7 (stall) | 0.47%, 0.93% | 30.8% (missed) | 261,600 |
+| v12 | first stage 80 um | 65.4 | 690.1 (stall) | 2.49%, 3.93% | 31.0% (missed) | 281,600 |
+| v13 | v12 with vbp 0.10 V | 57.0 | 688.3 (stall) | 2.30%, 3.12% | 32.4% (missed) | 281,600 |
+| v14 | v12 with vbp 0.02 V | 58.9 | 687.8 (stall) | 2.10%, 3.48% | 32.6% (missed) | 281,600 |
+| v15 | v12 with both PMOS widths 3000 um | 67.7 at sf | 688.7 (stall) | 4.74%, 9.92% (missed) | 29.4% (missed) | 401,000 |
+| v16 | v12 with vbp 0.02 V and vbn 1.07 V | 56.4 | 692.3 (stall) | 2.19%, 3.67% | 32.8% (missed) | 281,600 |
+
+The third cut of the series (v1 with v2) stopped on a failed ngspice run of the periodic bench at ff_cold. Every
+cut held pout, the stress rows and, but for v2, v8, v9 and v15, both shoot-through rows. A first stage of 80 um
+or more brings the periodic edge back at ss_hot, at a cost in total efficiency that the margin does not allow,
+but no cut holds the stream's edges at ss_hot. On the hard rises of the pattern parts, the node still misses 80%
+of vdd one bit after the command. In v16, the strongest PMOS cascode, on the rise of rise_a at 22.5 ns, the NMOS
+gate crosses half supply 151.8 ps after the command and the PMOS gate 189.8 ps after it; in the gap the load
+current pulls the node to -0.30 V, and the node then crosses half supply at 306.1 ps and 80% at 345.0 ps, against
+the 312.5 ps of a bit. With these chains about 190 ps of the bit go to the chains' latency at ss_hot, and the
+stack needs about 150 ps more to lift the node and the NMOS cascode's inner net from the dip against the load
+current. A stronger stack (v13 to v16) or faster chains (v9 to v12) each take off too little.
+
+The single leg stands near the same bound. Its hand cut, run the same way with the single leg's capacitance per
+um (study cut_single), also stalls the stream's pattern parts at ss_hot (654.1 ps) while its periodic edge there
+is 41.6 ps; its capacitance-only extraction meets dsm_t_switch at ss_hot in sign-off (72.6 ps, CI run of commit ee6d8b1), and its extraction
+with wire resistance stalls four of those edges (section Wire resistance). The trial netlist, which lumps each
+net's wiring to ground, reads these edges slower than the capacitance-only extraction does, but the cascode's own
+extraction stalls them as well (937.5 ps, section Results after extraction).
+
 ### Wire resistance
 
 `make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` extracted the cascode layout of commit 744eaac with
