@@ -339,7 +339,7 @@ class Space:
         lines, seen = [f"# design currents scaled by rimdrive size from {_shown(self.sizing_path)} by the widths "
                        f"each one flows through; a sizing's own peak currents replace them before sign-off"], set()
         for line in body:
-            match = re.match(r"([a-z_]+)\s*=\s*(\S+)\s*$", line)
+            match = re.match(r"([a-z_]+)\s*=\s*([^#\s]+)\s*(#.*)?$", line)
             if match and match[1] in LAYOUT_SCALED:
                 width = LAYOUT_SCALED[match[1]]
                 try:
@@ -350,6 +350,8 @@ class Space:
                     raise SpaceError(f"{self.sizing_path}: layout.{match[1]} = {match[2]} is not a positive number "
                                      f"of mA")
                 line = f"{match[1]} = {math.ceil(value * ours[width] / theirs[width] - 1e-9)}"
+                if match[3]:
+                    line += f"  {match[3]}"
                 seen.add(match[1])
             lines.append(line)
         missing = sorted(set(LAYOUT_SCALED) - seen)

@@ -322,3 +322,13 @@ def test_cascode_layout_table_faults_are_refused(tmp_path, pattern, replacement,
     loaded = space.load(SPACE, base)
     with pytest.raises(space.SpaceError, match=re.escape(message)):
         loaded.sizing_text(loaded.baseline(), "test trial")
+
+
+def test_cascode_layout_current_keeps_its_trailing_comment(tmp_path):
+    base = tmp_path / "hand.toml"
+    base.write_text(CASCODE.read_text().replace("vbn_ma = 80\n", "vbn_ma = 80  # per leg\n"))
+    loaded = space.load(SPACE, base)
+    params = dict(loaded.baseline(), **{"cascode.wn_ratio": 0.5})
+    text = loaded.sizing_text(params, "test trial")
+    assert "vbn_ma = 40  # per leg\n" in text
+    assert tomllib.loads(text)["layout"]["vbn_ma"] == 40
