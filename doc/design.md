@@ -688,9 +688,10 @@ named.
 
 The third cut of the series (v1 with v2) stopped on a failed ngspice run of the periodic bench at ff_cold. Every
 cut held pout, the stress rows and, but for v2, v8, v9 and v15, both shoot-through rows. A first stage of 80 um
-or more brings the periodic edge back at ss_hot, at a cost in total efficiency that the margin does not allow,
-but no cut holds the stream's edges at ss_hot. On the hard rises of the pattern parts, the node still misses 80%
-of vdd one bit after the command. In v16, the strongest PMOS cascode, on the rise of rise_a at 22.5 ns, the NMOS
+or more takes the periodic edge at ss_hot out of its stall (56 ps to 97 ps), under the limit only with the hand
+cut's ratios (v12 to v16), at a cost in total efficiency that the margin does not allow, but no cut holds the
+stream's edges at ss_hot. On the hard rises of the pattern parts, the node still misses 80%
+of vdd one bit after the command. In v16 (vbp 0.02 V, vbn 1.07 V), on the rise of rise_a at 22.5 ns, the NMOS
 gate crosses half supply 151.8 ps after the command and the PMOS gate 189.8 ps after it; in the gap the load
 current pulls the node to -0.30 V, and the node then crosses half supply at 306.1 ps and 80% at 345.0 ps, against
 the 312.5 ps of a bit. With these chains about 190 ps of the bit go to the chains' latency at ss_hot, and the
