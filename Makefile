@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views cascode-views cascode-planted cascode-signoff faults update periodic dsm stream characterise compare wire parasitics cascode-parasitics size-short test signoff check clean
+.PHONY: all venv netlist gds views cascode-views cascode-cell cascode-planted cascode-signoff faults update periodic dsm stream characterise compare wire parasitics cascode-parasitics size-short test signoff check clean
 
 all: signoff
 
@@ -47,10 +47,13 @@ $(CASCODE)/hbridge.gds: design/hbridge_cascode.toml layout/hbridge.py layout/str
 
 cascode-views: $(CASCODE)/hbridge.spice $(CASCODE)/hbridge.gds
 
-# build a planted fault's cascode views; the fault's copy of the project takes the schematic it builds as its
-# committed one, as make update would, because signoff extracts against the committed schematic's ports
-cascode-planted: cascode-views
+# take the built cascode schematic as the committed one
+cascode-cell: $(CASCODE)/hbridge.spice
 	cp $(CASCODE)/hbridge.spice cells/hbridge_cascode.spice
+
+# build a planted fault's cascode views; the fault's copy of the project takes the schematic it builds as its
+# committed one, as make update does, because signoff extracts against the committed schematic's ports
+cascode-planted: cascode-views cascode-cell
 
 cascode-signoff: cascode-views
 	signoff run signoff/hbridge_cascode.toml -j $(JOBS)
@@ -60,9 +63,8 @@ faults:
 	$(PYTHON) tests/faults/make_patches.py
 
 # refresh the committed netlist and the fault patches after a new sizing
-update: netlist $(CASCODE)/hbridge.spice faults
+update: netlist cascode-cell faults
 	cp build/cells/hbridge.spice cells/hbridge.spice
-	cp $(CASCODE)/hbridge.spice cells/hbridge_cascode.spice
 
 # run the periodic bench on the schematic, for design work
 periodic: netlist

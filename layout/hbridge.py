@@ -263,13 +263,19 @@ check("VDDD, VSS strap (TopMetal1)", currents["supply_ma"], wire_ma("TopMetal1",
       f"{strap_width / 1000:.2f} um")
 
 
+# A driver strip's TopVia1 column spans its finger less this much, so a finger shorter than STRIP_FINGER_MIN
+# holds no TopVia1 at any strip width
+STRIP_TV1_SHORTER = 520
+STRIP_FINGER_MIN = STRIP_TV1_SHORTER + CUT_RULES["TopVia1"][0]
+
+
 def strip_width(finger, current):
     """Narrowest driver strip whose metals and via columns carry the strip current."""
     width = 670
     while True:
         metals = stack_ma(width, METALS[:5])
         vias = len(array("Via1", 0, 0, width - 100, finger - 100)) * CUT_LIMITS["Via1"]
-        tops = len(array("TopVia1", 0, 0, width - 200, finger - 520)) * CUT_LIMITS["TopVia1"]
+        tops = len(array("TopVia1", 0, 0, width - 200, finger - STRIP_TV1_SHORTER)) * CUT_LIMITS["TopVia1"]
         if min(metals, vias, tops) >= current:
             return width
         width += 10
@@ -293,11 +299,9 @@ for chain in chains.values():
     for stage in chain:
         for device in stage:
             share = device.current / device.count * (2 if device.count > 1 else 1)
-            # the strip's TopVia1 column sits 520 nm inside the finger's ends, so a shorter finger holds none at
-            # any strip width
-            if device.finger < 520 + CUT_RULES["TopVia1"][0]:
+            if device.finger < STRIP_FINGER_MIN:
                 fail(f"{device.name}: a driver finger of {device.finger / 1000:.3f} um is too short for the TopVia1 "
-                     f"of its strip, which needs {(520 + CUT_RULES['TopVia1'][0]) / 1000:.2f} um")
+                     f"of its strip, which needs {STRIP_FINGER_MIN / 1000:.2f} um")
             device.strip = strip_width(device.finger, share)
             device.pitch = device.strip + 350
 
