@@ -4,8 +4,10 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from dataclasses import dataclass
@@ -139,12 +141,12 @@ def parse_figures(text, required=()):
 
 
 def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, run_dir=None,
-                 no_switch_devices=False, runner_args=(), design=None):
+                 no_switch_devices=False, runner_args=(), design=None, watchdog=None):
     """Run benches/periodic.py on a netlist at one corner, in its own run folder.
 
     no_switch_devices is for the ideal-source test block only, which has no
     channel currents to probe. design is the sizing file that gives a cascode
-    leg's bias.
+    leg's bias. watchdog is the most seconds the run may take (see run_runner).
     """
     args = list(runner_args) + (["--design", str(Path(design).resolve())] if design else [])
     required = SPEC_FIGURES
@@ -154,11 +156,11 @@ def run_periodic(corner_name="tt", netlist=None, design_only=False, seed=None, r
         args.append("--no-switch-devices")
         required = tuple(name for name in SPEC_FIGURES if name not in DEVICE_FIGURES)
     return run_runner(RUNNER, required, corner_name, netlist, run_dir or _default_dir(RUNS, corner_name, seed),
-                      seed, args)
+                      seed, args, watchdog)
 
 
 def run_dsm(corner_name="tt", netlist=None, stream=None, run_dir=None, no_switch_devices=False, runner_args=(),
-            parts=None, design=None):
+            parts=None, design=None, watchdog=None):
     """Run benches/dsm.py on a netlist at one corner, in its own run folder; parts names the parts to run."""
     args = list(runner_args) + (["--design", str(Path(design).resolve())] if design else [])
     required = DSM_FIGURES
@@ -170,7 +172,7 @@ def run_dsm(corner_name="tt", netlist=None, stream=None, run_dir=None, no_switch
         args.append("--no-switch-devices")
         required = tuple(name for name in DSM_FIGURES if name not in DEVICE_FIGURES)
     return run_runner(DSM_RUNNER, required, corner_name, netlist, run_dir or _default_dir(DSM_RUNS, corner_name),
-                      None, args)
+                      None, args, watchdog)
 
 
 def _default_dir(runs, corner_name, seed=None):
@@ -180,8 +182,23 @@ def _default_dir(runs, corner_name, seed=None):
     return run_dir
 
 
-def run_runner(script, required, corner_name, netlist, run_dir, seed=None, runner_args=()):
-    """Run a bench runner as signoff would, at one corner, in an empty run folder."""
+def check_watchdog(seconds):
+    """A watchdog limit in seconds, or None for none."""
+    if seconds is None:
+        return None
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not math.isfinite(seconds) \
+            or seconds <= 0:
+        raise BenchError(f"the watchdog limit must be a positive number of seconds, not {seconds!r}")
+    return seconds
+
+
+def run_runner(script, required, corner_name, netlist, run_dir, seed=None, runner_args=(), watchdog=None):
+    """Run a bench runner as signoff would, at one corner, in an empty run folder.
+
+    With a watchdog, a run still going after that many seconds is stopped with its ngspice and raises
+    BenchError, so that a hung simulation fails its trial instead of holding the study.
+    """
+    watchdog = check_watchdog(watchdog)
     entry = corner(corner_name)
     netlist = Path(netlist) if netlist else SCHEMATIC
     if not netlist.is_file():
@@ -214,14 +231,44 @@ def run_runner(script, required, corner_name, netlist, run_dir, seed=None, runne
     began = time.monotonic()
     messages = []
     with open(run_dir / "figures.txt", "w") as figures, open(run_dir / "runner.log", "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=figures, stderr=subprocess.PIPE, text=True)
-        for line in process.stderr:
-            log.write(line)
-            messages.append(line.strip())
-            print(f"[{corner_name}] {line.rstrip()}", file=sys.stderr, flush=True)
-        status = process.wait()
+        # Start the runner in a session of its own, so the watchdog stops its ngspice with it
+        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=figures, stderr=subprocess.PIPE, text=True,
+                                   start_new_session=watchdog is not None)
+        fired = threading.Event()
+        timer = None
+        if watchdog is not None:
+            timer = threading.Timer(watchdog, _stop_group, args=(process, fired))
+            timer.daemon = True
+            timer.start()
+        try:
+            for line in process.stderr:
+                log.write(line)
+                messages.append(line.strip())
+                print(f"[{corner_name}] {line.rstrip()}", file=sys.stderr, flush=True)
+            status = process.wait()
+        finally:
+            if timer is not None:
+                timer.cancel()
+            if process.poll() is None:
+                _stop_group(process, threading.Event())
     seconds = time.monotonic() - began
+    if fired.is_set():
+        text = (f"watchdog: the {script.stem} runner at {corner_name} in {run_dir} ran past {watchdog:g} s "
+                f"and was stopped with its ngspice")
+        print(f"[{corner_name}] {text}", file=sys.stderr, flush=True)
+        raise BenchError(text)
     if status != 0:
         last = messages[-1] if messages else "no message"
         raise BenchError(f"the {script.stem} runner failed at {corner_name}: {last}")
     return Run(parse_figures((run_dir / "figures.txt").read_text(), required), seconds, run_dir)
+
+
+def _stop_group(process, fired):
+    """Kill a runner that still runs and every process of its session."""
+    if process.poll() is not None:
+        return
+    fired.set()
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        process.kill()

@@ -8,6 +8,10 @@ from pathlib import Path
 from . import characterise, compare, rows, space as spaces
 from .arguments import whole
 
+# A hung bench run is stopped after this. A periodic or stream run of a trial takes one to a few minutes on
+# 8 cores, so the limit leaves room for a 2-core machine and catches only a run that will not end.
+WATCHDOG_S = 3600
+
 
 PARAMETER_LABELS = {
     "switch.wn_um": "wn",
@@ -142,7 +146,7 @@ def run(args):
     if args.style and space_.style != args.style:
         raise SizeError(f"--style {args.style} was asked for, but {args.design} sizes a {space_.style} leg")
     setup_ = trial.setup(args.space, args.design, None, args.parasitics, args.corner, args.stream_corner,
-                         keep_waves=args.keep_waves)
+                         keep_waves=args.keep_waves, watchdog=args.watchdog)
     row_list = rows.read(setup_.limits)
     names = [row.name for row in row_list if setup_.judges(row)]
     missing = [name for name in names if name not in space_.margins]
@@ -157,7 +161,8 @@ def run(args):
           f"{plan.budget} trials, "
           f"storage {study.public_url(plan.url)}", file=sys.stderr)
     print(f"rimdrive size: periodic bench at {', '.join(setup_.periodic_corners)}; stream bench's "
-          f"{', '.join(setup_.parts)} at {', '.join(setup_.dsm_corners) or 'no corner'}", file=sys.stderr)
+          f"{', '.join(setup_.parts)} at {', '.join(setup_.dsm_corners) or 'no corner'}; a bench run still going "
+          f"after {setup_.watchdog:g} s is stopped and fails its trial", file=sys.stderr)
 
     enqueue = [] if args.no_baseline else [space_.baseline()]
     result = study.run(plan, space_.distributions(), names, functools.partial(trial.evaluate, setup_),
@@ -225,6 +230,9 @@ def add_parser(commands):
     command.add_argument("--write", help="write the best feasible trial's sizing to this file")
     command.add_argument("--no-compare", action="store_true", help="leave out the model-against-simulation table")
     command.add_argument("--keep-waves", action="store_true", help="keep the waveform tables of every run")
+    command.add_argument("--watchdog", type=whole, default=WATCHDOG_S,
+                         help=f"seconds after which a bench run is taken as hung, stopped and its trial failed "
+                              f"(default {WATCHDOG_S})")
     command.set_defaults(run=_run)
     return command
 
@@ -238,6 +246,8 @@ def _run(args):
         args.stream_corner = []
     if args.trials < 1 or args.workers < 1:
         raise SizeError("--trials and --workers must be at least 1")
+    if args.watchdog < 1:
+        raise SizeError("--watchdog must be at least 1 s")
     try:
         code = run(args)
     except (spaces.SpaceError, rows.RowError, parasitics.ParasiticsError, area.AreaError, study.StudyError,

@@ -32,6 +32,7 @@ class Setup:
     stream: str = str(ROOT / "tests" / "cases" / "dsm_signoff.stream")
     keep_waves: bool = False
     style: str = "single"
+    watchdog: float | None = None
 
     def judges(self, row):
         """True for a row that a trial of this setup judges or estimates."""
@@ -49,8 +50,11 @@ class Setup:
 
 
 def setup(space=None, sizing_path=None, limits=None, parasitics_path=None, periodic_corners=None, dsm_corners=None,
-          keep_waves=False):
-    """A checked Setup: every corner named must be a corner of the limits file."""
+          keep_waves=False, watchdog=None):
+    """A checked Setup: every corner named must be a corner of the limits file.
+
+    watchdog is the most seconds one bench run of a trial may take before it is stopped and fails the trial.
+    """
     limits = str(limits or bench.LIMITS)
     known = bench.corner_names(limits)
     periodic_corners = tuple(periodic_corners or known)
@@ -64,9 +68,13 @@ def setup(space=None, sizing_path=None, limits=None, parasitics_path=None, perio
         style = sizing.load(sizing_path or spaces.DESIGN, limits).style
     except sizing.SizingError as error:
         raise TrialError(f"base sizing: {error}") from None
+    try:
+        watchdog = bench.check_watchdog(watchdog)
+    except bench.BenchError as error:
+        raise TrialError(str(error)) from None
     return Setup(str(space or spaces.SPACE), str(sizing_path or spaces.DESIGN), limits,
                  str(parasitics_path or parasitics.PARASITICS), periodic_corners, dsm_corners,
-                 keep_waves=keep_waves, style=style)
+                 keep_waves=keep_waves, style=style, watchdog=watchdog)
 
 
 @dataclass
@@ -129,10 +137,11 @@ def simulate(setup_, cell, run_dir, design=None):
         folder = Path(run_dir) / f"{bench_name}_{corner}"
         try:
             if bench_name == "periodic":
-                run = bench.run_periodic(corner, netlist=cell, run_dir=folder, design=design)
+                run = bench.run_periodic(corner, netlist=cell, run_dir=folder, design=design,
+                                         watchdog=setup_.watchdog)
             else:
                 run = bench.run_dsm(corner, netlist=cell, stream=setup_.stream, run_dir=folder, parts=setup_.parts,
-                                    design=design)
+                                    design=design, watchdog=setup_.watchdog)
         except (bench.BenchError, OSError) as error:
             result.failures.append(f"{bench_name} at {corner} in {folder}: {error}")
             continue

@@ -81,6 +81,14 @@ def evaluate_faulty(params, run_dir):
     return study.Outcome(value, constraints, {"eta_total": value})
 
 
+def evaluate_on_path(folder, setup_, params, run_dir):
+    """A real trial with the programs of folder first on PATH, such as a fake ngspice."""
+    from rimdrive import trial
+
+    os.environ["PATH"] = os.pathsep.join([str(folder), os.environ["PATH"]])
+    return trial.evaluate(setup_, params, run_dir)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--storage", required=True)

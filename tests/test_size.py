@@ -91,3 +91,17 @@ def test_style_other_than_the_sizing_file_is_refused(tmp_path, capsys):
     message = capsys.readouterr().err
     print(message)
     assert code == 2 and "--style cascode was asked for, but" in message and "sizes a single leg" in message
+
+
+@pytest.mark.parametrize("limit, words", [("0", "--watchdog must be at least 1 s"), ("soon", "'soon' is no whole number")])
+def test_watchdog_below_one_second_or_garbled_is_refused(tmp_path, capsys, limit, words):
+    from rimdrive import cli
+    try:
+        code = cli.main(["size", "--study", "watchdog", "--trials", "1", "--watchdog", limit, "--root",
+                         str(tmp_path), "--no-compare"])
+    except SystemExit as stop:
+        code = stop.code
+    message = capsys.readouterr().err
+    print(message)
+    assert code == 2 and words in message
+    assert not (tmp_path / "watchdog").exists()

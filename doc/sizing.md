@@ -107,6 +107,13 @@ A run that fails (an ngspice error, a missing or garbled figure, a runner that e
 trial infeasible. The trial is printed with the failure, the bench, the corner and the run folder, and it never
 counts as a pass.
 
+A bench run that hangs is stopped by a watchdog. Each runner of a trial starts in a session of its own, and when
+it is still going after `--watchdog` seconds (3600 by default) it is killed with its ngspice. The trial then fails
+like any other run, with a failure that starts with `watchdog:` and names the bench, the corner and the run
+folder, and the study goes on with its next batch. The limit only catches a run that would never end. A periodic
+or stream run of a trial takes one to a few minutes on 8 cores, and no figure of a run that ends before the limit
+depends on it.
+
 ## Progress and report
 
 Each finished trial prints one line with its number, its worker, its value and whether it is feasible, then its
