@@ -323,15 +323,27 @@ def _storage(plan):
     return storage
 
 
+def _backend(url):
+    """The backend of a storage and its SQLite file, None for PostgreSQL and an in-memory SQLite."""
+    parts = sqlalchemy.engine.make_url(url)
+    backend = parts.get_backend_name()
+    if backend == "postgresql":
+        return backend, None
+    if backend == "sqlite":
+        return backend, None if parts.database in (None, "", ":memory:") else parts.database
+    raise StudyError(f"storage {public_url(url)} can't be used, because a worker index can be locked against "
+                     f"a second process only in a SQLite file or on PostgreSQL")
+
+
 @contextlib.contextmanager
 def _study_lock(storage, plan):
     """Hold a lock shared by every worker of the study."""
-    url = sqlalchemy.engine.make_url(plan.url)
-    if url.get_backend_name() == "sqlite" and url.database not in (None, "", ":memory:"):
-        with open(f"{url.database}.lock", "a") as handle:
+    backend, database = _backend(plan.url)
+    if database is not None:
+        with open(f"{database}.lock", "a") as handle:
             fcntl.flock(handle, fcntl.LOCK_EX)
             yield
-    elif url.get_backend_name() == "postgresql":
+    elif backend == "postgresql":
         key = {"key": zlib.crc32(plan.name.encode())}
         with storage.engine.connect() as connection:
             connection.execute(sqlalchemy.text("SELECT pg_advisory_lock(:key)"), key)
@@ -341,6 +353,36 @@ def _study_lock(storage, plan):
                 connection.execute(sqlalchemy.text("SELECT pg_advisory_unlock(:key)"), key)
     else:
         yield
+
+
+def _lock_worker(plan, worker, held):
+    """Lock a worker index for this process until held closes, or return False when another process has it."""
+    backend, database = _backend(plan.url)
+
+    # Python opens files and libpq its socket close-on-exec, and the forkserver that starts the trial
+    # processes is exec'd with only its own descriptors. No trial or ngspice run can then keep the
+    # lock of a killed worker.
+    if database is not None:
+        handle = open(f"{database}.worker-{worker}.lock", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return False
+        held.callback(handle.close)
+
+    # Hold the advisory lock on a connection of its own, outside the storage's pool, because the server
+    # drops it only when that session ends. The two-key form never meets the study lock's one-key form.
+    elif backend == "postgresql":
+        connection = sqlalchemy.create_engine(plan.url, poolclass=sqlalchemy.pool.NullPool).connect()
+        keys = {"study": zlib.crc32(plan.name.encode()) - (1 << 31), "worker": worker}
+        taken = connection.execute(sqlalchemy.text("SELECT pg_try_advisory_lock(:study, :worker)"), keys).scalar()
+        connection.commit()
+        if not taken:
+            connection.close()
+            return False
+        held.callback(connection.close)
+    return True
 
 
 def _sqlite_settings(connection, record):
@@ -384,14 +426,23 @@ def _open(plan, storage, distributions, names, enqueue):
     return study
 
 
-def _claim(study, plan, worker):
-    """This worker's index and run record, marked resumed when the index has a record."""
+def _claim(study, plan, worker, held):
+    """This worker's index, locked until held closes, and its run record, marked resumed when the index has one."""
     records = {int(key.split(":")[1]): value for key, value in study.user_attrs.items()
                if key.startswith("worker:")}
-    if worker is None:
+    given = worker is not None
+    if not given:
         worker = max(records, default=-1) + 1
     if not isinstance(worker, int) or worker < 0:
         raise StudyError(f"worker index must be a whole number from 0, got {worker!r}")
+
+    # lock the index
+    while not _lock_worker(plan, worker, held):
+        if given:
+            raise StudyError(f"worker {worker} of study {plan.name} in {public_url(plan.url)} is live in another "
+                             f"process; give no --worker to take the next free index, or resume worker {worker} "
+                             f"once that process has ended")
+        worker += 1
 
     previous = records.get(worker)
     record = {"worker": worker, "sampler": plan.sampler, "seed": plan.seed, "sampler_seed": plan.seed + worker,
@@ -419,6 +470,8 @@ def _save_sampler(study, worker):
 
 
 def _check(plan, distributions, names, evaluate, enqueue):
+    # refuse a storage without worker locks
+    _backend(plan.url)
     if plan.sampler not in SAMPLERS:
         raise StudyError(f"sampler must be one of {', '.join(SAMPLERS)}, got {plan.sampler!r}")
     if not NAME.fullmatch(plan.name):
@@ -453,7 +506,7 @@ def run(plan, distributions, constraints, evaluate, enqueue=(), on_progress=None
     names = list(constraints)
     _check(plan, distributions, names, evaluate, enqueue)
 
-    with warnings.catch_warnings():
+    with warnings.catch_warnings(), contextlib.ExitStack() as held:
         warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
         warnings.filterwarnings("ignore", message=".*constraints_func", category=FutureWarning)
         warnings.filterwarnings("ignore", message="Heartbeat of storage is supposed to be used with Study.optimize")
@@ -461,7 +514,7 @@ def run(plan, distributions, constraints, evaluate, enqueue=(), on_progress=None
         storage = _storage(plan)
         study = _open(plan, storage, distributions, names, enqueue)
         with _study_lock(storage, plan):
-            worker, record = _claim(study, plan, worker)
+            worker, record = _claim(study, plan, worker, held)
         study.sampler = _sampler(study, plan, worker, record["resumed"])
         context = _context(evaluate)
         heartbeat = Heartbeat(storage, plan.heartbeat)
@@ -503,8 +556,8 @@ def run(plan, distributions, constraints, evaluate, enqueue=(), on_progress=None
             heartbeat.stop()
             _abandon(study, asked)
 
-    trials = study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))
-    return Result(study=study, worker=worker, record=record, best=best_feasible(trials))
+        trials = study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))
+        return Result(study=study, worker=worker, record=record, best=best_feasible(trials))
 
 
 def _ask_batch(study, storage, plan, distributions, heartbeat, worker):

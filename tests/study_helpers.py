@@ -1,6 +1,7 @@
 """Stand-in evaluators and worker for the study tests"""
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -22,6 +23,8 @@ CONSTRAINTS = ("shoot_through", "vds_peak")
 LOG = "evaluations.log"
 SLOW_S = 0.8
 WORKERS = 2
+GATE_POLLS = 600
+GATE_POLL_S = 0.1
 
 
 def figure(params):
@@ -59,6 +62,23 @@ def evaluate_slow(params, run_dir):
     return study.Outcome(value, constraints, {"eta_total": value})
 
 
+def evaluate_gated(gate, params, run_dir):
+    # Wait for the test to open the gate, so the worker stays live while a second process starts
+    for _ in range(GATE_POLLS):
+        if Path(gate).exists():
+            break
+        time.sleep(GATE_POLL_S)
+    return evaluate(params, run_dir)
+
+
+def evaluate_descriptors(params, run_dir):
+    # list what this trial process holds open
+    targets = [os.readlink(f"/proc/self/fd/{name}") for name in os.listdir("/proc/self/fd")
+               if os.path.islink(f"/proc/self/fd/{name}")]
+    (Path(run_dir) / "descriptors").write_text("\n".join(targets) + "\n")
+    return evaluate(params, run_dir)
+
+
 def evaluate_faulty(params, run_dir):
     number = int(Path(run_dir).name.split("_")[1])
     value, constraints = figure(params)
@@ -90,6 +110,7 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--worker", type=int)
+    parser.add_argument("--gate", help="file whose creation lets the trials finish")
     args = parser.parse_args()
 
     plan = study.Plan(name=args.name, budget=args.budget, seed=args.seed, workers=args.workers, storage=args.storage,
@@ -98,6 +119,7 @@ def main():
     def report(line):
         print(line.line(), flush=True)
 
-    result = study.run(plan, DISTRIBUTIONS, CONSTRAINTS, evaluate_slow, enqueue=[HAND_CUT], on_progress=report,
+    chosen = evaluate_slow if args.gate is None else functools.partial(evaluate_gated, args.gate)
+    result = study.run(plan, DISTRIBUTIONS, CONSTRAINTS, chosen, enqueue=[HAND_CUT], on_progress=report,
                        worker=args.worker)
     print(f"worker {result.worker} done, record {json.dumps(result.record)}", flush=True)

@@ -130,6 +130,12 @@ the study after every ask, so two workers never ask the same trials, and a resum
 stopped. The record of each worker holds its seed, K, budget, storage URL (without password) and how often it
 was resumed.
 
+A second process given the index of a running worker with `--worker` is refused. You can then give no `--worker`
+to take the next free index, or wait for the running worker to end and resume its index. Each worker holds a lock
+that the operating system or the database drops when the process dies (a flock on `<db>.worker-<N>.lock` beside a
+SQLite file, or a PostgreSQL advisory lock), and a killed worker can therefore be resumed at once. A storage other
+than a SQLite file or PostgreSQL is refused.
+
 Optuna records trial heartbeats only inside `optimize()`, which a batch runner does not use. Every asked trial
 therefore gets a heartbeat on a timer until it is told, and stale trials are failed before each batch is asked.
 Only a trial whose heartbeat has expired is failed and queued again, so the running trials of another worker on
