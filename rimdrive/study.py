@@ -30,6 +30,8 @@ ROOT = Path("build/studies")
 FAILED_CONSTRAINT = 1.0
 SAMPLERS = ("tpe", "random")
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
+# largest worker index, the most that PostgreSQL's two-key advisory lock takes
+WORKER_MOST = 2**31 - 1
 
 
 class StudyError(ValueError):
@@ -324,13 +326,17 @@ def _storage(plan):
 
 
 def _backend(url):
-    """The backend of a storage and its SQLite file, None for PostgreSQL and an in-memory SQLite."""
+    """The backend of a storage and its SQLite file, None for PostgreSQL."""
     parts = sqlalchemy.engine.make_url(url)
     backend = parts.get_backend_name()
     if backend == "postgresql":
         return backend, None
     if backend == "sqlite":
-        return backend, None if parts.database in (None, "", ":memory:") else parts.database
+        # The storage drops its first connection after setting WAL, which would take an in-memory database with it
+        if parts.database in (None, "", ":memory:"):
+            raise StudyError(f"storage {public_url(url)} is an in-memory SQLite database, which a study can't keep; "
+                             f"give a SQLite file or a PostgreSQL URL")
+        return backend, parts.database
     raise StudyError(f"storage {public_url(url)} can't be used, because a worker index can be locked against "
                      f"a second process only in a SQLite file or on PostgreSQL")
 
@@ -433,8 +439,8 @@ def _claim(study, plan, worker, held):
     given = worker is not None
     if not given:
         worker = max(records, default=-1) + 1
-    if not isinstance(worker, int) or worker < 0:
-        raise StudyError(f"worker index must be a whole number from 0, got {worker!r}")
+    if isinstance(worker, bool) or not isinstance(worker, int) or not 0 <= worker <= WORKER_MOST:
+        raise StudyError(f"worker index must be a whole number from 0 to {WORKER_MOST}, got {worker!r}")
 
     # lock the index
     while not _lock_worker(plan, worker, held):

@@ -466,6 +466,27 @@ def test_storage_without_worker_locks_is_refused(tmp_path):
                                   "PostgreSQL")
 
 
+def test_in_memory_storage_is_refused(tmp_path):
+    with pytest.raises(study.StudyError) as refused:
+        study.run(replace(plan(tmp_path, "memory", 2), storage="sqlite:///:memory:"), helpers.DISTRIBUTIONS,
+                  helpers.CONSTRAINTS, helpers.evaluate)
+    print(refused.value)
+    assert "is an in-memory SQLite database, which a study can't keep" in str(refused.value)
+
+
+@pytest.mark.parametrize("index", [-1, 2**31, True, 1.5])
+def test_worker_index_outside_the_lock_range_is_refused(tmp_path, index):
+    with pytest.raises(study.StudyError, match="worker index must be a whole number from 0 to 2147483647"):
+        study.run(plan(tmp_path, "index", 2), helpers.DISTRIBUTIONS, helpers.CONSTRAINTS, helpers.evaluate,
+                  worker=index)
+
+
+def test_largest_worker_index_runs(tmp_path):
+    result = study.run(plan(tmp_path, "largest", 2), helpers.DISTRIBUTIONS, helpers.CONSTRAINTS, helpers.evaluate,
+                       worker=2**31 - 1)
+    assert result.worker == 2**31 - 1
+
+
 # folders where Debian installs the server programs, for a PATH without /usr/sbin or the server's bin folder
 DEBIAN_FOLDERS = {"initdb": ("/usr/lib/postgresql/*/bin",), "pg_ctl": ("/usr/lib/postgresql/*/bin",),
                   "runuser": ("/usr/sbin", "/sbin")}
