@@ -90,21 +90,24 @@ def report_rows(best, margins, row_list, setup_):
 
 def summary_text(found):
     """The study's summary in one line."""
+    def after(values, digits):
+        return ", ".join(f"{count}: {'-' if value is None else f'{value:.{digits}f}'}" for count, value in values.items())
+
     first = "none feasible" if found["first_feasible"] is None else f"first feasible after {found['first_feasible']}"
-    best = ", ".join(f"{count}: {'-' if value is None else f'{value:.3f}'}" for count, value in found["best_after"].items())
-    return (f"Study summary: {found['finished']} finished trials, {first}, best feasible value after ({best}), "
-            f"feasible share {100 * found['feasible_share']:.1f}%")
+    return (f"Study summary: {found['finished']} finished trials, {first}, best feasible value after "
+            f"({after(found['best_after'], 3)}), least summed violation after "
+            f"({after(found['least_violation_after'], 4)}), feasible share {100 * found['feasible_share']:.1f}%, "
+            f"{found['failed']} failed")
 
 
 def nearest(trials):
     """The finished trial without a failure whose constraints are the least violated in sum, lowest number first."""
+    from .study import summed_violation
+
     found = None
     for entry in sorted(trials, key=lambda entry: entry.number):
-        constraints = entry.user_attrs.get("constraints")
-        if entry.user_attrs.get("failure") is not None or not constraints or entry.value is None:
-            continue
-        total = sum(max(0.0, value) for value in constraints)
-        if found is None or total < found[0]:
+        total = summed_violation(entry)
+        if total is not None and (found is None or total < found[0]):
             found = (total, entry)
     return None if found is None else found[1]
 

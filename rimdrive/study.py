@@ -116,16 +116,32 @@ def best_feasible(trials):
     return best
 
 
+def summed_violation(trial):
+    """The sum of a told trial's positive constraints, or None for a trial that failed or holds none."""
+    constraints = trial.user_attrs.get("constraints")
+    if trial.state != TrialState.COMPLETE or trial.user_attrs.get("failure") is not None or not constraints \
+            or trial.value is None:
+        return None
+    return sum(max(0.0, value) for value in constraints)
+
+
 def summary(trials, checkpoints=(25, 50, 100)):
-    """Trials to the first feasible one, the best feasible value after each checkpoint count, the feasible share."""
+    """Trials to the first feasible one, the best feasible value and the least summed violation after each
+    checkpoint count, the feasible share and the count of failed trials."""
     finished = sorted((trial for trial in trials if trial.state == TrialState.COMPLETE), key=lambda trial: trial.number)
     first = next((count for count, trial in enumerate(finished, start=1) if feasible(trial)), None)
-    best_after = {}
+    best_after, least_after = {}, {}
     for checkpoint in checkpoints:
-        best = best_feasible(finished[:checkpoint]) if len(finished) >= checkpoint else None
+        reached = len(finished) >= checkpoint
+        best = best_feasible(finished[:checkpoint]) if reached else None
         best_after[checkpoint] = None if best is None else best.value
+        violations = [summed_violation(trial) for trial in finished[:checkpoint]] if reached else []
+        violations = [value for value in violations if value is not None]
+        least_after[checkpoint] = min(violations) if violations else None
     share = sum(feasible(trial) for trial in finished) / len(finished) if finished else 0.0
-    return {"finished": len(finished), "first_feasible": first, "best_after": best_after, "feasible_share": share}
+    failed = sum(1 for trial in finished if trial.user_attrs.get("failure") is not None)
+    return {"finished": len(finished), "first_feasible": first, "best_after": best_after,
+            "least_violation_after": least_after, "feasible_share": share, "failed": failed}
 
 
 def progress(trial, finished, budget):

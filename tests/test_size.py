@@ -69,11 +69,14 @@ def test_progress_names_parameters_and_marks_missed_rows():
 
 
 def test_summary_text_with_and_without_a_feasible_trial():
-    found = {"finished": 100, "first_feasible": 12, "best_after": {25: 61.2345, 50: None}, "feasible_share": 0.25}
+    found = {"finished": 100, "first_feasible": 12, "best_after": {25: 61.2345, 50: None},
+             "least_violation_after": {25: 0.0, 50: None}, "feasible_share": 0.25, "failed": 3}
     assert size.summary_text(found) == ("Study summary: 100 finished trials, first feasible after 12, best feasible "
-                                        "value after (25: 61.234, 50: -), feasible share 25.0%")
-    found = {"finished": 4, "first_feasible": None, "best_after": {25: None}, "feasible_share": 0.0}
-    assert "none feasible" in size.summary_text(found)
+                                        "value after (25: 61.234, 50: -), least summed violation after (25: 0.0000, "
+                                        "50: -), feasible share 25.0%, 3 failed")
+    found = {"finished": 4, "first_feasible": None, "best_after": {25: None}, "least_violation_after": {25: 0.12345},
+             "feasible_share": 0.0, "failed": 0}
+    assert "none feasible" in size.summary_text(found) and "(25: 0.1235)" in size.summary_text(found)
 
 
 def test_a_study_starts_from_the_hand_cut_of_its_style():

@@ -174,12 +174,25 @@ def test_summary_counts_to_the_first_feasible_trial_in_trial_order(order):
     assert found["finished"] == 5
     assert found["first_feasible"] == 2
     assert found["best_after"] == {1: None, 2: 0.5, 3: 0.7, 6: None}
+    assert found["least_violation_after"] == {1: 0.2, 2: 0.0, 3: 0.0, 6: None}
     assert found["feasible_share"] == pytest.approx(2 / 5)
+    assert found["failed"] == 1
 
 
-def test_summary_of_a_study_without_a_feasible_trial():
-    found = study.summary([frozen(0, 0.9, [0.2]), frozen(1, 0.5, [0.1])], checkpoints=(2,))
-    assert found == {"finished": 2, "first_feasible": None, "best_after": {2: None}, "feasible_share": 0.0}
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_summary_of_a_study_without_a_feasible_trial(order):
+    made = [frozen(0, 0.9, [0.2, -0.5]), frozen(1, 0.5, [0.05, 0.1])]
+    found = study.summary([made[index] for index in order], checkpoints=(1, 2, 3))
+    assert found == {"finished": 2, "first_feasible": None, "best_after": {1: None, 2: None, 3: None},
+                     "least_violation_after": {1: 0.2, 2: pytest.approx(0.15), 3: None}, "feasible_share": 0.0,
+                     "failed": 0}
+
+
+def test_summary_leaves_failed_trials_out_of_the_least_violation():
+    made = [frozen(0, 0.0, [1.0], failure="ngspice exited with 1"), frozen(1, 0.5, [0.3])]
+    found = study.summary(made, checkpoints=(1, 2))
+    assert found["least_violation_after"] == {1: None, 2: 0.3}
+    assert found["failed"] == 1
 
 
 def test_evaluate_can_carry_its_setup(tmp_path):
