@@ -317,6 +317,7 @@ def main(argv=None):
     stream_command.set_defaults(run=_dsm)
 
     size.add_parser(commands)
+    size.add_studies_parser(commands)
     fronts.add_parser(commands)
     corners.add_parser(commands)
 

@@ -112,6 +112,52 @@ def nearest(trials):
     return None if found is None else found[1]
 
 
+CHECKPOINTS = (25, 50, 100)
+
+
+def study_row(name, url):
+    """One line of the comparison table for a stored study."""
+    import optuna
+
+    from . import study
+
+    try:
+        found = optuna.load_study(study_name=name, storage=url)
+    except KeyError:
+        raise SizeError(f"no study {name} in {study.public_url(url)}") from None
+    trials = found.get_trials(deepcopy=False)
+    records = [value for key, value in sorted(found.user_attrs.items()) if key.startswith("worker:")]
+    if not records:
+        raise SizeError(f"study {name} in {study.public_url(url)} has no worker record")
+    summary = study.summary(trials, CHECKPOINTS)
+    pick = nearest(trials)
+    queued = sum(1 for entry in trials if "fixed_params" in entry.system_attrs)
+
+    def after(values, digits):
+        return " / ".join("-" if values[count] is None else f"{values[count]:.{digits}f}" for count in CHECKPOINTS)
+
+    first = "none" if summary["first_feasible"] is None else str(summary["first_feasible"])
+    nearest_text = "none" if pick is None else f"{pick.number} ({study.summed_violation(pick):.4f})"
+    return (f"| {name} | {found.user_attrs.get('sampler', 'tpe')} | {records[0]['seed']} | {records[0]['workers']} | "
+            f"{queued} | {summary['finished']} | {summary['failed']} | {first} | {after(summary['best_after'], 2)} | "
+            f"{after(summary['least_violation_after'], 4)} | {100 * summary['feasible_share']:.1f}% | {nearest_text} |")
+
+
+def studies_table(names, root, storage=None):
+    """Markdown table of stored studies: the summary figures of each, from its storage."""
+    from . import study
+
+    lines = ["| Study | Sampler | Seed | K | Queued | Finished | Failed | First feasible | Best eta_total after "
+             "25 / 50 / 100 (%) | Least summed violation after 25 / 50 / 100 | Feasible share | Nearest trial |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        url = storage or study.Plan(name=name, budget=1, root=Path(root)).url
+        if storage is None and not (Path(root) / name / "study.db").is_file():
+            raise SizeError(f"no study {name} under {root} ({Path(root) / name / 'study.db'} does not exist)")
+        lines.append(study_row(name, url))
+    return "\n".join(lines)
+
+
 def write_best(best, space_, path, plan):
     """Write the best feasible trial's sizing file with its run name."""
     run = f"study {plan.name}, trial {best.number}, seed {plan.seed}"
@@ -130,6 +176,33 @@ def design_for(style, design):
     if style not in spaces.HAND_CUTS:
         raise SizeError(f"--style {style} is no leg style rimdrive knows ({', '.join(spaces.HAND_CUTS)})")
     return spaces.HAND_CUTS[style]
+
+
+def model_proposal(space_, design_path, corners, jobs, folder):
+    """The loss model's switch widths for the hand cut, characterised at the study's periodic corners."""
+    from . import proposal, sizing
+
+    out = Path(folder) / "characterisation.toml"
+    try:
+        data = characterise.load(out, design_path)
+        print(f"rimdrive size: model proposal from {out}", file=sys.stderr)
+    except characterise.CharacterisationError:
+        characterise.run(design_path, list(corners), jobs=jobs, out=out, runs=Path(folder) / "characterise",
+                         command=f"rimdrive size (model proposal, {design_path})")
+        data = characterise.load(out, design_path)
+    rload, f_hz = characterise.bench_constants()
+    floor = space_.limit_with_margin("pout")
+    try:
+        offer = proposal.propose(space_, data, sizing.load(design_path), floor, f_hz, rload)
+    except proposal.ProposalError as error:
+        raise SizeError(f"model proposal: {error}") from None
+    for note in offer.notes:
+        print(f"rimdrive size: {note}", file=sys.stderr)
+    print(f"rimdrive size: the loss model proposes {short_params(offer.params)} (model at the worst corner: "
+          f"eta_total {offer.eta_total_pct:.2f} %, pout {offer.pout_dbm:.2f} dBm at D = pi/2, against "
+          f"{offer.base_eta_total_pct:.2f} % and {offer.base_pout_dbm:.2f} dBm for the hand cut; floor {floor:g} dBm)",
+          file=sys.stderr)
+    return offer
 
 
 def model_table(sizing_path, corners, jobs, folder):
@@ -168,6 +241,13 @@ def run(args):
           f"after {setup_.watchdog:g} s is stopped and fails its trial", file=sys.stderr)
 
     enqueue = [] if args.no_baseline else [space_.baseline()]
+    if args.model_proposal:
+        offer = model_proposal(space_, args.design, setup_.periodic_corners, args.workers, plan.folder / "proposal")
+        if offer.params in enqueue:
+            print("rimdrive size: the model proposes the hand cut's switch widths, so no second trial is queued",
+                  file=sys.stderr)
+        else:
+            enqueue.append(offer.params)
     result = study.run(plan, space_.distributions(), names, functools.partial(trial.evaluate, setup_),
                        enqueue=enqueue, on_progress=lambda entry: print(progress_line(entry, row_list), flush=True),
                        worker=args.worker)
@@ -222,6 +302,8 @@ def add_parser(commands):
     command.add_argument("--sampler", default="tpe",
                          help="TPE with the rows as constraints, or Optuna's random sampler (default tpe)")
     command.add_argument("--no-baseline", action="store_true", help="do not queue the hand cut as the first trial")
+    command.add_argument("--model-proposal", action="store_true",
+                         help="queue the loss model's switch widths for the hand cut as a further trial")
     command.add_argument("--space", default=str(spaces.SPACE), help="search space (default design/space.toml)")
     command.add_argument("--design", help="sizing file of the hand cut, whose leg style the study sizes "
                                           "(default the hand cut of --style, or design/hbridge.toml)")
@@ -240,6 +322,21 @@ def add_parser(commands):
     return command
 
 
+def add_studies_parser(commands):
+    command = commands.add_parser("studies", help="tabulate stored sizing studies side by side")
+    command.add_argument("names", nargs="+", help="study names")
+    command.add_argument("--root", default=None, help="folder of the studies (default build/studies)")
+    command.add_argument("--storage", help="RDB URL that holds every named study (default each study's SQLite file)")
+    command.set_defaults(run=_studies)
+    return command
+
+
+def _studies(args):
+    from . import study
+
+    print(studies_table(args.names, args.root or study.ROOT, args.storage))
+
+
 def _run(args):
     from . import area, parasitics, study, trial
 
@@ -254,7 +351,7 @@ def _run(args):
     try:
         code = run(args)
     except (spaces.SpaceError, rows.RowError, parasitics.ParasiticsError, area.AreaError, study.StudyError,
-            trial.TrialError) as error:
+            trial.TrialError, characterise.CharacterisationError) as error:
         raise SizeError(str(error)) from None
     print(f"rimdrive size: took {time.monotonic() - began:.0f} s", file=sys.stderr)
     if code:

@@ -108,3 +108,33 @@ def test_watchdog_below_one_second_or_garbled_is_refused(tmp_path, capsys, limit
     print(message)
     assert code == 2 and words in message
     assert not (tmp_path / "watchdog").exists()
+
+
+def stored(tmp_path, name, sampler="tpe", budget=4):
+    import study_helpers as helpers
+    from rimdrive import study
+
+    plan = study.Plan(name=name, budget=budget, seed=3, workers=2, root=tmp_path, sampler=sampler)
+    study.run(plan, helpers.DISTRIBUTIONS, helpers.CONSTRAINTS, helpers.evaluate, enqueue=[helpers.HAND_CUT])
+    return plan
+
+
+def test_studies_table_has_one_row_a_study(tmp_path):
+    stored(tmp_path, "first")
+    stored(tmp_path, "second", sampler="random", budget=3)
+    text = size.studies_table(["first", "second"], tmp_path)
+    print(text)
+    lines = text.splitlines()
+    assert len(lines) == 4 and lines[0].startswith("| Study | Sampler | Seed | K | Queued |")
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    assert [row[:7] for row in cells] == [["first", "tpe", "3", "2", "1", "4", "0"],
+                                         ["second", "random", "3", "2", "1", "3", "0"]]
+    assert all(row[8] == "- / - / -" for row in cells)
+
+
+def test_studies_table_refuses_a_missing_study(tmp_path):
+    plan = stored(tmp_path, "present")
+    with pytest.raises(size.SizeError, match="no study absent under"):
+        size.studies_table(["present", "absent"], tmp_path)
+    with pytest.raises(size.SizeError, match="no study absent in sqlite:///"):
+        size.studies_table(["absent"], tmp_path, storage=plan.url)

@@ -29,10 +29,22 @@ build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
 | `--worker I` | resume the worker of index I (see below) |
 | `--sampler tpe` or `random` | TPE with the rows as constraints (default), or Optuna's random sampler, for comparing the two on one space |
 | `--no-baseline` | do not queue the hand cut as the first trial |
+| `--model-proposal` | queue the loss model's switch widths for the hand cut as a further trial (see below) |
+| `--watchdog S` | seconds after which a bench run is taken as hung and its trial failed (default 3600) |
 | `--style single` or `cascode` | the leg style to size; without `--design` the study starts from that style's hand cut (design/hbridge.toml or design/hbridge_cascode.toml), and with it the file must be of that style |
 
 The hand cut in design/hbridge.toml is the study's first trial unless you give `--no-baseline`, so a study
 reports it as its baseline.
+
+With `--model-proposal` the study first characterises the hand cut at its periodic corners (`rimdrive
+characterise`, kept in build/studies/NAME/proposal) and lets the loss model pick the switch widths. Each side's
+R_on is scaled by the inverse of its width and its node capacitance by the width, the chains are tapered onto the
+new switches, and the model is evaluated at D = pi/2 at every corner. Of the grid points of `switch.wn_um` and
+`switch.wp_um`, the one with the highest worst-corner model eta_total whose worst-corner model pout reaches the
+pout row's limit with margin is queued after the hand cut, with every other parameter of the hand cut. A
+proposal that falls outside the space is moved to its nearest grid point with a note, and a study whose model
+reaches the floor nowhere stops with a message. Note that the model's driver term reads the total efficiency
+several points high (design review, finding R15), so it favours wide switches.
 Each trial's folder (build/studies/NAME/trial_NNNN) holds its sizing file, its netlist and one run folder per
 bench and corner. The waveform tables are deleted once their figures are read, unless you give `--keep-waves`.
 
@@ -124,8 +136,10 @@ marked `!`. At the end the tool prints the table of every row of the specificati
 periodic corners.
 
 After the trials, a summary line gives the number of finished trials, after how many of them (in trial order)
-the first feasible one came, the best feasible value after 25, 50 and 100 trials, and the share of feasible
-trials. Note that TPE draws its first ten trials at random from its seeded generator, so a TPE study and a random
+the first feasible one came, the best feasible value and the least summed violation after 25, 50 and 100 trials,
+the share of feasible trials and the count of failed ones. The summed violation adds each row's miss beyond its
+margin over the size of its limit, over the rows of one trial, so it compares studies in which no trial is
+feasible. `rimdrive studies NAME [NAME ...]` prints these figures for stored studies side by side as a table. Note that TPE draws its first ten trials at random from its seeded generator, so a TPE study and a random
 study with one seed ask the same first ten trials.
 
 ## Resuming and sharing a study
