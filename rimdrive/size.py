@@ -1,6 +1,7 @@
 """Sizing study command."""
 
 import functools
+import json
 import sys
 import time
 from pathlib import Path
@@ -141,6 +142,36 @@ def study_row(name, url):
     return (f"| {name} | {found.user_attrs.get('sampler', 'tpe')} | {records[0]['seed']} | {records[0]['workers']} | "
             f"{queued} | {summary['finished']} | {summary['failed']} | {first} | {after(summary['best_after'], 2)} | "
             f"{after(summary['least_violation_after'], 4)} | {100 * summary['feasible_share']:.1f}% | {nearest_text} |")
+
+
+def audit_text(name, url):
+    """(lines, sound) of a stored study's audit: sound when no trial was lost, run twice or left open."""
+    import optuna
+
+    from . import study
+
+    try:
+        found = optuna.load_study(study_name=name, storage=url)
+    except KeyError:
+        raise SizeError(f"no study {name} in {study.public_url(url)}") from None
+    facts = study.audit(found.get_trials(deepcopy=False))
+    workers = ", ".join(f"worker {index}: {count}" for index, count in facts["workers"].items())
+    retried = ", ".join(f"{number} as {' and '.join(str(end) for end in ends)}"
+                        for number, ends in facts["retried"].items()) or "none"
+    records = [f"  worker {key.split(':')[1]}: {json.dumps(value, sort_keys=True)}"
+               for key, value in sorted(found.user_attrs.items()) if key.startswith("worker:")]
+
+    def numbers(values):
+        return " ".join(str(value) for value in values) or "none"
+
+    lines = [f"{name}: {facts['complete']} complete trials ({workers or 'none'})",
+             f"  failed trials: {numbers(facts['failed'])}; first tries queued again and completed: {retried}",
+             f"  lost: {numbers(facts['lost'])}; run twice: {numbers(facts['twice'])}; still open: "
+             f"{numbers(facts['open'])}",
+             f"  same parameters drawn by the sampler: "
+             f"{', '.join(numbers(group) for group in facts['same_draws']) or 'none'}",
+             "  worker records:", *records]
+    return lines, not (facts["lost"] or facts["twice"] or facts["open"])
 
 
 def studies_table(names, root, storage=None):
@@ -327,6 +358,9 @@ def add_studies_parser(commands):
     command.add_argument("names", nargs="+", help="study names")
     command.add_argument("--root", default=None, help="folder of the studies (default build/studies)")
     command.add_argument("--storage", help="RDB URL that holds every named study (default each study's SQLite file)")
+    command.add_argument("--audit", action="store_true",
+                         help="also list each study's failed, queued-again, lost and twice-run trials, and exit "
+                              "with 1 when a trial was lost, run twice or left open")
     command.set_defaults(run=_studies)
     return command
 
@@ -334,7 +368,20 @@ def add_studies_parser(commands):
 def _studies(args):
     from . import study
 
-    print(studies_table(args.names, args.root or study.ROOT, args.storage))
+    root = args.root or study.ROOT
+    print(studies_table(args.names, root, args.storage))
+    if not args.audit:
+        return
+    unsound = []
+    for name in args.names:
+        lines, sound = audit_text(name, args.storage or study.Plan(name=name, budget=1, root=Path(root)).url)
+        print()
+        print("\n".join(lines))
+        if not sound:
+            unsound.append(name)
+    if unsound:
+        print(f"rimdrive studies: {', '.join(unsound)} lost, ran twice or left open a trial", file=sys.stderr)
+        sys.exit(1)
 
 
 def _run(args):

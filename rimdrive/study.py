@@ -144,6 +144,37 @@ def summary(trials, checkpoints=(25, 50, 100)):
             "least_violation_after": least_after, "feasible_share": share, "failed": failed}
 
 
+def audit(trials):
+    """What a resumed or shared study did with its trials.
+
+    A trial that failed (a killed worker's) is queued again with the number of its first try, so each first try
+    must end in exactly one COMPLETE trial: none is a lost trial, two are a trial run twice.
+    """
+    def first_try(trial):
+        return trial.system_attrs.get("failed_trial", trial.number)
+
+    complete = sorted((trial for trial in trials if trial.state == TrialState.COMPLETE), key=lambda trial: trial.number)
+    failed = sorted(trial.number for trial in trials if trial.state == TrialState.FAIL)
+    waiting = [trial for trial in trials if trial.state in (TrialState.RUNNING, TrialState.WAITING)]
+    ends = {}
+    for trial in complete:
+        ends.setdefault(first_try(trial), []).append(trial.number)
+    tried = {first_try(trial) for trial in trials if trial.state == TrialState.FAIL}
+    draws = {}
+    for trial in complete:
+        draws.setdefault(tuple(sorted(trial.params.items())), []).append(trial.number)
+    workers = {}
+    for trial in complete:
+        workers[trial.user_attrs.get("worker")] = workers.get(trial.user_attrs.get("worker"), 0) + 1
+    return {"complete": len(complete), "failed": failed,
+            "open": sorted(trial.number for trial in waiting),
+            "retried": {number: ends[number] for number in sorted(tried) if number in ends},
+            "lost": sorted(tried - set(ends) - {first_try(trial) for trial in waiting}),
+            "twice": sorted(number for number, numbers in ends.items() if len(numbers) > 1),
+            "same_draws": sorted(numbers for numbers in draws.values() if len(numbers) > 1),
+            "workers": dict(sorted(workers.items(), key=lambda item: (item[0] is None, item[0] or 0)))}
+
+
 def progress(trial, finished, budget):
     """Progress data for one told trial, given every COMPLETE trial of the study."""
     best = best_feasible(finished)

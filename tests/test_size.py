@@ -138,3 +138,14 @@ def test_studies_table_refuses_a_missing_study(tmp_path):
         size.studies_table(["present", "absent"], tmp_path)
     with pytest.raises(size.SizeError, match="no study absent in sqlite:///"):
         size.studies_table(["absent"], tmp_path, storage=plan.url)
+
+
+def test_audit_of_a_stored_study_is_sound(tmp_path):
+    plan = stored(tmp_path, "audited")
+    lines, sound = size.audit_text("audited", plan.url)
+    print("\n".join(lines))
+    assert sound and lines[0] == "audited: 4 complete trials (worker 0: 4)"
+    assert lines[2] == "  lost: none; run twice: none; still open: none"
+    assert lines[-1].startswith('  worker 0: {"budget": 4,')
+    with pytest.raises(size.SizeError, match="no study absent in sqlite:///"):
+        size.audit_text("absent", plan.url)

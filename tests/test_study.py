@@ -195,6 +195,44 @@ def test_summary_leaves_failed_trials_out_of_the_least_violation():
     assert found["failed"] == 1
 
 
+def tried(number, state, first=None, worker=0, width=None):
+    trial = frozen(number, 0.5 if state == TrialState.COMPLETE else None, [0.0], state=state)
+    trial.user_attrs["worker"] = worker
+    if first is not None:
+        trial.system_attrs["failed_trial"] = first
+    trial.params = {"w_n_um": float(100 + number if width is None else width)}
+    return trial
+
+
+def test_audit_of_a_killed_worker_whose_trials_were_queued_again():
+    found = study.audit([tried(0, TrialState.COMPLETE), tried(1, TrialState.FAIL), tried(2, TrialState.COMPLETE, worker=1),
+                         tried(3, TrialState.FAIL, first=1), tried(4, TrialState.COMPLETE, first=1, width=101),
+                         tried(5, TrialState.COMPLETE, worker=1)])
+    print(found)
+    assert found["complete"] == 4 and found["failed"] == [1, 3] and found["retried"] == {1: [4]}
+    assert found["lost"] == [] and found["twice"] == [] and found["open"] == []
+    assert found["workers"] == {0: 2, 1: 2} and found["same_draws"] == []
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_audit_finds_a_lost_and_a_twice_run_trial_in_both_orders(order):
+    made = [tried(1, TrialState.FAIL), tried(2, TrialState.FAIL), tried(5, TrialState.COMPLETE, first=2),
+            tried(6, TrialState.COMPLETE, first=2)]
+    found = study.audit([made[index] for index in order])
+    assert found["lost"] == [1] and found["twice"] == [2] and found["retried"] == {2: [5, 6]}
+
+
+def test_audit_keeps_a_trial_queued_again_but_not_run_open_not_lost():
+    found = study.audit([tried(1, TrialState.FAIL), tried(4, TrialState.WAITING, first=1)])
+    assert found["open"] == [4] and found["lost"] == [] and found["retried"] == {}
+
+
+def test_audit_names_parameters_drawn_twice():
+    found = study.audit([tried(0, TrialState.COMPLETE, width=300), tried(1, TrialState.COMPLETE),
+                         tried(2, TrialState.COMPLETE, width=300)])
+    assert found["same_draws"] == [[0, 2]] and found["twice"] == []
+
+
 def test_evaluate_can_carry_its_setup(tmp_path):
     result = study.run(plan(tmp_path, "partial", 3), helpers.DISTRIBUTIONS, helpers.CONSTRAINTS,
                        functools.partial(helpers.evaluate_scaled, 100.0), enqueue=[helpers.HAND_CUT])
