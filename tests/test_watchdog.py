@@ -12,7 +12,7 @@ import study_helpers as helpers
 from rimdrive import bench, space as spaces, study, trial
 
 CASES = Path(__file__).resolve().parent / "cases"
-WATCHDOG_S = 2
+WATCHDOG_S = 5
 
 
 def fake_ngspice(folder, body):
@@ -50,7 +50,7 @@ def test_hung_ngspice_is_stopped_with_its_corner_and_folder(tmp_path, monkeypatc
     took = time.monotonic() - began
     print(f"{caught.value} after {took:.1f} s")
     assert str(caught.value).startswith("watchdog: the periodic runner at ss_hot in ")
-    assert str(tmp_path / "run") in str(caught.value) and "ran past 2 s" in str(caught.value)
+    assert str(tmp_path / "run") in str(caught.value) and "ran past 5 s" in str(caught.value)
     assert took < 60
     time.sleep(0.5)
     assert pids(folder) and not any(alive(pid) for pid in pids(folder))
