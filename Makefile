@@ -26,9 +26,12 @@ venv: $(VENV)/.done
 build/cells/hbridge.spice: design/hbridge.toml rimdrive/sizing.py rimdrive/netlist.py
 	$(PYTHON) -m rimdrive.cli netlist --design design/hbridge.toml --out $@
 
+# each generator run gets its own TMPDIR, because the kit's PCell library writes and deletes a fixed file name
+# there as it loads, and two runs started together remove each other's file
 build/gds/hbridge.gds: design/hbridge.toml layout/hbridge.py layout/straps.py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge.toml -rd out=$@ -r layout/hbridge.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge.toml \
+		-rd out=$@ -r layout/hbridge.py; status=$$?; rm -rf $$scratch; exit $$status
 
 netlist: build/cells/hbridge.spice
 gds: build/gds/hbridge.gds
@@ -43,7 +46,8 @@ $(CASCODE)/hbridge.spice: design/hbridge_cascode.toml rimdrive/sizing.py rimdriv
 
 $(CASCODE)/hbridge.gds: design/hbridge_cascode.toml layout/hbridge.py layout/straps.py
 	mkdir -p $(CASCODE)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge_cascode.toml -rd out=$@ -r layout/hbridge.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz \
+		-rd design=design/hbridge_cascode.toml -rd out=$@ -r layout/hbridge.py; status=$$?; rm -rf $$scratch; exit $$status
 
 cascode-views: $(CASCODE)/hbridge.spice $(CASCODE)/hbridge.gds
 

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -228,12 +229,17 @@ def estimate_um2(design, calibration):
 
 def draw(design_path, out_path):
     """Draw a sizing with the layout generator and return its bounding box (width, height) in um from the GDS."""
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
     command = ["klayout", "-zz", "-rd", f"design={design_path}", "-rd", f"out={out_path}", "-r", str(GENERATOR)]
-    try:
-        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        raise AreaError("klayout is not on PATH, so no layout can be drawn") from None
+
+    # Give each run a temporary folder of its own, because the kit's PCell library writes and deletes a fixed
+    # file name in it as it loads, and two generators started together remove each other's file
+    with tempfile.TemporaryDirectory(prefix="rimdrive-klayout-") as scratch:
+        environment = dict(os.environ, TMPDIR=scratch,
+                           KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
+        try:
+            done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+        except FileNotFoundError:
+            raise AreaError("klayout is not on PATH, so no layout can be drawn") from None
     if done.returncode != 0 or not Path(out_path).exists():
         last = (done.stderr.strip() or done.stdout.strip() or "no message").splitlines()[-1]
         raise AreaError(f"the layout generator refused {design_path} (exit {done.returncode}): {last}")
