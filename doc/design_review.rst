@@ -5,8 +5,8 @@ Each row is a failing case found against the plan, its severity, the fix or the 
 run that covers it. Rows R1 to R8 come from the first design review of the plan, rows C1 to C5 from the second,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
-rows L1 to L4 from drawing and extracting the cascode layout, and rows L5 to L7 from drawing sizings of the
-cascode space.
+rows L1 to L4 from drawing and extracting the cascode layout, rows L5 to L7 from drawing sizings of the
+cascode space, and rows M1 to M4 from measuring the sizer against random search.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -334,3 +334,35 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        name.
      - ``tests/test_layout.py`` (a supply strap just past a 5 nm step, a finger just long enough and just too
        short)
+   * - M1
+     - A study trial whose ngspice run hangs held its batch, and the study, without a bound.
+     - high
+     - Each bench runner of a trial runs in a session of its own and is killed with its ngspice after
+       ``--watchdog`` seconds (3600 by default). The trial fails with its bench, corner and run folder, and the
+       study goes on.
+     - ``tests/test_watchdog.py`` (a fake ngspice that never ends, alone and in a study of three trials; one that
+       ends first with its own error; a garbled limit)
+   * - M2
+     - A second ``rimdrive size`` given the index of a running worker took it as a resume, so two processes shared
+       one sampler seed and state.
+     - high
+     - Each worker holds a lock on its index that the system or the server drops when it dies (a flock beside a
+       SQLite file, an advisory lock on PostgreSQL), and a live index is refused with a message. Other backends,
+       an in-memory SQLite and an index past the lock's range are refused.
+     - ``tests/test_study.py`` (refusal on SQLite and PostgreSQL, the next free index beside a live worker, the
+       trial processes' descriptors, the refused storages and indices)
+   * - M3
+     - Two layout generator runs started together failed, because the kit's PCell library writes and deletes one
+       fixed file in the temporary folder as it loads.
+     - medium
+     - Every generator run gets a temporary folder of its own (Makefile and ``rimdrive.area``).
+     - four drawings of design/hbridge.toml at once through ``rimdrive.area.draw``, run once; no CI test, because
+       the race shows only by chance
+   * - M4
+     - Between 28 and 33 of every 100 trials of the single leg's studies failed in ngspice with "timestep too
+       small", so a third of each budget taught the sampler nothing.
+     - medium
+     - None yet. The benches' solver options are those of sign-off, and a change to them needs its own check
+       against the extracted runs.
+     - the four studies of the sizing guide, section Sampler comparison; pending
+       ``rimdrive:study:solver-failures``

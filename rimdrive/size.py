@@ -178,7 +178,7 @@ def studies_table(names, root, storage=None):
     """Markdown table of stored studies: the summary figures of each, from its storage."""
     from . import study
 
-    lines = ["| Study | Sampler | Seed | K | Queued | Finished | Failed | First feasible | Best eta_total after "
+    lines = ["| Study | Sampler | Seed | K | Queued | Finished | Run failures | First feasible | Best eta_total after "
              "25 / 50 / 100 (%) | Least summed violation after 25 / 50 / 100 | Feasible share | Nearest trial |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in names:

@@ -451,6 +451,78 @@ note, section Cascode layout), this is the third recorded attempt at the cascode
 of this floorplan's wiring (the schematic hand cut met the edge at ss_hot with 32.3 ps), so a denser floorplan
 is the next step for both rows.
 
+## Sampler comparison
+
+Four studies of the single leg ran on the same space (design/space.toml), margins, corners and K, each with
+seed 1 and 100 trials: `rimdrive size --style single --trials 100 --workers 8 --seed 1 --no-compare` with
+`--study tpe100`, with `--study random100 --sampler random`, with `--study tpe100_nobase --no-baseline` and with
+`--study tpe100_model --model-proposal`. The first three ran on the code of commit fd373b9 and the fourth on that
+of commit abbe74e, which adds the watchdog and the model proposal and leaves the trial's benches and judgement as
+they were. They took 19 min 41 s, 29 min 0 s, 18 min 46 s and 20 min 59 s on 8 cores, shared with test and
+sign-off runs. The table was printed by `rimdrive studies tpe100 random100 tpe100_nobase tpe100_model` on their
+storage.
+
+| Study | Sampler | Queued | Run failures | First feasible | Best eta_total after 25 / 50 / 100 | Least summed violation after 25 / 50 / 100 | Feasible share | Nearest trial |
+|---|---|---|---|---|---|---|---|---|
+| tpe100 | TPE | hand cut | 32 | none | - / - / - | 0.980 / 0.632 / 0.239 | 0% | 87 (0.239) |
+| random100 | random | hand cut | 32 | none | - / - / - | 0.890 / 0.890 / 0.586 | 0% | 58 (0.586) |
+| tpe100_nobase | TPE | none | 33 | none | - / - / - | 1.018 / 0.379 / 0.274 | 0% | 87 (0.274) |
+| tpe100_model | TPE | hand cut, model proposal | 28 | none | - / - / - | 0.980 / 0.761 / 0.496 | 0% | 77 (0.496) |
+
+No study found a feasible sizing, so the trials to the first feasible one and the best feasible value stay empty
+in every row. The single leg's stream stress rows (dsm_vds_peak and dsm_soa_peak) are missed by every trial, as
+the three earlier attempts found (section Topology study). The least summed violation therefore compares the
+samplers. It adds each judged row's miss beyond its margin, over the size of its limit, for the best trial found
+so far. TPE did better than random search from 50 trials on, with 0.632 against 0.890 after 50 trials and 0.239
+against 0.586 after 100, which is 2.4 times less. Random search was ahead after 25 trials (0.890 against 0.980),
+because TPE draws its first ten trials at random and needs some history before it leads. Without the hand cut,
+TPE reached 0.274 after 100 trials, close to the 0.239 with it. Note that each row is one draw of one seed, so
+these differences are not a measured average, and a second seed could order the studies otherwise.
+
+The model proposal did not help in this draw. The loss model proposed wn = 600 um and wp = 1150 um, the widest
+NMOS of the space, with a worst-corner model total efficiency of 68.2% against 67.5% for the hand cut. The
+trial (trial 1 of tpe100_model) raised the simulated worst-corner eta_total from 59.15% to 59.36% and lowered
+dsm_vds_peak from 1.626 V to 1.563 V, but took dsm_shoot_through to 14.6% at fs, so its summed violation rose from
+7.70 to 8.23. The study that queued it ended at 0.496, twice the 0.239 of tpe100, because the second queued
+trial changes the history from which TPE draws. The model's driver term reads the total efficiency several
+points high (design review, R15), so the model favours wide switches, and it knows nothing of the stream's
+crowbar current.
+
+Between 28 and 33 trials of each study failed, 125 of the 400, every one with ngspice's "timestep too small" on
+a switch node or a supply branch, mostly in the stream bench at ff_cold and sf (counted in each study's printed
+progress). A failed trial counts as infeasible, so each study had only 67 to 72 trials that ran, and the
+samplers learn nothing from the rest (signoff/pending, row rimdrive:study:solver-failures). The nearest trial of tpe100 (trial 87: wn 460 um, wp 850 um, 3 stages, first stage 23 um, pull-up
+ratios 3, 3.5, 2.5, pull-down ratios 1.25, 4, 2.5) meets every judged row with its margin except dsm_vds_peak and
+dsm_soa_peak (1.629 V at ff_cold), and it is compared with the hand cut on its own extraction in the design note
+(section Hand cut against the sized block).
+
+## A study shared by two workers
+
+One study was shared by two `rimdrive size` processes on a PostgreSQL server started on this machine, listening
+on a local socket only (`initdb` and `pg_ctl` with `listen_addresses=''`), with the code of commit abbe74e. Both
+processes ran `rimdrive size --study shared40 --style single --trials 40 --workers 4 --seed 1 --no-compare
+--storage postgresql+psycopg2://postgres@/postgres?host=/tmp/rimdrive-pg-shared`. The second started 30 s after
+the first and took worker index 1. When the study held 16 complete trials, worker 0 was killed with SIGKILL
+while trials 16 to 23 were running (16 to 19 its own), and it was started again at once with `--worker 0`. The
+study ended after 11 min 27 s. `rimdrive studies shared40 --storage ... --audit` then read from the storage:
+
+```
+shared40: 40 complete trials (worker 0: 20, worker 1: 20)
+  failed trials: 16 17 18 19; first tries queued again and completed: 16 as 28, 17 as 29, 18 as 30, 19 as 31
+  lost: none; run twice: none; still open: none
+  same parameters drawn by the sampler: none
+  worker records:
+  worker 0: {"budget": 40, "host": "vm", "resumed": true, "resumes": 1, "sampler": "tpe", "sampler_seed": 1, "seed": 1, "storage": "postgresql+psycopg2://postgres@/postgres?host=%2Ftmp%2Frimdrive-pg-shared", "worker": 0, "workers": 4}
+  worker 1: {"budget": 40, "host": "vm", "resumed": false, "resumes": 0, "sampler": "tpe", "sampler_seed": 2, "seed": 1, "storage": "postgresql+psycopg2://postgres@/postgres?host=%2Ftmp%2Frimdrive-pg-shared", "worker": 1, "workers": 4}
+```
+
+The four trials of the killed worker were failed by the resumed worker and queued again, and each ended in
+exactly one complete trial, so no trial was lost or run twice, and worker 1's trials 20 to 23 ran on
+untouched. The resumed worker kept its sampler seed and state, and the record counts its resume. Ten of the 40
+trials failed in ngspice ("timestep too small") and count as infeasible, as in the sampler comparison. Both
+processes ran on one machine, so this run shows the sharing through the server, not a network between two
+hosts.
+
 ## A short study
 
 CI runs `make size-short`, a study of four trials in two batches of two, with both benches at ff_cold on the
