@@ -53,6 +53,7 @@ figure not yet met and every part of the design not built yet.
 | Model against simulation | `make compare` (`rimdrive model --published`, `rimdrive compare`) | the published comparison and the table on stdout |
 | Sizing study | `build/venv/bin/rimdrive size --trials 16 --workers 8` (doc/sizing.md) | progress lines, the table of every row and the model table on stdout, the study in build/studies/ |
 | Short sizing study, as CI runs it | `make size-short` | the same, for 4 trials at ff_cold |
+| Stored studies side by side | `build/venv/bin/rimdrive studies NAME [NAME ...]` (with `--audit` for lost or twice-run trials) | one table row a study on stdout, and each study's audit; exit 1 when a trial was lost, run twice or left open |
 | Fronts of two rows over studies | `build/venv/bin/rimdrive fronts --study NAME --x ROW --y ROW --png FILE` | the non-dominated trials of each study as a table on stdout, and a plot |
 | Parasitic and area estimates for studies | `make parasitics` (`rimdrive parasitics --area`) | design/parasitics.toml |
 | Capacitance estimates of the cascode leg, outside CI | `make cascode-parasitics` (`signoff extract signoff/hbridge_cascode.toml`, then `rimdrive parasitics --design design/hbridge_cascode.toml`) | the `[capacitance.cascode.*]` tables of design/parasitics.toml |
