@@ -206,8 +206,8 @@ def test_missing_calibration_fails(tmp_path):
 
 
 def test_refused_layout_fails(tmp_path):
-    text = (ROOT / "design" / "hbridge.toml").read_text().replace("nmos_switch_device_ma = 85",
-                                                                  "nmos_switch_device_ma = 95")
+    text = (ROOT / "design" / "hbridge_hand.toml").read_text().replace("nmos_switch_device_ma = 85",
+                                                                       "nmos_switch_device_ma = 95")
     path = tmp_path / "over.toml"
     path.write_text(text)
     with pytest.raises(area.AreaError, match="the layout generator refused"):
@@ -227,7 +227,7 @@ def test_leg_follows_the_wider_column(case, wider):
 
 
 def test_strap_follows_the_last_stages():
-    found = area.terms(sizing.load(ROOT / "design" / "hbridge.toml"), 0.78, 0.36)
+    found = area.terms(sizing.load(ROOT / "design" / "hbridge_hand.toml"), 0.78, 0.36)
     assert math.isclose(found["strap_um"], (147.4 + 42.1) * 0.78 / 15, rel_tol=0.01)
     assert found["stages"] == 3
 

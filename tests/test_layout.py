@@ -9,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "hbridge.toml"
+# the hand cut, whose fixed widths and currents the edge cases below are worked out for
+HAND = ROOT / "design" / "hbridge_hand.toml"
 
 
 def generate(design, out, script="layout/hbridge.py"):
@@ -18,7 +20,7 @@ def generate(design, out, script="layout/hbridge.py"):
 
 
 def with_nmos_current(tmp_path, milliamps):
-    text = re.sub(r"(?m)^nmos_switch_device_ma = .*$", f"nmos_switch_device_ma = {milliamps}", DESIGN.read_text())
+    text = re.sub(r"(?m)^nmos_switch_device_ma = .*$", f"nmos_switch_device_ma = {milliamps}", HAND.read_text())
     path = tmp_path / "hbridge.toml"
     path.write_text(text)
     return path
@@ -132,7 +134,7 @@ def test_bad_cascode_sizing_fails(tmp_path, old, new, message):
 
 
 def with_lines(tmp_path, replacements):
-    text = DESIGN.read_text()
+    text = HAND.read_text()
     for pattern, line in replacements:
         text, made = re.subn(pattern, line, text, flags=re.M)
         assert made, pattern
@@ -142,7 +144,7 @@ def with_lines(tmp_path, replacements):
 
 
 def test_supply_strap_just_past_a_5_nm_step_is_drawn_wider(tmp_path):
-    # design/hbridge.toml's last driver stages draw 147.73 mA of NMOS saturation current at 0.78 mA/um (189.4 um);
+    # the hand cut's last driver stages draw 147.73 mA of NMOS saturation current at 0.78 mA/um (189.4 um);
     # at 0.7763 mA/um they draw about 147.03 mA, which needs 9.802 um of TopMetal1 at 15 mA/um. Rounded to 5 nm
     # first, that was 9.80 um, 0.03 mA short; rounded up from the exact width it is 9.85 um.
     per_um = round(0.78 * 147.03 / 147.73, 6)

@@ -62,7 +62,7 @@ def test_report_names_a_row_that_no_bench_measures():
 
 
 def test_progress_names_parameters_and_marks_missed_rows():
-    params = spaces.load().baseline()
+    params = spaces.load(spaces.SPACE, spaces.ROOT / "design" / "hbridge_hand.toml").baseline()
     assert size.short_params(params) == "wn=400 wp=1000 stages=3 first_wn=10 up=[4, 2, 1.5] down=[1, 1.5, 2.5]"
     text = size.worst_text({"vds_peak": ["ff_cold", 1.6, 0.07], "pout": ["ss_hot", 13.9, -0.1]}, LIMITS)
     assert text == "pout 13.9@ss_hot, vds_peak 1.6!@ff_cold"

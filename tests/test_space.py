@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPACE = ROOT / "design" / "space.toml"
 DESIGN = ROOT / "design" / "hbridge.toml"
+# the hand cut, whose ratios and widths the cases below are written for
+HAND = ROOT / "design" / "hbridge_hand.toml"
 
 
 def write_sizing(tmp_path, loaded, params, run="test trial"):
@@ -56,7 +58,7 @@ def test_device_and_layout_tables_are_copied(tmp_path):
 
 
 def test_five_stages_give_five_ratios(tmp_path):
-    loaded = space.load(SPACE, DESIGN)
+    loaded = space.load(SPACE, HAND)
     params = loaded.baseline()
     params.update({"chains.stages": 5, "chains.pull_up.ratio4": 3.0, "chains.pull_up.ratio5": 1.25,
                    "chains.pull_down.ratio4": 0.5, "chains.pull_down.ratio5": 3.75})
@@ -76,7 +78,7 @@ def test_three_stage_trial_ignores_ratio4_and_ratio5():
 
 
 def test_sampled_floats_are_written_on_their_grid(tmp_path):
-    loaded = space.load(SPACE, DESIGN)
+    loaded = space.load(SPACE, HAND)
     params = dict(loaded.baseline(), **{"switch.wn_um": 400.0 + 3 * 20.000000000000004,
                                        "chains.pull_up.ratio3": 0.1 + 0.65 + 0.25})
     text = loaded.sizing_text(params, "grid")
@@ -163,7 +165,7 @@ def test_missing_limits_file_is_refused():
     (r"^choices = \[3, 5\]", "choices = [5]", "3 stages is not among the choices"),
 ])
 def test_baseline_outside_the_space_is_refused(tmp_path, pattern, replacement, message):
-    loaded = space.load(edited(tmp_path, pattern, replacement), DESIGN)
+    loaded = space.load(edited(tmp_path, pattern, replacement), HAND)
     with pytest.raises(space.SpaceError, match=message):
         loaded.baseline()
 
