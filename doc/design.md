@@ -9,8 +9,8 @@ load and the series resonator are outside the block and belong to the testbench.
 Each chain turns its switch off faster than it turns it on, so both switches of a leg never conduct together
 (break before make). In this sizing the skew sits in the first stage of each chain. The first pull-up stage has a
 strong PMOS and the first pull-down stage a strong NMOS, so the turn-off edge of each switch starts early and its
-turn-on edge late. The last stages favour turn-on instead (beta_pu = 1.5, beta_pd = 2.5), so the switch that takes
-over the node turns on hard. This keeps the node edges short and the overshoot at ff_cold below 1.5 V.
+turn-on edge late. The last stages favour turn-on instead (beta_pu = 2.5 and beta_pd = 2.5 in the sized block,
+1.5 and 2.5 in the hand cut), so the switch that takes over the node turns on hard. This keeps the node edges short and the overshoot at ff_cold below 1.5 V.
 
 ## Pins
 
@@ -34,6 +34,10 @@ C dV/dt current in the switch supply while the NMOS pulls the node down.
 | 0 | 0 | 0 | NMOS A, NMOS B |
 
 ## Sizing
+
+The signed-off block is the sized block, the nearest trial of the sizing study tpe100 (trial 87, section Hand cut
+against the sized block). The tables of this section, and the sections up to Wire resistance, describe the hand
+cut that was signed off before it, which is kept in design/hbridge_hand.toml.
 
 Every size is in `design/hbridge.toml`. The netlist writer and the layout generator read only that file. The file
 holds the switch widths, the longest finger, one odd stage count for both chains, the first-stage NMOS width and
@@ -155,6 +159,67 @@ The worst edge is at ss_hot (42.1 ps against the 80 ps limit), where the PMOS is
 ff_cold (1.37 V against 1.5 V), where the gate-drain coupling of the fast last stages pushes the node past the
 rail. The periodic edges fall near the zero of the load current, so these rows say little about switching against
 load current, which the stream bench judges (rows dsm_t_switch, dsm_vds_peak and dsm_soa_peak).
+
+## Hand cut against the sized block
+
+The sized block is trial 87 of the study tpe100 (sizing guide, section Sampler comparison): wn 460 um, wp 850
+um, 3 stages, first stage 23 um, pull-up ratios 3, 3.5, 2.5 and pull-down ratios 1.25, 4, 2.5. No trial of the
+single leg's studies is feasible, because dsm_vds_peak and dsm_soa_peak are missed by every one, and trial 87 is
+the trial whose rows are least violated in sum. Its design currents were set from its own runs (the comments of
+its [layout] table), because the extracted VSSA peak at ff_cold (105.3 mA) was above the hand cut's 95 mA.
+
+Both blocks were laid out, extracted and signed off outside CI with the same code. The hand cut ran as
+`make update views && signoff run signoff/hbridge.toml -j 4` on commit 2783610, whose design/hbridge.toml was
+the hand cut, and the sized block as `make views && signoff run signoff/hbridge.toml -j 8` on commit
+14cf1b0. Each cell gives the hand cut, then the sized block, on the capacitance-only extraction. The
+driver power is p_vddd_mw of the periodic bench, and the mismatch row is the worst of its 20 samples at tt.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout (dBm) | at least 12 | 15.46, 15.38 | 13.88, 13.74 | 16.63, 16.60 | 15.52, 15.47 | 15.41, 15.31 |
+| eta_drain (%) | at least 45 | 80.6, 80.2 | 76.2, 75.2 | 83.2, 83.2 | 81.1, 81.0 | 80.1, 79.5 |
+| eta_total (%) | at least 30 | 64.0, 61.5 | 59.7, 56.6 | 66.3, 64.1 | 64.5, 62.2 | 63.6, 60.8 |
+| shoot_through (%) | at most 10 | 0.39, 0.54 | 2.10, 0.99 | 0.61, 0.03 | 0.37, 0.84 | 0.65, 0.48 |
+| t_switch (ps) | at most 80 | 24.3, 21.0 | 42.3, 45.3 | 16.4, 14.3 | 23.4, 21.3 | 25.4, 21.1 |
+| vds_peak (V) | at most 1.5 | 1.203, 1.244 | 1.046, 1.061 | 1.365, 1.395 | 1.207, 1.246 | 1.197, 1.239 |
+| soa_peak (V) | at most 1.5 | 1.257, 1.266 | 1.139, 1.149 | 1.370, 1.395 | 1.258, 1.268 | 1.255, 1.264 |
+| shoot_through_mc (%) | at most 10 | 0.89, 0.87 | | | | |
+| dsm_shoot_through (%) | at most 10 | 6.31, 3.23 | 3.28, 1.43 | **13.72**, 5.75 | 7.99, 2.33 | 5.13, 3.39 |
+| dsm_t_switch (ps) | at most 80 | 38.0, 35.3 | 72.6, 66.4 | 18.9, 18.5 | 41.8, 33.1 | 36.9, 37.6 |
+| dsm_vds_peak (V) | at most 1.5 | **1.593, 1.576** | **1.545, 1.501** | **1.622, 1.619** | **1.630, 1.569** | **1.564, 1.586** |
+| dsm_soa_peak (V) | at most 1.5 | **1.593, 1.576** | **1.545, 1.501** | **1.622, 1.619** | **1.630, 1.569** | **1.564, 1.586** |
+| area (um2) | at most 40000 | 29190, 33331 | | | | |
+| driver power (mW) | | 11.3, 13.1 | 8.9, 10.4 | 14.1, 16.3 | 11.3, 13.1 | 11.3, 13.1 |
+
+Misses are in bold. The sized block meets dsm_shoot_through, which the hand cut missed at ff_cold (5.75%
+against 13.72%), and keeps every row that the hand cut met, so it meets 12 of the 14 rows against 11. It also
+shortens the edges at four corners of each bench. Which of its changes (a first stage 2.3 times wider, a
+pull-down second stage of ratio 4) lowers the crowbar current was not probed. The price is driver power, 1.8 mW more at tt, which costs 2.2 to 3.1 points of total
+efficiency, and 4,141 um2 of area, both well inside their limits. dsm_vds_peak drops at four corners and rises
+at fs, and at ss_hot it stands 1 mV past the limit, so the clamp of the switch that turns off still sets it.
+
+The study judged the trial on the schematic with the capacitance estimated from the hand cut's extraction. Its
+worst-corner figures against the extraction of the sized block:
+
+| Row | Study estimate | Extracted | Worst corner (estimate, extracted) |
+|---|---|---|---|
+| pout (dBm) | 13.75 | 13.74 | ss_hot, ss_hot |
+| eta_drain (%) | 75.3 | 75.2 | ss_hot, ss_hot |
+| eta_total (%) | 56.59 | 56.59 | ss_hot, ss_hot |
+| shoot_through (%) | 0.57 | 0.99 | ss_hot, ss_hot |
+| t_switch (ps) | 49.0 | 45.3 | ss_hot, ss_hot |
+| vds_peak (V) | 1.397 | 1.395 | ff_cold, ff_cold |
+| soa_peak (V) | 1.397 | 1.395 | ff_cold, ff_cold |
+| dsm_shoot_through (%) | 3.51 | 5.75 | ff_cold, ff_cold |
+| dsm_t_switch (ps) | 58.0 | 66.4 | ss_hot, ss_hot |
+| dsm_vds_peak (V) | 1.629 | 1.619 | ff_cold, ff_cold |
+| area (um2) | 33,080 | 33,331 | formula, drawn |
+
+The power, efficiency and stress rows lie within 1% of the extraction, and the area within 0.8%. The study read
+both shoot-through rows low (0.57% against 0.99%, 3.51% against 5.75%) and the stream's worst edge 8 ps short,
+so the margins of 2 and 4 points and 10 ps in design/space.toml are what kept the trial's extracted figures inside
+their limits. design/parasitics.toml and the area formula were refreshed from this layout (`make parasitics` at
+commit 14cf1b0), so later studies start from it.
 
 ## Peak currents and straps
 
