@@ -31,10 +31,12 @@ build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
 | `--no-baseline` | do not queue the hand cut as the first trial |
 | `--model-proposal` | queue the loss model's switch widths for the hand cut as a further trial (see below) |
 | `--watchdog S` | seconds after which a bench run is taken as hung and its trial failed (default 3600) |
-| `--style single` or `cascode` | the leg style to size; without `--design` the study starts from that style's hand cut (design/hbridge.toml or design/hbridge_cascode.toml), and with it the file must be of that style |
+| `--style single` or `cascode` | the leg style to size; without `--design` the study starts from that style's sizing file (design/hbridge.toml, today the sized block, or the cascode hand cut design/hbridge_cascode.toml), and with it the file must be of that style |
 
-The hand cut in design/hbridge.toml is the study's first trial unless you give `--no-baseline`, so a study
-reports it as its baseline.
+The sizing file the study starts from is its first trial unless you give `--no-baseline`, so a study reports it
+as its baseline. For the single leg this is design/hbridge.toml, which holds the sized block (trial 87 of the
+study tpe100) since the sampler comparison; the studies named in this guide before it started from the hand cut,
+now kept in design/hbridge_hand.toml, and `--design design/hbridge_hand.toml` repeats them.
 
 With `--model-proposal` the study first characterises the hand cut at its periodic corners (`rimdrive
 characterise`, kept in build/studies/NAME/proposal) and lets the loss model pick the switch widths. Each side's
