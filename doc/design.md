@@ -393,8 +393,34 @@ little with resistance. On the capacitance-only extraction the same edges take 7
 straps were judged by share, because the wider straps added capacitance (the switch node rose from 749 fF to 828
 fF). The resistance leaves dsm_vds_peak where it was, because the stress is set by the third-quadrant clamp of the
 switch that turns off. The pattern parts settled within 0.2% at every corner on both netlists. The modulator
-segment was not run with resistance. Both misses with resistance stand in signoff/pending
-(rimdrive:wire:stream-edge-ss-hot).
+segment was not run with resistance. Both misses with resistance stood in signoff/pending
+until the sized block replaced the hand cut (section Wire resistance of the sized block).
+
+### Wire resistance of the sized block
+
+`make -j 8 wire` ran on the sized block's layout of commit 14cf1b0 (5,633 resistors, 17 min on 8 cores). The
+figures in parentheses are signoff's on the capacitance-only extraction of the same layout (section Hand cut
+against the sized block). Note that signoff's stream figures also cover the modulator segment, which the
+wire-resistance run leaves out.
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout_dbm | at least 12 | 15.10 (15.38) | 13.46 (13.74) | 16.31 (16.60) | 15.18 (15.47) | 15.02 (15.31) |
+| eta_drain_pct | at least 45 | 77.5 (80.2) | 72.8 (75.2) | 80.3 (83.2) | 78.3 (81.0) | 76.8 (79.5) |
+| eta_total_pct | at least 30 | 59.0 (61.5) | 54.4 (56.6) | 61.6 (64.1) | 59.7 (62.2) | 58.4 (60.8) |
+| shoot_through_pct | at most 10 | 0.88 (0.54) | 0.89 (0.99) | 0.02 (0.03) | 0.72 (0.84) | 0.75 (0.48) |
+| t_sw_ps | at most 80 | 21.8 (21.0) | 45.3 (45.3) | 15.5 (14.3) | 21.9 (21.3) | 22.3 (21.1) |
+| vds_peak_v | at most 1.5 | 1.238 (1.244) | 1.059 (1.061) | 1.386 (1.395) | 1.241 (1.246) | 1.233 (1.239) |
+| soa_peak_v | at most 1.5 | 1.265 (1.266) | 1.149 (1.149) | 1.386 (1.395) | 1.267 (1.268) | 1.263 (1.264) |
+| dsm shoot_through_pct | at most 10 | 2.72 (3.23) | 1.41 (1.43) | 4.73 (5.75) | 2.13 (2.33) | 2.77 (3.39) |
+| dsm t_sw_ps | at most 80 | 29.1 (35.3) | 62.0 (66.4) | 18.4 (18.5) | 30.0 (33.1) | 31.2 (37.6) |
+| dsm vds_peak_v | at most 1.5 | 1.564 (1.576) | 1.499 (1.501) | 1.603 (1.619) | 1.572 (1.569) | 1.573 (1.586) |
+
+With wire resistance the sized block holds every row that it meets on the capacitance-only extraction. The hand
+cut's two misses with resistance are gone: no stream edge stalls at ss_hot (62.0 ps against 664.5 ps for the
+hand cut), and the pattern parts' shoot-through at ff_cold is 4.73% against 10.76%. The resistance costs about
+0.3 dB of output power and 2.2 to 2.9 points of efficiency, as it did for the hand cut. dsm_vds_peak stays missed
+at four corners. The pattern parts settled within 0.17% at every corner.
 
 ## Cascode leg
 
