@@ -6,7 +6,7 @@ run that covers it. Rows R1 to R8 come from the first design review of the plan,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
 rows L1 to L4 from drawing and extracting the cascode layout, rows L5 to L7 from drawing sizings of the
-cascode space, and rows M1 to M4 from measuring the sizer against random search.
+cascode space, and rows M1 to M5 from measuring the sizer against random search.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -366,3 +366,11 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        against the extracted runs.
      - the four studies of the sizing guide, section Sampler comparison; pending
        ``rimdrive:study:solver-failures``
+   * - M5
+     - The signed-off hand cut missed dsm_shoot_through at ff_cold (13.7%), and with wire resistance it stalled
+       four stream edges at ss_hot.
+     - high
+     - The nearest trial of the study tpe100 is the signed-off block. It meets dsm_shoot_through (5.75%) and every
+       row the hand cut met, and with wire resistance no edge stalls. dsm_vds_peak and dsm_soa_peak stay missed.
+     - ``signoff run`` in CI; the design note, sections Hand cut against the sized block and Wire resistance of
+       the sized block
