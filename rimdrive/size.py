@@ -116,16 +116,26 @@ def nearest(trials):
 CHECKPOINTS = (25, 50, 100)
 
 
-def study_row(name, url):
-    """One line of the comparison table for a stored study."""
+def stored_study(name, url):
+    """A study read from its storage, with the project's own message when it can't be."""
     import optuna
+    import sqlalchemy
 
     from . import study
 
     try:
-        found = optuna.load_study(study_name=name, storage=url)
+        return optuna.load_study(study_name=name, storage=url)
     except KeyError:
         raise SizeError(f"no study {name} in {study.public_url(url)}") from None
+    except (sqlalchemy.exc.SQLAlchemyError, ValueError) as error:
+        raise SizeError(f"the storage of study {name} can't be read: {type(error).__name__}") from None
+
+
+def study_row(name, url):
+    """One line of the comparison table for a stored study."""
+    from . import study
+
+    found = stored_study(name, url)
     trials = found.get_trials(deepcopy=False)
     records = [value for key, value in sorted(found.user_attrs.items()) if key.startswith("worker:")]
     if not records:
@@ -146,14 +156,9 @@ def study_row(name, url):
 
 def audit_text(name, url):
     """(lines, sound) of a stored study's audit: sound when no trial was lost, run twice or left open."""
-    import optuna
-
     from . import study
 
-    try:
-        found = optuna.load_study(study_name=name, storage=url)
-    except KeyError:
-        raise SizeError(f"no study {name} in {study.public_url(url)}") from None
+    found = stored_study(name, url)
     facts = study.audit(found.get_trials(deepcopy=False))
     workers = ", ".join(f"worker {index}: {count}" for index, count in facts["workers"].items())
     retried = ", ".join(f"{number} as {' and '.join(str(end) for end in ends)}"
@@ -210,7 +215,7 @@ def design_for(style, design):
 
 
 def model_proposal(space_, design_path, corners, jobs, folder):
-    """The loss model's switch widths for the hand cut, characterised at the study's periodic corners."""
+    """The loss model's switch widths for the study's first sizing, characterised at its periodic corners."""
     from . import proposal, sizing
 
     out = Path(folder) / "characterisation.toml"
@@ -231,7 +236,7 @@ def model_proposal(space_, design_path, corners, jobs, folder):
         print(f"rimdrive size: {note}", file=sys.stderr)
     print(f"rimdrive size: the loss model proposes {short_params(offer.params)} (model at the worst corner: "
           f"eta_total {offer.eta_total_pct:.2f} %, pout {offer.pout_dbm:.2f} dBm at D = pi/2, against "
-          f"{offer.base_eta_total_pct:.2f} % and {offer.base_pout_dbm:.2f} dBm for the hand cut; floor {floor:g} dBm)",
+          f"{offer.base_eta_total_pct:.2f} % and {offer.base_pout_dbm:.2f} dBm for {design_path}; floor {floor:g} dBm)",
           file=sys.stderr)
     return offer
 
@@ -275,7 +280,7 @@ def run(args):
     if args.model_proposal:
         offer = model_proposal(space_, args.design, setup_.periodic_corners, args.workers, plan.folder / "proposal")
         if offer.params in enqueue:
-            print("rimdrive size: the model proposes the hand cut's switch widths, so no second trial is queued",
+            print(f"rimdrive size: the model proposes the switch widths of {args.design}, so no further trial is queued",
                   file=sys.stderr)
         else:
             enqueue.append(offer.params)
@@ -334,7 +339,7 @@ def add_parser(commands):
                          help="TPE with the rows as constraints, or Optuna's random sampler (default tpe)")
     command.add_argument("--no-baseline", action="store_true", help="do not queue the hand cut as the first trial")
     command.add_argument("--model-proposal", action="store_true",
-                         help="queue the loss model's switch widths for the hand cut as a further trial")
+                         help="queue the loss model's switch widths for the first sizing as a further trial")
     command.add_argument("--space", default=str(spaces.SPACE), help="search space (default design/space.toml)")
     command.add_argument("--design", help="sizing file of the hand cut, whose leg style the study sizes "
                                           "(default the hand cut of --style, or design/hbridge.toml)")

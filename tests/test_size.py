@@ -149,3 +149,10 @@ def test_audit_of_a_stored_study_is_sound(tmp_path):
     assert lines[-1].startswith('  worker 0: {"budget": 4,')
     with pytest.raises(size.SizeError, match="no study absent in sqlite:///"):
         size.audit_text("absent", plan.url)
+
+
+def test_studies_table_refuses_a_garbled_storage(tmp_path):
+    (tmp_path / "broken").mkdir()
+    (tmp_path / "broken" / "study.db").write_text("no database\n")
+    with pytest.raises(size.SizeError, match="the storage of study broken can't be read"):
+        size.studies_table(["broken"], tmp_path)
