@@ -29,7 +29,7 @@ build/venv/bin/rimdrive size --study hbridge --trials 16 --workers 8 --seed 1
 | `--worker I` | resume the worker of index I (see below) |
 | `--sampler tpe` or `random` | TPE with the rows as constraints (default), or Optuna's random sampler, for comparing the two on one space |
 | `--no-baseline` | do not queue the hand cut as the first trial |
-| `--model-proposal` | queue the loss model's switch widths for the hand cut as a further trial (see below) |
+| `--model-proposal` | queue the loss model's switch widths for the first sizing as a further trial (see below) |
 | `--watchdog S` | seconds after which a bench run is taken as hung and its trial failed (default 3600) |
 | `--style single` or `cascode` | the leg style to size; without `--design` the study starts from that style's sizing file (design/hbridge.toml, today the sized block, or the cascode hand cut design/hbridge_cascode.toml), and with it the file must be of that style |
 
@@ -38,12 +38,12 @@ as its baseline. For the single leg this is design/hbridge.toml, which holds the
 study tpe100) since the sampler comparison; the studies named in this guide before it started from the hand cut,
 now kept in design/hbridge_hand.toml, and `--design design/hbridge_hand.toml` repeats them.
 
-With `--model-proposal` the study first characterises the hand cut at its periodic corners (`rimdrive
+With `--model-proposal` the study first characterises its first sizing at its periodic corners (`rimdrive
 characterise`, kept in build/studies/NAME/proposal) and lets the loss model pick the switch widths. Each side's
 R_on is scaled by the inverse of its width and its node capacitance by the width, the chains are tapered onto the
 new switches, and the model is evaluated at D = pi/2 at every corner. Of the grid points of `switch.wn_um` and
 `switch.wp_um`, the one with the highest worst-corner model eta_total whose worst-corner model pout reaches the
-pout row's limit with margin is queued after the hand cut, with every other parameter of the hand cut. A
+pout row's limit with margin is queued after the first sizing, with every other parameter of that sizing. A
 proposal that falls outside the space is moved to its nearest grid point with a note, and a study whose model
 reaches the floor nowhere stops with a message. Note that the model's driver term reads the total efficiency
 several points high (design review, finding R15), so it favours wide switches.
