@@ -26,12 +26,14 @@ venv: $(VENV)/.done
 build/cells/hbridge.spice: design/hbridge.toml rimdrive/sizing.py rimdrive/netlist.py
 	$(PYTHON) -m rimdrive.cli netlist --design design/hbridge.toml --out $@
 
-# each generator run gets its own TMPDIR, because the kit's PCell library writes and deletes a fixed file name
-# there as it loads, and two runs started together remove each other's file
+# draw a sizing file ($(1)) into a GDS ($(2)); each run gets its own TMPDIR, because the kit's PCell library
+# writes and deletes a fixed file name there as it loads, and two runs started together remove each other's file
+draw = scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=$(1) \
+	-rd out=$(2) -r layout/hbridge.py; status=$$?; rm -rf $$scratch; exit $$status
+
 build/gds/hbridge.gds: design/hbridge.toml layout/hbridge.py layout/straps.py
 	mkdir -p build/gds
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=design/hbridge.toml \
-		-rd out=$@ -r layout/hbridge.py; status=$$?; rm -rf $$scratch; exit $$status
+	$(call draw,design/hbridge.toml,$@)
 
 netlist: build/cells/hbridge.spice
 gds: build/gds/hbridge.gds
@@ -46,8 +48,7 @@ $(CASCODE)/hbridge.spice: design/hbridge_cascode.toml rimdrive/sizing.py rimdriv
 
 $(CASCODE)/hbridge.gds: design/hbridge_cascode.toml layout/hbridge.py layout/straps.py
 	mkdir -p $(CASCODE)
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz \
-		-rd design=design/hbridge_cascode.toml -rd out=$@ -r layout/hbridge.py; status=$$?; rm -rf $$scratch; exit $$status
+	$(call draw,design/hbridge_cascode.toml,$@)
 
 cascode-views: $(CASCODE)/hbridge.spice $(CASCODE)/hbridge.gds
 

@@ -249,8 +249,7 @@ def run_runner(script, required, corner_name, netlist, run_dir, seed=None, runne
         finally:
             if timer is not None:
                 timer.cancel()
-            if process.poll() is None:
-                _stop_group(process, threading.Event())
+            _stop_group(process, fired)
     seconds = time.monotonic() - began
     if fired.is_set():
         text = (f"watchdog: the {script.stem} runner at {corner_name} in {run_dir} ran past {watchdog:g} s "

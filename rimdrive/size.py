@@ -181,17 +181,24 @@ def audit_text(name, url):
 
 def studies_table(names, root, storage=None):
     """Markdown table of stored studies: the summary figures of each, from its storage."""
-    from . import study
-
     lines = ["| Study | Sampler | Seed | K | Queued | Finished | Run failures | First feasible | Best eta_total after "
              "25 / 50 / 100 (%) | Least summed violation after 25 / 50 / 100 | Feasible share | Nearest trial |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in names:
-        url = storage or study.Plan(name=name, budget=1, root=Path(root)).url
-        if storage is None and not (Path(root) / name / "study.db").is_file():
-            raise SizeError(f"no study {name} under {root} ({Path(root) / name / 'study.db'} does not exist)")
-        lines.append(study_row(name, url))
+        lines.append(study_row(name, stored_url(name, root, storage)))
     return "\n".join(lines)
+
+
+def stored_url(name, root, storage=None):
+    """The storage URL of a stored study: storage when given, else its SQLite file under root, which must exist."""
+    from . import study
+
+    if storage is not None:
+        return storage
+    plan = study.Plan(name=name, budget=1, root=Path(root))
+    if not (plan.folder / "study.db").is_file():
+        raise SizeError(f"no study {name} under {root} ({plan.folder / 'study.db'} does not exist)")
+    return plan.url
 
 
 def write_best(best, space_, path, plan):
@@ -379,7 +386,7 @@ def _studies(args):
         return
     unsound = []
     for name in args.names:
-        lines, sound = audit_text(name, args.storage or study.Plan(name=name, budget=1, root=Path(root)).url)
+        lines, sound = audit_text(name, stored_url(name, root, args.storage))
         print()
         print("\n".join(lines))
         if not sound:

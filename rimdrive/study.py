@@ -1,6 +1,7 @@
 """Sizing study engine"""
 
 import base64
+import collections
 import contextlib
 import fcntl
 import json
@@ -163,9 +164,7 @@ def audit(trials):
     draws = {}
     for trial in complete:
         draws.setdefault(tuple(sorted(trial.params.items())), []).append(trial.number)
-    workers = {}
-    for trial in complete:
-        workers[trial.user_attrs.get("worker")] = workers.get(trial.user_attrs.get("worker"), 0) + 1
+    workers = collections.Counter(trial.user_attrs.get("worker") for trial in complete)
     return {"complete": len(complete), "failed": failed,
             "open": sorted(trial.number for trial in waiting),
             "retried": {number: ends[number] for number in sorted(tried) if number in ends},

@@ -164,8 +164,8 @@ load current, which the stream bench judges (rows dsm_t_switch, dsm_vds_peak and
 
 The sized block is trial 87 of the study tpe100 (sizing guide, section Sampler comparison): wn 460 um, wp 850
 um, 3 stages, first stage 23 um, pull-up ratios 3, 3.5, 2.5 and pull-down ratios 1.25, 4, 2.5. No trial of the
-single leg's studies is feasible, because dsm_vds_peak and dsm_soa_peak are missed by every one, and trial 87 is
-the trial whose rows are least violated in sum. Its design currents were set from its own runs (the comments of
+single leg's studies is feasible: the 19 of their 400 trials that read dsm_vds_peak at or under 1.5 V all read
+dsm_shoot_through over 10%. Trial 87 is the trial whose rows are least violated in sum. Its design currents were set from its own runs (the comments of
 its [layout] table), because the extracted VSSA peak at ff_cold (105.3 mA) was above the hand cut's 95 mA.
 
 Both blocks were laid out, extracted and signed off outside CI with the same code. The hand cut ran as

@@ -472,8 +472,9 @@ storage.
 | tpe100_model | TPE | hand cut, model proposal | 28 | none | - / - / - | 0.980 / 0.761 / 0.496 | 0% | 77 (0.496) |
 
 No study found a feasible sizing, so the trials to the first feasible one and the best feasible value stay empty
-in every row. The single leg's stream stress rows (dsm_vds_peak and dsm_soa_peak) are missed by every trial, as
-the three earlier attempts found (section Topology study). The least summed violation therefore compares the
+in every row. Of the 400 trials, 19 read dsm_vds_peak at or under 1.5 V (15 of them in random100), and
+every one of those read dsm_shoot_through over 10%, as the three earlier attempts found (section Topology study).
+The counts come from the worst figures stored with each trial. The least summed violation therefore compares the
 samplers. It adds each judged row's miss beyond its margin, over the size of its limit, for the best trial found
 so far. TPE did better than random search from 50 trials on, with 0.632 against 0.890 after 50 trials and 0.239
 against 0.586 after 100, which is 2.4 times less. Random search was ahead after 25 trials (0.890 against 0.980),
