@@ -136,6 +136,13 @@ minutes, or 59 minutes if the last stream run ends alone. That is inside the 60-
 spare, so a longer deck or stream must be timed again before it lands. That CI run took 1602 s for `make
 check` in all.
 
+The sized block that replaced the hand cut was timed the same way on the layout of commit 14cf1b0, nothing else
+running: the periodic bench at tt took 56 s and the stream bench at tt 319 s (`signoff sim ... -j 1`, extraction
+included). On 2 cores its 30 periodic and 5 stream runs come to about 30 x 56 s / 2 + 5 x 319 s / 2 = 27 minutes,
+and with the tests (about 4.2 minutes in the clean-clone CI runs of commit 960d50b), the short study and 8 minutes
+for the rest, CI comes to about 42 minutes. Those two CI runs, side by side on 8 cores, took 1475 s and 1478 s for
+`make check`.
+
 With wire resistance extracted as well (`parasitics = "rc"`, 4,474 resistors) a run takes about twice as long:
 the stream bench's four pattern parts took 993 s to 1171 s against 550 s to 580 s on the capacitance-only
 extraction, each set run five corners side by side with about eight other runs on 8 cores (`make -j wire` and
