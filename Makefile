@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist gds views cascode-views cascode-cell cascode-planted cascode-signoff faults update periodic dsm stream characterise compare wire parasitics cascode-parasitics size-short test signoff check clean
+.PHONY: all venv netlist gds views merged planted cascode-views cascode-cell cascode-merged cascode-planted cascode-signoff faults update periodic dsm stream characterise compare wire parasitics cascode-parasitics size-short test signoff check clean
 
 all: signoff
 
@@ -39,8 +39,8 @@ netlist: build/cells/hbridge.spice
 gds: build/gds/hbridge.gds
 views: netlist gds
 
-# build the cascode leg's views from design/hbridge_cascode.toml; its sign-off runs outside CI (design note,
-# section Cascode layout)
+# build the cascode leg's views from design/hbridge_cascode.toml; CI runs its own sign-off beside the signed-off
+# block's (design note, section Cascode layout)
 CASCODE := build/cascode
 
 $(CASCODE)/hbridge.spice: design/hbridge_cascode.toml rimdrive/sizing.py rimdrive/netlist.py
@@ -58,9 +58,23 @@ cascode-cell: $(CASCODE)/hbridge.spice
 
 # build a planted fault's cascode views; the fault's copy of the project takes the schematic it builds as its
 # committed one, as make update does, because signoff extracts against the committed schematic's ports
-cascode-planted: cascode-views cascode-cell
+cascode-planted: cascode-views cascode-cell cascode-merged
 
-cascode-signoff: cascode-views
+# Magic's extraction of a sign-off configuration ($(1)) in a copy without its extracted netlist, into a folder
+# ($(2)), and the same with each device's parallel fingers joined into one line with m, which sign-off simulates
+extract_merged = rm -rf $(2)/magic && mkdir -p $(2)/magic && \
+	sed '/^extracted = /d' $(1) > $(2)/magic/hbridge.toml && \
+	signoff extract $(2)/magic/hbridge.toml --out $(2)/magic/log --to $(2)/magic/extracted && \
+	$(PYTHON) -m rimdrive.cli merge --extracted $(2)/magic/extracted/hbridge.spice --out $(2)/merged/hbridge.spice
+
+MERGED_NEEDS := rimdrive/merge.py rimdrive/spice.py
+
+$(CASCODE)/merged/hbridge.spice: $(CASCODE)/hbridge.gds cells/hbridge_cascode.spice signoff/hbridge_cascode.toml $(MERGED_NEEDS)
+	$(call extract_merged,signoff/hbridge_cascode.toml,$(CASCODE))
+
+cascode-merged: $(CASCODE)/merged/hbridge.spice
+
+cascode-signoff: cascode-views cascode-merged
 	signoff run signoff/hbridge_cascode.toml -j $(JOBS)
 
 # regenerate the planted fault patches after a new sizing
@@ -109,7 +123,7 @@ PATTERN_PARTS := rise_b,rise_a,fall_a,fall_b
 
 $(WIRE)/extracted/hbridge.spice: $(WIRE_GDS) $(WIRE_CONFIG)
 	mkdir -p $(WIRE)
-	sed '/^\[library\]/a parasitics = "rc"' $(WIRE_CONFIG) > $(WIRE)/hbridge.toml
+	sed -e '/^\[library\]/a parasitics = "rc"' -e '/^extracted = /d' $(WIRE_CONFIG) > $(WIRE)/hbridge.toml
 	signoff extract $(WIRE)/hbridge.toml --out $(WIRE)/log --to $(WIRE)/extracted
 
 $(WIRE)/periodic_%.txt: $(WIRE)/extracted/hbridge.spice
@@ -127,18 +141,14 @@ wire: $(foreach corner,$(CORNERS),$(WIRE)/periodic_$(corner).txt $(WIRE)/dsm_$(c
 	@for file in $^; do echo "== $$file"; cat $$file; done
 
 # refresh the sizing layer's capacitance per um and area formula from the current layout (design/parasitics.toml)
-parasitics: venv views
+parasitics: venv views merged
 	signoff run signoff/hbridge.toml --only pex
 	$(PY) -m rimdrive.cli parasitics --area --run "signoff run --only pex of design/hbridge.toml at commit $$(git rev-parse --short HEAD)"
 
-# refresh the cascode leg's capacitance per um from its own layout, keeping every other table of
-# design/parasitics.toml
-CASCODE_PEX := $(CASCODE)/pex
-
-cascode-parasitics: venv cascode-views
-	rm -rf $(CASCODE_PEX)
-	signoff extract signoff/hbridge_cascode.toml --out $(CASCODE_PEX)/log --to $(CASCODE_PEX)/extracted
-	$(PY) -m rimdrive.cli parasitics --design design/hbridge_cascode.toml --extracted $(CASCODE_PEX)/extracted/hbridge.spice \
+# refresh the cascode leg's capacitance per um from Magic's extraction of its own layout, keeping every other
+# table of design/parasitics.toml
+cascode-parasitics: venv cascode-merged
+	$(PY) -m rimdrive.cli parasitics --design design/hbridge_cascode.toml --extracted $(CASCODE)/magic/extracted/hbridge.spice \
 		--run "signoff extract of signoff/hbridge_cascode.toml at commit $$(git rev-parse --short HEAD)"
 
 # a short sizing study on the schematic: two batches of two trials at ff_cold, with its report
@@ -149,10 +159,21 @@ size-short: venv
 test: venv views
 	$(PY) -m pytest -q
 
-signoff: views
+build/merged/hbridge.spice: build/gds/hbridge.gds cells/hbridge.spice signoff/hbridge.toml $(MERGED_NEEDS)
+	$(call extract_merged,signoff/hbridge.toml,build)
+
+merged: build/merged/hbridge.spice
+
+# build a planted fault's views; the fault's copy of the project takes the schematic it builds as its committed
+# one, because the extraction that sign-off simulates is matched against the committed schematic
+planted: views
+	cp build/cells/hbridge.spice cells/hbridge.spice
+	$(MAKE) merged
+
+signoff: views merged
 	signoff run signoff/hbridge.toml -j $(JOBS)
 
-check: test size-short signoff compare
+check: test size-short signoff cascode-signoff compare
 
 clean:
 	rm -rf build spec

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from . import bench, characterise, compare, corners, fronts, model, netlist, size, sizing
+from . import bench, characterise, compare, corners, fronts, merge, model, netlist, size, sizing
 from .arguments import metavar, one_of, whole
 
 
@@ -122,6 +122,11 @@ def _parasitics(args):
     except (parasitics.ParasiticsError, area.AreaError) as error:
         raise size.SizeError(str(error)) from None
     print(f"rimdrive parasitics: wrote {args.out} ({args.run_name})", file=sys.stderr)
+
+
+def _merge(args):
+    devices, kept = merge.merge_file(args.extracted, args.out)
+    print(f"rimdrive merge: wrote {args.out}, {devices} devices of {args.extracted} as {kept}", file=sys.stderr)
 
 
 def _compare(args):
@@ -334,13 +339,18 @@ def main(argv=None):
     estimates.add_argument("--area-only", action="store_true", help="fit the area formulas only")
     estimates.set_defaults(run=_parasitics)
 
+    joined = commands.add_parser("merge", help="join the parallel fingers of an extraction into one device each")
+    joined.add_argument("--extracted", required=True, help="flat extraction from signoff extract")
+    joined.add_argument("--out", required=True)
+    joined.set_defaults(run=_merge)
+
     raw = list(sys.argv[2:] if argv is None else argv[1:])
     args = parser.parse_args(argv)
     args.raw = raw
     try:
         args.run(args)
     except (sizing.SizingError, bench.BenchError, model.ModelError, characterise.CharacterisationError,
-            compare.CompareError, size.SizeError) as error:
+            compare.CompareError, size.SizeError, merge.MergeError) as error:
         print(f"rimdrive {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -56,7 +56,10 @@ def inputs_text(parts, vdd, bit_time, edge, lead, level_map=LEVEL_MAP):
                 boundary = lead + bit * bit_time
                 points += [(boundary - edge / 2, state * vdd), (boundary + edge / 2, wanted * vdd)]
                 state = wanted
-        points.append((stop_time, state * vdd))
+
+        # hold the last level a bit past the stop time, because a source breakpoint on the stop time itself
+        # stopped ngspice there with a timestep too small
+        points.append((stop_time + bit_time, state * vdd))
         lines.append(f"{name} {node} 0 pwl(")
         lines += [f"+ {time:.6e} {value:.6g}" for time, value in points]
         lines.append("+ )")

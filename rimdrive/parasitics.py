@@ -1,10 +1,9 @@
 """Layout capacitance estimate for trial netlists."""
 
 import math
-import re
 from pathlib import Path
 
-from . import sizing
+from . import sizing, spice
 from .space import sections
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,7 +44,6 @@ JUNCTIONS = {
                    "with the junction models of the kit's isolbox device. The extraction has no such junction."),
 }
 QUIET = {"0", "GND", "VDDA", "VDDB", "VDDD", "VSSA", "VSSB", "VSS"}
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 class ParasiticsError(ValueError):
@@ -97,30 +95,6 @@ def junction_widths(design):
 
 # extracted netlist
 
-def _value(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", word)
-    if not match:
-        return None
-    scale = 1.0
-    if match[2]:
-        scale = SUFFIXES.get(match[2][0].lower())
-        if scale is None or match[2].lower().startswith("meg"):
-            return None
-    value = float(match[1]) * scale
-    return value if math.isfinite(value) else None
-
-
-def _lines(text):
-    """Logical lines of a SPICE file, continuations joined, with their first line number."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("+") and joined:
-            joined[-1][1] += " " + line[1:]
-        else:
-            joined.append([number, line])
-    return joined
-
-
 def read_extraction(path):
     """Capacitor list [(net, net, farad)] and the switch gate widths {net: um} of an extracted netlist."""
     path = Path(path)
@@ -133,21 +107,26 @@ def read_extraction(path):
         raise ParasiticsError(f"{path}: can't read the extracted netlist ({error.strerror})") from None
 
     capacitors, gate_width = [], {}
-    for number, line in _lines(text):
+    for number, line in spice.logical_lines(text):
         words = line.split()
         if not words or words[0][0] in "*.":
             continue
         if words[0][0] in "Cc":
-            value = _value(words[3]) if len(words) >= 4 else None
+            value = spice.value(words[3]) if len(words) >= 4 else None
             if value is None or value < 0:
                 raise ParasiticsError(f"{path}:{number}: can't read capacitor line {line.strip()!r}")
             capacitors.append((words[1].upper(), words[2].upper(), value))
         elif words[0][0] in "Xx" and len(words) >= 6:
-            width = next((_value(word[2:]) for word in words[6:] if word.lower().startswith("w=")), None)
+            width = next((spice.value(word[2:]) for word in words[6:] if word.lower().startswith("w=")), None)
             if width is None:
                 raise ParasiticsError(f"{path}:{number}: device without a readable w= {line.strip()!r}")
+
+            # a merged extraction (rimdrive merge) writes each device's equal fingers with m
+            copies = next((spice.value(word[2:]) for word in words[6:] if word.lower().startswith("m=")), 1.0)
+            if copies is None or copies < 1 or copies != int(copies):
+                raise ParasiticsError(f"{path}:{number}: device with an m= that is no count {line.strip()!r}")
             gate = words[2].upper()
-            gate_width[gate] = gate_width.get(gate, 0.0) + width * 1e6
+            gate_width[gate] = gate_width.get(gate, 0.0) + width * copies * 1e6
     if not capacitors:
         raise ParasiticsError(f"{path}: no capacitors, so it is no capacitance extraction")
     return capacitors, gate_width

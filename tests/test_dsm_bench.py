@@ -259,3 +259,20 @@ def test_resonator_energy_of_a_steady_tone_is_constant():
     energy = dsm_bench.resonator_energy(time, load, LRES, CRES)
     assert max(energy) == pytest.approx(LRES * 0.04 ** 2 / 2, rel=2e-3)
     assert min(energy) == pytest.approx(LRES * 0.04 ** 2 / 2, rel=2e-3)
+
+
+def test_inputs_hold_their_last_level_past_the_stop_time():
+    parts = [stream.pattern_part("rise_a", stream.SIGNOFF_PATTERNS["rise_a"], 11)]
+    text, stop_time = dsm_bench.inputs_text(parts, 1.2, BIT, EDGE, 2 * BIT)
+    print(text.splitlines()[-4:])
+
+    # ngspice stopped with a timestep too small where a source breakpoint fell on the stop time itself
+    sources = text.split("pwl(")[1:]
+    assert len(sources) == 2
+    for source in sources:
+        points = [line.split() for line in source.splitlines() if line.startswith("+ ") and len(line.split()) == 3]
+        last, before = points[-1], points[-2]
+        assert float(last[1]) == pytest.approx(stop_time + BIT)
+        assert last[2] == before[2]
+        assert all(float(point[1]) < stop_time for point in points[:-1])
+    assert f".csparam stop_time={stop_time:.6e}" in text

@@ -59,6 +59,8 @@ def test_coupling_is_counted_once_on_each_net():
     ("Cw9 VSS VSSA 1.6e-15", "", "no capacitance on net VSSA"),
     ("Cw13 VSS pda1 1.2e-15\n", "", "no capacitance on net PDA1"),
     ("w=8u l=0.13u pre_layout=0\nX3", "w=9u l=0.13u pre_layout=0\nX3", "devices on GPA are 25 um wide"),
+    ("w=8u l=0.13u pre_layout=0\nX3", "w=8u l=0.13u pre_layout=0 m=2\nX3", "devices on GPA are 32 um wide"),
+    ("w=8u l=0.13u pre_layout=0\nX3", "w=8u l=0.13u pre_layout=0 m=1.5\nX3", "m= that is no count"),
 ])
 def test_bad_extraction_fails(tmp_path, old, new, message):
     path = changed(tmp_path, old, new)
@@ -149,7 +151,7 @@ def test_missing_parasitics_file_fails(tmp_path):
 def test_estimate_of_the_real_extraction_matches_a_second_sum():
     # Build the extraction of design/hbridge.toml, because extraction output stays out of the tree
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    for command in (["make", "views"], ["signoff", "run", "signoff/hbridge.toml", "--only", "pex"]):
+    for command in (["make", "views", "merged"], ["signoff", "run", "signoff/hbridge.toml", "--only", "pex"]):
         print("running", " ".join(command))
         done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
         assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
@@ -369,18 +371,19 @@ def test_bad_cascode_tables_fail(tmp_path, old, new, message):
 
 
 def test_cascode_estimate_of_the_real_extraction_matches_the_committed_tables():
-    # Build the cascode's extraction, because extraction output stays out of the tree
+    # Build the cascode's extraction and its merged form, because extraction output stays out of the tree
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    work = ROOT / "build" / "test_cascode_pex"
-    commands = (["make", "cascode-views"],
-                ["signoff", "extract", "signoff/hbridge_cascode.toml", "--out", str(work / "log"),
-                 "--to", str(work / "extracted")])
-    for command in commands:
-        print("running", " ".join(command))
-        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
-        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    print("running make cascode-merged")
+    done = subprocess.run(["make", "cascode-merged"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=900)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     design = sizing.load(ROOT / "design" / "hbridge_cascode.toml")
-    found = parasitics.estimate(work / "extracted" / "hbridge.spice", design)
+    found = parasitics.estimate(ROOT / "build" / "cascode" / "magic" / "extracted" / "hbridge.spice", design)
+
+    # The merged extraction carries each device's fingers with m, and must give the same estimate
+    merged = parasitics.estimate(ROOT / "build" / "cascode" / "merged" / "hbridge.spice", design)
+    for kind, entry in found.items():
+        assert merged[kind]["ff_per_um"] == pytest.approx(entry["ff_per_um"], rel=1e-9), kind
 
     # The committed cascode tables must come from the cascode layout as it stands
     committed = parasitics.load(style="cascode")
