@@ -6,7 +6,8 @@ run that covers it. Rows R1 to R8 come from the first design review of the plan,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
 rows L1 to L4 from drawing and extracting the cascode layout, rows L5 to L7 from drawing sizings of the
-cascode space, and rows M1 to M5 from measuring the sizer against random search.
+cascode space, rows M1 to M5 from measuring the sizer against random search, and rows E1 to E3 from merging
+the extraction that sign-off simulates.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -362,8 +363,9 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - Between 28 and 33 of every 100 trials of the single leg's studies failed in ngspice with "timestep too
        small", so a third of each budget taught the sampler nothing.
      - medium
-     - None yet. The benches' solver options are those of sign-off, and a change to them needs its own check
-       against the extracted runs.
+     - In part (row E3). Of six failures run again, three stopped on the stream's stop time and now run through.
+       The other three stopped at input edge corners, and no single solver option mended all three, so the benches
+       keep ngspice's defaults.
      - the four studies of the sizing guide, section Sampler comparison; pending
        ``rimdrive:study:solver-failures``
    * - M5
@@ -374,3 +376,28 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        row the hand cut met, and with wire resistance no edge stalls. dsm_vds_peak and dsm_soa_peak stay missed.
      - ``signoff run`` in CI; the design note, sections Hand cut against the sized block and Wire resistance of
        the sized block
+   * - E1
+     - One sign-off of the cascode leg took about 45 minutes of simulation on 8 cores, because Magic extracts every
+       finger as a device (1,730), so the cascode could not be judged in CI.
+     - high
+     - ``rimdrive merge`` joins each device's equal fingers into one line with ``m``, and both sign-off
+       configurations simulate that netlist. The cascode's sign-off takes 253 s on 8 cores and runs in
+       ``make check``.
+     - ``tests/test_merge.py`` (areas by hand, a flipped finger in both orders, garbled lines, and the merged form
+       against the fingers in ngspice); the per-finger and merged periodic runs of the design note, section
+       Extraction that sign-off simulates
+   * - E2
+     - Joining fingers as one device of the summed width with ``ng`` fingers changes the kit's PSP gate charge: a
+       ten-finger PMOS's gate RC read 4.24 ps with the fingers' diffusion areas and 6.74 ps without them, against
+       5.44 ps as ten devices.
+     - high
+     - The merge uses ``m``, which ngspice runs exactly as the fingers. The schematic still writes ``ng`` without
+       diffusion sizes.
+     - ``tests/test_merge.py`` (ngspice run); pending ``rimdrive:model:finger-form``
+   * - E3
+     - Stream runs stopped in ngspice with "timestep too small" on their stop time, where the inputs' last
+       breakpoint fell.
+     - medium
+     - The inputs hold their last level one bit past the stop time.
+     - ``tests/test_dsm_bench.py`` (the inputs' last points); three failed stream runs of the design note, section
+       Extraction that sign-off simulates, run again

@@ -56,9 +56,10 @@ figure not yet met and every part of the design not built yet.
 | Stored studies side by side | `build/venv/bin/rimdrive studies NAME [NAME ...]` (with `--audit` for lost or twice-run trials) | one table row a study on stdout, and each study's audit; exit 1 when a trial was lost, run twice or left open |
 | Fronts of two rows over studies | `build/venv/bin/rimdrive fronts --study NAME --x ROW --y ROW --png FILE` | the non-dominated trials of each study as a table on stdout, and a plot |
 | Parasitic and area estimates for studies | `make parasitics` (`rimdrive parasitics --area`) | design/parasitics.toml |
-| Capacitance estimates of the cascode leg, outside CI | `make cascode-parasitics` (`signoff extract signoff/hbridge_cascode.toml`, then `rimdrive parasitics --design design/hbridge_cascode.toml`) | the `[capacitance.cascode.*]` tables of design/parasitics.toml |
+| Capacitance estimates of the cascode leg, outside CI | `make cascode-parasitics` (Magic's extraction from `make cascode-merged`, then `rimdrive parasitics --design design/hbridge_cascode.toml`) | the `[capacitance.cascode.*]` tables of design/parasitics.toml |
+| Merged extraction | `make merged` (`signoff extract` on a copy of signoff/hbridge.toml without its `extracted` key, then `rimdrive merge`) | build/magic/extracted/hbridge.spice (Magic's) and build/merged/hbridge.spice, which sign-off simulates |
 | Sign-off | `make signoff` (`signoff run signoff/hbridge.toml`) | build/signoff/hbridge/report.json and spec/table.md there |
-| Cascode leg's views and sign-off, outside CI | `make cascode-signoff` (`rimdrive netlist` and `layout/hbridge.py` on design/hbridge_cascode.toml, then `signoff run signoff/hbridge_cascode.toml`) | build/cascode/, build/signoff/hbridge_cascode/ |
+| Cascode leg's views and sign-off, which CI runs too | `make cascode-signoff` (`rimdrive netlist` and `layout/hbridge.py` on design/hbridge_cascode.toml, `make cascode-merged`, then `signoff run signoff/hbridge_cascode.toml`) | build/cascode/, build/signoff/hbridge_cascode/ |
 | Cascode leg's wire resistance, outside CI | `make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` | build/wire_cascode/ |
 | Planted fault patches | `make faults` (or `make update`, which also refreshes cells/) | tests/faults/*.patch, made from design/hbridge.toml |
 | Tests | `make test` | pytest |
@@ -104,66 +105,41 @@ The periodic bench runs 14.5 carrier periods (18.1 ns) and the stream bench the 
 tests/cases/dsm_signoff.stream (85.3 ns): four pattern parts of 48, 48, 56 and 56 bits, each settling for at least
 11 carrier periods, and a modulator segment of 64 bits. Both decks use a largest step of 2 ps, which halves the
 run time of 1 ps and moved no spec figure by more than 3% of its value on the extracted netlist at tt. Each run is
-one ngspice process on one thread. The capacitance-only extraction has one device per finger (446 devices).
+one ngspice process on one thread.
 
-| Run | Netlist | Step | Time | How it was measured |
-|---|---|---|---|---|
-| periodic bench at tt, alone | extracted | 2 ps | 88 s | `signoff sim signoff/hbridge.toml periodic --corner tt --samples 0 -j 1`, nothing else running, commit 78bebc0 |
-| stream bench at tt, alone | extracted | 2 ps | 490 s | `signoff sim signoff/hbridge.toml dsm --corner tt -j 1`, nothing else running, commit 78bebc0 |
-| periodic bench at tt, alone | extracted | 1 ps | 175 s | after the CI run of commit d3e826f |
-| periodic bench at tt | extracted | 1 ps | 148 s | four runs side by side on 8 cores, before commit cd14c55 |
-| periodic bench at tt | extracted | 2 ps | 75 s | same |
-| stream bench at tt | extracted | 1 ps | 1004 s | eight runs side by side on 8 cores, before commit cd14c55 |
-| stream bench at tt | extracted | 2 ps | 544 s | same |
-| stream bench, each corner | extracted | 2 ps | 512 s to 547 s | five `signoff sim` runs side by side, before commit cd14c55 |
-| stream bench at one corner | schematic | 1 ps | 67 s to 82 s | five runs side by side |
+Sign-off simulates the merged extraction, in which each device's equal fingers are one line with `m` (design note,
+section Extraction that sign-off simulates): 28 devices for the signed-off block and 36 for the cascode leg,
+against 488 and 1,730 fingers in Magic's extraction. The times below were taken on the code of commit bb9aed4 on 8
+cores, with one other ngspice run going; the `signoff sim` times include the extraction that it makes first.
 
-The alone times include the extraction that `signoff sim` makes first (about 8 s). One `signoff run` simulates the
-extracted netlist 35 times: the periodic bench at 5 corners, 20 mismatch samples and the 5 corners of the
-equal_driver_ratio fault's shoot_through row, and the stream bench at 5 corners. On a 2-core machine as fast as
-this one, the 30 periodic runs take about 30 x 88 s / 2 = 22 minutes and the 5 stream runs about 5 x 490 s / 2 =
-20.4 minutes, which comes to about 42 minutes of simulation. On 8 cores the CI run of commit 78bebc0 took 1195 s
-in all, of which `make check` took 940 s. Outside the simulations (set-up, tests, DRC, LVS, extraction and the
-characterisation) that comes to about 5.5 minutes, using the 71 s of `make check` that the CI run of commit
-cd14c55 spent outside its spec and faults checks. Allowing 8 minutes for that part on 2 cores, CI came to about
-51 minutes before the sizing layer, or 55 minutes if the last stream run ends alone.
+| Run | Time | How it was measured |
+|---|---|---|
+| signed-off block, periodic bench at tt | 9.2 s | `signoff sim signoff/hbridge.toml periodic --corner tt --samples 0 -j 1` |
+| signed-off block, stream bench at tt | 26.1 s | `signoff sim signoff/hbridge.toml dsm --corner tt -j 1` |
+| signed-off block, whole sign-off | 94 s | `make signoff JOBS=8` (spec 56 s, faults 27 s, DRC 38 s) |
+| cascode leg, periodic bench at tt | 36.8 s | `signoff sim signoff/hbridge_cascode.toml periodic --corner tt --samples 0 -j 1` |
+| cascode leg, stream bench at tt | 53.1 s | `signoff sim signoff/hbridge_cascode.toml dsm --corner tt -j 1` |
+| cascode leg, whole sign-off | 253 s | `make cascode-signoff JOBS=8`, drawing and extraction included (spec 88 s, faults 74 s, DRC 141 s) |
+| cascode leg, periodic bench at ss_hot, ngspice alone | 4.9 s merged, 326 s per finger | `rimdrive periodic --netlist`, four runs side by side |
 
-The sizing layer adds its tests and the short study of `make size-short`. In the clean-clone CI run of commit
-1c7137a on 8 cores, with nothing else running, the test run took 149 s against 67 s before, because the resume
-and two-worker tests wait for heartbeats to expire, and the short study took 101 s. The short study runs its two
-workers on two cores either way, and the tests take about 2.5 minutes more on 2 cores, so CI comes to about 55
-minutes, or 59 minutes if the last stream run ends alone. That is inside the 60-minute budget with little to
-spare, so a longer deck or stream must be timed again before it lands. That CI run took 1602 s for `make
-check` in all.
+Before the merge, the per-finger extraction took 56 s a periodic and 319 s a stream run for the signed-off block
+(layout of commit 14cf1b0, alone) and 276 s to 316 s a periodic and about 1,700 s a stream run for the cascode
+(layout of commit 744eaac, beside eight to fourteen other runs), so one cascode sign-off took about 45 minutes of
+simulation on 8 cores.
 
-The sized block that replaced the hand cut was timed the same way on the layout of commit 14cf1b0, nothing else
-running: the periodic bench at tt took 56 s and the stream bench at tt 319 s (`signoff sim ... -j 1`, extraction
-included). On 2 cores its 30 periodic and 5 stream runs come to about 30 x 56 s / 2 + 5 x 319 s / 2 = 27 minutes,
-and with the tests (about 4.2 minutes in the clean-clone CI runs of commit 960d50b), the short study and 8 minutes
-for the rest, CI comes to about 42 minutes. Those two CI runs, side by side on 8 cores, took 1475 s and 1478 s for
-`make check`.
+On a 2-core machine as fast as this one, the spec and faults checks take at most four times their 8-core time,
+and the other checks about the same time, because DRC, LVS and extraction run on one core. The two sign-off runs
+then come to about 6.5 and 15 minutes. With the tests (about 3.7 minutes on 8 cores, mostly one process), the
+short study (about 1 minute), the characterisation and comparison and the set-up, CI comes to about 30 minutes.
 
 With wire resistance extracted as well (`parasitics = "rc"`, 4,474 resistors) a run takes about twice as long:
 the stream bench's four pattern parts took 993 s to 1171 s against 550 s to 580 s on the capacitance-only
 extraction, each set run five corners side by side with about eight other runs on 8 cores (`make -j wire` and
-`rimdrive stream --parts`, with the code of commit 78bebc0). Sign-off therefore uses the capacitance-only
-extraction, and the resistance is checked outside CI (design note, section Wire resistance).
-
-The cascode leg of design/hbridge_cascode.toml extracts to 1,730 devices (one per finger) against the single
-leg's 446, and to 16,620 resistors with `parasitics = "rc"`. Its runs were timed on the layout of commit 744eaac,
-each beside eight to fourteen other runs on 8 cores:
-
-| Run | Netlist | Time | How it was measured |
-|---|---|---|---|
-| periodic bench, each of 23 runs | extracted | 276 s to 316 s | `signoff run signoff/hbridge_cascode.toml -j 6`, corners and mismatch samples |
-| stream bench, each corner | extracted | 1676 s and 1762 s for two corners; the other three ran past signoff's 30 minutes | same run |
-| periodic bench at tt and ss_hot | extracted with resistance | 698 s and 853 s | `make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` |
-| stream pattern parts at tt | extracted with resistance | 3006 s | same |
-
-One `signoff run` of the cascode would simulate its extraction about 40 times, the single_leg fault's stream runs
-included. On 8 cores that is about 45 minutes of simulation, and on 2 cores about 2.5 hours, so the cascode can't
-be signed off in CI as it is drawn today, even if its rows were met (signoff/pending, row rimdrive:runtime:cascode).
-signoff/hbridge_cascode.toml sets `patience = 3`, which triples signoff's time-outs, for runs outside CI.
+`rimdrive stream --parts`, with the code of commit 78bebc0). The resistance extraction splits the fingers' nets,
+so it is not merged, and it is checked outside CI (design note, section Wire resistance). The cascode leg's
+resistance extraction holds 16,620 resistors, and its periodic bench took 698 s and 853 s at tt and ss_hot and its
+stream pattern parts 3006 s at tt (`make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` on the layout of
+commit 744eaac). signoff/hbridge_cascode.toml sets `patience = 3`, which triples signoff's time-outs.
 
 ## Layout of the repository
 

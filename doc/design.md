@@ -160,6 +160,60 @@ ff_cold (1.37 V against 1.5 V), where the gate-drain coupling of the fast last s
 rail. The periodic edges fall near the zero of the load current, so these rows say little about switching against
 load current, which the stream bench judges (rows dsm_t_switch, dsm_vds_peak and dsm_soa_peak).
 
+## Extraction that sign-off simulates
+
+Magic extracts every finger of the layout as a device of its own, 488 for the signed-off block and 1,730 for the
+cascode leg, and ngspice spends most of a run on them. `rimdrive merge` therefore joins the fingers that share
+their four nets, their model, their width and length into one line with `m` set to their count, and sign-off
+simulates that netlist (`extracted` in each sign-off configuration, built by `make merged` and `make
+cascode-merged` from Magic's extraction of a copy of the configuration without that key). The drain and source
+areas and perimeters are averaged over the joined fingers, with a finger whose drain is the others' source counted
+the other way round, so the junction capacitance of the whole device is kept. A finger whose source area is 0
+(Magic gives the whole shared source diffusion of each bias decoupling device to one of its fingers) keeps the
+kit's own formula and is joined only with others of that kind. The capacitors are copied as they are. The
+signed-off block merges to the 28 devices of its schematic, and the cascode leg to 36, its schematic's 34 and one
+more line for each bias decoupling device, whose fingers are of both kinds.
+
+The fingers must be joined with `m` and not as one device of the summed width with `ng` fingers, because the kit's
+PSP model does not treat the two alike. A 100 um PMOS of ten 10 um fingers, its gate driven from 1.2 V to 0 V
+through 100 ohm at tt, reaches 50% 5.44 ps after the step as ten devices and as one device with `m=10`, 4.24 ps as
+`w=100u ng=10` with the fingers' summed diffusion areas, and 6.74 ps as `w=100u ng=10` with no areas, which is how
+the schematic writes its stages. tests/test_merge.py runs a hand-written extraction of seven fingers and its merged
+form through ngspice and holds both crossings within 0.01 ps. In that case the schematic's form carried about a
+quarter more gate charge than the layout's fingers. NMOS stages and other corners were not measured
+(signoff/pending, row rimdrive:model:finger-form).
+
+The merged and the per-finger extraction of the cascode leg (Magic's extraction of the layout of commit bb9aed4)
+were run side by side with `rimdrive periodic`. Every figure of the bench agrees within 0.2%, edges and stalls
+included, except the shoot-through, which differs by 7% at ss_hot and 0.5% at ff_cold. It is the peak of a narrow
+overlap current, which the two runs sample at different time points.
+
+| Figure | ss_hot, per finger | ss_hot, merged | ff_cold, per finger | ff_cold, merged |
+|---|---|---|---|---|
+| pout_dbm | 13.363 | 13.363 | 16.441 | 16.441 |
+| eta_total_pct | 38.593 | 38.593 | 45.297 | 45.297 |
+| shoot_through_pct | 3.024 | 2.798 | 0.00090 | 0.00091 |
+| t_sw_ps | 365.97 (4 edges stall) | 365.97 (4 edges stall) | 27.745 | 27.745 |
+| vds_peak_v | 0.7527 | 0.7527 | 0.9963 | 0.9964 |
+| soa_peak_v | 1.1493 | 1.1493 | 1.3772 | 1.3772 |
+| ngspice time | 326 s | 4.9 s | 311 s | 4.1 s |
+
+For the signed-off block, the sign-off run on the merged extraction (`make signoff` on the code of commit bb9aed4)
+gave the figures of its per-finger run (section Hand cut against the sized block) to the digits of that table on
+every periodic and stream row at every corner, for example dsm_vds_peak 1.619 V at ff_cold and 1.501 V at ss_hot,
+dsm_shoot_through 5.748% at ff_cold and t_switch 45.27 ps at ss_hot. Only the mismatch row moved, to 0.92% from
+0.87%, because the kit draws the width and length mismatch of an instance once for all its `m` copies, where the
+per-finger netlist draws it for every finger. The merged netlist thus draws mismatch once a stage, as the schematic
+does, which spreads the samples wider.
+
+The stream runs that stopped in ngspice with "timestep too small" were traced in part to the bench. Three of the
+six failures that were run again (two of CI's short study, three of a 16-trial study at ff_cold with seed 2, and
+the single_leg fault's copy at ss_hot) stopped on the stream's stop time, because the last breakpoint of the
+input sources fell on it. The inputs now hold their last level one bit past the stop time, and the three runs go
+through. The other three stopped at the corner of an input edge, 2.8 ns, 45.9 ns and 58.4 ns into the run. Each
+went through with one of `method=gear`, `abstol=1e-10`, `trtol=1` or `gmin=1e-11`, but no single option mended
+all three, so the benches keep ngspice's defaults (signoff/pending, row rimdrive:study:solver-failures).
+
 ## Hand cut against the sized block
 
 The sized block is trial 87 of the study tpe100 (sizing guide, section Sampler comparison): wn 460 um, wp 850
@@ -582,9 +636,9 @@ stay pending until the cascode layout is signed off.
 ### What stands open
 
 The cut meets every row on the schematic only. Its layout (section Cascode layout) misses the area row by a factor
-of four and stalls its rises at ss_hot, so the single leg stays the signed-off block. The cascode's sign-off in CI,
-the single_leg fault that comes with it, the ss_hot edge and the junctions that the extraction leaves out each
-stand in signoff/pending.
+of four and stalls its rises at ss_hot, so the single leg stays the signed-off block. CI runs the cascode's own
+sign-off beside it. The single_leg fault that comes with it, the ss_hot edge and the junctions that the extraction
+leaves out each stand in signoff/pending.
 
 No other cascode sizing of the study's space does better with the layout generator as it is (sizing guide,
 section Cascode area). With the 1000 um of bias decoupling that keeps the bias settled, the smallest cascode it
@@ -691,9 +745,19 @@ sets `patience = 3` for that reason.
 | vbp_move_mv, vbn_move_mv | | 64.3, 40.3 | 57.9, 40.6 | 71.7, 39.9 | 65.8, 40.6 | 62.6, 40.2 |
 
 The single_leg fault turns this block into a single leg of the rail-side widths. In a copy of the project with
-its patch applied, `signoff sim signoff/hbridge_cascode.toml dsm` read dsm_vds_peak 1.509 V to 1.610 V, missed at
-all five corners, against 1.183 V to 1.221 V above, so the fault fails the row by value. The faults check itself
-was not run again after its build was mended to commit the copy's built schematic.
+its patch applied, `signoff sim signoff/hbridge_cascode.toml dsm` read dsm_vds_peak 1.509 V to 1.610 V on the
+per-finger extraction, missed at all five corners, against 1.183 V to 1.221 V above, so the fault fails the row by
+value.
+
+Since the merged extraction (section Extraction that sign-off simulates), the cascode's whole sign-off takes about
+4 minutes on 8 cores, and CI runs it in `make check` beside the signed-off block's. Its run on the code of commit
+bb9aed4 (`make cascode-signoff`, 253 s with the drawing and the extraction) passed DRC, LVS, extraction, the
+rebuilt netlist and the lock, met 11 of its 14 rows and missed the area row and both edge rows at ss_hot (366.0 ps
+periodic and 937.5 ps on the stream), each of which stands in signoff/pending. Its stream rows agree with the
+per-finger run above within 0.005 V and 0.2 ps, except dsm_shoot_through, which read 4.67% at tt against 5.75% (2.19% to 5.98% over the
+corners). The faults check planted single_leg: the copy read dsm_vds_peak 1.565 V at tt, 1.610 V at ff_cold,
+1.598 V at sf and 1.541 V at fs, but its stream run at ss_hot stopped in ngspice with "timestep too small", so the
+check counts no catch (signoff/pending, row hbridge_cascode:faults:single_leg).
 
 The cascode holds every terminal pair inside 1.5 V on both benches, 0.12 V inside at ff_cold, which the single
 leg can't (1.630 V on the stream at sf). The bias nets move by at most 71.7 mV on the stream, inside the 100 mV of

@@ -494,7 +494,10 @@ crowbar current.
 Between 28 and 33 trials of each study failed, 125 of the 400, every one with ngspice's "timestep too small" on
 a switch node or a supply branch, mostly in the stream bench at ff_cold and sf (counted in each study's printed
 progress). A failed trial counts as infeasible, so each study had only 67 to 72 trials that ran, and the
-samplers learn nothing from the rest (signoff/pending, row rimdrive:study:solver-failures). The nearest trial of tpe100 (trial 87: wn 460 um, wp 850 um, 3 stages, first stage 23 um, pull-up
+samplers learn nothing from the rest (signoff/pending, row rimdrive:study:solver-failures). These studies ran
+before the stream inputs were made to hold past the stop time: of six later failures run again, three had stopped
+on the stop time and run through with that change (design note, section Extraction that sign-off simulates), and
+how many of the 125 it would mend was not measured. The nearest trial of tpe100 (trial 87: wn 460 um, wp 850 um, 3 stages, first stage 23 um, pull-up
 ratios 3, 3.5, 2.5, pull-down ratios 1.25, 4, 2.5) meets every judged row with its margin except dsm_vds_peak and
 dsm_soa_peak (1.629 V at ff_cold), and it is compared with the hand cut on its own extraction in the design note
 (section Hand cut against the sized block).
