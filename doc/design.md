@@ -198,6 +198,10 @@ overlap current, which the two runs sample at different time points.
 | soa_peak_v | 1.1493 | 1.1493 | 1.3772 | 1.3772 |
 | ngspice time | 326 s | 4.9 s | 311 s | 4.1 s |
 
+The whole stream bench at tt (`rimdrive stream --corner tt` on both netlists, run side by side) agrees the same
+way: t_sw 51.709 ps and 51.710 ps, vds_peak 1.1802 V and 1.1807 V, soa_peak 1.2890 V both, and shoot-through
+4.82% and 4.67%. The per-finger run took 1,518 s and the merged one 23.8 s.
+
 For the signed-off block, the sign-off run on the merged extraction (`make signoff` on the code of commit bb9aed4)
 gave the figures of its per-finger run (section Hand cut against the sized block) to the digits of that table on
 every periodic and stream row at every corner, for example dsm_vds_peak 1.619 V at ff_cold and 1.501 V at ss_hot,
@@ -755,7 +759,8 @@ bb9aed4 (`make cascode-signoff`, 253 s with the drawing and the extraction) pass
 rebuilt netlist and the lock, met 11 of its 14 rows and missed the area row and both edge rows at ss_hot (366.0 ps
 periodic and 937.5 ps on the stream), each of which stands in signoff/pending. Its stream rows agree with the
 per-finger run above within 0.005 V and 0.2 ps, except dsm_shoot_through, which read 4.67% at tt against 5.75% (2.19% to 5.98% over the
-corners). The faults check planted single_leg: the copy read dsm_vds_peak 1.565 V at tt, 1.610 V at ff_cold,
+corners). A per-finger stream run at tt on the same code read 4.82% (section Extraction that sign-off simulates),
+so most of that difference comes from the code since commit 744eaac, not from the merge. The faults check planted single_leg: the copy read dsm_vds_peak 1.565 V at tt, 1.610 V at ff_cold,
 1.598 V at sf and 1.541 V at fs, but its stream run at ss_hot stopped in ngspice with "timestep too small", so the
 check counts no catch (signoff/pending, row hbridge_cascode:faults:single_leg).
 
@@ -859,6 +864,39 @@ is 41.6 ps; its capacitance-only extraction meets dsm_t_switch at ss_hot in sign
 with wire resistance stalls four of those edges (section Wire resistance). The trial netlist, which lumps each
 net's wiring to ground, reads these edges slower than the capacitance-only extraction does, but the cascode's own
 extraction stalls them as well (937.5 ps, section Results after extraction).
+
+### Wiring capacitance against the ss_hot edge
+
+The merged extraction runs the stream's pattern parts in under a minute, so the share of the extracted wiring in
+the ss_hot stall was measured on it directly. Each run took the merged extraction of the layout of commit bb9aed4,
+set the capacitors that touch one group of nets to 0 (or scaled them), and ran `rimdrive stream --corner ss_hot
+--parts rise_b,rise_a,fall_a,fall_b` and `rimdrive periodic --corner ss_hot` on it. The wiring on those nets is
+1.57 pF on each PMOS switch gate, 0.48 pF on each NMOS switch gate, 0.89 pF on PUA2, 2.63 pF on each PMOS inner
+net, 1.35 pF on each NMOS inner net and 2.28 pF on each switch node.
+
+| Capacitors set to 0 | Periodic t_sw at ss_hot, ps | Stream t_sw at ss_hot, ps | Stream shoot-through |
+|---|---|---|---|
+| none | 366.0 (stall) | 937.5 (stall) | 4.11% |
+| PMOS inner nets | 42.3 | 937.5 (stall) | 4.16% |
+| NMOS inner nets | 47.7 | 937.5 (stall) | 4.77% |
+| switch nodes | 41.6 | 937.5 (stall) | 4.21% |
+| PMOS switch gates | 53.4 | 651.7 (stall) | 1.51% |
+| pull-up chain nets | 58.6 | 715.3 (stall) | 35.8% |
+| NMOS switch gates | 371.6 (stall) | 937.5 (stall) | 9.92% |
+| pull-down chain nets | 428.9 (stall) | 937.5 (stall) | 40.1% |
+| every chain net and switch gate | | 711.2 (stall) | 1.44% |
+| inner nets and switch nodes | 38.7 | 634.3 (stall) | 4.66% |
+| every chain net, switch gate and inner net | 34.8 | 71.7 | 1.75% |
+| every capacitor, halved | 45.5 | 667.9 (stall) | 2.69% |
+
+The periodic rise at ss_hot stalls by a small margin, and taking the wiring off any one of five groups brings it
+back. Taking it off one chain only shifts the gate gap and raises the stream's shoot-through. The stream's hard rises need both the drive nets' and the inner nets' wiring gone, and half of all the
+wiring still stalls them. Stronger chains on the same wiring do not help: with every chain stage's finger count
+multiplied by 1.5 or 2 the stream still stalled at ss_hot (641.4 ps and 672.3 ps), and with the doubled chains
+the rises of the rise_a part crossed half supply 300 ps to 320 ps after their command, about 120 ps after the
+PMOS switch gate. The ss_hot edge therefore needs far less wiring on the gate, chain and inner nets, which the
+wide bars and plates of this floorplan carry for their design currents, so it asks for the same denser floorplan
+as the area row (signoff/pending, rows rimdrive:layout:cascode and rimdrive:design:cascode-ss-hot-edge).
 
 ### Wire resistance
 
