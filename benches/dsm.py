@@ -29,6 +29,8 @@ def main(argv=None):
     parser.add_argument("--design-only-figures", action="store_true", help="also print per-leg edges")
     parser.add_argument("--measure-only", action="store_true", help="measure the run folder again without simulating")
     parser.add_argument("--max-step", help="largest time step, with unit (1p)")
+    parser.add_argument("--second-run", action="store_true",
+                        help="run the deck once more with 1 Tohm shunts if ngspice stops it with a timestep too small")
     parser.add_argument("--design", default=str(runner.DESIGN),
                         help="sizing file that gives a cascode leg's bias (default design/hbridge.toml)")
     args = parser.parse_args(argv)
@@ -59,7 +61,8 @@ def main(argv=None):
             names = ", ".join(f"{part.name} ({len(part.levels)})" for part in parts)
             say(f"stream {Path(args.stream).name}: {names} bits; running ngspice in {run_dir}")
             began = monotonic()
-            runner.simulate(run_dir, DECK.name, ("dsm.txt", "switches.txt", "nodes.txt", "window.txt"))
+            runner.simulate(run_dir, DECK.name, ("dsm.txt", "switches.txt", "nodes.txt", "window.txt"), say,
+                            second_run=args.second_run)
             say(f"ngspice finished in {monotonic() - began:.1f} s")
         else:
             parts = dsm_bench.read_parts(used)

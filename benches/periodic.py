@@ -65,6 +65,8 @@ def main(argv=None):
     parser.add_argument("--settle-periods", type=int)
     parser.add_argument("--measure-periods", type=int)
     parser.add_argument("--max-step", help="largest time step, with unit (1p)")
+    parser.add_argument("--second-run", action="store_true",
+                        help="run the deck once more with 1 Tohm shunts if ngspice stops it with a timestep too small")
     parser.add_argument("--design", default=str(runner.DESIGN),
                         help="sizing file that gives a cascode leg's bias (default design/hbridge.toml)")
     args = parser.parse_args(argv)
@@ -85,7 +87,8 @@ def main(argv=None):
             runner.write_deck(DECK, run_dir, {name: value for name, value in overrides.items() if value is not None})
             say(f"running ngspice in {run_dir}")
             began = monotonic()
-            runner.simulate(run_dir, DECK.name, ("periodic.txt", "switches.txt", "nodes.txt", "window.txt"))
+            runner.simulate(run_dir, DECK.name, ("periodic.txt", "switches.txt", "nodes.txt", "window.txt"), say,
+                            second_run=args.second_run)
             say(f"ngspice finished in {monotonic() - began:.1f} s")
 
         runner.report(figures(run_dir, where.vdd, parts, bias, args.design_only_figures))

@@ -6,7 +6,7 @@ run that covers it. Rows R1 to R8 come from the first design review of the plan,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
 rows L1 to L4 from drawing and extracting the cascode layout, rows L5 to L7 from drawing sizings of the
-cascode space, rows M1 to M5 from measuring the sizer against random search, and rows E1 to E3 from merging
+cascode space, rows M1 to M5 from measuring the sizer against random search, and rows E1 to E4 from merging
 the extraction that sign-off simulates.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
@@ -363,9 +363,9 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - Between 28 and 33 of every 100 trials of the single leg's studies failed in ngspice with "timestep too
        small", so a third of each budget taught the sampler nothing.
      - medium
-     - In part (row E3). Of six failures run again, three stopped on the stream's stop time and now run through.
-       The other three stopped at input edge corners, and no single solver option mended all three, so the benches
-       keep ngspice's defaults.
+     - In part (rows E3 and E4). Stops on the stream's stop time are mended, and a trial runs a deck that stops
+       at an input edge once more with 1 Tohm shunts. No solver option that was tried mends every such stop
+       without moving the figures, so the benches keep ngspice's defaults.
      - the four studies of the sizing guide, section Sampler comparison; pending
        ``rimdrive:study:solver-failures``
    * - M5
@@ -401,3 +401,14 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - The inputs hold their last level one bit past the stop time.
      - ``tests/test_dsm_bench.py`` (the inputs' last points); three failed stream runs of the design note, section
        Extraction that sign-off simulates, run again
+   * - E4
+     - Stream and periodic runs stopped with "timestep too small" at the corner of an input edge, in about a
+       quarter of a study's trials, and the stops moved with any change to the run. Damping the trapezoidal rule
+       (``xmu=0.3``) mended seven of seven but lowered pout by 0.16 dB and raised dsm_shoot_through from 5.75% to
+       7.82% on the signed-off block.
+     - medium
+     - A trial runs a stopped deck once more with 1 Tohm from every node to ground (``rshunt=1e12``), which left
+       every figure of both benches of the signed-off block as it was. A 16-trial study lost 2 trials against 4.
+       Sign-off voids a run with any ngspice error and gets no second run.
+     - ``tests/test_second_run.py`` (a fake ngspice that stops once, twice, with another error, or not at all, and
+       the trial's request); the runs of the design note, section Extraction that sign-off simulates

@@ -358,10 +358,41 @@ def deck_param(path, name):
     return parse_value(found[0], name)
 
 
-def simulate(run_dir, deck_name, outputs):
+# A second run of a deck that stopped with a timestep too small puts 1 Tohm from every node to ground, which moves
+# ngspice's time points and, on the sign-off runs of the signed-off block, left every figure as it was to its last
+# printed digit (design note, section Extraction that sign-off simulates)
+SECOND_RUN = ".options rshunt=1e12"
+SECOND_PREFIX = "shunted_"
+
+
+def simulate(run_dir, deck_name, outputs, say=None, second_run=False):
+    """Run a deck, and with second_run run it once more with shunts if ngspice stopped it with a timestep too small.
+
+    Sign-off voids a run with any ngspice error, so only the sizing studies ask for the second run."""
     for name in outputs:
         (run_dir / name).unlink(missing_ok=True)
-    bench.run_ngspice(run_dir, deck_name, log_name="ngspice.log")
+    try:
+        bench.run_ngspice(run_dir, deck_name, log_name="ngspice.log")
+        return False
+    except BenchError as error:
+        if not second_run or "timestep too small" not in str(error).lower():
+            raise
+        first = str(error).replace(" (see ngspice.log)", "")
+
+    # keep the first log and write the deck again with the shunts under its title line
+    (run_dir / "ngspice.log").replace(run_dir / "ngspice_first.log")
+    for name in outputs:
+        (run_dir / name).unlink(missing_ok=True)
+    title, _, rest = (run_dir / deck_name).read_text().partition("\n")
+    second = SECOND_PREFIX + deck_name
+    (run_dir / second).write_text(f"{title}\n{SECOND_RUN}\n{rest}")
+    if say:
+        say(f"{first}; running {second} with 1 Tohm from every node to ground (first log in ngspice_first.log)")
+    try:
+        bench.run_ngspice(run_dir, second, log_name="ngspice.log")
+    except BenchError as error:
+        raise BenchError(f"{error}, after a first run that stopped the same way (ngspice_first.log)") from None
+    return True
 
 
 def read_printed(path, names):

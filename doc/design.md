@@ -214,9 +214,20 @@ The stream runs that stopped in ngspice with "timestep too small" were traced in
 six failures that were run again (two of CI's short study, three of a 16-trial study at ff_cold with seed 2, and
 the single_leg fault's copy at ss_hot) stopped on the stream's stop time, because the last breakpoint of the
 input sources fell on it. The inputs now hold their last level one bit past the stop time, and the three runs go
-through. The other three stopped at the corner of an input edge, 2.8 ns, 45.9 ns and 58.4 ns into the run. Each
-went through with one of `method=gear`, `abstol=1e-10`, `trtol=1` or `gmin=1e-11`, but no single option mended
-all three, so the benches keep ngspice's defaults (signoff/pending, row rimdrive:study:solver-failures).
+through. The other stops fall on the corner of an input edge, and they move with any change to the run. Seven
+such stops were run again with one ngspice option each (the three above and four of a 16-trial study with seed
+3). `xmu=0.3`, which damps the trapezoidal rule, mended all seven and `rshunt=1e12` five of them. On the first
+three, `method=gear` and `abstol=1e-10` mended two each, and `reltol=1e-4`, `chgtol=1e-16`, `vntol=1e-5` and a
+1 ps largest step none. The damping also damps the load's resonator: on the signed-off block's merged extraction (`signoff sim` of both
+benches at the five corners, code of commit 36ac13e) `xmu=0.3` lowered pout at ss_hot from 13.74 dBm to 13.58 dBm
+and eta_total from 56.6% to 55.2%, and raised dsm_shoot_through at ff_cold from 5.75% to 7.82%, so it is not used.
+The shunts of `rshunt=1e12` (1 Tohm from every node to ground) left every figure of the same runs as it was to its
+last printed digit. With the shunts in both decks the seed-3 study still lost 4 of its 16 trials, as without
+them, but partly other ones. The benches therefore keep ngspice's defaults, and a sizing study runs a deck that
+ngspice stops with a timestep too small once more with the shunts (the benches' `--second-run`, which every trial
+passes): the seed-3 study then lost 2 trials, after 4 second runs. Sign-off voids a run with any ngspice error, so
+its runs get no second run, and the single_leg fault's stream run at ss_hot still stops (signoff/pending, row
+rimdrive:study:solver-failures).
 
 ## Hand cut against the sized block
 

@@ -119,7 +119,10 @@ them.
 
 A run that fails (an ngspice error, a missing or garbled figure, a runner that exits with an error) makes its
 trial infeasible. The trial is printed with the failure, the bench, the corner and the run folder, and it never
-counts as a pass.
+counts as a pass. A deck that ngspice stops with "timestep too small" is first run once more with 1 Tohm from
+every node to ground, which moves ngspice's time points and leaves the figures as they were (design note, section
+Extraction that sign-off simulates). The first run's log stays in the run folder as ngspice_first.log, and the
+runner's log says that the deck ran twice. Only a second stop fails the run.
 
 A bench run that hangs is stopped by a watchdog. Each runner of a trial starts in a session of its own, and when
 it is still going after `--watchdog` seconds (3600 by default) it is killed with its ngspice. The trial then fails
@@ -495,9 +498,9 @@ Between 28 and 33 trials of each study failed, 125 of the 400, every one with ng
 a switch node or a supply branch, mostly in the stream bench at ff_cold and sf (counted in each study's printed
 progress). A failed trial counts as infeasible, so each study had only 67 to 72 trials that ran, and the
 samplers learn nothing from the rest (signoff/pending, row rimdrive:study:solver-failures). These studies ran
-before the stream inputs were made to hold past the stop time: of six later failures run again, three had stopped
-on the stop time and run through with that change (design note, section Extraction that sign-off simulates), and
-how many of the 125 it would mend was not measured. The nearest trial of tpe100 (trial 87: wn 460 um, wp 850 um, 3 stages, first stage 23 um, pull-up
+before the stream inputs were made to hold past the stop time and before a trial ran a stopped deck a second time
+with 1 Tohm shunts (design note, section Extraction that sign-off simulates). A 16-trial study at seed 3 lost 4
+trials without the second run and 2 with it, and how many of the 125 both changes would mend was not measured. The nearest trial of tpe100 (trial 87: wn 460 um, wp 850 um, 3 stages, first stage 23 um, pull-up
 ratios 3, 3.5, 2.5, pull-down ratios 1.25, 4, 2.5) meets every judged row with its margin except dsm_vds_peak and
 dsm_soa_peak (1.629 V at ff_cold), and it is compared with the hand cut on its own extraction in the design note
 (section Hand cut against the sized block).
