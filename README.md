@@ -116,7 +116,7 @@ cores, with one other ngspice run going; the `signoff sim` times include the ext
 |---|---|---|
 | signed-off block, periodic bench at tt | 9.2 s | `signoff sim signoff/hbridge.toml periodic --corner tt --samples 0 -j 1` |
 | signed-off block, stream bench at tt | 26.1 s | `signoff sim signoff/hbridge.toml dsm --corner tt -j 1` |
-| signed-off block, whole sign-off | 94 s | `make signoff JOBS=8` (spec 56 s, faults 27 s, DRC 38 s) |
+| signed-off block, whole sign-off | 72 s | `make signoff JOBS=8` with the views built (spec 44 s, faults 26 s, DRC 33 s) |
 | cascode leg, periodic bench at tt | 36.8 s | `signoff sim signoff/hbridge_cascode.toml periodic --corner tt --samples 0 -j 1` |
 | cascode leg, stream bench at tt | 53.1 s | `signoff sim signoff/hbridge_cascode.toml dsm --corner tt -j 1` |
 | cascode leg, whole sign-off | 253 s | `make cascode-signoff JOBS=8`, drawing and extraction included (spec 88 s, faults 74 s, DRC 141 s) |
@@ -129,17 +129,18 @@ simulation on 8 cores.
 
 On a 2-core machine as fast as this one, the spec and faults checks take at most four times their 8-core time,
 and the other checks about the same time, because DRC, LVS and extraction run on one core. The two sign-off runs
-then come to about 6.5 and 15 minutes. With the tests (about 3.7 minutes on 8 cores, mostly one process), the
+then come to about 5 and 15 minutes. With the tests (about 3.7 minutes on 8 cores, mostly one process), the
 short study (about 1 minute), the characterisation and comparison and the set-up, CI comes to about 30 minutes.
+The clean-clone CI runs of commit a96ff1c, two side by side on 8 cores, took 753 s and 742 s for `make check`.
 
 With wire resistance extracted as well (`parasitics = "rc"`, 4,474 resistors) a run takes about twice as long:
 the stream bench's four pattern parts took 993 s to 1171 s against 550 s to 580 s on the capacitance-only
 extraction, each set run five corners side by side with about eight other runs on 8 cores (`make -j wire` and
 `rimdrive stream --parts`, with the code of commit 78bebc0). The resistance extraction splits the fingers' nets,
 so it is not merged, and it is checked outside CI (design note, section Wire resistance). The cascode leg's
-resistance extraction holds 16,620 resistors, and its periodic bench took 698 s and 853 s at tt and ss_hot and its
-stream pattern parts 3006 s at tt (`make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` on the layout of
-commit 744eaac). signoff/hbridge_cascode.toml sets `patience = 3`, which triples signoff's time-outs.
+resistance extraction holds 16,620 resistors, and with its ten runs side by side on 8 cores its periodic bench took
+1,427 s to 1,824 s and its stream pattern parts 4,220 s to 5,751 s (`make -j wire WIRE=build/wire_cascode
+WIRE_BLOCK=cascode` on the layout of commit a96ff1c). signoff/hbridge_cascode.toml sets `patience = 3`, which triples signoff's time-outs.
 
 ## Layout of the repository
 

@@ -911,23 +911,27 @@ as the area row (signoff/pending, rows rimdrive:layout:cascode and rimdrive:desi
 
 ### Wire resistance
 
-`make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` extracted the cascode layout of commit 744eaac with
-resistance (16,620 resistors) and ran the periodic bench at the five corners and the stream's pattern parts at tt
-and ss_hot. The stream's pattern parts at ff_cold, sf and fs were stopped unfinished to free the machine, so they
-were not run. The figures in parentheses are the capacitance-only ones of the tables above.
+`make -j wire WIRE=build/wire_cascode WIRE_BLOCK=cascode` extracted the cascode layout of commit a96ff1c with
+resistance (16,620 resistors, not merged, because the resistors split the fingers' nets) and ran the periodic
+bench and the stream's pattern parts at the five corners, ten runs side by side on 8 cores (1,427 s to 1,824 s a
+periodic run, 4,220 s to 5,751 s a stream run). The figures in parentheses are the capacitance-only ones of the
+sign-off run of commit bb9aed4 (section Results after extraction).
 
 | Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| pout_dbm | at least 12 | 14.80 (15.18) | 12.97 (13.36) | 16.06 (16.44) | 14.86 (15.25) | 14.72 (15.10) |
-| eta_drain_pct | at least 45 | 64.2 (67.4) | 59.5 (62.6) | 65.9 (69.4) | 64.5 (67.9) | 63.7 (67.0) |
-| eta_total_pct | at least 30 | 40.7 (43.3) | 36.2 (38.5) | 42.5 (45.3) | 41.1 (43.7) | 40.4 (42.9) |
-| shoot_through_pct | at most 10 | 1.20 (0.14) | 6.58 (2.87) | 0.27 (0.00) | 0.47 (0.08) | 2.31 (0.21) |
-| t_sw_ps | at most 80 | 35.9 (31.8) | 354.4 (363.9) | 34.2 (27.8) | 38.6 (33.3) | 39.9 (36.0) |
-| vds_peak_v | at most 1.5 | 0.776 (0.794) | 0.758 (0.752) | 0.962 (0.996) | 0.810 (0.829) | 0.789 (0.786) |
-| soa_peak_v | at most 1.5 | 1.259 (1.265) | 1.142 (1.148) | 1.370 (1.376) | 1.259 (1.266) | 1.257 (1.262) |
-| stream pattern parts, shoot_through_pct | at most 10 | 11.41 | 9.34 | not run | not run | not run |
-| stream pattern parts, t_sw_ps | at most 80 | 57.5 | 937.5 (stall) | not run | not run | not run |
-| stream pattern parts, soa_peak_v | at most 1.5 | 1.353 | 1.371 | not run | not run | not run |
+| pout_dbm | at least 12 | 14.80 (15.18) | 12.98 (13.36) | 16.06 (16.44) | 14.87 (15.25) | 14.72 (15.10) |
+| eta_drain_pct | at least 45 | 64.1 (67.4) | 59.5 (62.6) | 65.8 (69.3) | 64.5 (67.8) | 63.7 (67.0) |
+| eta_total_pct | at least 30 | 40.8 (43.3) | 36.2 (38.6) | 42.6 (45.3) | 41.1 (43.7) | 40.4 (42.9) |
+| shoot_through_pct | at most 10 | 0.84 (0.15) | 6.23 (2.80) | 0.27 (0.00) | 0.32 (0.09) | 1.86 (0.23) |
+| t_sw_ps | at most 80 | 35.8 (31.8) | **355.5, stall** (366.0) | 34.2 (27.7) | 38.6 (33.3) | 39.9 (36.0) |
+| vds_peak_v | at most 1.5 | 0.778 (0.795) | 0.758 (0.753) | 0.963 (0.996) | 0.812 (0.830) | 0.789 (0.786) |
+| soa_peak_v | at most 1.5 | 1.260 (1.266) | 1.143 (1.149) | 1.371 (1.377) | 1.261 (1.268) | 1.259 (1.264) |
+| stream pattern parts, shoot_through_pct | at most 10 | **11.08** | **10.08** | 5.11 | **11.01** | **11.67** |
+| stream pattern parts, t_sw_ps | at most 80 | 57.7 | **937.5, 14 edges stall** | 51.2 | 62.6 | 65.8 |
+| stream pattern parts, vds_peak_v | at most 1.5 | 1.225 | 1.209 | 1.190 | 1.223 | 1.232 |
+| stream pattern parts, soa_peak_v | at most 1.5 | 1.350 | 1.368 | 1.374 | 1.377 | 1.327 |
 
-Resistance costs the cascode about 0.4 dB and 2.3 to 3.5 points of efficiency, and it adds shoot-through, on the
-pattern parts past the 10% limit at tt (11.41%). The stress rows keep their margin.
+Resistance costs the cascode about 0.4 dB and 2.4 to 3.5 points of efficiency, and it adds shoot-through, on the
+stream's pattern parts past the 10% limit at every corner but ff_cold (10.08% to 11.67%). The stress rows keep their
+margin, and the ss_hot edges stall as on the capacitance-only extraction (signoff/pending, row
+rimdrive:wire:cascode).
