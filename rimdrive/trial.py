@@ -15,7 +15,7 @@ OBJECTIVE = "periodic.eta_total_pct"
 WAVES = ("periodic.txt", "dsm.txt", "switches.txt")
 
 # A trial's runs that ngspice stops with a timestep too small run once more with shunts, which sign-off does not do
-SECOND_RUN = ("--second-run",)
+SECOND_RUN_ARGS = ("--second-run",)
 
 
 class TrialError(RuntimeError):
@@ -141,10 +141,10 @@ def simulate(setup_, cell, run_dir, design=None):
         try:
             if bench_name == "periodic":
                 run = bench.run_periodic(corner, netlist=cell, run_dir=folder, design=design,
-                                         watchdog=setup_.watchdog, runner_args=SECOND_RUN)
+                                         watchdog=setup_.watchdog, runner_args=SECOND_RUN_ARGS)
             else:
                 run = bench.run_dsm(corner, netlist=cell, stream=setup_.stream, run_dir=folder, parts=setup_.parts,
-                                    design=design, watchdog=setup_.watchdog, runner_args=SECOND_RUN)
+                                    design=design, watchdog=setup_.watchdog, runner_args=SECOND_RUN_ARGS)
         except (bench.BenchError, OSError) as error:
             result.failures.append(f"{bench_name} at {corner} in {folder}: {error}")
             continue
