@@ -31,7 +31,7 @@ build/cells/hbridge.spice: design/hbridge.toml rimdrive/sizing.py rimdrive/netli
 draw = scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd design=$(1) \
 	-rd out=$(2) -r layout/hbridge.py; status=$$?; rm -rf $$scratch; exit $$status
 
-build/gds/hbridge.gds: design/hbridge.toml layout/hbridge.py layout/straps.py
+build/gds/hbridge.gds: design/hbridge.toml layout/hbridge.py layout/straps.py signoff/hbridge.limits.toml
 	mkdir -p build/gds
 	$(call draw,design/hbridge.toml,$@)
 
@@ -46,7 +46,7 @@ CASCODE := build/cascode
 $(CASCODE)/hbridge.spice: design/hbridge_cascode.toml rimdrive/sizing.py rimdrive/netlist.py
 	$(PYTHON) -m rimdrive.cli netlist --design design/hbridge_cascode.toml --out $@
 
-$(CASCODE)/hbridge.gds: design/hbridge_cascode.toml layout/hbridge.py layout/straps.py
+$(CASCODE)/hbridge.gds: design/hbridge_cascode.toml layout/hbridge.py layout/straps.py signoff/hbridge.limits.toml
 	mkdir -p $(CASCODE)
 	$(call draw,design/hbridge_cascode.toml,$@)
 
@@ -140,10 +140,14 @@ $(WIRE)/dsm_%.txt: $(WIRE)/extracted/hbridge.spice tests/cases/dsm_signoff.strea
 wire: $(foreach corner,$(CORNERS),$(WIRE)/periodic_$(corner).txt $(WIRE)/dsm_$(corner).txt)
 	@for file in $^; do echo "== $$file"; cat $$file; done
 
-# refresh the sizing layer's capacitance per um and area formula from the current layout (design/parasitics.toml)
+# refresh the sizing layer's capacitance per um and area formula from the current layout (design/parasitics.toml);
+# the cascode's fit set keeps its formula, because half of it does not draw under the drop budget of its driver
+# pieces (signoff/pending, rimdrive:area:cascode-fit)
+AREA_STYLES := single
 parasitics: venv views merged
 	signoff run signoff/hbridge.toml --only pex
-	$(PY) -m rimdrive.cli parasitics --area --run "signoff run --only pex of design/hbridge.toml at commit $$(git rev-parse --short HEAD)"
+	$(PY) -m rimdrive.cli parasitics --area --area-styles $(AREA_STYLES) \
+		--run "signoff run --only pex of design/hbridge.toml at commit $$(git rev-parse --short HEAD)"
 
 # refresh the cascode leg's capacitance per um from Magic's extraction of its own layout, keeping every other
 # table of design/parasitics.toml

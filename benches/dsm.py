@@ -74,6 +74,7 @@ def main(argv=None):
         found = dsm_bench.figures(waves, channels, parts, where.vdd, bit_time, lead, resonator,
                                    args.design_only_figures,
                                    runner.BlockStress.read(run_dir, waves, *parts_found, bias), say)
+        found.update(runner.current_figures(run_dir, where.netlist, waves, dsm_bench.measured_spans(parts, bit_time, lead)))
         runner.report(found)
     except (*runner.ERRORS, stream.StreamError) as error:
         say(f"error: {error}")

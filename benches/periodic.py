@@ -17,7 +17,7 @@ WINDOW = ("fc", "period", "window_start", "window_stop", "stop_time")
 say = runner.teller("periodic")
 
 
-def figures(run_dir, vdd, parts, bias, design_only):
+def figures(run_dir, vdd, netlist, parts, bias, design_only):
     devices, switches = parts
     window = runner.read_printed(run_dir / "window.txt", WINDOW)
     waves, channels = runner.read_waves(run_dir, "periodic.txt", vdd, window["stop_time"], bool(switches))
@@ -31,6 +31,7 @@ def figures(run_dir, vdd, parts, bias, design_only):
     all_edges = runner.leg_edges(waves, vdd, [span], window["period"] / 4)
     found.update(runner.edge_figures(all_edges))
     found.update(runner.BlockStress.read(run_dir, waves, devices, switches, bias).figures([span], say))
+    found.update(runner.current_figures(run_dir, netlist, waves, [span]))
 
     if design_only:
         found.update(design_figures(waves, channels, all_edges, window))
@@ -91,7 +92,7 @@ def main(argv=None):
                             second_run=args.second_run)
             say(f"ngspice finished in {monotonic() - began:.1f} s")
 
-        runner.report(figures(run_dir, where.vdd, parts, bias, args.design_only_figures))
+        runner.report(figures(run_dir, where.vdd, where.netlist, parts, bias, args.design_only_figures))
     except runner.ERRORS as error:
         say(f"error: {error}")
         return 1

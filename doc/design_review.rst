@@ -6,8 +6,9 @@ run that covers it. Rows R1 to R8 come from the first design review of the plan,
 rows S1 to S5 from the review of the architecture changes (stream bench and study storage), rows F1 to F4
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
 rows L1 to L4 from drawing and extracting the cascode layout, rows L5 to L7 from drawing sizings of the
-cascode space, rows M1 to M5 from measuring the sizer against random search, and rows E1 to E4 from merging
-the extraction that sign-off simulates.
+cascode space, rows M1 to M5 from measuring the sizer against random search, rows E1 to E4 from merging
+the extraction that sign-off simulates, and rows U1 and U3 from the review of the layout rules (U2 comes with the
+cascode's column floorplan).
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -146,7 +147,7 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - medium
      - The tap strips and their ties to VDDD and VSS are sized for 20 mA and 10 mA and are in the generator's
        current table, which stops the build on an overload.
-     - design note, section Peak currents and straps; ``tests/test_layout.py``
+     - design note, section Layout drawn for RMS and peak currents; ``tests/test_layout.py``
    * - R14
      - The generator's current table gives a stack of metals the sum of each layer's own limit, but the current
        divides by sheet conductance. Metal1 takes about 21% of a Metal1 to Metal4 stack of equal widths, which
@@ -412,3 +413,29 @@ A fix that belongs to a part not built yet names that part, and the part stands 
        Sign-off voids a run with any ngspice error and gets no second run.
      - ``tests/test_second_run.py`` (a fake ngspice that stops once, twice, with another error, or not at all, and
        the trial's request); the runs of the design note, section Extraction that sign-off simulates
+   * - U1
+     - Straps sized for their RMS current add resistance that neither CI nor the study sees: peak over RMS is 3.8
+       to 6.1 on the cascode's supplies and 9.1 on VBN, so an RMS-only VDDA plate would be 6.8 times narrower and
+       the VBN bus 10 times, and the cascode's resistance run already read 10.1% to 11.7% stream shoot-through
+       against the study's margins taken from the single leg.
+     - high
+     - The generator draws each strap at the larger of its RMS width and the width that keeps its drop at the peak
+       inside its path's budget (24 mV on supply, output and inner-net paths, 2 ps on gate and bias buses, at the
+       largest sheet resistance of section 2.13 at 125 C), prints both, and refuses a strap over either. The
+       study's resistance margins were set again from the wire-resistance runs of the sized block drawn this way.
+     - ``tests/test_straps.py`` (drop and RC by hand, a strap just inside and just past its budget, layers in
+       both orders), ``tests/test_layout.py`` (the output plate just inside and just past its budget, refused by
+       name; the per-um case ends within a bound); ``make -j wire`` at five corners, design note, section Layout
+       drawn for RMS and peak currents
+   * - U3
+     - Design currents scaled in proportion to a trial's widths fell 25% to 33% short of the RMS of a sizing away
+       from the hand cut (VDDA 36.5 mA against 29.3 mA at wp 1200 um, wn 500 um, ff_cold), because the RMS is
+       mostly load current, which hardly moves with width.
+     - medium
+     - A trial keeps the load part of each current and scales the charge part: the RMS with the widths it charges,
+       the peak of the gate, well and supply currents with the chain's last stage, and their RMS with the square
+       root of both, because a spike train's RMS is the square root of its charge times its peak. The decoupling
+       follows the cascodes, whose gate-drain charge it takes.
+     - ``tests/test_space.py`` (every key against a probe of that sizing within 10%, with the two peaks of the
+       NMOS side, 17% high, listed as misses; hand values of each rule); pending
+       ``rimdrive:study:current-scaling``

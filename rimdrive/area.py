@@ -7,10 +7,9 @@ import os
 import re
 import subprocess
 import tempfile
-import tomllib
 from pathlib import Path
 
-from . import parasitics, sizing
+from . import parasitics, sizing, space as spaces
 
 ROOT = Path(__file__).resolve().parents[1]
 CALIBRATION = parasitics.PARASITICS
@@ -191,16 +190,16 @@ def cascode_terms(design, nmos_ma_per_um, pmos_ma_per_um, strap_um, currents):
 
 
 def cascode_currents(path):
-    """The design currents of a cascode sizing's [layout] table that size its cascode stack."""
+    """The peak design currents of a cascode sizing's [layout] table that size its cascode stack."""
+    table = _layout_table(path)
+    return {key: spaces.design_current(table, key, path, AreaError)[1] for key in CASCODE_CURRENTS}
+
+
+def _layout_table(path):
     table = sizing.read_toml(path, "sizing file", AreaError).get("layout")
-    found = {}
-    for key in CASCODE_CURRENTS:
-        value = table.get(key) if isinstance(table, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise AreaError(f"{path}: layout.{key} must be a positive number of mA for the cascode's area terms, "
-                            f"got {value!r}")
-        found[key] = float(value)
-    return found
+    if not isinstance(table, dict):
+        raise AreaError(f"{path}: no [layout] table, whose design currents the area terms read")
+    return table
 
 
 def _line(coefficients, found):
@@ -268,12 +267,10 @@ def bounding_box(gds_path):
 # calibration
 
 def _layout_currents(path):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle).get("layout", {})
-    try:
-        return float(table["nmos_ma_per_um"]), float(table["pmos_ma_per_um"])
-    except (KeyError, TypeError, ValueError):
-        raise AreaError(f"{path}: [layout] needs nmos_ma_per_um and pmos_ma_per_um") from None
+    """RMS drain currents per um of the drivers, from a sizing's [layout] table; the generator sizes the driver
+    strips and bars for them."""
+    table = _layout_table(path)
+    return tuple(spaces.design_current(table, key, path, AreaError)[0] for key in ("nmos_ma_per_um", "pmos_ma_per_um"))
 
 
 def least_squares(matrix, values):
@@ -380,13 +377,13 @@ def write(path, calibrations, run):
         "# generator's floorplan (rimdrive.area.terms): width over the wider leg column and the supply strap,",
         "# height over the driver rows, the stage count and the drive current. fitted lists each sizing's drawn",
         "# and estimated area in um2.",
-        *_table_lines("single", calibrations["single"], run),
+        *_table_lines("single", calibrations["single"], calibrations["single"].get("run", run)),
         "",
         "# The cascode leg's own fit, on cascode layouts only. Its leg column is the widest of the switch and",
         "# cascode columns, the NMOS column in its isolation ring, the decoupling row and the drivers, and",
         "# stack_um adds both halves' cascode stacks, from the bias and tie currents of the sizing's [layout].",
         "# The hand cut of design/hbridge_cascode.toml is kept out of the fit, to check it.",
-        *_table_lines("cascode", calibrations["cascode"], run),
+        *_table_lines("cascode", calibrations["cascode"], calibrations["cascode"].get("run", run)),
     ]
     parasitics.rewrite_tables(path, "area", "\n".join(lines))
 
@@ -442,8 +439,17 @@ def fit_set(style="single"):
     return [ROOT / "design" / "hbridge.toml", *variants] if style == "single" else variants
 
 
-def refit(out=CALIBRATION, work_dir=ROOT / "build" / "area", run="rimdrive.area.refit"):
-    """Draw the fit set of every leg style again, fit each formula and write the area tables of out."""
-    calibrations = {style: fit(fit_set(style), Path(work_dir) / style) for style in TERMS}
-    write(out, calibrations, run)
+def refit(out=CALIBRATION, work_dir=ROOT / "build" / "area", run="rimdrive.area.refit", styles=tuple(TERMS)):
+    """Draw the fit set of each named leg style again, fit its formula and write the area tables of out; every
+    other style keeps the table it has, with its own run."""
+    unknown = [style for style in styles if style not in TERMS]
+    if unknown or not styles:
+        raise AreaError(f"no area fit for the leg style {', '.join(map(repr, unknown)) or 'of an empty list'} "
+                        f"(rimdrive knows {', '.join(TERMS)})")
+    calibrations = {style: fit(fit_set(style), Path(work_dir) / style) for style in styles}
+    kept = {style: load(out, style) for style in TERMS if style not in styles}
+    for calibration in kept.values():
+        calibration["fitted"] = [(entry["sizing"], entry["drawn_um2"], entry["estimated_um2"])
+                                 for entry in calibration["fitted"]]
+    write(out, calibrations | kept, run)
     return calibrations

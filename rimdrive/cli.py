@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from . import bench, characterise, compare, corners, fronts, merge, model, netlist, size, sizing
+from . import bench, characterise, compare, corners, currents, fronts, merge, model, netlist, size, sizing
 from .arguments import metavar, one_of, whole
 
 
@@ -115,7 +115,7 @@ def _parasitics(args):
                 added = f", and {junction[0]:g} fF of junction per um of {junction[1]}" if junction else ""
                 print(f"{kind:<12} {entry['ff_per_um']:.4f} fF per um of {entry['per']}{added}")
         if args.area or args.area_only:
-            calibrations = area.refit(args.out, run=args.run_name)
+            calibrations = area.refit(args.out, run=args.run_name, styles=tuple(args.area_styles.split(",")))
             for style, calibration in calibrations.items():
                 for shown, drawn, estimated in calibration["fitted"]:
                     print(f"area of {shown}: {drawn:.0f} um2 drawn, {estimated:.0f} um2 by the {style} formula")
@@ -325,6 +325,7 @@ def main(argv=None):
     size.add_studies_parser(commands)
     fronts.add_parser(commands)
     corners.add_parser(commands)
+    currents.add_parser(commands)
 
     estimates = commands.add_parser("parasitics", help="estimate the layout capacitance per um and the area formula "
                                                        "for sizing studies")
@@ -337,6 +338,9 @@ def main(argv=None):
     estimates.add_argument("--area", action="store_true",
                            help="also draw the fit sets and fit the area formula of each leg style")
     estimates.add_argument("--area-only", action="store_true", help="fit the area formulas only")
+    estimates.add_argument("--area-styles", default="single,cascode",
+                           help="leg styles whose area formula is fitted again, with commas between them; the others "
+                                "keep theirs (default: single,cascode)")
     estimates.set_defaults(run=_parasitics)
 
     joined = commands.add_parser("merge", help="join the parallel fingers of an extraction into one device each")
@@ -350,7 +354,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (sizing.SizingError, bench.BenchError, model.ModelError, characterise.CharacterisationError,
-            compare.CompareError, size.SizeError, merge.MergeError) as error:
+            compare.CompareError, size.SizeError, merge.MergeError, currents.CurrentsError) as error:
         print(f"rimdrive {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

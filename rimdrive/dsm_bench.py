@@ -33,6 +33,11 @@ def timeline(parts, bit_time, lead):
     return found
 
 
+def measured_spans(parts, bit_time, lead):
+    """The measured span of every part."""
+    return [(timing.measured, timing.stop) for timing in timeline(parts, bit_time, lead)]
+
+
 def inputs_text(parts, vdd, bit_time, edge, lead, level_map=LEVEL_MAP):
     """PWL sources of INA and INB for the stream, and the stop time one and a half bits after its last bit.
 

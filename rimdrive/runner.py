@@ -23,6 +23,10 @@ DESIGN = bench.ROOT / "design" / "hbridge.toml"
 WAVES = ("v(ina)", "v(inb)", "v(outa)", "v(outb)", "v(vdda)", "v(vddb)", "v(vddd)", "v(vssa)", "v(vssb)", "v(vss)",
          "v(loadp)", "v(loadn)", "i(vload)", "i(vvdda)", "i(vvddb)", "i(vvddd)", "i(vvssa)", "i(vvssb)", "i(vvss)")
 SWITCH_WAVES = ("ip_a", "in_a", "ip_b", "in_b")
+PIN_WAVES = {"vdda": "i(vvdda)", "vddb": "i(vvddb)", "vddd": "i(vvddd)", "vssa": "i(vvssa)", "vssb": "i(vvssb)",
+             "vss": "i(vvss)", "load": "i(vload)"}
+# 0 V sources inside the block whose currents the benches print, named vprobe_<device>_<terminal>
+PROBE_PREFIX = "vprobe_"
 ERRORS = (BenchError, measure.MeasureError, OSError, ValueError)
 
 
@@ -94,6 +98,7 @@ def instances(cells, name, nets=None, prefix=""):
     """Flatten a cell into (path, model, nets) of its kit devices."""
     ports, body = cells[name]
     mapping = dict(zip([port.upper() for port in ports], nets or [port.upper() for port in ports]))
+    joined = probe_joins(body)
     flat = []
     for words in body:
         if not words[0].lower().startswith("x"):
@@ -102,13 +107,27 @@ def instances(cells, name, nets=None, prefix=""):
         if not plain:
             continue
         model = plain[-1].lower()
-        local = [mapping.get(net.upper(), f"{prefix}{net.upper()}") for net in plain[:-1]]
+        local = []
+        for net in plain[:-1]:
+            net = joined.get(net.upper(), net.upper())
+            local.append(mapping.get(net, f"{prefix}{net}"))
         path = f"{prefix}{words[0].lower()}"
         if model in SWITCH_MODELS:
             flat.append((path, model, local))
         elif model in cells:
             flat += instances(cells, model, local, f"{path}.")
     return flat
+
+
+def probe_joins(body):
+    """The device-side net of every 0 V probe source in a cell, mapped to the net it measures."""
+    joined = {}
+    for words in body:
+        if words[0].lower().startswith(PROBE_PREFIX):
+            if len(words) != 4 or words[3] != "0":
+                raise BenchError(f"{words[0]} is no 0 V probe source (it reads '{' '.join(words)}')")
+            joined[words[2].upper()] = words[1].upper()
+    return joined
 
 
 def block_instances(netlist_text):
@@ -254,6 +273,36 @@ def saves_text(switches, source, nodes=()):
     return "\n".join(lines)
 
 
+def bias_source(net):
+    return f"vv{net}"
+
+
+def current_columns(netlist_text):
+    """The block's extra current waveforms by figure stem: its bias sources and every 0 V probe inside it."""
+    cells = subcircuits(netlist_text)
+    if CELL not in cells:
+        raise BenchError(f"the netlist holds no .subckt {CELL}")
+    ports, body = cells[CELL]
+    found = {}
+    if tuple(port.upper() for port in ports[len(PORTS):]) == BIAS_PORTS:
+        found = {net.lower(): f"i({bias_source(net.lower())})" for net in BIAS_PORTS}
+    for words in body:
+        name = words[0].lower()
+        if name.startswith(PROBE_PREFIX):
+            found[f"probe_{name[len(PROBE_PREFIX):]}"] = f"i(v.xdut.{name})"
+    return found
+
+
+def current_saves_text(columns):
+    """Probe lines and the control block that writes the bias and probe currents to currents.txt."""
+    if not columns:
+        return ""
+    lines = ["", "* bias and probe currents, for the strap currents"]
+    lines += [f".save {column}" for column in columns.values()]
+    lines += ["", ".control", "wrdata currents.txt " + " ".join(columns.values()), ".endc", ""]
+    return "\n".join(lines)
+
+
 def block_parts(netlist, no_switch_devices):
     """(devices, switches) of a netlist file, both empty for a block without switch devices."""
     if no_switch_devices:
@@ -266,11 +315,17 @@ def write_probes(run_dir, netlist, no_switch_devices, say):
     """Write saves.spice into the run folder: the channel probes of the netlist's switches and the nodes of
     every device. Returns the block's devices and switches, or empty lists for a block without devices."""
     devices, switches = block_parts(netlist, no_switch_devices)
+    columns = current_columns(Path(netlist).read_text())
     if no_switch_devices:
-        (run_dir / "saves.spice").write_text("* block without switch devices, no channel probes\n")
+        (run_dir / "saves.spice").write_text("* block without switch devices, no channel probes\n"
+                                             + current_saves_text(columns))
         say("no switch devices, channel shoot-through left out")
         return devices, switches
-    (run_dir / "saves.spice").write_text(saves_text(switches, netlist.name, stress_nodes(devices)))
+    (run_dir / "saves.spice").write_text(saves_text(switches, netlist.name, stress_nodes(devices))
+                                         + current_saves_text(columns))
+    probes = sum(stem.startswith("probe_") for stem in columns)
+    if probes:
+        say(f"{probes} current probes in the block")
     counts = []
     for leg in LEGS:
         rail = sum(s.leg == leg and s.role == "switch" for s in switches)
@@ -296,7 +351,7 @@ def write_dut(run_dir, netlist, design, say):
         bias = {"vbp": design.cascode.vbp, "vbn": design.cascode.vbn}
         lines += ["", f"* cascode bias from {design.path.name}, ideal sources through 1 kohm"]
         for net, volts in bias.items():
-            lines += [f"vv{net} {net}_source 0 {volts:g}", f"r{net} {net}_source {net} {BIAS_OHM:g}"]
+            lines += [f"{bias_source(net)} {net}_source 0 {volts:g}", f"r{net} {net}_source {net} {BIAS_OHM:g}"]
         lines.append(".save v(vbp) v(vbn)")
         say(f"cascode bias vbp {bias['vbp']:g} V, vbn {bias['vbn']:g} V through {BIAS_OHM:g} ohm")
     (run_dir / "dut.spice").write_text("\n".join(lines) + "\n")
@@ -471,6 +526,37 @@ def power_figures(waves, span):
         "eta_drain_pct": measure.efficiency_pct(load_w, [supplies_w["vdda"], supplies_w["vddb"]]),
         "eta_total_pct": measure.efficiency_pct(load_w, supplies_w.values()),
     }
+
+
+def rms_and_peak(time, values, spans):
+    """RMS and peak magnitude of a waveform over spans, on the solver's own time points.
+
+    The RMS integrates the square by the trapezoidal rule, interpolated at the span ends. The peak is the largest
+    sample inside the spans, as for the bench's other peaks.
+    """
+    squares = [value * value for value in values]
+    magnitudes = [abs(value) for value in values]
+    length = sum(stop - start for start, stop in spans)
+    if length <= 0:
+        raise BenchError("the current figures have no window to integrate over")
+    energy = sum(measure.average(time, squares, start, stop) * (stop - start) for start, stop in spans)
+    return math.sqrt(energy / length), max(measure.peak(time, magnitudes, *span) for span in spans)
+
+
+def current_figures(run_dir, netlist, waves, spans):
+    """RMS and peak of every supply pin, the load, the bias sources and the block's probes, in mA."""
+    time = waves["time"]
+    found = {pin: waves[column] for pin, column in PIN_WAVES.items()}
+    columns = current_columns(Path(netlist).read_text())
+    if columns:
+        table = read_beside(Path(run_dir) / "currents.txt", list(columns.values()), time, "the bench table")
+        found.update({stem: table[column] for stem, column in columns.items()})
+    figures = {}
+    for stem, values in found.items():
+        rms, peak = rms_and_peak(time, values, spans)
+        figures[f"i_{stem}_rms_ma"] = rms * 1e3
+        figures[f"i_{stem}_peak_ma"] = peak * 1e3
+    return figures
 
 
 def pin_currents(waves):

@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,13 +30,35 @@ BIAS = ("cascode.vbp", "cascode.vbn")
 # tables that sizing_text writes from the parameters; every other table is copied from the base file
 SAMPLED_TABLES = ("switch", "chains", "chains.pull_up", "chains.pull_down", "cascode")
 
-# A cascode trial's [layout] design currents, scaled from the base file's by the widths that each one flows
-# through, so that the layout generator and the area formula see currents of the trial's own size. The plate
-# and channel currents of a side charge both its switch and its cascode, so they follow their sum.
-LAYOUT_SCALED = {"vdd_switch_ma": "p_side", "pmos_switch_device_ma": "p_side", "well_ma": "wp",
-                 "vss_switch_ma": "n_side", "nmos_switch_device_ma": "n_side", "substrate_ma": "wn",
-                 "cascode_well_ma": "cascode_wp", "vbp_ma": "cascode_wp", "decap_p_ma": "decap_wp",
-                 "isolated_well_ma": "cascode_wn", "vbn_ma": "cascode_wn", "decap_n_ma": "decap_wn"}
+# design currents of the [layout] table, each {rms, peak} in mA (the driver entries in mA per um)
+LAYOUT_CURRENTS = ("load_ma", "vdd_switch_ma", "vss_switch_ma", "output_ma", "vddd_ma", "vss_ma",
+                   "pmos_switch_device_ma", "nmos_switch_device_ma", "gate_p_ma", "gate_n_ma", "pmos_ma_per_um",
+                   "nmos_ma_per_um", "well_ma", "substrate_ma")
+CASCODE_LAYOUT_CURRENTS = ("cascode_well_ma", "isolated_well_ma", "vbp_ma", "vbn_ma", "decap_p_ma", "decap_n_ma")
+
+# Widths whose charge each design current carries. The load current, the output plate and the per-um driver
+# entries are copied unscaled. The decoupling carries the charge that the cascodes' gate-drain capacitance
+# injects into the bias nets, so it follows the cascode widths and not its own.
+CHARGE_WIDTHS = {"vdd_switch_ma": "p_side", "pmos_switch_device_ma": "p_side",
+                 "vss_switch_ma": "n_side", "nmos_switch_device_ma": "n_side",
+                 "gate_p_ma": "wp", "gate_n_ma": "wn", "vddd_ma": "gates", "vss_ma": "gates",
+                 "well_ma": "wp", "substrate_ma": "wn", "cascode_well_ma": "cascode_wp",
+                 "isolated_well_ma": "cascode_wn", "vbp_ma": "cascode_wp", "vbn_ma": "cascode_wn",
+                 "decap_p_ma": "cascode_wp", "decap_n_ma": "cascode_wn"}
+
+# A gate edge peaks at the drive current of its chain's last stage, which tapers onto the switch and so grows
+# more slowly than the switch width. The charge part of these peaks follows the last stages' PMOS plus NMOS
+# width, and their RMS stays with CHARGE_WIDTHS.
+PEAK_WIDTHS = {"gate_p_ma": "pull_up_last", "well_ma": "pull_up_last", "cascode_well_ma": "pull_up_last",
+               "gate_n_ma": "pull_down_last", "substrate_ma": "pull_down_last",
+               "vddd_ma": "last_stages", "vss_ma": "last_stages"}
+
+# Each side of a leg conducts the load current for half the period, so its RMS load part is the load's over
+# sqrt(2), while its peak load part is the load's peak.
+LOAD_SIDES = ("vdd_switch_ma", "vss_switch_ma", "pmos_switch_device_ma", "nmos_switch_device_ma")
+
+# step the currents command rounds a design current up to, in mA
+CURRENT_STEP_MA = 0.5
 
 
 class SpaceError(ValueError):
@@ -300,65 +323,177 @@ class Space:
             "chains.pull_up": [f"ratios = [{', '.join(repr(ratio) for ratio in up)}]"],
             "chains.pull_down": [f"ratios = [{', '.join(repr(ratio) for ratio in down)}]"],
         }
+        cascode = None
         if self.style == "cascode":
             decap = snapped["cascode.decap_um"]
-            cascode_wn = round(snapped["cascode.wn_ratio"] * wn, 2)
-            cascode_wp = round(snapped["cascode.wp_ratio"] * wp, 2)
-            written["cascode"] = [f"wn_um = {cascode_wn!r}", f"wp_um = {cascode_wp!r}",
-                                  f"vbp = {snapped['cascode.vbp']!r}", f"vbn = {snapped['cascode.vbn']!r}",
+            cascode = sizing.Cascode(round(snapped["cascode.wn_ratio"] * wn, 2),
+                                     round(snapped["cascode.wp_ratio"] * wp, 2), snapped["cascode.vbp"],
+                                     snapped["cascode.vbn"], decap, decap, self.base.cascode.decap_l_um)
+            written["cascode"] = [f"wn_um = {cascode.wn_um!r}", f"wp_um = {cascode.wp_um!r}",
+                                  f"vbp = {cascode.vbp!r}", f"vbn = {cascode.vbn!r}",
                                   f"decap_wp_um = {decap!r}", f"decap_wn_um = {decap!r}",
-                                  f"decap_l_um = {self.base.cascode.decap_l_um!r}"]
-            widths = {"wn": wn, "wp": wp, "cascode_wn": cascode_wn, "cascode_wp": cascode_wp, "decap_wn": decap,
-                      "decap_wp": decap}
+                                  f"decap_l_um = {cascode.decap_l_um!r}"]
         lines = ["# H-bridge class-D stage sizing",
                  f"# Written by rimdrive size from {_shown(self.path)}, with the other tables of "
                  f"{_shown(self.sizing_path)}.",
                  f"run = {json.dumps(run)}"]
-        for name, header, body in sections(self.base_text):
+        tables = sections(self.base_text)
+        if "layout" not in [name for name, _, _ in tables]:
+            raise SpaceError(f"{_shown(self.sizing_path)}: no [layout] table, whose design currents a trial scales")
+        for name, header, body in tables:
             if name is None:
                 continue
             lines.append("")
             lines += header
             if name in SAMPLED_TABLES:
                 lines += written[name]
-            elif name == "layout" and self.style == "cascode":
-                lines += self._scaled_layout(body, widths)
+            elif name == "layout":
+                table = tomllib.loads(self.base_text).get("layout")
+                lines += scaled_layout(body, table, self.base, charge_widths(wn, wp, first_wn, up, down, cascode))
             else:
                 lines += body
         return "\n".join(lines).rstrip() + "\n"
 
-    def _scaled_layout(self, body, widths):
-        """The base file's [layout] lines with the cascode's design currents scaled to the trial's widths."""
-        base, cascode = self.base, self.base.cascode
-        ours = dict(widths)
-        theirs = {"wn": base.wn_um, "wp": base.wp_um, "cascode_wn": cascode.wn_um, "cascode_wp": cascode.wp_um,
-                  "decap_wn": cascode.decap_wn_um, "decap_wp": cascode.decap_wp_um}
-        for found in (ours, theirs):
-            found["p_side"] = found["wp"] + found["cascode_wp"]
-            found["n_side"] = found["wn"] + found["cascode_wn"]
-        lines, seen = [f"# design currents scaled by rimdrive size from {_shown(self.sizing_path)} by the widths "
-                       f"each one flows through; a sizing's own peak currents replace them before sign-off"], set()
-        for line in body:
-            match = re.match(r"([a-z_]+)\s*=\s*([^#\s]+)\s*(#.*)?$", line)
-            if match and match[1] in LAYOUT_SCALED:
-                width = LAYOUT_SCALED[match[1]]
-                try:
-                    value = float(match[2])
-                except ValueError:
-                    value = math.nan
-                if not math.isfinite(value) or value <= 0:
-                    raise SpaceError(f"{self.sizing_path}: layout.{match[1]} = {match[2]} is not a positive number "
-                                     f"of mA")
-                line = f"{match[1]} = {math.ceil(value * ours[width] / theirs[width] - 1e-9)}"
-                if match[3]:
-                    line += f"  {match[3]}"
-                seen.add(match[1])
-            lines.append(line)
-        missing = sorted(set(LAYOUT_SCALED) - seen)
-        if missing:
-            raise SpaceError(f"{self.sizing_path}: the [layout] table lacks {', '.join(missing)}, which a cascode "
-                             f"trial scales to its widths")
-        return lines
+
+
+# design currents
+
+def design_current(table, key, where, error=SpaceError):
+    """(rms, peak) of one design current of a [layout] table, checked."""
+    entry = table.get(key)
+    if entry is None:
+        raise error(f"{where}: the [layout] table lacks {key}")
+    if not isinstance(entry, dict):
+        raise error(f"{where}: layout.{key} = {entry!r} is a plain figure, and a design current is written "
+                    f"{{rms = ..., peak = ...}}")
+    extra = sorted(set(entry) - {"rms", "peak"})
+    if extra:
+        raise error(f"{where}: layout.{key} holds {', '.join(extra)}, and a design current holds rms and peak only")
+    figures = []
+    for part in ("rms", "peak"):
+        value = entry.get(part)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise error(f"{where}: layout.{key}.{part} must be a positive number, got {value!r}")
+        figures.append(float(value))
+    if figures[0] > figures[1]:
+        raise error(f"{where}: layout.{key} has an RMS of {figures[0]:g} above its peak of {figures[1]:g}")
+    return tuple(figures)
+
+
+def layout_currents(table, style, where, error=SpaceError):
+    """Every design current of a [layout] table as (rms, peak), checked against the keys of the leg style."""
+    if not isinstance(table, dict):
+        raise error(f"{where}: no [layout] table")
+    keys = LAYOUT_CURRENTS + (CASCODE_LAYOUT_CURRENTS if style == "cascode" else ())
+    unknown = [key for key in table if key not in keys and key != "run"]
+    if unknown:
+        raise error(f"{where}: layout.{unknown[0]} is no design current of a {style} leg")
+    run = table.get("run")
+    if not isinstance(run, str) or not run.strip():
+        raise error(f"{where}: the [layout] table has no run that measured its currents")
+    return {key: design_current(table, key, where, error) for key in keys}
+
+
+def charge_widths(wn_um, wp_um, first_wn_um, pull_up, pull_down, cascode=None):
+    """Widths in um, by the names of CHARGE_WIDTHS and PEAK_WIDTHS, that set a sizing's design currents.
+
+    pull_up and pull_down are the chains' P/N ratios, input first.
+    """
+    widths = {"wn": wn_um, "wp": wp_um, "p_side": wp_um, "n_side": wn_um, "gates": wn_um + wp_um}
+
+    # last stage of each chain, by the sizing's own taper
+    for name, ratios, load in (("pull_up_last", pull_up, wp_um), ("pull_down_last", pull_down, wn_um)):
+        widths[name] = sum(sizing.chain_widths(first_wn_um, ratios, load)[1][-1])
+    widths["last_stages"] = widths["pull_up_last"] + widths["pull_down_last"]
+
+    if cascode is not None:
+        widths.update({"cascode_wn": cascode.wn_um, "cascode_wp": cascode.wp_um, "p_side": wp_um + cascode.wp_um,
+                       "n_side": wn_um + cascode.wn_um})
+    return widths
+
+
+def sizing_widths(design):
+    """charge_widths of a loaded sizing."""
+    return charge_widths(design.wn_um, design.wp_um, design.first_wn_um, design.pull_up.ratios,
+                         design.pull_down.ratios, design.cascode)
+
+
+def width_scales(key, base_widths, widths):
+    """(RMS, peak) factors by which the charge part of design current key moves from base_widths to widths."""
+    scales = []
+    for name in (CHARGE_WIDTHS[key], PEAK_WIDTHS.get(key, CHARGE_WIDTHS[key])):
+        if name not in base_widths or name not in widths:
+            raise SpaceError(f"layout.{key} scales with the {name} width, which the sizing's widths lack")
+        scales.append(widths[name] / base_widths[name])
+    charge, peak = scales
+
+    # A train of spikes of charge Q and peak I has an RMS of sqrt(f Q I), so where the peak follows the last
+    # stages the RMS follows both
+    if key in PEAK_WIDTHS:
+        return math.sqrt(charge * peak), peak
+    return charge, peak
+
+
+def scaled_current(key, figures, load, scale, peak_scale=None):
+    """(rms, peak) of one design current with its charge part scaled, unrounded.
+
+    The load part stays. On a side of a leg it is the load's RMS over sqrt(2) and the load's peak, and the rest
+    is charge. The charge spikes fall at the edges, near the zeros of the load current, so the two parts add in
+    quadrature for the RMS but in full for the peak. The peak's charge part moves by peak_scale where it is
+    given and by scale otherwise.
+    """
+    rms, peak = figures
+    load_rms, load_peak = (load[0] / math.sqrt(2), load[1]) if key in LOAD_SIDES else (0.0, 0.0)
+    charge_rms = math.sqrt(max(0.0, rms ** 2 - load_rms ** 2))
+    charge_peak = max(0.0, peak - load_peak)
+    scaled_rms = math.hypot(load_rms, scale * charge_rms)
+    peak_scale = scale if peak_scale is None else peak_scale
+    return scaled_rms, max(scaled_rms, load_peak + peak_scale * charge_peak)
+
+
+def round_current(value):
+    """A design current rounded up to the currents command's step."""
+    return math.ceil(value / CURRENT_STEP_MA - 1e-9) * CURRENT_STEP_MA
+
+
+def scaled_currents(currents, base_widths, widths):
+    """Design currents measured at base_widths, scaled to widths and rounded up; unscaled ones are copied."""
+    found = {}
+    for key, figures in currents.items():
+        if key not in CHARGE_WIDTHS:
+            found[key] = figures
+            continue
+        rms, peak = scaled_current(key, figures, currents["load_ma"], *width_scales(key, base_widths, widths))
+        found[key] = (round_current(rms), round_current(peak))
+    return found
+
+
+def scaled_layout(body, table, base, widths):
+    """The [layout] lines of the base sizing, with its design currents (table) scaled to a sizing of widths."""
+    where = _shown(base.path)
+    currents = layout_currents(table, base.style, where)
+    scaled = scaled_currents(currents, sizing_widths(base), widths)
+    lines, written = [], set()
+    for line in body:
+        if re.match(r"run\s*=", line):
+            lines += [f"# Design currents of {where} scaled to this sizing's widths by rimdrive.space. The charge",
+                      "# part of each follows the widths it charges, and the load part is kept."]
+        match = re.match(r"([a-z_]+)\s*=\s*\{[^{}#]*\}\s*(#.*)?$", line)
+        if match and match[1] in CHARGE_WIDTHS and match[1] in scaled:
+            rms, peak = scaled[match[1]]
+            entry = f"{match[1]} = {{rms = {rms!r}, peak = {peak!r}}}"
+
+            # keep a trailing comment in its column
+            if match[2]:
+                entry = f"{entry.ljust(match.start(2) - 2)}  {match[2]}"
+            line = entry
+            written.add(match[1])
+        lines.append(line)
+    unwritten = [key for key in scaled if key in CHARGE_WIDTHS and key not in written]
+    if unwritten:
+        raise SpaceError(f"{where}: layout.{unwritten[0]} must be written on one line as {{rms = ..., peak = ...}}, "
+                         "so that a trial can scale it")
+    return lines
 
 
 def _shown(path):

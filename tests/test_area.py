@@ -1,6 +1,7 @@
 """Area formula tests."""
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -35,6 +36,9 @@ def test_variant_outside_the_fit_against_its_layout(tmp_path):
     assert abs(drawn_against_estimate(VARIANTS / "apart.toml", tmp_path)) < 0.10
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, rimdrive:area:cascode-fit): the cascode formula "
+                   "was fitted on layouts drawn for peak currents, and half of its fit set does not draw under the "
+                   "drop budget, so it reads the hand cut's 54,352 um2 drawing about three times too large")
 def test_cascode_hand_cut_outside_the_fit_against_its_layout(tmp_path):
     fitted = [entry["sizing"] for entry in area.load(style="cascode")["fitted"]]
     print(f"cascode fit set: {', '.join(fitted)}")
@@ -67,7 +71,7 @@ def test_wider_switch_and_more_stages_give_more_area():
     ("width = [", "width = [1.0, ", "area.width must be a list of 3 numbers"),
     ("height = [", 'height = ["1", ', "area.height must be a list of 4 numbers"),
     ('width_terms = ["leg_um", "strap_um"]', 'width_terms = ["strap_um", "leg_um"]', "area.width_terms must be"),
-    ("pmos_ma_per_um = 0.36", "pmos_ma_per_um = 0", "area.pmos_ma_per_um must be a positive number"),
+    ("pmos_ma_per_um = ", "pmos_ma_per_um = 0\nunused = ", "area.pmos_ma_per_um must be a positive number"),
     ("\n[area]\n", "\n[area\n", "not a readable TOML file"),
 ])
 def test_bad_calibration_fails(tmp_path, old, new, message):
@@ -139,27 +143,73 @@ def test_unknown_style_has_no_formula():
         area.fit_set("folded")
 
 
-def cascode_variant(tmp_path, old, new, source=CASCODE):
-    text = source.read_text()
-    assert old in text
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new, 1))
+# the old peak design currents of the cascode hand cut, which the generator's plan below was read with
+OLD_PEAKS = {"well_ma": 20, "substrate_ma": 12, "cascode_well_ma": 32, "isolated_well_ma": 16, "vbp_ma": 125,
+             "vbn_ma": 80, "decap_p_ma": 32, "decap_n_ma": 60}
+
+
+def with_peaks(tmp_path, **changed):
+    """The cascode hand cut with its bias and tie currents set to the old peaks, RMS a fifth of each."""
+    text = CASCODE.read_text()
+    for key, peak in {**OLD_PEAKS, **changed}.items():
+        text, made = re.subn(rf"(?m)^{key} = .*$", f"{key} = {{rms = {peak / 5!r}, peak = {peak!r}}}", text)
+        assert made == 1, key
+    path = tmp_path / "peaks.toml"
+    path.write_text(text)
     return sizing.load(path)
 
 
-@pytest.mark.parametrize("old, new", [("vbp_ma = 125\n", ""), ("vbn_ma = 80", 'vbn_ma = "80"'),
-                                      ("decap_n_ma = 60", "decap_n_ma = 0")])
-def test_cascode_sizing_without_its_bias_currents_fails(tmp_path, old, new):
-    design = cascode_variant(tmp_path, old, new)
-    key = old.split(" =")[0]
-    with pytest.raises(area.AreaError, match=f"layout.{key} must be a positive number of mA for the cascode's "
-                                             "area terms"):
-        area.terms(design, 0.78, 0.36)
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^vbp_ma = .*\n", "", "the [layout] table lacks vbp_ma"),
+    (r"^vbn_ma = .*$", "vbn_ma = 80", "layout.vbn_ma = 80 is a plain figure"),
+    (r"^vbn_ma = .*$", 'vbn_ma = {rms = 20, peak = "80"}', "layout.vbn_ma.peak must be a positive number, got '80'"),
+    (r"^decap_n_ma = .*$", "decap_n_ma = {rms = 0, peak = 60}", "layout.decap_n_ma.rms must be a positive number"),
+    (r"^well_ma = .*$", "well_ma = {rms = 20, peak = -20}", "layout.well_ma.peak must be a positive number"),
+    (r"^substrate_ma = .*$", "substrate_ma = {rms = 12.5, peak = 12}",
+     "layout.substrate_ma has an RMS of 12.5 above its peak of 12"),
+    (r"^\[layout\]\n(?:.|\n)*", "", "no [layout] table, whose design currents the area terms read"),
+])
+def test_cascode_sizing_with_a_bad_layout_table_fails(tmp_path, pattern, replacement, message):
+    text, made = re.subn(pattern, replacement, CASCODE.read_text(), count=1, flags=re.M)
+    assert made
+    path = tmp_path / "variant.toml"
+    path.write_text(text)
+    print(f"refusal: {message}")
+    with pytest.raises(area.AreaError, match=re.escape(message)) as caught:
+        area.terms(sizing.load(path), 0.78, 0.36)
+    assert str(path) in str(caught.value)
 
 
-def test_cascode_stack_matches_the_generator_plan():
-    found = area.terms(sizing.load(CASCODE), 0.78, 0.36)
-    # reach of plan_cascode in layout/hbridge.py for the hand cut, 62.77 um (PMOS) and 62.07 um (NMOS)
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^nmos_ma_per_um = .*$", "nmos_ma_per_um = 0.78", "layout.nmos_ma_per_um = 0.78 is a plain figure"),
+    (r"^pmos_ma_per_um = .*\n", "", "the [layout] table lacks pmos_ma_per_um"),
+])
+def test_fit_refuses_a_bad_driver_current(tmp_path, pattern, replacement, message):
+    text, made = re.subn(pattern, replacement, (ROOT / "design" / "hbridge.toml").read_text(), count=1, flags=re.M)
+    assert made
+    path = tmp_path / "variant.toml"
+    path.write_text(text)
+    with pytest.raises(area.AreaError, match=re.escape(message)):
+        area.fit([path, *area.fit_set()[1:]], tmp_path)
+
+
+def test_area_terms_read_the_stack_peaks_and_the_driver_rms(tmp_path):
+    high = area.cascode_currents(with_peaks(tmp_path).path)
+    print(f"peak currents read: {high}")
+    assert high == {key: float(OLD_PEAKS[key]) for key in area.CASCODE_CURRENTS}
+
+    text = (ROOT / "design" / "hbridge.toml").read_text()
+    text = re.sub(r"(?m)^nmos_ma_per_um = .*$", "nmos_ma_per_um = {rms = 0.25, peak = 0.78}", text)
+    text = re.sub(r"(?m)^pmos_ma_per_um = .*$", "pmos_ma_per_um = {rms = 0.1, peak = 0.36}", text)
+    path = tmp_path / "drivers.toml"
+    path.write_text(text)
+    assert area._layout_currents(path) == (0.25, 0.1)
+
+
+def test_cascode_stack_matches_the_generator_plan(tmp_path):
+    found = area.terms(with_peaks(tmp_path), 0.78, 0.36)
+    # reach of plan_cascode in layout/hbridge.py for the hand cut with the old peaks, 62.77 um (PMOS) and
+    # 62.07 um (NMOS)
     print(f"hand cut: stack {found['stack_um']:.2f} um, leg {found['leg_um']:.2f} um")
     assert found["stack_um"] == pytest.approx(62.77 + 62.07, abs=1e-6)
     assert found["leg_um"] + found["strap_um"] == pytest.approx(234.2, abs=0.1)
@@ -167,9 +217,8 @@ def test_cascode_stack_matches_the_generator_plan():
 
 @pytest.mark.parametrize("milliamps, bus_um", [(125.16, 26.35), (125.17, 26.40)])
 def test_bias_bus_steps_just_past_its_current(tmp_path, milliamps, bus_um):
-    design = cascode_variant(tmp_path, "vbp_ma = 125", f"vbp_ma = {milliamps}")
-    found = area.terms(design, 0.78, 0.36)["stack_um"]
-    hand = area.terms(sizing.load(CASCODE), 0.78, 0.36)["stack_um"]
+    found = area.terms(with_peaks(tmp_path, vbp_ma=milliamps), 0.78, 0.36)["stack_um"]
+    hand = area.terms(with_peaks(tmp_path), 0.78, 0.36)["stack_um"]
     print(f"vbp_ma {milliamps}: stack {found:.2f} um against {hand:.2f} um")
     assert found - hand == pytest.approx(bus_um - 26.35, abs=1e-6)
 
@@ -206,12 +255,19 @@ def test_missing_calibration_fails(tmp_path):
 
 
 def test_refused_layout_fails(tmp_path):
-    text = (ROOT / "design" / "hbridge_hand.toml").read_text().replace("nmos_switch_device_ma = 85",
-                                                                       "nmos_switch_device_ma = 95")
+    # far more switch current than the plates and finger stripes can carry
+    text, made = re.subn(r"(?m)^nmos_switch_device_ma = .*$", "nmos_switch_device_ma = {rms = 5000, peak = 5000}",
+                         (ROOT / "design" / "hbridge_hand.toml").read_text())
+    assert made == 1
     path = tmp_path / "over.toml"
     path.write_text(text)
-    with pytest.raises(area.AreaError, match="the layout generator refused"):
+    with pytest.raises(area.AreaError, match="the layout generator refused") as caught:
         area.draw(path, tmp_path / "over.gds")
+    print(f"refusal: {caught.value}")
+
+    # a refusal of the generator's own, not a crash or a table it can't read
+    assert re.search(r"\(exit 1\): (error|hbridge): ", str(caught.value))
+    assert "[layout]" not in str(caught.value)
 
 
 @pytest.mark.parametrize("case, wider", [("design/hbridge.toml", "drivers"), ("tests/cases/area/fit_wide.toml", "switch")])

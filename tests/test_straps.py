@@ -92,3 +92,67 @@ def test_bad_stack_fails_with_its_own_message(call, message):
         call()
     print(f"refused: {raised.value}")
     assert message in str(raised.value)
+
+
+# drop and RC at the peak
+
+def test_hot_sheet_resistance_by_hand():
+    # 135 mohm at 27 C with 3400 ppm/K over 98 K gives 0.17998 ohm; TopMetal1 21 mohm with 3700 ppm/K, 0.028615
+    assert straps.hot_sheet("Metal1") == pytest.approx(0.135 * (1 + 3400e-6 * 98))
+    assert straps.hot_sheet("TopMetal1") == pytest.approx(0.021 * (1 + 3700e-6 * 98))
+    assert straps.hot_sheet("Metal3") == pytest.approx(0.103 * 1.343)
+
+
+@pytest.mark.parametrize("spread, drop", [(False, 100 * 0.028615 * 10), (True, 100 * 0.028615 * 5)])
+def test_strap_drop_by_hand(spread, drop):
+    # 100 mA over ten squares of TopMetal1 (100 um by 10 um), to the far end or spread along it
+    found = straps.drop_mv(100, 100_000, 10_000, ["TopMetal1"], spread)
+    print(f"spread {spread}: {found:.4f} mV")
+    assert found == pytest.approx(drop, rel=1e-4)
+
+
+@pytest.mark.parametrize("peak_ma, inside", [(83.87, True), (83.89, False)])
+def test_strap_just_inside_and_just_past_its_drop_budget(peak_ma, inside):
+    # ten squares of TopMetal1 at 125 C are 0.28615 ohm, so 24 mV is reached at 83.873 mA
+    found = straps.drop_mv(peak_ma, 100_000, 10_000, ["TopMetal1"], False)
+    print(f"{peak_ma} mA: {found:.4f} mV")
+    assert (found <= 24.0) == inside
+
+
+@pytest.mark.parametrize("order", [GATE, list(reversed(GATE))])
+def test_stack_resistance_is_the_layers_in_parallel(order):
+    # four layers of 103 mohm x 1.343 in parallel over 2 um by 20 um
+    found = straps.stack_ohm(20_000, 2000, order)
+    assert found == pytest.approx(0.103 * 1.343 * 10 / 4)
+
+
+def test_bus_rc_by_hand():
+    # 1 pF at the end of a 1 ohm lead and spread over a further 2 ohm: 1 ps + 1 ps
+    sheet = straps.hot_sheet("TopMetal1")
+    lead, stretch = round(1 / sheet * 1000), round(2 / sheet * 1000)
+    found = straps.rc_ps(stretch, 1000, ["TopMetal1"], 1000, lead)
+    print(f"{found:.4f} ps")
+    assert found == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("cuts, drop", [(10, 10 / 10 * 20), (1, 10 * 4)])
+def test_cut_array_drop_by_hand(cuts, drop):
+    cut = "Via2" if cuts == 10 else "TopVia1"
+    assert straps.cut_drop_mv(10, cuts, cut) == pytest.approx(drop)
+
+
+def test_search_without_an_end_is_refused():
+    with pytest.raises(ValueError, match="straps: the test strap needs more than 2 um, so it can't be drawn"):
+        straps.widest_search("the test strap", lambda width: False, 10, 10, widest=2000)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: straps.stack_ohm(-1, 1000, ["Metal1"]), "a strap length must be a number of nm of at least 0"),
+    (lambda: straps.stack_ohm(1000, 0, ["Metal1"]), "the width of Metal1 must be a positive number of nm"),
+    (lambda: straps.cut_drop_mv(1, 0, "Via1"), "a cut array needs at least one cut"),
+    (lambda: straps.cut_drop_mv(1, 3, "Via9"), "no resistance for the cut 'Via9'"),
+    (lambda: straps.hot_sheet("Metal9"), "no current limit or sheet resistance for 'Metal9'"),
+])
+def test_bad_drop_inputs_fail_with_their_own_message(call, message):
+    with pytest.raises(ValueError, match=message):
+        call()

@@ -36,27 +36,34 @@ decap_wp_um = 1000.0
 decap_wn_um = 1000.0
 decap_l_um = 2.0
 
-# Design currents of design/hbridge_cascode.toml that size the layout's metal and vias, in mA, but for the
-# bias and decoupling currents at the end
+# design currents of the layout's straps, in mA
 [layout]
-# VDDA and VSSA peak at 298 mA and 173 mA, of which the inner nets' charge is the largest part
-vdd_switch_ma = 330
-vss_switch_ma = 190
-# rail-side channel currents peak at 261 mA (PMOS) and 163 mA (NMOS); the cascodes carry the same
-pmos_switch_device_ma = 290
-nmos_switch_device_ma = 170
-# saturation current per um of gate width at ff_cold, Vgs = Vds = 1.32 V (ngspice)
-nmos_ma_per_um = 0.78
-pmos_ma_per_um = 0.36
-# rail-side PMOS n-well on VDDD 17.6 mA, rail-side NMOS substrate 9.6 mA
-well_ma = 20
-substrate_ma = 12
-# PMOS cascode n-well on PSx 28.7 mA, NMOS cascode isolated p-well on NSx 14.0 mA
-cascode_well_ma = 32
-isolated_well_ma = 16
-# bias and decoupling currents moved from the hand cut's, so that the fit sees other bias bus and tap
-# strip heights
-vbp_ma = 160
-vbn_ma = 112
-decap_p_ma = 32
-decap_n_ma = 60
+# Largest RMS and peak over tt, ss_hot, ff_cold, sf, fs, the periodic bench and the stream's pattern parts, raised by
+# 10% and rounded up to 0.5 mA (0.005 mA/um for the drivers); pin figures from the extraction, the others carried from
+# the schematic by the ratio of extracted to schematic pin figures, never below 1: pmos_switch_device_ma, well_ma and
+# cascode_well_ma by VDDA/VDDB; nmos_switch_device_ma, substrate_ma and isolated_well_ma by VSSA/VSSB; gate_p_ma and
+# gate_n_ma by the larger of VDDD and VSS; pmos_ma_per_um by VDDD; nmos_ma_per_um by VSS; vbp_ma and decap_p_ma by the
+# VBP bias source; vbn_ma and decap_n_ma by the VBN bias source
+# Design currents of design/hbridge_cascode.toml scaled to this sizing's widths by rimdrive.space. The charge
+# part of each follows the widths it charges, and the load part is kept.
+run = "rimdrive currents probe --design design/hbridge_cascode.toml --jobs 4 --run-dir /work/runs/A/cascode --extracted /work/runs/base/merged_cascode.spice on the code of commit d78809d with uncommitted changes, extracted netlist /work/runs/base/merged_cascode.spice; tabled by rimdrive currents table --report /work/runs/A/cascode/currents.toml --margin 0.1"
+load_ma = {rms = 46.5, peak = 65.5}                      # load current i(vload), not a strap
+vdd_switch_ma = {rms = 52.0, peak = 308.0}               # VDDA, VDDB source pins: supply plates and TopVia1
+vss_switch_ma = {rms = 50.0, peak = 214.5}               # VSSA, VSSB source pins
+output_ma = {rms = 46.5, peak = 65.5}                    # OUTA, OUTB: output plate
+vddd_ma = {rms = 61.0, peak = 227.0}                     # VDDD pin: VDDD straps
+vss_ma = {rms = 57.5, peak = 192.5}                      # VSS pin: VSS spine
+pmos_switch_device_ma = {rms = 55.5, peak = 353.0}       # one leg's rail-side PMOS switch
+nmos_switch_device_ma = {rms = 50.0, peak = 232.0}       # one leg's rail-side NMOS switch
+gate_p_ma = {rms = 25.5, peak = 124.5}                   # gates of one leg's PMOS switch (GPx)
+gate_n_ma = {rms = 13.0, peak = 57.5}                    # gates of one leg's NMOS switch (GNx)
+pmos_ma_per_um = {rms = 0.060, peak = 0.355}             # PMOS driver drain, per um of its width
+nmos_ma_per_um = {rms = 0.155, peak = 0.825}             # NMOS driver drain, per um of its width
+well_ma = {rms = 2.5, peak = 16.5}                       # PMOS switch n-well tie to VDDD
+substrate_ma = {rms = 2.0, peak = 12.0}                  # NMOS switch substrate tie to VSS
+cascode_well_ma = {rms = 4.5, peak = 31.0}               # PMOS cascode n-well on PSx
+isolated_well_ma = {rms = 3.0, peak = 25.5}              # NMOS cascode isolated p-well on NSx
+vbp_ma = {rms = 28.5, peak = 176.0}                      # gate of one leg's PMOS cascode
+vbn_ma = {rms = 16.0, peak = 124.5}                      # gate of one leg's NMOS cascode
+decap_p_ma = {rms = 15.5, peak = 145.0}                  # gate of the VBP decoupling
+decap_n_ma = {rms = 15.0, peak = 118.5}                  # gate of the VBN decoupling

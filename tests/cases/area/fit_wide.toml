@@ -22,22 +22,27 @@ ratios = [3.0, 2.0, 2.0]
 [chains.pull_down]
 ratios = [1.0, 1.5, 2.5]
 
-# Peak currents that size the layout's metal and vias, in mA
+# design currents of the layout's straps, in mA
 [layout]
-# Peak VDDA and VSSA currents at ff_cold are 106 mA and 90 mA in the extracted periodic bench (signoff
-# run of commit 9f052a0), above the 61 mA load current, because the turning-on switch's gate charge and the
-# wiring capacitance between the plates return through the source pins. They size the plates and TopVia1.
-vdd_switch_ma = 115
-vss_switch_ma = 95
-# The switches' own source currents peak at 103 mA (PMOS) and 80 mA (NMOS) on the schematic bench at
-# ff_cold (commit 440f15c), with no wiring capacitance. They size the finger stripes and their cuts.
-pmos_switch_device_ma = 110
-nmos_switch_device_ma = 85
-# saturation current per um of gate width at ff_cold, Vgs = Vds = 1.32 V (ngspice); the gate buses and the
-# VDDD and VSS straps carry the last driver stages at saturation
-nmos_ma_per_um = 0.78
-pmos_ma_per_um = 0.36
-# PMOS switch n-well tie, 15 mA peak on the schematic periodic bench at ff_cold, switch bulk on its own source
-well_ma = 20
-# NMOS switch substrate tie, 6.8 mA peak on the schematic periodic bench at ff_cold, switch bulk on its own source
-substrate_ma = 10
+# Largest RMS and peak over tt, ss_hot, ff_cold, sf, fs, the periodic bench and the stream's pattern parts, raised by
+# 10% and rounded up to 0.5 mA (0.005 mA/um for the drivers); pin figures from the extraction, the others carried from
+# the schematic by the ratio of extracted to schematic pin figures, never below 1: pmos_switch_device_ma and well_ma
+# by VDDA/VDDB; nmos_switch_device_ma and substrate_ma by VSSA/VSSB; gate_p_ma and gate_n_ma by the larger of VDDD and
+# VSS; pmos_ma_per_um by VDDD; nmos_ma_per_um by VSS
+# Design currents of design/hbridge.toml scaled to this sizing's widths by rimdrive.space. The charge
+# part of each follows the widths it charges, and the load part is kept.
+run = "rimdrive currents probe --design design/hbridge.toml --jobs 4 --run-dir /work/runs/A/single --extracted /work/runs/base/merged_single.spice on the code of commit d78809d with uncommitted changes, extracted netlist /work/runs/base/merged_single.spice; tabled by rimdrive currents table --report /work/runs/A/single/currents.toml --margin 0.1"
+load_ma = {rms = 47.5, peak = 66.5}                      # load current i(vload), not a strap
+vdd_switch_ma = {rms = 38.5, peak = 192.5}               # VDDA, VDDB source pins: supply plates and TopVia1
+vss_switch_ma = {rms = 38.0, peak = 172.5}               # VSSA, VSSB source pins
+output_ma = {rms = 47.5, peak = 66.5}                    # OUTA, OUTB: output plate
+vddd_ma = {rms = 35.5, peak = 104.0}                     # VDDD pin: VDDD straps
+vss_ma = {rms = 39.5, peak = 117.0}                      # VSS pin: VSS spine
+pmos_switch_device_ma = {rms = 38.5, peak = 192.5}       # one leg's rail-side PMOS switch
+nmos_switch_device_ma = {rms = 38.0, peak = 172.5}       # one leg's rail-side NMOS switch
+gate_p_ma = {rms = 15.5, peak = 59.0}                    # gates of one leg's PMOS switch (GPx)
+gate_n_ma = {rms = 8.5, peak = 29.5}                     # gates of one leg's NMOS switch (GNx)
+pmos_ma_per_um = {rms = 0.050, peak = 0.350}             # PMOS driver drain, per um of its width
+nmos_ma_per_um = {rms = 0.115, peak = 0.770}             # NMOS driver drain, per um of its width
+well_ma = {rms = 2.5, peak = 16.0}                       # PMOS switch n-well tie to VDDD
+substrate_ma = {rms = 2.0, peak = 9.5}                   # NMOS switch substrate tie to VSS

@@ -130,14 +130,14 @@ bench.
 
 The generator `layout/hbridge.py` draws the block with the kit's SG13_dev PCells from the same sizing file. Leg A is
 placed on the left and leg B is its mirror image. Every port is labelled on metal in the top cell. ptaps sit on
-VSS only, and every n-well is tied to VDDD by ntaps. The switch straps are sized for the peak currents in the
-[layout] table of the sizing file by the current densities of the SG13G2 Process Specification, section 2.15.
+VSS only, and every n-well is tied to VDDD by ntaps. Every strap is sized for the RMS and the peak current of
+its net in the [layout] table of the sizing file (section Layout drawn for RMS and peak currents).
 
 ## Results after extraction
 
 The table gives every periodic row of the specification at the five corners on the capacitance-only extraction,
 from `signoff sim signoff/hbridge.toml periodic --samples 0` on the layout of commit 744eaac, whose straps are
-judged by each layer's share of their current (section Peak currents and straps). Every row is met.
+judged by each layer's share of their current (section Layout drawn for RMS and peak currents). Every row is met.
 
 | Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
@@ -290,46 +290,204 @@ so the margins of 2 and 4 points and 10 ps in design/space.toml are what kept th
 their limits. design/parasitics.toml and the area formula were refreshed from this layout (`make parasitics` at
 commit 14cf1b0), so later studies start from it.
 
-## Peak currents and straps
+## Layout drawn for RMS and peak currents
 
-The layout's straps and cuts are sized from the design currents in the [layout] table of the sizing file, by the
-maximum current densities of the SG13G2 Process Specification, section 2.15. The generator prints each strap's
-current, its limit and its size, and stops without writing a GDS when a strap carries more than its limit. The
-design currents are checked against the bench's peak supply currents at ff_cold, the corner with the most current.
+Every strap, contact row and via array of the layout is sized from two currents of its net, which the sizing
+file's [layout] table gives as `{rms = ..., peak = ...}` in mA. The RMS current is held to the electromigration
+limits of the SG13G2 Process Specification, section 2.15. Those limits hold for the average current over 11
+years at 105 C, and the RMS current is never below the magnitude of the average, so the same figure also bounds
+the self-heating of the nets whose current reverses. Section 2.15 gives no limit for the peak. The peak sets the
+drop along a wire during an edge, which the capacitance-only extraction of sign-off does not see, so each strap
+is drawn at the larger of its RMS width and the width that keeps the drop at its peak inside its path's budget.
 
-| Net | Design current | Bench peak at ff_cold | Source of the bench figure |
+### Design currents
+
+`rimdrive currents probe` measures the currents. It runs the periodic bench and the stream bench's four pattern
+parts at the five corners, on the extraction for the nets that a bench sees at a pin (VDDA and VDDB, VSSA and
+VSSB, VDDD, VSS, the load), and on the schematic with 0 V sources in the gate, bulk and drain connections for the
+nets inside the block (switch gates, wells and ties, driver drains, and in the cascode leg the cascode gates and
+wells and the decoupling gates). A probed figure is carried to the extraction by the ratio of a pin's extracted
+to schematic figure, never below 1 (the switch side by VDDA or VSSA, the gates by the larger of VDDD and VSS, the
+drivers by VDDD or VSS, the bias nets by their bias source). `rimdrive currents table` takes the largest RMS and
+the largest peak of each net over every run, adds 10% and writes the table with the command that made it.
+`rimdrive currents check` compares a later run with the table and exits 1 where a measured figure is above its
+design figure. The benches print the RMS and the peak of every pin over their window (i_PIN_rms_ma and
+i_PIN_peak_ma), so a sign-off run can be checked too.
+
+The design currents of the sized block, from the extraction of its earlier layout (`rimdrive currents probe
+--design design/hbridge.toml --extracted` on that layout's merged extraction, code of commit COMMIT):
+
+| Net | RMS, mA | Peak, mA | Sizes |
 |---|---|---|---|
-| VDDA, VDDB plates | 115 mA | 106 mA | extracted, signoff run of commit 9f052a0 |
-| VSSA, VSSB plates | 95 mA | 90 mA | same |
-| PMOS switch stripes | 110 mA | 103 mA | schematic, `rimdrive periodic --corner ff_cold` at commit 440f15c |
-| NMOS switch stripes | 85 mA | 80 mA | same |
-| VDDD straps | 148 mA (last stages at saturation) | 97 mA | extracted, as above |
-| VSS spine | 148 mA (last stages at saturation) | 91 mA | same |
-| PMOS switch well tie (VDDD) | 20 mA | 15 mA | schematic at ff_cold, switch bulk on its own 0 V source, commit e312ca9 |
-| NMOS switch substrate tie (VSS) | 10 mA | 6.8 mA | same |
+| VDDA, VDDB | 36.0 | 155.5 | supply plate, TopVia1 |
+| VSSA, VSSB | 36.0 | 147.5 | supply plate, TopVia1 |
+| OUTA, OUTB | 47.5 | 66.5 | output plate |
+| VDDD | 32.5 | 121.0 | VDDD rails and straps |
+| VSS | 36.0 | 136.0 | VSS spine |
+| PMOS, NMOS switch channel | 36.0, 36.0 | 155.5, 147.5 | switch stripes, contacts and vias |
+| GPx, GNx (switch gates) | 13.5, 8.0 | 66.5, 36.5 | gate bars and buses |
+| PMOS, NMOS driver drain, per um | 0.050, 0.115 | 0.350, 0.770 | driver strips, input bars, TopMetal1 pieces |
+| PMOS switch well, NMOS switch substrate | 2.0, 1.5 | 18.0, 11.5 | tap strips and their via stacks |
 
-A stack of metals joined by vias is judged by each layer's share of its current. The layers share it by sheet
-conductance, which is the width over the sheet resistance, at the target values of the SG13G2 Process
-Specification, section 2.13 (110 mohm per square for Metal1, 88 mohm for Metal2 to Metal5). A layer reaches its
-own limit at a stack current of that limit over its share, and the stack carries the least of these. The table
-names the layer that limits each row. In an even stack this is Metal1, so a Metal1 to Metal4 strap carries
-4.75 mA per um and not the 7 mA per um of its four limits added. Note that the shares move with the process. A
-lot with Metal1 at its lowest sheet resistance and the upper metals at their highest puts 29% of a Metal1 to
-Metal4 stack on Metal1, against 21% at the target values.
+Every largest figure falls at ff_cold. The RMS figures come mostly from the periodic bench and the peaks from the
+stream's pattern parts, where the edges meet the load current. Peak over RMS is 3.7 to 4.3 on the supplies, 4.9 on
+GPx and 7.7 to 9 on the wells, so a strap sized for the peak against section 2.15 is four to nine times wider than its
+RMS current needs. The cascode leg's table was made the same way on its own extraction (VDDA 50.5 mA RMS and
+298.5 mA peak, VBP 22.0 mA and 137.5 mA per leg).
 
-The switch stripes are fixed by the PCell's finger pitch of 0.51 um, so their Metal1 stays at 0.21 um. Where all
-four layers at 0.2 um do not carry a stripe, Metal2 to Metal4 are widened in 10 nm steps, up to the 0.3 um that
-the pitch leaves. Their limit is fixed at 0.6 mA up to 0.3 um, but their larger share unloads Metal1. At 0.28 um
-every layer reaches its limit together at 2.16 mA, the most a stripe can carry, and the NMOS switch's stripes are
-drawn at that width.
+### Strap rules
 
-The well and substrate ties carry the C dV/dt current of the switches' drain junctions at every node edge. It
-averages to zero over a period but peaks at 15 mA in the PMOS switch's n-well, so the tap strips are sized like
-the other straps.
+The generator judges a stack of metals by each layer's share of its current, which the layers take by sheet
+conductance at the target values of section 2.13 (110 mohm per square for Metal1, 88 mohm for Metal2 to Metal5).
+A layer reaches its own limit at a stack current of its limit over its share, and the stack carries the least of
+these. A strap that is too narrow for its RMS current is reported OVER and refused.
 
-The supply pins carry more than the 61 mA peak load current, because the gate charge of the switch that turns on
-and the wiring capacitance between the plates and the switch node return through them. The stripes over the
-fingers see only the switch's own current, so they are sized from the schematic, which has no wiring capacitance.
+The drop is taken at the largest sheet resistance of section 2.13 (135 mohm for Metal1, 103 mohm for Metal2 to
+Metal5, 21 mohm for TopMetal1), raised by each layer's temperature coefficient from 27 C to 125 C, so 180, 138
+and 28.6 mohm per square. Each path starts where it leaves its pin's labelled shape.
+
+| Path | Budget | Drawn as |
+|---|---|---|
+| supply plate to the farthest finger | 2% of the typical vdd, 24.0 mV | the plate is the pin; the stripe half over each finger, spread along it |
+| output plate to the farthest finger | 24.0 mV | the plate from its label to the switch or cascode rows, then the stripe half |
+| inner net (cascode) | 24.0 mV | the Metal5 and TopMetal1 plate from the switch's lower half to the cascode's upper half |
+| VDDD rails to the farthest PMOS driver | 24.0 mV | each leg's strap from the nearer rail, carrying half the pin's peak at most, then the stage's TopMetal1 piece |
+| VSS spine to the farthest NMOS driver | 24.0 mV | the spine is the pin; the stage's TopMetal1 piece |
+| gate bus, last stage to the far finger | 2 ps | Elmore RC of the lead and of the bus over the switch, with 1.45 fF per um of gate |
+| bias bus (cascode), pin to the far finger | 2 ps | the same, with the cascode's gate |
+
+A strap that carries current to stages beyond it carries their peaks added, but never more than its pin's share.
+A driver's TopMetal1 piece runs on over the bar above it where its own height would take more than half the
+budget. VDDD now has a rail at the bottom of the block as well as at the top, both labelled, so that each leg's
+strap is fed from both ends. The cut arrays are held to section 2.15 by their RMS current, and the table prints
+the drop across each at its peak current with the largest cut resistance of section 2.14 (4 ohm a TopVia1, 20
+ohm a Via1 to Via4). That drop is not counted in a budget. Every search for a width stops at 200 um or at a fixed
+count, and a drawing that can't be made, such as a driver finger too short for its strip's TopVia1, a tap stack too
+short for one TopVia1 or a piece that alone takes the whole budget, is refused at once with the strap's name.
+
+The generator prints each strap's RMS current, its limit, its peak, its drop or RC and its budget, and writes no
+GDS when a strap is over a limit or a budget. A few rows of the sized block's table:
+
+| Strap | RMS, mA | Limit, mA | Peak, mA | Drop | Budget | Size |
+|---|---|---|---|---|---|---|
+| VDDX plate (TopMetal1) | 36.0 | 71.4 | 155.5 | 0.83 mV | 24.0 mV | 4.76 um |
+| NMOS switch stripe half | 0.78 | 0.79 | 3.21 | 1.46 mV | | 47 stripes, Metal1 and Metal2 |
+| GPX gate bus (Metal2 to Metal5) | 13.5 | 13.6 | 66.5 | 0.55 ps | 2.0 ps | 1.70 um, 43.6 um long |
+| VDDD strap (TopMetal1) | 32.5 | 42.75 | 121.0 | 23.53 mV | 24.0 mV | 2.85 um, 30.8 um to MP_PU3 |
+| VSS spine (TopMetal1) | 36.0 | 42.75 | 136.0 | 1.81 mV | 24.0 mV | 2.85 um |
+
+### Area and wiring
+
+Both leg styles were drawn again from their new tables (`make views cascode-views`, code of commit COMMIT). The
+wiring is the sum of the capacitors of each net in Magic's extraction (`signoff extract`), before and after.
+
+| Figure | Sized block, before | Sized block, after | Cascode hand cut, before | Cascode hand cut, after |
+|---|---|---|---|---|
+| area, um2 | 33,331 | 11,996 | 165,606 | 54,352 |
+| switch node (OUTA), fF | 793 | 444 | 2,280 | 729 |
+| PMOS inner net (PSA), fF | | | 2,627 | 753 |
+| NMOS inner net (NSA), fF | | | 1,352 | 557 |
+| PMOS switch gate (GPA), fF | 516 | 370 | 1,575 | 844 |
+| NMOS switch gate (GNA), fF | 265 | 203 | 485 | 316 |
+| chain nets PUA1, PUA2, fF | 136, 298 | 100, 204 | 289, 890 | 197, 473 |
+| chain nets PDA1, PDA2, fF | 79, 159 | 60, 115 | 108, 251 | 72, 165 |
+
+The "before" layouts are those of the code of commit d78809d, whose straps were sized for the peak against
+section 2.15. The sized block now meets the area row with 28,000 um2 to spare, and the cascode hand cut comes
+within 1.4 times of it. Its wiring fell by about two thirds on the PMOS inner net and the switch node, by 59% on
+the NMOS inner net and by 46% on the PMOS switch gate.
+
+### Sign-off of the sized block
+
+`make signoff` on the new layout passed DRC, LVS, extraction, the rebuilt netlist and both faults, and met 12 of
+its 14 rows, as before. Each cell gives the layout drawn for peak currents (section Hand cut against the sized
+block), then the new one, on the capacitance-only extraction (`signoff run signoff/hbridge.toml --only spec -v`,
+code of commit COMMIT).
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout (dBm) | at least 12 | 15.38, 15.39 | 13.74, 13.76 | 16.60, 16.60 | 15.47, 15.47 | 15.31, 15.31 |
+| eta_drain (%) | at least 45 | 80.2, 81.4 | 75.2, 76.3 | 83.2, 84.6 | 81.0, 82.2 | 79.5, 80.7 |
+| eta_total (%) | at least 30 | 61.5, 63.4 | 56.6, 58.4 | 64.1, 66.1 | 62.2, 64.1 | 60.8, 62.7 |
+| shoot_through (%) | at most 10 | 0.54, 0.03 | 0.99, 1.49 | 0.03, 0.10 | 0.84, 0.13 | 0.48, 0.04 |
+| t_switch (ps) | at most 80 | 21.0, 18.0 | 45.3, 34.4 | 14.3, 12.5 | 21.3, 17.9 | 21.1, 18.5 |
+| vds_peak (V) | at most 1.5 | 1.244, 1.275 | 1.061, 1.064 | 1.395, 1.424 | 1.246, 1.277 | 1.239, 1.271 |
+| soa_peak (V) | at most 1.5 | 1.266, 1.275 | 1.149, 1.153 | 1.395, 1.424 | 1.268, 1.277 | 1.264, 1.271 |
+| shoot_through_mc (%) | at most 10 | 0.87, 0.13 | | | | |
+| dsm_shoot_through (%) | at most 10 | 3.23, 4.62 | 1.43, 2.39 | 5.75, 8.59 | 2.33, 3.80 | 3.39, 4.70 |
+| dsm_t_switch (ps) | at most 80 | 35.3, 31.5 | 66.4, 56.6 | 18.5, 16.5 | 33.1, 29.7 | 37.6, 33.6 |
+| dsm_vds_peak (V) | at most 1.5 | **1.576, 1.610** | **1.501, 1.526** | **1.619, 1.655** | **1.569, 1.599** | **1.586, 1.621** |
+| area (um2) | at most 40000 | 33331, 11996 | | | | |
+| driver power (mW) | | 13.1, 12.1 | 10.4, 9.5 | 16.3, 15.1 | 13.1, 12.1 | 13.1, 12.1 |
+
+The lighter wiring shortens every edge and saves 1 mW of driver power, about 2 points of total efficiency. It
+also lets the switch node ring harder on the hard edges of the stream: the stream's shoot-through at ff_cold rose
+from 5.75% to 8.59%, inside its limit with less margin than the study's 4 points, and dsm_vds_peak rose by 25 to
+36 mV at every corner. dsm_soa_peak takes the values of dsm_vds_peak. Both stream stress rows stay missed, as they
+were (signoff/pending).
+
+### Sign-off of the cascode leg
+
+`make cascode-signoff` on the new cascode layout passed DRC, LVS, extraction, the rebuilt netlist and the
+single_leg fault, and met 12 of its 14 rows. It misses the area row (54,352 um2) and the stream's edge at ss_hot,
+where 4 edges still stall (661.8 ps). The periodic edge at ss_hot, which every rise stalled before, is met. The
+figures are from `signoff run signoff/hbridge_cascode.toml --only spec -v` on the same code.
+
+| Row | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout (dBm) | at least 12 | 15.20 | 13.41 | 16.45 | 15.27 | 15.12 |
+| eta_drain (%) | at least 45 | 69.9 | 64.7 | 72.2 | 70.4 | 69.4 |
+| eta_total (%) | at least 30 | 46.8 | 41.9 | 48.9 | 47.3 | 46.4 |
+| shoot_through (%) | at most 10 | 0.14 | 1.00 | 0.00 | 0.14 | 0.04 |
+| t_switch (ps) | at most 80 | 22.3 | 42.0 | 20.4 | 24.6 | 25.2 |
+| vds_peak (V) | at most 1.5 | 0.830 | 0.794 | 1.038 | 0.862 | 0.826 |
+| soa_peak (V) | at most 1.5 | 1.270 | 1.154 | 1.379 | 1.271 | 1.268 |
+| shoot_through_mc (%) | at most 10 | 0.19 | | | | |
+| dsm_shoot_through (%) | at most 10 | 1.95 | 1.76 | 3.35 | 2.26 | 2.33 |
+| dsm_t_switch (ps) | at most 80 | 37.0 | **661.8** | 27.4 | 35.9 | 45.8 |
+| dsm_vds_peak (V) | at most 1.5 | 1.252 | 1.268 | 1.299 | 1.253 | 1.259 |
+| dsm_soa_peak (V) | at most 1.5 | 1.314 | 1.368 | 1.380 | 1.349 | 1.286 |
+| area (um2) | at most 40000 | **54352** | | | | |
+| driver power (mW) | | 23.3 | 18.4 | 29.1 | 23.4 | 23.3 |
+
+In the faults check the single_leg copy failed dsm_vds_peak by value at every corner, and its stream run at
+ss_hot, which stopped in ngspice on the layout drawn for peak currents, ran through. The cascode's floorplan is
+still the single leg's with the cascode stacks added below each switch, and its height is set by the chains'
+TopMetal1 pieces, the bias buses and the decoupling. Four of the eight cascode sizings of tests/cases/area/ are
+refused, each because the piece that feeds its widest last stage across the driver column alone takes 25 to 42 mV
+of the budget, so the cascode's area formula in design/parasitics.toml is still the one fitted on layouts drawn
+for peak currents (signoff/pending, rows rimdrive:area:cascode-fit and rimdrive:layout:cascode).
+
+### Wire resistance
+
+`make -j 6 wire` ran on the sized block's new layout (5,158 resistors, code of commit COMMIT). The figures in
+parentheses are on the capacitance-only extraction of the same layout: the periodic rows from the sign-off run
+above, and the stream rows from `rimdrive stream --parts rise_b,rise_a,fall_a,fall_b` on the merged extraction,
+so that both columns cover the same four pattern parts.
+
+| Figure | Limit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pout_dbm | at least 12 | 15.10 (15.39) | 13.48 (13.76) | 16.31 (16.60) | 15.18 (15.47) | 15.03 (15.31) |
+| eta_drain_pct | at least 45 | 78.8 (81.4) | 73.8 (76.3) | 81.7 (84.6) | 79.5 (82.2) | 78.1 (80.7) |
+| eta_total_pct | at least 30 | 60.9 (63.4) | 56.2 (58.4) | 63.5 (66.1) | 61.6 (64.1) | 60.3 (62.7) |
+| shoot_through_pct | at most 10 | 0.31 (0.03) | 1.38 (1.49) | 0.13 (0.10) | 0.58 (0.13) | 0.07 (0.04) |
+| t_sw_ps | at most 80 | 19.5 (18.0) | 36.8 (34.4) | 14.0 (12.5) | 19.4 (17.9) | 20.0 (18.5) |
+| vds_peak_v | at most 1.5 | 1.263 (1.275) | 1.060 (1.064) | 1.406 (1.424) | 1.265 (1.277) | 1.259 (1.271) |
+| soa_peak_v | at most 1.5 | 1.268 (1.275) | 1.153 (1.153) | 1.406 (1.424) | 1.270 (1.277) | 1.267 (1.271) |
+| dsm shoot_through_pct | at most 10 | 3.61 (3.50) | 2.23 (2.16) | 6.84 (5.26) | 3.78 (3.80) | 3.82 (3.59) |
+| dsm t_sw_ps | at most 80 | 26.9 (25.4) | 56.1 (54.7) | 17.2 (14.4) | 25.8 (23.7) | 29.0 (27.5) |
+| dsm vds_peak_v | at most 1.5 | **1.592 (1.610)** | **1.513 (1.526)** | **1.628 (1.655)** | **1.580 (1.599)** | **1.602 (1.621)** |
+| dsm soa_peak_v | at most 1.5 | **1.592 (1.610)** | **1.513 (1.526)** | **1.628 (1.655)** | **1.580 (1.599)** | **1.602 (1.621)** |
+
+With wire resistance the new layout meets every row that the capacitance-only sign-off meets, and no edge stalls.
+The resistance costs 0.28 to 0.29 dB of output power, 2.5 to 2.9 points of drain and 2.2 to 2.6 points of total
+efficiency, up to 0.45 points of periodic shoot-through (sf) and 1.5 to 2.4 ps on the periodic edges, as on the
+layout drawn for peak currents (section Wire resistance of the sized block). On the pattern parts it adds 1.6
+points of shoot-through at ff_cold (6.84% against 5.26%) and up to 2.8 ps on the worst edge, and it lowers
+dsm_vds_peak by 13 to 27 mV, because the straps damp the node's overshoot. The pattern parts settled within 0.17%
+at every corner. The modulator segment was not run with resistance. The study's margins for the rows that
+resistance moves (design/space.toml) were checked against these costs and kept, each now with this run as its
+reason.
 
 ## Stream bench
 
@@ -702,29 +860,16 @@ include them (design/parasitics.toml, tables estimate.pmos_inner and estimate.nm
 
 ### Design currents
 
-The cascode's [layout] table was taken from the schematic periodic bench at ff_cold with 0 V sources in the
-bulk, gate and decoupling connections of leg A (`rimdrive periodic --corner ff_cold` on design/hbridge_cascode.toml,
-with the probes added in a copy of its run folder, at commit 95abc5d).
-
-| Current | Design | Peak on the schematic |
-|---|---|---|
-| VDDA and VSSA, through the plates | 330 mA, 190 mA | 298 mA, 173 mA |
-| rail-side PMOS and NMOS channels, and the cascodes | 290 mA, 170 mA | 261 mA, 163 mA |
-| rail-side PMOS n-well (VDDD), NMOS substrate (VSS) | 20 mA, 12 mA | 17.6 mA, 9.6 mA |
-| PMOS cascode n-well (PSx), NMOS isolated p-well (NSx) | 32 mA, 16 mA | 28.7 mA, 14.0 mA |
-| PMOS and NMOS cascode gates (VBP, VBN), per leg | 125 mA, 80 mA | 122 mA, 73 mA |
-| VBP and VBN decoupling gates | 32 mA, 60 mA | 28.3 mA, 53.5 mA |
-
-The VDDA peak is almost five times the load current, because the rail-side PMOS charges PSx at every turn-on.
-The cascode gate currents are large because the node's edges couple through the cascodes' gate-drain
-capacitance. Leg A's injection is mostly returned by leg B's cascode, which switches the other way, so the bias
-bus between the legs carries it and the decoupling sees far less. The bias buses are therefore Metal1 to Metal4
-straps sized for the cascode gate current by the stack-share rule, 26 um tall for VBP and 17 um for VBN. The NMOS
-stripes' design current stays at 170 mA, 4% over the schematic's peak, because 80 stripes of the 0.51 um finger
-pitch carry at most 2.16 mA each. On the extraction the periodic bench at ff_cold reads 254.7 mA on VDDA and
-157.4 mA on VSSA, inside the plates' design currents, and 232.4 mA on VDDD against the 355 mA of the VDDD strap. The
-channel, well, gate and decoupling currents were not probed on the extraction, so those straps rest on the
-schematic's peaks.
+The cascode's [layout] table is measured as the single leg's (section Layout drawn for RMS and peak currents), on
+its own extraction, with the cascode gates, wells and decoupling gates probed on the schematic and carried by
+the bias sources' ratios. Its largest figures, all at ff_cold, are 50.5 mA RMS and 298.5 mA peak on VDDA, 54.0 mA
+and 341.5 mA in the PMOS switch channel, 22.0 mA and 137.5 mA in each leg's VBP gates and 12.0 mA and 113.0 mA in
+the VBP decoupling. The VDDA peak is almost five times the load current's, because the rail-side PMOS charges PSx
+at every turn-on. The cascode gate currents are large because the node's edges couple through the cascodes'
+gate-drain capacitance. Leg A's injection is mostly returned by leg B's cascode, which switches the other way,
+so the bias bus between the legs carries it and the decoupling sees less. Its first table, of peaks only on the
+schematic at ff_cold (commit 95abc5d), sized the straps against section 2.15 for the peak and gave the layout of
+165,606 um2 that the following sections describe.
 
 ### Results after extraction
 

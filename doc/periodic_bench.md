@@ -32,6 +32,7 @@ The run continues half a period past the window, so that every command inside th
 | vbp_move_mv, vbn_move_mv | mV | cascode leg only: the largest distance of each bias net from its source value over the window |
 | p_switch_on_mw, p_switch_edge_mw | mW | switch channel dissipation of both legs averaged over the window, split by the switch's drain-source voltage: at most 20% of vdd (on state, the conduction loss) or more (edges, overlap and node charging) |
 | i_vdd_switch_peak_ma, i_vss_switch_peak_ma, i_vddd_peak_ma, i_vss_peak_ma | mA | peak current drawn from VDDA or VDDB, VSSA or VSSB, VDDD and VSS over the window, for comparison with the currents that size the layout's straps |
+| i_PIN_rms_ma, i_PIN_peak_ma | mA | RMS and peak current of each pin over the window, for PIN vdda, vddb, vddd, vssa, vssb, vss, load and, on a cascode block, vbp and vbn (the bias source through its 1 kohm); the stream bench prints the same over its measured spans, and `rimdrive currents` builds the layout's design currents from them |
 
 The shoot-through figure uses channel currents because the gate charge of a turning-off switch flows out of its source pin. For the 1000 um PMOS this is about 17 mA during a 50 ps edge, and it hides crowbar current in the pin version (24.2% by channel against 11.5% by pin for the first cut at tt, schematic, commit ac25e26). The pin version is printed beside it for comparison with earlier results.
 

@@ -77,12 +77,37 @@ A cascode trial's area row is estimated by the cascode's own formula, the `[area
 design/parasitics.toml, which is fitted on cascode layouts only. A calibration file without that table fails
 every cascode trial with the reason, because the single leg's formula is never used for a cascode sizing.
 
-A cascode trial's sizing file scales the `[layout]` design currents of its start file by the widths that each one
-flows through: the plate and channel currents of a side by the sum of that side's switch and cascode widths, the
-well ties and bias buses by their own device's width, and the decoupling's ties by the decoupling width. The area
-formula reads the cascode's bias and tie currents from that table, so its estimate follows the trial's size. These
-currents are estimates; a sizing's own peak currents replace them before its layout is signed off. A single-leg
-trial keeps its start file's currents, the ones its space was checked with.
+Each trial's sizing file scales the `[layout]` design currents of its start file to the trial's widths, in two
+parts. The load part does not move. On the supply and channel currents of a side it is the load current's RMS
+over sqrt(2) and its peak, and elsewhere it is zero. The rest is the charge of gates, wells and inner nets, which
+moves with the widths in the table below. The load current, the output plate and the per-um driver entries are
+copied as they are.
+
+| Design current | RMS charge part follows | Peak charge part follows |
+|---|---|---|
+| `vdd_switch_ma`, `pmos_switch_device_ma` | PMOS switch and PMOS cascode together | the same widths |
+| `vss_switch_ma`, `nmos_switch_device_ma` | NMOS switch and NMOS cascode together | the same widths |
+| `gate_p_ma`, `well_ma` | square root of PMOS switch times last pull-up stage | last pull-up stage |
+| `cascode_well_ma` | square root of PMOS cascode times last pull-up stage | last pull-up stage |
+| `gate_n_ma`, `substrate_ma` | square root of NMOS switch times last pull-down stage | last pull-down stage |
+| `vddd_ma`, `vss_ma` | square root of both switches times both last stages | both last stages |
+| `vbp_ma`, `decap_p_ma` | PMOS cascode | the same width |
+| `vbn_ma`, `isolated_well_ma`, `decap_n_ma` | NMOS cascode | the same width |
+
+A gate edge peaks at the drive current of its chain's last stage, whose width (PMOS plus NMOS) is the first
+stage's times taper^(n-1) for n stages, with taper = (switch width / first stage width)^(1/n). The last stage
+therefore grows more slowly than the switch. An edge's current is a spike whose charge follows the switch and
+whose peak follows the last stage, and a train of such spikes has an RMS of the square root of frequency, charge
+and peak, so the RMS of these currents follows the square root of the two factors. The decoupling devices carry the charge that the cascodes'
+gate-drain capacitance injects into the bias nets, so they follow the cascode widths and not their own. The area
+formula reads the cascode's bias and tie currents from the scaled table, so its estimate follows the trial's size.
+
+The scaled currents are estimates, and you must replace them with the sizing's own (`rimdrive currents`) before
+its layout is signed off. A test holds the scaling to a probe of one cascode sizing away from the hand cut, with
+both switches and cascodes at wn 500 um and wp 1200 um (`rimdrive currents probe --design
+tests/cases/currents_sizing_cascode_w1200_500.toml --corners ff_cold`). Every figure lands within 10% except the
+NMOS side's peaks, 17% high (signoff/pending, row rimdrive:study:current-scaling). The probe moved only the
+switch and cascode widths, so the rules for the stage count and the first stage are not checked by it.
 
 ## Fronts
 
