@@ -439,6 +439,29 @@ def fit_set(style="single"):
     return [ROOT / "design" / "hbridge.toml", *variants] if style == "single" else variants
 
 
+def rescale_variants(folder=VARIANTS, bases=None):
+    """Write the [layout] table of every sizing of folder again: the design currents of its leg style's design
+    file, scaled to its widths as a study trial scales them. Returns the files written."""
+    bases = bases or {"single": ROOT / "design" / "hbridge.toml", "cascode": ROOT / "design" / "hbridge_cascode.toml"}
+    written = []
+    for path in sorted(Path(folder).glob("*.toml")):
+        design = sizing.load(path)
+        base = sizing.load(bases[design.style])
+        base_text = base.path.read_text()
+        table = sizing.read_toml(base.path, "sizing file", AreaError).get("layout")
+        found = [(header, body) for name, header, body in spaces.sections(base_text) if name == "layout"]
+        if not found:
+            raise AreaError(f"{base.path}: no [layout] table to scale to {path.name}")
+        header, body = found[0]
+        lines = header + [f"# This [layout] table is written by rimdrive variants from {_shown(base.path)}"]
+        lines += spaces.scaled_layout(body, table, base, spaces.sizing_widths(design))
+        parts = ["\n".join(lines) if name == "layout" else "\n".join(own_header + own_body)
+                 for name, own_header, own_body in spaces.sections(path.read_text())]
+        path.write_text("\n\n".join(part for part in parts if part.strip()) + "\n")
+        written.append(path)
+    return written
+
+
 def refit(out=CALIBRATION, work_dir=ROOT / "build" / "area", run="rimdrive.area.refit", styles=tuple(TERMS)):
     """Draw the fit set of each named leg style again, fit its formula and write the area tables of out; every
     other style keeps the table it has, with its own run."""

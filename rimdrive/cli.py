@@ -102,6 +102,17 @@ def _characterise(args):
     print(f"rimdrive characterise: wrote {args.out} ({data['run']})", file=sys.stderr)
 
 
+def _variants(args):
+    from . import area, space
+
+    try:
+        written = area.rescale_variants()
+    except (area.AreaError, sizing.SizingError, space.SpaceError) as error:
+        raise size.SizeError(str(error)) from None
+    for path in written:
+        print(f"rimdrive variants: wrote the [layout] table of {path.relative_to(area.ROOT)}", file=sys.stderr)
+
+
 def _parasitics(args):
     from . import area, parasitics
 
@@ -326,6 +337,10 @@ def main(argv=None):
     fronts.add_parser(commands)
     corners.add_parser(commands)
     currents.add_parser(commands)
+
+    variants = commands.add_parser("variants", help="write the [layout] tables of the area fit's sizings "
+                                                    "(tests/cases/area/) from the design files, scaled to each")
+    variants.set_defaults(run=_variants)
 
     estimates = commands.add_parser("parasitics", help="estimate the layout capacitance per um and the area formula "
                                                        "for sizing studies")

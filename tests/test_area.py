@@ -309,3 +309,24 @@ def test_least_squares_refuses_a_dependent_term():
     rows = [[1.0, width, 2 * width] for width in (100.0, 250.0, 400.0, 550.0)]
     with pytest.raises(area.AreaError, match="depends on the others"):
         area.least_squares(rows, [1.0, 2.0, 3.0, 4.0])
+
+
+def test_variants_take_the_design_currents_scaled_to_their_widths(tmp_path):
+    # a copy of one variant with a wrong [layout] table is written again from design/hbridge.toml
+    variant = ROOT / "tests" / "cases" / "area" / "fit_wide.toml"
+    copy = tmp_path / variant.name
+    copy.write_text(re.sub(r"(?m)^vdd_switch_ma = .*$", "vdd_switch_ma = {rms = 1.0, peak = 2.0}", variant.read_text()))
+    written = area.rescale_variants(tmp_path)
+    print(f"wrote {[path.name for path in written]}")
+    assert written == [copy]
+    assert copy.read_text() == variant.read_text()
+
+
+def test_variants_without_a_base_table_fail(tmp_path):
+    base = tmp_path / "hbridge.toml"
+    base.write_text((ROOT / "design" / "hbridge.toml").read_text().split("\n[layout]\n")[0] + "\n")
+    folder = tmp_path / "variants"
+    folder.mkdir()
+    (folder / "fit_wide.toml").write_text((ROOT / "tests" / "cases" / "area" / "fit_wide.toml").read_text())
+    with pytest.raises(area.AreaError, match="no \\[layout\\] table to scale to fit_wide.toml"):
+        area.rescale_variants(folder, {"single": base, "cascode": base})

@@ -38,6 +38,7 @@ decap_l_um = 2.0
 
 # design currents of the layout's straps, in mA
 [layout]
+# This [layout] table is written by rimdrive variants from design/hbridge_cascode.toml
 # Largest RMS and peak over tt, ss_hot, ff_cold, sf, fs, the periodic bench and the stream's pattern parts, raised by
 # 10% and rounded up to 0.5 mA (0.005 mA/um for the drivers); pin figures from the extraction, the others carried from
 # the schematic by the ratio of extracted to schematic pin figures, never below 1: pmos_switch_device_ma, well_ma and
@@ -46,7 +47,7 @@ decap_l_um = 2.0
 # VBP bias source; vbn_ma and decap_n_ma by the VBN bias source
 # Design currents of design/hbridge_cascode.toml scaled to this sizing's widths by rimdrive.space. The charge
 # part of each follows the widths it charges, and the load part is kept.
-run = "rimdrive currents probe --design design/hbridge_cascode.toml --jobs 4 --run-dir /work/runs/A/cascode --extracted /work/runs/base/merged_cascode.spice on the code of commit d78809d with uncommitted changes, extracted netlist /work/runs/base/merged_cascode.spice; tabled by rimdrive currents table --report /work/runs/A/cascode/currents.toml --margin 0.1"
+run = "rimdrive currents probe --design design/hbridge_cascode.toml --jobs 4 --run-dir build/currents/cascode --extracted build/d78809d/merged_cascode.spice on the code of commit 5aa0591, extracted netlist build/d78809d/merged_cascode.spice; tabled by rimdrive currents table --report build/currents/cascode/currents.toml --margin 0.1"
 load_ma = {rms = 46.5, peak = 65.5}                      # load current i(vload), not a strap
 vdd_switch_ma = {rms = 48.0, peak = 275.5}               # VDDA, VDDB source pins: supply plates and TopVia1
 vss_switch_ma = {rms = 44.5, peak = 184.5}               # VSSA, VSSB source pins

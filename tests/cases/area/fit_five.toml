@@ -24,6 +24,7 @@ ratios = [1.0, 1.5, 2.0, 1.5, 2.5]
 
 # design currents of the layout's straps, in mA
 [layout]
+# This [layout] table is written by rimdrive variants from design/hbridge.toml
 # Largest RMS and peak over tt, ss_hot, ff_cold, sf, fs, the periodic bench and the stream's pattern parts, raised by
 # 10% and rounded up to 0.5 mA (0.005 mA/um for the drivers); pin figures from the extraction, the others carried from
 # the schematic by the ratio of extracted to schematic pin figures, never below 1: pmos_switch_device_ma and well_ma
@@ -31,7 +32,7 @@ ratios = [1.0, 1.5, 2.0, 1.5, 2.5]
 # VSS; pmos_ma_per_um by VDDD; nmos_ma_per_um by VSS
 # Design currents of design/hbridge.toml scaled to this sizing's widths by rimdrive.space. The charge
 # part of each follows the widths it charges, and the load part is kept.
-run = "rimdrive currents probe --design design/hbridge.toml --jobs 4 --run-dir /work/runs/A/single --extracted /work/runs/base/merged_single.spice on the code of commit d78809d with uncommitted changes, extracted netlist /work/runs/base/merged_single.spice; tabled by rimdrive currents table --report /work/runs/A/single/currents.toml --margin 0.1"
+run = "rimdrive currents probe --design design/hbridge.toml --jobs 4 --run-dir build/currents/single --extracted build/d78809d/merged_single.spice on the code of commit 5aa0591, extracted netlist build/d78809d/merged_single.spice; tabled by rimdrive currents table --report build/currents/single/currents.toml --margin 0.1"
 load_ma = {rms = 47.5, peak = 66.5}                      # load current i(vload), not a strap
 vdd_switch_ma = {rms = 36.0, peak = 150.5}               # VDDA, VDDB source pins: supply plates and TopVia1
 vss_switch_ma = {rms = 36.5, peak = 155.0}               # VSSA, VSSB source pins

@@ -57,6 +57,7 @@ figure not yet met and every part of the design not built yet.
 | Fronts of two rows over studies | `build/venv/bin/rimdrive fronts --study NAME --x ROW --y ROW --png FILE` | the non-dominated trials of each study as a table on stdout, and a plot |
 | Design currents of a sizing file, measured | `build/venv/bin/rimdrive currents probe --design FILE --extracted NETLIST --run-dir DIR --jobs 4`, then `rimdrive currents table --report DIR/currents.toml` | DIR/currents.toml with the RMS and peak of every net at every corner on both benches, and the [layout] table for FILE on stdout |
 | Design currents against a run | `build/venv/bin/rimdrive currents check --design FILE --run-dir DIR` | each net's measured RMS and peak beside FILE's design figures; exit 1 where a measured figure is above its design figure |
+| Design currents of the area fit's sizings | `build/venv/bin/rimdrive variants`, after a design file's [layout] table changes | the [layout] tables of tests/cases/area/*.toml, scaled from the design files as a study trial scales them |
 | Parasitic and area estimates for studies | `make parasitics` (`rimdrive parasitics --area --area-styles single`) | design/parasitics.toml |
 | Capacitance estimates of the cascode leg, outside CI | `make cascode-parasitics` (Magic's extraction from `make cascode-merged`, then `rimdrive parasitics --design design/hbridge_cascode.toml`) | the `[capacitance.cascode.*]` tables of design/parasitics.toml |
 | Merged extraction | `make merged` (`signoff extract` on a copy of signoff/hbridge.toml without its `extracted` key, then `rimdrive merge`) | build/magic/extracted/hbridge.spice (Magic's) and build/merged/hbridge.spice, which sign-off simulates |

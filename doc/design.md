@@ -315,7 +315,7 @@ design figure. The benches print the RMS and the peak of every pin over their wi
 i_PIN_peak_ma), so a sign-off run can be checked too.
 
 The design currents of the sized block, from the extraction of its earlier layout (`rimdrive currents probe
---design design/hbridge.toml --extracted` on that layout's merged extraction, code of commit COMMIT):
+--design design/hbridge.toml --extracted` on that layout's merged extraction, code of commit f17fc61):
 
 | Net | RMS, mA | Peak, mA | Sizes |
 |---|---|---|---|
@@ -334,6 +334,11 @@ stream's pattern parts, where the edges meet the load current. Peak over RMS is 
 GPx and 7.7 to 9 on the wells, so a strap sized for the peak against section 2.15 is four to nine times wider than its
 RMS current needs. The cascode leg's table was made the same way on its own extraction (VDDA 50.5 mA RMS and
 298.5 mA peak, VBP 22.0 mA and 137.5 mA per leg).
+
+The table was taken on the extraction of the layout drawn for peak currents, whose wiring is heavier. Measured
+again on the merged extraction of the new layout (`rimdrive currents probe --extracted` and `rimdrive currents
+check`, code of commit f17fc61), every figure stays under its design figure, the nearest being VDDA at 32.2 mA RMS
+and 135.3 mA peak against 36.0 mA and 155.5 mA, and VSS at 31.8 mA and 125.0 mA against 36.0 mA and 136.0 mA.
 
 ### Strap rules
 
@@ -378,7 +383,7 @@ GDS when a strap is over a limit or a budget. A few rows of the sized block's ta
 
 ### Area and wiring
 
-Both leg styles were drawn again from their new tables (`make views cascode-views`, code of commit COMMIT). The
+Both leg styles were drawn again from their new tables (`make views cascode-views`, code of commit f17fc61). The
 wiring is the sum of the capacitors of each net in Magic's extraction (`signoff extract`), before and after.
 
 | Figure | Sized block, before | Sized block, after | Cascode hand cut, before | Cascode hand cut, after |
@@ -402,7 +407,7 @@ the NMOS inner net and by 46% on the PMOS switch gate.
 `make signoff` on the new layout passed DRC, LVS, extraction, the rebuilt netlist and both faults, and met 12 of
 its 14 rows, as before. Each cell gives the layout drawn for peak currents (section Hand cut against the sized
 block), then the new one, on the capacitance-only extraction (`signoff run signoff/hbridge.toml --only spec -v`,
-code of commit COMMIT).
+code of commit f17fc61).
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
@@ -460,7 +465,7 @@ for peak currents (signoff/pending, rows rimdrive:area:cascode-fit and rimdrive:
 
 ### Wire resistance
 
-`make -j 6 wire` ran on the sized block's new layout (5,158 resistors, code of commit COMMIT). The figures in
+`make -j 6 wire` ran on the sized block's new layout (5,158 resistors, code of commit f17fc61). The figures in
 parentheses are on the capacitance-only extraction of the same layout: the periodic rows from the sign-off run
 above, and the stream rows from `rimdrive stream --parts rise_b,rise_a,fall_a,fall_b` on the merged extraction,
 so that both columns cover the same four pattern parts.
