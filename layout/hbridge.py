@@ -23,7 +23,7 @@ folder = os.path.dirname(os.path.abspath(here))
 sys.path.insert(0, folder)
 try:
     from straps import (CUT_LIMITS, DROP_SHARE, GATE_FF_PER_UM, RC_BUDGET_PS, WIRE_LIMITS, cut_drop_mv, drop_mv,
-                        hot_sheet, rc_ps, stack_capacity, stack_ma, stack_ma_each, stack_width, widest_search, wire_ma)
+                        hot_sheet, rc_ps, stack_capacity, stack_ma, stack_ma_each, widest_search, wire_ma)
 except ModuleNotFoundError as error:
     if error.name != "straps":
         raise
@@ -83,9 +83,6 @@ class Current:
         return Current(self.rms * factor, self.peak * factor)
 
     __rmul__ = __mul__
-
-    def __add__(self, other):
-        return Current(self.rms + other.rms, self.peak + other.peak)
 
 
 def read_current(key, entry):
@@ -873,7 +870,8 @@ def draw(strap_width):
         driver_middle = (driver_x[0] + driver_x[1]) // 2
         gate_lead = max(0, x0 - driver_middle, driver_middle - (x0 + span))
         gate_load = switch.width_um * GATE_FF_PER_UM
-        gate_bus = max(stack_width(gate_ma, gate_layers, 50),
+        gate_bus = max(bounded(f"the {leg}X gate bus for {gate_ma:.2f} mA",
+                               lambda height: stack_ma(height, gate_layers) >= gate_ma, 50, 50),
                        bounded(f"the {leg}X gate bus for {RC_BUDGET_PS:g} ps",
                                lambda height: rc_ps(span, height, gate_layers, gate_load, gate_lead) <= RC_BUDGET_PS,
                                50, 50))
