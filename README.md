@@ -134,7 +134,7 @@ On a 2-core machine as fast as this one, the spec and faults checks take at most
 and the other checks about the same time, because DRC, LVS and extraction run on one core. The two sign-off runs
 then come to about 5 and 15 minutes. With the tests (about 3.7 minutes on 8 cores, mostly one process), the
 short study (about 1 minute), the characterisation and comparison and the set-up, CI comes to about 30 minutes.
-The clean-clone CI runs of commit a96ff1c, two side by side on 8 cores, took 753 s and 742 s for `make check`.
+The clean-clone CI runs of commit a96ff1c, two side by side on 8 cores, took 753 s and 742 s for `make check`, and those of commit f66b665, with both leg styles drawn for their RMS and peak currents (design note, section Layout drawn for RMS and peak currents), 524 s and 523 s, one of them under the system Python 3.13 with an empty HOME.
 
 With wire resistance extracted as well (`parasitics = "rc"`, 4,474 resistors) a run takes about twice as long:
 the stream bench's four pattern parts took 993 s to 1171 s against 550 s to 580 s on the capacitance-only
