@@ -17,11 +17,11 @@ PATTERN_PARTS = ("rise_b", "rise_a", "fall_a", "fall_b")
 BENCHES = ("periodic", "dsm")
 NETLISTS = ("schematic", "extracted", "carried")
 MARGIN = 0.10
-STEP_MA = 0.5
+STEP_MA = space.CURRENT_STEP_MA
 STEP_MA_PER_UM = 0.005
 
-# keys of the [layout] table, in the order the table lists them
-KEYS = {
+# what each key of the [layout] table sizes; the keys and their order are rimdrive.space's
+DESCRIPTIONS = {
     "load_ma": "load current i(vload), not a strap",
     "vdd_switch_ma": "VDDA, VDDB source pins: supply plates and TopVia1",
     "vss_switch_ma": "VSSA, VSSB source pins",
@@ -36,8 +36,6 @@ KEYS = {
     "nmos_ma_per_um": "NMOS driver drain, per um of its width",
     "well_ma": "PMOS switch n-well tie to VDDD",
     "substrate_ma": "NMOS switch substrate tie to VSS",
-}
-CASCODE_KEYS = {
     "cascode_well_ma": "PMOS cascode n-well on PSx",
     "isolated_well_ma": "NMOS cascode isolated p-well on NSx",
     "vbp_ma": "gate of one leg's PMOS cascode",
@@ -45,6 +43,8 @@ CASCODE_KEYS = {
     "decap_p_ma": "gate of the VBP decoupling",
     "decap_n_ma": "gate of the VBN decoupling",
 }
+KEYS = {key: DESCRIPTIONS[key] for key in space.LAYOUT_CURRENTS}
+CASCODE_KEYS = {key: DESCRIPTIONS[key] for key in space.CASCODE_LAYOUT_CURRENTS}
 ALL_KEYS = {**KEYS, **CASCODE_KEYS}
 PER_UM = ("pmos_ma_per_um", "nmos_ma_per_um")
 

@@ -455,8 +455,9 @@ figures are from `signoff run signoff/hbridge_cascode.toml --only spec -v` on th
 | area (um2) | at most 40000 | **54352** | | | | |
 | driver power (mW) | | 23.3 | 18.4 | 29.1 | 23.4 | 23.3 |
 
-In the faults check the single_leg copy failed dsm_vds_peak by value at every corner, and its stream run at
-ss_hot, which stopped in ngspice on the layout drawn for peak currents, ran through. The cascode's floorplan is
+In the faults check the single_leg copy failed dsm_vds_peak by value at every corner (1.511 V to 1.611 V,
+clean-clone CI run of commit f66b665), and its stream run at ss_hot, which stopped in ngspice on the layout drawn
+for peak currents, ran through. The cascode's floorplan is
 still the single leg's with the cascode stacks added below each switch, and its height is set by the chains'
 TopMetal1 pieces, the bias buses and the decoupling. Four of the eight cascode sizings of tests/cases/area/ are
 refused, each because the piece that feeds its widest last stage across the driver column alone takes 25 to 42 mV
