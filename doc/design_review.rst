@@ -7,8 +7,8 @@ rows S1 to S5 from the review of the architecture changes (stream bench and stud
 from a run of ``.ci/run`` on a fresh machine's system Python, rows T1 to T5 from the review of the cascode leg,
 rows L1 to L4 from drawing and extracting the cascode layout, rows L5 to L7 from drawing sizings of the
 cascode space, rows M1 to M5 from measuring the sizer against random search, rows E1 to E4 from merging
-the extraction that sign-off simulates, and rows U1 and U3 from the review of the layout rules (U2 comes with the
-cascode's column floorplan).
+the extraction that sign-off simulates, rows U1 and U3 from the review of the layout rules (U2 comes with the
+cascode's column floorplan), and row P1 from a report on the block's supply pins in use.
 A fix that belongs to a part not built yet names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -439,3 +439,9 @@ A fix that belongs to a part not built yet names that part, and the part stands 
      - ``tests/test_space.py`` (every key against a probe of that sizing within 10%, with the two peaks of the
        NMOS side, 17% high, listed as misses; hand values of each rule); pending
        ``rimdrive:study:current-scaling``
+   * - P1
+     - Package inductance without decoupling breaks the shoot-through and edge rows; VDDD below VDDA or VDDB
+       forward-biases the PMOS switches' source-to-well junctions.
+     - high
+     - The design note, section Pins, names both conditions of use.
+     - none: every bench holds its supplies ideal

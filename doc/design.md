@@ -6,11 +6,13 @@ switch, an NMOS pull-down switch and two tapered inverter chains, one for each s
 the leg input and have the same odd stage count, so the switch node follows the input. The 25 ohm differential
 load and the series resonator are outside the block and belong to the testbench.
 
-Each chain turns its switch off faster than it turns it on, so both switches of a leg never conduct together
+Each chain turns its switch off faster than it turns it on, so the two switches of a leg overlap only briefly
 (break before make). In this sizing the skew sits in the first stage of each chain. The first pull-up stage has a
 strong PMOS and the first pull-down stage a strong NMOS, so the turn-off edge of each switch starts early and its
 turn-on edge late. The last stages favour turn-on instead (beta_pu = 2.5 and beta_pd = 2.5 in the sized block,
-1.5 and 2.5 in the hand cut), so the switch that takes over the node turns on hard. This keeps the node edges short and the overshoot at ff_cold below 1.5 V.
+1.5 and 2.5 in the hand cut), so the switch that takes over the node turns on hard. This keeps the node edges
+short and the overshoot at ff_cold below 1.5 V on the periodic drive. The stream's hard edges pass it, and the
+stream stress rows stand as missed in the pending list.
 
 ## Pins
 
@@ -23,9 +25,14 @@ turn-on edge late. The last stages favour turn-on instead (beta_pu = 2.5 and bet
 | VSSA, VSSB | supply | source of the leg's NMOS switch, with no substrate tap |
 | VSS | ground | driver ground and substrate (every ptap) |
 
-VDDA, VDDB, VSSA and VSSB are split per leg so that a testbench can tell switch power from driver power, and are
-joined at the package in use. The PMOS switch n-well sits on VDDD. On VDDA its drain-to-well junction would carry
-C dV/dt current in the switch supply while the NMOS pulls the node down.
+VDDA, VDDB, VSSA and VSSB are split per leg so that a testbench can tell switch power from driver power. The block
+holds no supply decoupling, and its figures assume supply pins held by ideal sources. In use, decouple every VDD pin
+(VDDA, VDDB, VDDD) to every VSS pin (VSSA, VSSB, VSS) on chip, close to the block. Decoupling each leg's own pair
+is not enough, because the load current runs from VDDA to VSSB and from VDDB to VSSA.
+
+The PMOS switch n-well sits on VDDD. On VDDA its drain-to-well junction would carry C dV/dt current in the switch
+supply while the NMOS pulls the node down. VDDD must never be below VDDA or VDDB, because it biases the n-well of
+the PMOS switches. Bring it up first or together with them, and take it down last.
 
 | Level | INA | INB | Conducting switches |
 |---|---|---|---|
